@@ -1,0 +1,29 @@
+# ============================================================================
+# mixer.tcl    chosen sizes of the mixer and its bias
+# ============================================================================
+
+# mixer pair M1, M2 and the replica MB, nfet_01v8 fingers of finger_width
+set pair_fingers         20
+set pair_length          0.15
+set replica_fingers      1
+
+# bias mirror, pfet_01v8_lvt fingers of mirror_finger_width
+set mirror_length        2.0
+set mirror_ref_fingers   8
+set mirror_out_fingers   12
+
+# res_high_po resistors, width and body length in um
+set load_width           1.41
+set load_length          7.0
+set gate_res_width       0.35
+set gate_res_length      20.0
+set well_res_width       0.35
+set well_res_length      20.0
+
+# MIM input capacitor CIN, um
+set cin_width            30.0
+set cin_length           30.0
+
+# optional feedback MIM CFB from gate to drain; 0 leaves it out
+set cfb_width            0
+set cfb_length           0

@@ -1,0 +1,32 @@
+# ============================================================================
+# common.tcl    shared set-up of the tcltest files
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {error}
+
+set ::project [file dirname [file dirname [file normalize [info script]]]]
+set ::cases [file join $::project tests cases]
+set ::fixtures [file join $::project tests fixtures]
+
+# A scratch folder for one test file, removed at the end.
+proc scratch {name} {
+    set folder [file join [::tcltest::temporaryDirectory] finebias-$name-[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Run a program, returning {exit status, output with stderr}.
+proc run_program {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            set status [lindex [dict get $options -errorcode] 2]
+            regsub {\n?child process exited abnormally$} $output "" output
+        }
+    }
+    return [list $status $output]
+}
