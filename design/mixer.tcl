@@ -4,21 +4,21 @@
 
 # mixer pair M1, M2 and the replica MB, nfet_01v8 fingers of finger_width
 set pair_fingers         20
-set pair_length          0.15
+set pair_length          0.35
 set replica_fingers      1
 
 # bias mirror, pfet_01v8_lvt fingers of mirror_finger_width
 set mirror_length        2.0
 set mirror_ref_fingers   8
-set mirror_out_fingers   12
+set mirror_out_fingers   8
 
 # res_high_po resistors, width and body length in um
 set load_width           1.41
-set load_length          7.0
+set load_length          6.6
 set gate_res_width       0.35
 set gate_res_length      20.0
-set well_res_width       0.35
-set well_res_length      20.0
+set well_res_width       0.69
+set well_res_length      1.0
 
 # MIM input capacitor CIN, um
 set cin_width            30.0
