@@ -18,9 +18,15 @@ build: emit layout
 emit:
 	tclsh bin/finebias emit
 
+# layout/build.tcl draws both cells from design/; a failed build leaves no
+# layout behind, so that no check judges an old one.
+LAYOUTS := build/gds/mixer_bias.gds build/gds/mixer.gds build/layout/wells.spice
+
 layout:
 	mkdir -p build/gds build/mag build/layout
+	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl </dev/null
+	for file in $(LAYOUTS); do test -s $$file || { echo "layout: no $$file" >&2; exit 1; }; done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
