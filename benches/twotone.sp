@@ -1,0 +1,95 @@
+mixer two-tone testbench
+* ============================================================================
+* twotone.sp    two-tone windows at two RF levels
+* ============================================================================
+
+.include $ROOT/build/emit/timing.spice
+.include $ROOT/build/layout/wells.spice
+.include $ROOT/benches/pw2dn.spice
+
+* ----------------------------------------------------------------------------
+* Timing and levels
+* ----------------------------------------------------------------------------
+* Each window is one period of the tone grid, sampled at 2^15 points, and
+* the maximum step equals that sampling step.
+.param window        = {1/f_step}
+.param grid_step     = {window/32768}
+.param window1_start = {settle_s}
+.param level_step    = {window1_start + window}
+.param window2_start = {level_step + settle_s}
+.param stop_time     = {window2_start + window}
+
+.param f_second       = {f_rf + f_step}
+.param lo_volts       = {sqrt(8*50*1e-3*pow(10, lo_dbm/10))}
+.param rf_upper_volts = {sqrt(8*50*1e-3*pow(10, rf_dbm/10))}
+.param rf_lower_volts = {sqrt(8*50*1e-3*pow(10, (rf_dbm-6)/10))}
+
+.csparam window1_start = {window1_start}
+.csparam window2_start = {window2_start}
+.csparam grid_step     = {grid_step}
+
+* ----------------------------------------------------------------------------
+* Block
+* ----------------------------------------------------------------------------
+xdut VDD VSS RF LOP LON IFP IFN IREF mixer
+
+VSUPPLY VDD 0 {vdd}
+VGROUND VSS 0 0
+IREF    IREF 0 {iref}
+
+CIFP IFP 0 {c_if}
+CIFN IFN 0 {c_if}
+
+* isolated p-well to deep n-well junctions
+XWELLP LOP VDD pw2dn_junction area={lop_well_area} perim={lop_well_perim}
+XWELLN LON VDD pw2dn_junction area={lon_well_area} perim={lon_well_perim}
+
+* ----------------------------------------------------------------------------
+* LO, differential
+* ----------------------------------------------------------------------------
+VLOP lop_source 0 SIN(0 {lo_volts} {f_lo})
+VLON lon_source 0 SIN(0 {-lo_volts} {f_lo})
+RLOP lop_source lop_couple 50
+RLON lon_source lon_couple 50
+CLOP lop_couple LOP 100p
+CLON lon_couple LON 100p
+
+* ----------------------------------------------------------------------------
+* RF, two tones from one source
+* ----------------------------------------------------------------------------
+* The upper level runs first and drops by 6 dB at level_step, where both
+* tones cross zero, so the source voltage stays continuous.  Inside a
+* B-source expression ngspice expands {a + b} without its parentheses, so
+* every brace there holds one name.
+VLEVEL rf_level 0 PWL(0 {rf_upper_volts} {level_step} {rf_upper_volts} {level_step + grid_step} {rf_lower_volts})
+BRF    rf_source 0 V = v(rf_level) * (sin(2*pi*{f_rf}*(time - {level_step})) + sin(2*pi*{f_second}*(time - {level_step})))
+RRF    rf_source rf_couple 50
+CRF    rf_couple RF 100p
+RRFDC  RF 0 1G
+
+.tran {grid_step} {stop_time} 0 {grid_step}
+
+* ----------------------------------------------------------------------------
+* Windows for the post script
+* ----------------------------------------------------------------------------
+.control
+set numdgt = 12
+set wr_singlescale
+set wr_vecnames
+run
+set tran_plot = $curplot
+
+let lin-tstart = window1_start
+let lin-tstop  = window1_start + 32767 * grid_step
+let lin-tstep  = grid_step
+linearize v(ifp) v(ifn) v(rf)
+wrdata window1.dat v(ifp) v(ifn) v(rf)
+
+setplot $tran_plot
+let lin-tstart = window2_start
+let lin-tstop  = window2_start + 32767 * grid_step
+linearize v(ifp) v(ifn) v(rf)
+wrdata window2.dat v(ifp) v(ifn) v(rf)
+.endc
+
+.end

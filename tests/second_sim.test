@@ -1,0 +1,248 @@
+# ============================================================================
+# second_sim.test    benches against a second simulation and hand values
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::project benches fft_lib.tcl]
+
+set folder [scratch second_sim]
+set ::env(OMP_NUM_THREADS) 1
+
+# ----------------------------------------------------------------------------
+# Decks outside the sign-off command
+# ----------------------------------------------------------------------------
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Supply, temperature, process and parameters of one corner of the limits.
+proc corner_conditions {name} {
+    set text [read_text [file join $::project signoff mixer.limits.toml]]
+    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> found] || $found ne $name} {
+            continue
+        }
+        set conditions [dict create]
+        foreach key {process vdd temp} {
+            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
+                error "corner $name has no $key"
+            }
+            dict set conditions $key $value
+        }
+        if {![regexp -line {^params\s*=\s*\{(.*)\}} $block -> pairs]} {
+            error "corner $name has no params"
+        }
+        set params [dict create]
+        foreach pair [split $pairs ,] {
+            if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $pair -> key value]} {
+                error "corner $name: cannot read '$pair'"
+            }
+            dict set params $key $value
+        }
+        dict set conditions params $params
+        return $conditions
+    }
+    error "no corner $name in signoff/mixer.limits.toml"
+}
+
+# A bench as a plain ngspice deck: kit library, temperature and cells ahead
+# of the bench, and the corner's parameters after it as the sign-off
+# command places them.
+proc plain_deck {bench cells includes conditions {control {}}} {
+    set lines [list "* [file tail $bench] outside the sign-off command"]
+    lappend lines ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $conditions process]"
+    lappend lines ".temp [dict get $conditions temp]"
+    foreach cell $cells { lappend lines ".include $cell" }
+
+    set body [lrange [split [read_text $bench] \n] 1 end]
+    foreach line $body {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> relative]} {
+            if {![dict exists $includes $relative]} {
+                error "[file tail $bench] includes $relative, which the test does not provide"
+            }
+            set line ".include [dict get $includes $relative]"
+        }
+        if {[string trim $line] eq ".endc"} { lappend lines {*}$control }
+        if {[string trim $line] ne ".end"} { lappend lines $line }
+    }
+
+    lappend lines ".param vdd=[dict get $conditions vdd]"
+    dict for {key value} [dict get $conditions params] {
+        lappend lines ".param $key=$value"
+    }
+    lappend lines ".end" ""
+    return [join $lines \n]
+}
+
+# Run ngspice on a deck in its own folder; returns the log text.
+proc ngspice_run {folder text} {
+    file mkdir $folder
+    write_text [file join $folder deck.sp] $text
+    set here [pwd]
+    cd $folder
+    try {
+        catch {exec ngspice -b deck.sp > run.log 2>@1}
+    } finally {
+        cd $here
+    }
+    return [read_text [file join $folder run.log]]
+}
+
+proc ngspice_errors {log} {
+    return [regexp -all -line -nocase {^\s*(error|fatal)\M} $log]
+}
+
+proc printed {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "no figure $name in the output"
+    }
+    return $value
+}
+
+set timing [file join $folder emit timing.spice]
+run_program tclsh [file join $::project bin finebias] emit --out [file join $folder emit] --timing $timing
+set cells [list [file join $::project cells mixer_bias.spice] [file join $::project cells mixer.spice]]
+set includes [dict create \
+    build/emit/timing.spice  $timing \
+    build/layout/wells.spice [file join $::cases wells.spice] \
+    benches/pw2dn.spice      [file join $::project benches pw2dn.spice]]
+
+# ----------------------------------------------------------------------------
+# Two-tone figures against ngspice's own FFT
+# ----------------------------------------------------------------------------
+# The lower-level window of the same run is resampled at 2^17 points and
+# passed to ngspice's fft with no window function.  Gain must agree within
+# 0.5 dB and the IM3 level within 1.5 dB, which a factor of two in amplitude
+# (6 dB) exceeds.
+set fine_control {
+    setplot $tran_plot
+    let lin-tstart = window2_start
+    let lin-tstop  = window2_start + 131071 * grid_step / 4
+    let lin-tstep  = grid_step / 4
+    linearize v(ifp) v(ifn) v(rf)
+    let if_differential = v(ifp) - v(ifn)
+    let rf_pin = v(rf)
+    set specwindow = none
+    fft if_differential rf_pin
+    let if_magnitude = mag(if_differential)
+    let rf_magnitude = mag(rf_pin)
+    wrdata fine.dat if_magnitude rf_magnitude
+}
+
+test second-1 {twotone gain and IM3 agree with ngspice's fft of the same run} -body {
+    set run [file join $folder twotone]
+    set deck [plain_deck [file join $::project benches twotone.sp] $cells $includes \
+        [corner_conditions tt] [split [string trim $fine_control] \n]]
+    set log [ngspice_run $run $deck]
+    if {[ngspice_errors $log]} {
+        error "ngspice failed, see [file join $run run.log]"
+    }
+
+    set spectrum [dict create]
+    foreach line [lrange [split [string trim [read_text [file join $run fine.dat]]] \n] 1 end] {
+        lassign $line frequency if_magnitude rf_magnitude
+        dict set spectrum [expr {round($frequency * 1e-6 * 131071.0 / 131072.0)}] [list $if_magnitude $rf_magnitude]
+    }
+    set reference_gain [expr {20 * log10([lindex [dict get $spectrum 10] 0] / [lindex [dict get $spectrum 1400] 1])}]
+    set reference_im3 [::fft::im3_db [dict create \
+        im3_low [lindex [dict get $spectrum 9] 0] im3_high [lindex [dict get $spectrum 12] 0]]]
+
+    lassign [run_program env SIGNOFF_DIR=$run SIGNOFF_F_LO=1.39e9 SIGNOFF_F_RF=1.4e9 SIGNOFF_F_STEP=1e6 \
+        tclsh [file join $::project benches fft.tcl]] status output
+    if {$status} {
+        error "post script failed: $output"
+    }
+    set post_gain [printed $output gain_db]
+    set params [dict get [corner_conditions tt] params]
+    set post_im3 [::fft::im3_db [::fft::tones [::fft::read_window [file join $run window2.dat]] \
+        [dict get $params f_lo] [dict get $params f_rf] [dict get $params f_step]]]
+
+    list [expr {abs($post_gain - $reference_gain) <= 0.5}] [expr {abs($post_im3 - $reference_im3) <= 1.5}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Supply bench on linear stand-ins
+# ----------------------------------------------------------------------------
+# With the stand-in cells every figure follows from Ohm's law: 0.5 mA in
+# 2 kohm and 10 uA into IREF at 1 V, IREF at 1 V less 30 kohm times 10 uA,
+# and a mirror output of 1.2 times IREF plus (1 V - 0.55 V) / 100 kohm.
+proc bench_ratio {} {
+    set text [read_text [file join $::project benches supply.sp]]
+    if {![regexp -line {^\.param\s+mirror_ratio\s*=\s*([0-9.eE+-]+)\s*$} $text -> ratio]} {
+        error "benches/supply.sp writes no literal mirror_ratio"
+    }
+    return $ratio
+}
+
+test second-2 {the supply bench's mirror ratio is the committed design's} -body {
+    set sandbox [interp create -safe]
+    try {
+        interp invokehidden $sandbox source [file join $::project design mixer.tcl]
+        set design [expr {double([$sandbox eval {set mirror_out_fingers}]) / [$sandbox eval {set mirror_ref_fingers}]}]
+    } finally {
+        interp delete $sandbox
+    }
+    expr {abs([bench_ratio] - $design) < 1e-9}
+} -result 1
+
+test second-3 {supply figures match Ohm's law on stand-in cells} -body {
+    set run [file join $folder supply]
+    set conditions [corner_conditions tt]
+    set log [ngspice_run $run [plain_deck [file join $::project benches supply.sp] \
+        [list [file join $::cases supply_stubs.spice]] $includes $conditions]]
+    if {[ngspice_errors $log]} {
+        error "ngspice failed, see [file join $run run.log]"
+    }
+    set vdd [dict get $conditions vdd]
+    set iref [dict get $conditions params iref]
+    set idd [expr {1e3 * ($vdd / 2e3 + $iref)}]
+    set output [expr {1.2 * $iref + ($vdd - 0.55) / 100e3}]
+    set expected [dict create \
+        idd_standby_ma  $idd \
+        idd_ma          $idd \
+        v_iref          [expr {$vdd - 30e3 * $iref}] \
+        ibias_error_pct [expr {100 * ($output / ([bench_ratio] * $iref) - 1)}]]
+    set results {}
+    dict for {name value} $expected {
+        lappend results $name [expr {abs([printed $log $name] - $value) <= 1e-3 * abs($value)}]
+    }
+    set results
+} -result {idd_standby_ma 1 idd_ma 1 v_iref 1 ibias_error_pct 1}
+
+# ----------------------------------------------------------------------------
+# Missing and garbled well sizes
+# ----------------------------------------------------------------------------
+
+test second-4 {a missing well file stops the twotone deck} -body {
+    set run [file join $folder no_wells]
+    set missing [dict replace $includes build/layout/wells.spice [file join $folder none.spice]]
+    set log [ngspice_run $run [plain_deck [file join $::project benches twotone.sp] $cells $missing [corner_conditions tt]]]
+    list [expr {[ngspice_errors $log] > 0}] [file exists [file join $run window1.dat]]
+} -result {1 0}
+
+test second-5 {a well file without the LON well stops the twotone deck} -body {
+    set run [file join $folder half_wells]
+    file mkdir $run
+    set wells [write_text [file join $run wells.spice] ".param lop_well_area=200 lop_well_perim=60\n"]
+    set garbled [dict replace $includes build/layout/wells.spice $wells]
+    set log [ngspice_run $run [plain_deck [file join $::project benches twotone.sp] $cells $garbled [corner_conditions tt]]]
+    list [expr {[ngspice_errors $log] > 0}] [file exists [file join $run window1.dat]]
+} -result {1 0}
+
+test second-6 {an unknown corner fails rather than running with no parameters} -body {
+    list [catch {corner_conditions no_such_corner} message] $message
+} -result {1 {no corner no_such_corner in signoff/mixer.limits.toml}}
+
+file delete -force $folder
+cleanupTests

@@ -1,0 +1,44 @@
+# finebias
+
+finebias sizes a low-power bulk-driven single-balanced downconversion mixer and the current-mirror bias that sets its gate voltage, on the SKY130 PDK, and carries the block through layout and sign-off. The mixer takes a 1.4 GHz RF input on the shared gate of two nfets (sky130_fd_pr__nfet_01v8), each in an isolated p-well inside its own deep n-well, and a 1.39 GHz LO on the two p-wells, giving a 10 MHz differential IF from a 1.0 V supply. The tool is written in Tcl and drives ngspice in batch. Layouts are drawn by Magic Tcl scripts.
+
+## 1. Quick start
+
+On a fresh machine, from the repository root:
+
+| command | what it does |
+|---------|--------------|
+| `make` | emits the netlists from design/mixer.tcl, draws the layouts and runs the sign-off |
+| `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
+
+The unit tests end with a line `N passed, N failed`. The sign-off is `signoff run signoff/mixer.toml`, and its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which states what is still unmet and why.
+
+## 2. Tools
+
+The flow needs the tools below on PATH. The PDK is found through $PDK_ROOT (sky130A).
+
+| tool | used for |
+|------|----------|
+| tclsh 8.6 with tcllib | the finebias tool, bench post-processing and unit tests |
+| ngspice 45 | every simulation, one thread per run |
+| Magic 8.3 | layout scripts, extraction and DRC |
+| netgen | LVS, run by the sign-off |
+| KLayout | the PDK's DRC deck, run by the sign-off |
+| signoff | the project's sign-off command (drc, lvs, pex and the specification over corners) |
+| GNU make | the build |
+
+## 3. Layout of the repository
+
+The table below lists where each part lives.
+
+| path | contents |
+|------|----------|
+| bin/finebias | command line (`finebias emit`) |
+| finebias/ | Tcl sources of the tool |
+| design/ | ranges.tcl (fixed choices) and mixer.tcl (chosen sizes) |
+| cells/ | emitted SPICE netlists of mixer and mixer_bias |
+| layout/ | Magic Tcl scripts that draw both cells |
+| benches/ | ngspice testbenches and their Tcl post-processing |
+| signoff/ | sign-off configuration, the locked specification and the pending list |
+| docs/ | review table, CI budget and design notes |
+| tests/ | tcltest files, cases, fixtures and planted faults |
