@@ -10,9 +10,11 @@ set ::project [file dirname [file dirname [file normalize [info script]]]]
 set ::cases [file join $::project tests cases]
 set ::fixtures [file join $::project tests fixtures]
 
-# A scratch folder for one test file, removed at the end.
+# A scratch folder for one test file, removed at the end.  It lies outside
+# the checkout, so a run that stops early leaves nothing to commit.
 proc scratch {name} {
-    set folder [file join [::tcltest::temporaryDirectory] finebias-$name-[pid]]
+    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $base finebias-$name-[pid]]
     file delete -force $folder
     file mkdir $folder
     return $folder
