@@ -12,7 +12,7 @@ mixer supply testbench
 * ----------------------------------------------------------------------------
 * The mirror ratio is written here as a number, not read from the design, so
 * a wrong finger count in the design shows up as a bias current error.
-.param mirror_ratio = 1.0
+.param mirror_ratio = 1.5
 
 * ----------------------------------------------------------------------------
 * Timing and levels

@@ -3,14 +3,14 @@
 # ============================================================================
 
 # mixer pair M1, M2 and the replica MB, nfet_01v8 fingers of finger_width
-set pair_fingers         20
+set pair_fingers         14
 set pair_length          0.35
 set replica_fingers      1
 
 # bias mirror, pfet_01v8_lvt fingers of mirror_finger_width
 set mirror_length        2.0
 set mirror_ref_fingers   8
-set mirror_out_fingers   8
+set mirror_out_fingers   12
 
 # res_high_po resistors, width and body length in um
 set load_width           1.41

@@ -32,3 +32,18 @@ proc run_program {args} {
     }
     return [list $status $output]
 }
+
+# ngspice start-up file
+# Each ngspice run of the tests takes one thread and ignores any start-up
+# file in HOME.
+set ::env(OMP_NUM_THREADS) 1
+set ::spice_init [scratch spiceinit]
+set channel [open [file join $::spice_init .spiceinit] w]
+puts $channel "set num_threads=1"
+close $channel
+unset channel
+set ::env(SPICE_USERINIT_DIR) $::spice_init
+
+proc ::tcltest::cleanupTestsHook {} {
+    file delete -force $::spice_init
+}
