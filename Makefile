@@ -2,7 +2,9 @@
 # Makefile    finebias build, tests and sign-off
 # ============================================================================
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it names the folder that holds sky130A)
+endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
