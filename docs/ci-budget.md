@@ -1,0 +1,37 @@
+# CI budget
+
+## 1. Measured runs
+
+CI must end within 60 minutes on a 2-core machine. The times below were taken on this machine with the sign-off's own decks, on the netlists that Magic extracts with wiring capacitance (parasitics "c"), one ngspice thread per run.
+
+| run | netlist | time |
+|-----|---------|------|
+| twotone at tt, both RF levels (3.0 us of transient at a 30.5 ps maximum step) | extracted | 43.0 s of ngspice and 1.7 s of post script |
+| twotone at tt, the same deck | schematic | 6.1 s |
+| supply at tt | extracted | 12.7 s |
+| drc, lvs and pex of both cells | layout | 16 s |
+| unit tests (`taskset -c 0,1 tclsh tests/all.tcl`) | | 69 s |
+
+The extracted two-tone time is the deck of `signoff run signoff/mixer.toml` rerun alone with `taskset -c 5 ngspice -b run.sp` from its run folder (build/signoff/mixer/spec/twotone/tt).
+
+## 2. Runs per CI pass
+
+The table below counts the simulations of one CI pass as the plan lays them out, with the items that exist now and those still to come.
+
+| item | runs per CI pass | state |
+|------|------------------|-------|
+| twotone, both levels in one run, 11 corners | 11 | built |
+| gain_0v6, 11 corners (twotone at 0.6 V) | 11 | built |
+| supply, 11 corners | 11 | built |
+| iref_compliance_0v6, 11 corners (supply at 0.6 V) | 11 | built |
+| mismatch, 30 samples at 3 temperatures, short transient | 90 | not built |
+| noise, 4 us record, 11 corners | 11 | not built |
+| fault mirror_half_width: gain (twotone) and bias_current (supply) | 22 | built |
+| fault LO bulk open: gain (twotone) | 11 | not planted |
+| fault dropped 1/2: gain_prediction (twotone) | 11 | not planted |
+
+## 3. Whole run
+
+`.ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, passed in 1152 s (19.2 minutes). The sign-off's spec check took 646 s and its faults check 432 s, and the build, unit tests, drc, lvs and pex took the rest.
+
+The items still to come add about 33 twotone runs (25 minutes of one core), 90 short mismatch transients and 11 noise records. At the measured rates the two-tone part fits in about 12 more minutes on two cores, which leaves roughly 25 minutes for the mismatch and noise benches together.
