@@ -1,12 +1,8 @@
 # ============================================================================
 # build.tcl    draws mixer_bias and mixer from the design files
 # ============================================================================
-#
-# Run by `make layout` as
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
-# from the project root.  Reads design/mixer.tcl and design/ranges.tcl and
-# writes build/gds/{mixer_bias,mixer}.gds, build/mag/*.mag and
-# build/layout/wells.spice.  Exits 1 on any failure.
+
+# Magic keeps running after a script error, so every failure leaves by exit 1.
 
 set ::layout_root [file dirname [file dirname [file normalize [info script]]]]
 

@@ -40,5 +40,6 @@ The table below lists where each part lives.
 | layout/ | Magic Tcl scripts that draw both cells |
 | benches/ | ngspice testbenches and their Tcl post-processing |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
-| docs/ | review table, CI budget and design notes |
+| docs/ | design notes (design.md), review table (review.md) and CI budget (ci-budget.md) |
+| doc/ | cases from the second review of the plan (design_review.rst) |
 | tests/ | tcltest files, cases, fixtures and planted faults |
