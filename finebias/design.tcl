@@ -29,9 +29,12 @@ namespace eval ::finebias::design {
         mirror_finger_width size
         pair_lengths        list
         mirror_lengths      list
+        diffusion_strip     size
         vgs_range           list
         vds_range           list
         vbs_range           list
+        window_points       count
+        window_steps        list
         source_ohms         size
         couple_farads       size
         rf_pin_ohms         size

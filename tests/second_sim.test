@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::project benches fft_lib.tcl]
+source [file join $::project finebias limits.tcl]
 
 set folder [scratch second_sim]
 set ::env(OMP_NUM_THREADS) 1
@@ -28,32 +29,7 @@ proc write_text {path text} {
 
 # Supply, temperature, process and parameters of one corner of the limits.
 proc corner_conditions {name} {
-    set text [read_text [file join $::project signoff mixer.limits.toml]]
-    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
-        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> found] || $found ne $name} {
-            continue
-        }
-        set conditions [dict create]
-        foreach key {process vdd temp} {
-            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
-                error "corner $name has no $key"
-            }
-            dict set conditions $key $value
-        }
-        if {![regexp -line {^params\s*=\s*\{(.*)\}} $block -> pairs]} {
-            error "corner $name has no params"
-        }
-        set params [dict create]
-        foreach pair [split $pairs ,] {
-            if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $pair -> key value]} {
-                error "corner $name: cannot read '$pair'"
-            }
-            dict set params $key $value
-        }
-        dict set conditions params $params
-        return $conditions
-    }
-    error "no corner $name in signoff/mixer.limits.toml"
+    return [::finebias::limits::corner $name]
 }
 
 # A bench as a plain ngspice deck: kit library, temperature and cells ahead
