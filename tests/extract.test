@@ -287,23 +287,31 @@ catch {set second [reference $bias $delta]} second_error
 test extract-7 {K1 terms agree with ngspice's gm, gmbs and gds within 0.5 %} -body {
     set row [table_row $table {*}$bias]
     set results {}
+    set words {}
     foreach {column name} {K1_gm gm K1_gmb gmbs K1_gds gds} {
-        lappend results $column [expr {[relative [dict get $row $column] [dict get $second $name]] < 0.005}]
+        set error [relative [dict get $row $column] [dict get $second $name]]
+        lappend results $column [expr {$error < 0.005}]
+        lappend words "$column [format %.3f [expr {100 * $error}]] %"
     }
+    puts "extract-7: [join $words {, }] from @m\[gm\], \[gmbs\] and \[gds\]"
     set results
 } -result {K1_gm 1 K1_gmb 1 K1_gds 1}
 
 test extract-8 {K2_gm agrees with a central difference of gm within 1 %} -body {
     set row [table_row $table {*}$bias]
     set difference [expr {([dict get $second gm_high] - [dict get $second gm_low]) / (4 * $delta)}]
-    expr {[relative [dict get $row K2_gm] $difference] < 0.01}
+    set error [relative [dict get $row K2_gm] $difference]
+    puts "extract-8: K2_gm [dict get $row K2_gm], difference of gm [format %.9g $difference], [format %.3f [expr {100 * $error}]] %"
+    expr {$error < 0.01}
 } -result 1
 
 test extract-9 {gate and body capacitance agree with an .ac run within 1 %} -body {
     set row [table_row $table {*}$bias]
     dict with row {}
-    list [expr {[relative [expr {$cgs + $cgd + $cgb}] [dict get $second gate_farads]] < 0.01}] \
-        [expr {[relative [expr {$cgb + $cdb + $csb}] [dict get $second body_farads]] < 0.01}]
+    set gate [relative [expr {$cgs + $cgd + $cgb}] [dict get $second gate_farads]]
+    set body [relative [expr {$cgb + $cdb + $csb}] [dict get $second body_farads]]
+    puts "extract-9: gate [format %.3f [expr {100 * $gate}]] %, body [format %.3f [expr {100 * $body}]] %"
+    list [expr {$gate < 0.01}] [expr {$body < 0.01}]
 } -result {1 1}
 
 # ----------------------------------------------------------------------------

@@ -8,8 +8,9 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---------|--------------|
-| `make` | emits the netlists from design/mixer.tcl, draws the layouts and runs the sign-off |
+| `make` | emits the netlists from design/mixer.tcl, draws the layouts, extracts the coefficient tables and runs the sign-off |
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
+| `make coeffs` | extracts the coefficient table of every corner into build/coeffs, in parallel |
 
 The unit tests end with a line `N passed, N failed`. The sign-off is `signoff run signoff/mixer.toml`, and its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which states what is still unmet and why.
 
@@ -33,7 +34,7 @@ The table below lists where each part lives.
 
 | path | contents |
 |------|----------|
-| bin/finebias | command line (`finebias emit`) |
+| bin/finebias | command line (`finebias emit`, `finebias extract CORNER`) |
 | finebias/ | Tcl sources of the tool |
 | design/ | ranges.tcl (fixed choices) and mixer.tcl (chosen sizes) |
 | cells/ | emitted SPICE netlists of mixer and mixer_bias |

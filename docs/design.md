@@ -60,3 +60,35 @@ Magic does not extract the p-well to deep n-well junction, so each testbench add
 ### 4.5 RF pin
 
 The RF pin reaches only the bottom plate of CIN, so it has no DC path on chip. The testbenches hold it with a 1 Gohm resistor to ground for the operating point.
+
+### 4.6 Coefficient tables
+
+`finebias extract CORNER` writes build/coeffs/CORNER.tsv, the small-signal description of one pair finger at one corner that the Volterra engine and the sizer will read. One ngspice run loads the kit library once and sweeps one sky130_fd_pr__nfet_01v8 finger at finger_width, L from pair_length and nf = 1. Each finger is given half of the 0.29 um diffusion strip on either side, which is what Magic extracts for the inner fingers of the pair (ad = as = 1.45 um^2 and pd = ps = 10.29 um at 10 um). The tolerances are reltol 1e-6, abstol 1e-15 and vntol 1e-12. `make coeffs` runs the 11 corners in parallel and is part of `make build`.
+
+Each table row holds the bias (vgs, vbs, vds), the drain current, the 34 coefficients of orders one to four and five capacitances. The coefficient of vgs^j vbs^k vds^l is the partial derivative divided by j! k! l!, as in Section 4.2 of the thesis, and is named by its order and its variables (K2_gm for j = 2, K3_2gm_gmb for j = 2 and k = 1, K4_gm_gmb_2gds for j = k = 1 and l = 2). The first line names the corner, temperature, model file and finger geometry.
+
+The grid and the fitting window are set in design/ranges.tcl and are listed below.
+
+| axis | grid | window step |
+|------|------|-------------|
+| vgs | 0.40 to 0.80 V in 0.02 V | 5 mV |
+| vbs | -0.40 to 0.40 V in 0.05 V | 10 mV |
+| vds | 0.10 to 1.00 V in 0.10 V | 5 mV |
+
+At each of the 3570 points a sixth-order polynomial is fitted by least squares to 7 x 7 x 7 samples around the point, and its terms of orders one to four are kept. A window of 5 samples along an axis cannot tell a fifth or sixth power from lower ones, so it takes 7. The window must also stay small against the exponential rates of the device. With the exponential device of tests/cases, a uniform step of 20 mV gave an error of 91 % in K3_2gmb_gds and 10 mV still 3.9 %. The chosen steps give at most 0.30 % (test extract-4 of `tclsh tests/extract.test`). On the kit device at tt_cold, at eight points on the edges and in the middle of the grid, halving every step changed K1_gm to K3_gm by less than 0.07 % and K4_gm and K4_3gm_gmb by less than 0.2 %, except at vgs = 0.40 V, vbs = -0.40 V and vds = 1.00 V, where the finger carries 66 pA and K4_gm moved by 1.1 %. These step studies were plain ngspice and Tcl runs made while the window was chosen, and they are not kept.
+
+The capacitances include the overlap and junction parts. BSIM4 reports the intrinsic derivatives of the gate, drain and source charges apart from those, so Cgs is @m[cgso] - @m[cgs], Cgd is @m[cgdo] - @m[cgd], Cgb is @m[cgbo] - @m[cgb], Cdb is @m[capbd] - @m[cdb] and Csb is @m[capbs] - @m[csb].
+
+The table is checked against a second simulation at tt, vgs = 0.60 V, vbs = 0 and vds = 0.50 V. The results of `tclsh tests/extract.test` are listed below.
+
+| figure | reference | difference |
+|--------|-----------|------------|
+| K1_gm, K1_gmb, K1_gds | @m[gm], @m[gmbs], @m[gds] | 0.071 % each |
+| K2_gm | half the central difference of @m[gm] over +/- 5 mV | 0.24 % |
+| Cgs + Cgd + Cgb | gate capacitance of an .ac run at 1 MHz | 0.034 % |
+| Cgb + Cdb + Csb | body capacitance of the same .ac run | 0.003 % |
+| id at 10 um against 1 um | current per micron | 0.406 against 0.318 uA/um |
+
+The K1 terms are derivatives at the terminals, so they sit slightly below the intrinsic values that ngspice reports behind the source and drain resistances. The narrow finger carries 22 % less current per micron, which is why a table extracted at 1 um cannot be scaled to the pair.
+
+`taskset -c 0,1 make coeffs` took 122 s for the 11 corners, about 20 s a corner, of which loading the kit library takes 6 s.
