@@ -452,8 +452,9 @@ proc ::finebias::extract::header {settings} {
         lappend words "$key=[number [dict get $geometry $key]]"
     }
     lappend words "strip=[number [dict get $settings strip]]" \
+        "(half of a shared diffusion strip on either side of the finger, as the layout draws it)" \
         "window=[expr {2 * [dict get $settings half] + 1}]" \
-        "steps=[join [dict get $settings steps] ,]" "order=$order"
+        "steps=[join [dict get $settings steps] ,]" "order=$order" "units=V,A,A/V^n,F"
     set columns [list vgs vbs vds id]
     foreach term [::finebias::fit::terms] { lappend columns [::finebias::fit::name $term] }
     if {[dict get $settings probe] ne ""} { lappend columns {*}$capacitances }
