@@ -412,7 +412,13 @@ test extract-22 {sweeps that disagree by 2 ppm on the centre current fail, by 0.
     list [lindex [faulty current_off tt "" 2e-6] 0] [lindex [faulty current_off tt "" 5e-7] 0]
 } -result {1 0}
 
-test extract-23 {window settings just past their limits fail before ngspice starts} -body {
+test extract-23 {a drain current of 1.5 A fails and one of 0.5 A passes} -body {
+    set high [faulty current_value tt "" 1.5]
+    list [lindex $high 0] [string match "*: sweep.dat line 101: drain current 1.5 A is out of range" [lindex $high 1]] \
+        [lindex [faulty current_value tt "" 0.5] 0]
+} -result {1 1 0}
+
+test extract-24 {window settings just past their limits fail before ngspice starts} -body {
     set results {}
     foreach {name settings} {
         even     {window_points 6}
@@ -435,7 +441,7 @@ test extract-23 {window settings just past their limits fail before ngspice star
     {1 {finebias: window_steps is '0.005 0.01', not {vgs vbs vds}} 0 0}
 } \n]
 
-test extract-24 {a missing ngspice fails and removes an older table} -body {
+test extract-25 {a missing ngspice fails and removes an older table} -body {
     set out [file join $folder faults missing.tsv]
     write_text $out "old table\n"
     set empty [file join $folder empty]
@@ -445,7 +451,7 @@ test extract-24 {a missing ngspice fails and removes an older table} -body {
     list $status [string match "finebias: ngspice did not start: *" $output] [file exists $out]
 } -result {1 1 0}
 
-test extract-25 {a missing corner name is a usage error} -body {
+test extract-26 {a missing corner name is a usage error} -body {
     lassign [run_program tclsh $finebias extract --out [file join $folder none.tsv]] status output
     list $status [string match "finebias: usage: *extract CORNER*" $output]
 } -result {1 1}

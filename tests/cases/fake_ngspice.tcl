@@ -79,6 +79,9 @@ switch -- $env(FINEBIAS_FAKE) {
         lset lines 100 [lrange [lindex $lines 100] 0 2]
         write_text sweep.dat [join $lines \n]\n
     }
+    current_value {
+        spoil sweep.dat 100 3 [list word $env(FINEBIAS_AMOUNT)]
+    }
     vgs_off {
         spoil sweep.dat 100 0 [list shift $env(FINEBIAS_AMOUNT)]
     }
