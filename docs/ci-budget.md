@@ -11,7 +11,7 @@ CI must end within 60 minutes on a 2-core machine. The times below were taken on
 | supply at tt | extracted | 12.7 s |
 | drc, lvs and pex of both cells | layout | 16 s |
 | coefficient tables, 11 corners (`taskset -c 0,1 make coeffs`) | one kit finger | 122 s |
-| unit tests (`taskset -c 0,1 tclsh tests/all.tcl`) | | 69 s |
+| unit tests (`taskset -c 0,1 tclsh tests/all.tcl`), 87 cases | | 109 s |
 
 The extracted two-tone time is the deck of `signoff run signoff/mixer.toml` rerun alone with `taskset -c 5 ngspice -b run.sp` from its run folder (build/signoff/mixer/spec/twotone/tt).
 
@@ -33,6 +33,6 @@ The table below counts the simulations of one CI pass as the plan lays them out,
 
 ## 3. Whole run
 
-`.ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, passed in 1152 s (19.2 minutes). The sign-off's spec check took 646 s and its faults check 432 s, and the build, unit tests, drc, lvs and pex took the rest. The coefficient tables were added to the build after that run, and take the 122 s of section 1.
+`.ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, passed in 1152 s (19.2 minutes). The sign-off's spec check took 646 s and its faults check 432 s, and the build, unit tests, drc, lvs and pex took the rest. The coefficient tables were added to the build after that run. At commit abd18fa, with the tables in the build, the same run passed in 1307 s (21.8 minutes), of which the spec check took 632 s and the faults check 466 s.
 
 The items still to come add about 33 twotone runs (25 minutes of one core), 90 short mismatch transients and 11 noise records. At the measured rates the two-tone part fits in about 12 more minutes on two cores, which leaves roughly 25 minutes for the mismatch and noise benches together.
