@@ -23,9 +23,8 @@ proc ::finebias::emit::resistor_model {key width} {
 
 # Diffusion areas and perimeters of a multi-finger device, with the drain on
 # the inner strips, as Magic's generator draws it.
-proc ::finebias::emit::diffusion {width fingers} {
+proc ::finebias::emit::diffusion {width fingers strip} {
     set each [expr {double($width) / $fingers}]
-    set strip 0.29
     set drains [expr {($fingers + 1) / 2}]
     set sources [expr {($fingers + 2) / 2}]
     return [format "ad=%s as=%s pd=%s ps=%s" \
@@ -35,8 +34,8 @@ proc ::finebias::emit::diffusion {width fingers} {
         [number [expr {2 * $sources * ($each + $strip)}]]]
 }
 
-proc ::finebias::emit::mos {name drain gate source body model width length fingers} {
-    return "$name $drain $gate $source $body $model W=[number $width] L=[number $length] nf=$fingers [diffusion $width $fingers]"
+proc ::finebias::emit::mos {name drain gate source body model width length fingers strip} {
+    return "$name $drain $gate $source $body $model W=[number $width] L=[number $length] nf=$fingers [diffusion $width $fingers $strip]"
 }
 
 proc ::finebias::emit::header {cell words} {
@@ -51,11 +50,12 @@ proc ::finebias::emit::header {cell words} {
 proc ::finebias::emit::bias_text {sizes ranges} {
     dict with sizes {}
     set finger [dict get $ranges mirror_finger_width]
+    set strip [dict get $ranges diffusion_strip]
     set model sky130_fd_pr__pfet_01v8_lvt
     set lines [list [header mixer_bias "PMOS mirror that feeds the replica"] ""]
     lappend lines ".subckt mixer_bias VDD VSS IREF IOUT"
-    lappend lines [mos XMR IREF IREF VDD VDD $model [expr {$finger * $mirror_ref_fingers}] $mirror_length $mirror_ref_fingers]
-    lappend lines [mos XMO IOUT IREF VDD VDD $model [expr {$finger * $mirror_out_fingers}] $mirror_length $mirror_out_fingers]
+    lappend lines [mos XMR IREF IREF VDD VDD $model [expr {$finger * $mirror_ref_fingers}] $mirror_length $mirror_ref_fingers $strip]
+    lappend lines [mos XMO IOUT IREF VDD VDD $model [expr {$finger * $mirror_out_fingers}] $mirror_length $mirror_out_fingers $strip]
     lappend lines ".ends mixer_bias" ""
     return [join $lines \n]
 }
@@ -63,6 +63,7 @@ proc ::finebias::emit::bias_text {sizes ranges} {
 proc ::finebias::emit::mixer_text {sizes ranges} {
     dict with sizes {}
     set finger [dict get $ranges finger_width]
+    set strip [dict get $ranges diffusion_strip]
     set nfet sky130_fd_pr__nfet_01v8
     set load [resistor_model load_width $load_width]
     set gate_res [resistor_model gate_res_width $gate_res_width]
@@ -74,13 +75,13 @@ proc ::finebias::emit::mixer_text {sizes ranges} {
 
     lappend lines "* bias"
     lappend lines "XBIAS VDD VSS IREF VB mixer_bias"
-    lappend lines [mos XMB VB VB VSS VSS $nfet [expr {$finger * $replica_fingers}] $pair_length $replica_fingers]
+    lappend lines [mos XMB VB VB VSS VSS $nfet [expr {$finger * $replica_fingers}] $pair_length $replica_fingers $strip]
     lappend lines "XRG VB G VSS $gate_res L=[number $gate_res_length]"
     lappend lines "XCIN G RF $mim W=[number $cin_width] L=[number $cin_length]"
 
     lappend lines "* pair, each in its own p-well"
-    lappend lines [mos XM1 IFP G VSS LOP $nfet [expr {$finger * $pair_fingers}] $pair_length $pair_fingers]
-    lappend lines [mos XM2 IFN G VSS LON $nfet [expr {$finger * $pair_fingers}] $pair_length $pair_fingers]
+    lappend lines [mos XM1 IFP G VSS LOP $nfet [expr {$finger * $pair_fingers}] $pair_length $pair_fingers $strip]
+    lappend lines [mos XM2 IFN G VSS LON $nfet [expr {$finger * $pair_fingers}] $pair_length $pair_fingers $strip]
     lappend lines "XRW1 LOP VSS VSS $well_res L=[number $well_res_length]"
     lappend lines "XRW2 LON VSS VSS $well_res L=[number $well_res_length]"
 
