@@ -8,7 +8,8 @@ endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build emit layout coeffs test check signoff clean
+.PHONY: all build emit layout coeffs test check signoff clean studies \
+        study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps
 
 all: build signoff
 
@@ -63,6 +64,62 @@ check: build
 
 signoff:
 	signoff run signoff/mixer.toml
+
+# ----------------------------------------------------------------------------
+# Studies outside CI
+# ----------------------------------------------------------------------------
+# Each study simulates schematic variants of the committed design, written
+# by studies/variant.tcl, and keeps what it printed in build/studies/NAME.txt.
+# signoff sim exits 1 while any row of the bench is unmeasured, so a run
+# counts as good when every corner printed its bench line.
+VARIANT   := tclsh studies/variant.tcl
+STUDY_SIM := signoff sim studies/variant.toml --schematic --at vdd=1.0 -j $(JOBS)
+
+# $(call study_sim,ARGUMENTS,REPORT,BENCH,CORNERS)
+define study_sim
+$(STUDY_SIM) $(1) > $(2).part || true
+test "$$(grep -c '^$(3) [a-z_]* vdd=1.0: ' $(2).part)" -eq $(4) || { cat $(2).part; echo "study: $(3) printed no line at some of $(4) corners" >&2; exit 1; }
+cat $(2).part >> $(2)
+rm $(2).part
+endef
+
+studies: study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps
+
+study-pair-length: emit layout
+	$(VARIANT) committed
+	$(VARIANT) pair_0p15 pair_length 0.15
+	rm -f build/studies/pair_length.txt
+	$(call study_sim,twotone --out build/studies/runs/pair_0p35,build/studies/pair_length.txt,twotone,11)
+	$(call study_sim,twotone -D variant=pair_0p15 --out build/studies/runs/pair_0p15,build/studies/pair_length.txt,twotone,11)
+	cat build/studies/pair_length.txt
+
+study-well-settling: emit layout
+	$(VARIANT) committed
+	$(VARIANT) well_20k well_res_length 41.4
+	rm -f build/studies/well_settling.txt
+	$(call study_sim,well_settling --out build/studies/runs/well_1k,build/studies/well_settling.txt,well_settling,11)
+	$(call study_sim,well_settling -D variant=well_20k --out build/studies/runs/well_20k,build/studies/well_settling.txt,well_settling,11)
+	cat build/studies/well_settling.txt
+
+study-iref-diode: emit
+	$(VARIANT) committed
+	rm -f build/studies/iref_diode.txt
+	$(call study_sim,iref_diode --out build/studies/runs/iref_diode,build/studies/iref_diode.txt,iref_diode,11)
+	cat build/studies/iref_diode.txt
+
+# The kit's junction card replaces benches/pw2dn.spice in a copy of the
+# twotone deck.
+study-well-junction: emit layout
+	$(VARIANT) committed
+	sed 's|$$ROOT/benches/pw2dn.spice|$$ROOT/studies/kit_junction.spice|' benches/twotone.sp > build/studies/twotone_kit_junction.sp
+	grep -q kit_junction.spice build/studies/twotone_kit_junction.sp
+	rm -f build/studies/well_junction.txt
+	$(call study_sim,twotone --out build/studies/runs/pw2dn,build/studies/well_junction.txt,twotone,11)
+	$(call study_sim,twotone_kit_junction --out build/studies/runs/kit_junction,build/studies/well_junction.txt,twotone_kit_junction,11)
+	cat build/studies/well_junction.txt
+
+study-window-steps:
+	tclsh studies/window_steps.tcl
 
 clean:
 	rm -rf build

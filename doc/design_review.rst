@@ -1,28 +1,255 @@
 =============================================
-Cases from the second review of the plan
+finebias design review
 =============================================
 
-The cases below were raised by a second reading of the plan and the
-specification. Each entry states the case as it held for this design, the
-shortest run that showed it, and what the project now does about it.
+1. Findings and their cover
+===========================
 
-1. Reference pin below ground
-=============================
+Every finding raised against the plan and the block is kept in the table
+below. DR-1 to DR-14 come from the first round of the design review of the
+plan and DR-15 to DR-19 from its second round, case 1 comes from the second
+review of the plan and the specification (section 2), and RV-1 to RV-3 come
+from the review of the first block. The first round graded its findings by
+kind only (ordinary operation, limits, budgets), so the severities of DR-1 to
+DR-14 and of case 1 were set by the project: H where a row, a fault or the CI
+budget would be lost, M where a figure would be wrong or a check weaker.
+
+Rows are judged by ``signoff run signoff/mixer.toml`` and unit tests are run
+by ``tclsh tests/all.tcl``. A finding whose cover is not built yet names the
+row of ``signoff/pending`` that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 6 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - DR-1
+     - At -6 dBm the LO swings the bulk by about 0.3 V, where the joint
+       fourth-order series in RF and LO does not converge: +1.6 dB of gain
+       error at tt 27 C and -8.3 dB of IM3 error at tt 85 C in the review's
+       single-device check.
+     - H
+     - The coefficient table has a VBS axis from -0.40 to +0.40 V
+       (``vbs_range`` of design/ranges.tcl). The engine's pumped mode takes
+       the LO exactly over its cycle and keeps RF orders one to four.
+     - VBS axis: extract-6. Pumped mode and its 0.3 V LO case:
+       ``finebias:step:volterra``, ``mixer:spec:gain_prediction``,
+       ``mixer:spec:im3_prediction``.
+   * - DR-2
+     - The mirror output device at half width halves the bias, the block
+       falls to about 0.4 mA and still meets the 0.8 mA ceiling of row
+       current. The mirror row takes sigma about the mean and cannot see it.
+     - H
+     - Row bias_current holds the mirror output within 10 % of k times IREF
+       at every corner, and the fault is entered against gain and
+       bias_current.
+     - Faults mirror_half_width_gain and mirror_half_width_bias in
+       ``signoff run``; test second-2.
+   * - DR-3
+     - 30 samples of a 200 um pair at L = 0.15 um with ideal 1.5 kohm loads
+       gave an offset sigma of 7.8 mV, so 24 mV at 3 sigma before load
+       mismatch.
+     - H
+     - The sizer adds pair and load offset from the kit's mismatch
+       parameters to its margin, and row offset judges the block.
+     - ``finebias:step:sizer``, ``mixer:spec:offset``.
+   * - DR-4
+     - Weak-inversion mismatch grows in the cold, so a mirror at 0.95 % at
+       27 C is about 1.2 % at -40 C, and a run at the typical corner alone
+       would not show it.
+     - M
+     - Rows mirror and offset carry ``at = {temp = [-40, 27, 85]}`` in the
+       locked limits.
+     - ``mixer:spec:mirror``, ``mixer:spec:offset`` (mismatch bench not
+       built).
+   * - DR-5
+     - Current per micron at VGS = 0.6 V is 0.25 uA/um at W = 1 um and
+       0.66 uA/um at 10 um, so a 1 um table scaled to 200 um predicts 2.6
+       times too little current.
+     - H
+     - ``finebias extract`` simulates one finger at ``finger_width`` with
+       half a diffusion strip on each side, the AS, AD, PS and PD that Magic
+       extracts, and scales by finger count only.
+     - extract-10, extract-11.
+   * - DR-6
+     - A half circuit with twice the RF source impedance at every frequency
+       puts about 15 mV of LO on the shared gate and adds 0.5 to 1 dB of
+       gain that the circuit does not have.
+     - M
+     - The half circuit holds the gate at zero for odd-LO frequencies and
+       sees twice the source impedance for even ones.
+     - ``finebias:step:volterra`` (the .ac run of the full two-device
+       circuit comes with the engine).
+   * - DR-7
+     - The sizer rewrote the file that the extractor read, a CI rebuild
+       overwrote the half-width patch, and a modest sweep overran the build
+       step.
+     - H
+     - design/ranges.tcl holds the fixed choices and design/mixer.tcl the
+       sizes. CI emits from the committed file, and the fault build is
+       ``bin/finebias emit && make layout``.
+     - emit-1 to emit-8, the two mirror_half_width faults. Sizer outside
+       CI: ``finebias:step:sizer``.
+   * - DR-8
+     - The IM3 mixing coefficient is +3.4e-3 A/V^3 at tt 27 C and -7.6e-4
+       A/V^3 at tt 85 C at VGS = 0.65 V, so it crosses zero between corners,
+       and near the null the IM3 slope rises to 3.3 and beyond.
+     - H
+     - The pair runs at 1.5 uA/um (design notes, section 4.1), which keeps
+       every corner on one side of the null. The sizer's 6 dB null margin
+       comes with the sizer.
+     - Rows if_slope and im3_slope at all 11 corners on the extracted
+       netlists. Sizer: ``finebias:step:sizer``.
+   * - DR-9
+     - About 170 extracted transients of 86 to 138 s each could not finish
+       within 120 minutes on two cores.
+     - H
+     - Maximum step equal to the 2^15-point grid, settling from the slowest
+       bias time constant, and both RF levels in one run.
+     - emit-9, emit-10, and the timed ``.ci/run`` of the CI budget (section 3).
+   * - DR-10
+     - A 19 us noise record at 11 corners is about 3.9 CPU-hours, and saving
+       every vector is about 15 GB a run.
+     - M
+     - One 4 us record in CI with pooled bins, saving IFP and IFN only.
+     - ``finebias:bench:noise``.
+   * - DR-11
+     - Coefficients were extracted 33 times in one CI pass.
+     - M
+     - ``make coeffs`` extracts each corner once into build/coeffs with one
+       ngspice run and one folded pseudo-inverse.
+     - extract-2, extract-6. Benches and fault copies reading the tables:
+       ``finebias:step:volterra``.
+   * - DR-12
+     - ngspice's ``fourier`` on its default 200-point grid put the 1.39 GHz
+       LO onto the 10 MHz bin.
+     - H
+     - Single-bin DFTs on a coherent window of 2^15 points, and any other
+       window is refused.
+     - fft-1, fft-2, fft-4 to fft-8, second-1.
+   * - DR-13
+     - The printed Y matrix has C_gs + C_db on the drain diagonal where the
+       nodal equation gives C_gd + C_db, omits C_gb from the gate sum, and
+       carries a sign slip in the LO source term.
+     - M
+     - The engine derives the matrix from the nodal equations (4-5) to (4-7)
+       and is checked against an .ac run.
+     - ``finebias:step:volterra``.
+   * - DR-14
+     - The sign-off command fails a figure that meets a lone maximum only by
+       being negative.
+     - M
+     - Offset, bias-current error and both prediction errors carry a lower
+       and an upper limit in the locked limits, and ibias_error_pct is
+       printed signed.
+     - iip3-8, iip3-9, row bias_current.
+   * - DR-15
+     - Halving the mirror output lowered the worst gain from 12.15 to 9.64 dB
+       at ss_hot, so the gain entry of the fault is caught by 0.36 dB at 4 of
+       11 corners, and a re-sized block above about 12.6 dB would let it
+       pass. An LO opened to one well only costs about 2.5 dB.
+     - H
+     - The LO bulk fault opens LOP at the pin, before it splits. The design
+       is never weakened for the mirror fault: a gain entry that passes goes
+       on the pending list as a miss, and bias_current stays the row that
+       catches it.
+     - Fault mirror_half_width_bias. ``finebias:fault:lo_bulk_open``,
+       ``finebias:step:sizer``.
+   * - DR-16
+     - The supply bench holds the mirror ratio as a literal 1.5. A sizer
+       that picks 8 to 10 (k = 1.25) would read -16.7 % on bias_current on a
+       correct block.
+     - H
+     - design/mixer.tcl will hold the intended ratio as bias_ratio, emitted
+       into the bench parameters, while the fault patch changes only
+       ``mirror_out_fingers``.
+     - Today: second-2 holds the literal to the committed finger counts.
+       bias_ratio: ``finebias:step:sizer``.
+   * - DR-17
+     - A window of 0.67 to 1.5 passes a lost square root of two, and an
+       estimate at -40 C held against a Monte Carlo at 27 C is already off by
+       about 1.29.
+     - M
+     - The Pelgrom estimates are held against the 300-sample Monte Carlo at
+       the same temperature within 25 %.
+     - ``finebias:step:sizer``, ``mixer:spec:mirror``.
+   * - DR-18
+     - At 15 fingers the halves are 8 and 7, and the centroids of A B B A
+       lie about 1 um apart, past the 0.5 um row.
+     - M
+     - The sizer's grid holds even pair finger counts only (the committed
+       pair has 14).
+     - ``finebias:step:sizer``, ``finebias:check:layout_rules``.
+   * - DR-19
+     - The layout rule check is Python in a Tcl tool and adds an interpreter
+       that CI must have.
+     - M
+     - Kept as KLayout Python run by $PYTHON_EXE, because region booleans
+       and interactions are what it needs. A missing interpreter or klayout
+       module fails the check with a message.
+     - ``finebias:check:layout_rules``.
+   * - case 1
+     - The reference device is a pfet diode from VDD, so the IREF pin sits
+       at VDD minus VSG. A standard pfet_01v8 diode of 4 um by 4 um puts the
+       pin at -0.63 V at ss_cold and -0.65 V at sf_cold (section 2).
+     - M
+     - The mirror uses pfet_01v8_lvt, and the project's row iref_compliance
+       holds the pin at 0.15 V or more at every corner.
+     - Row iref_compliance at all 11 corners; ``make study-iref-diode``.
+       At 0.6 V: ``finebias:stretch:iref_compliance_0v6``.
+   * - RV-1
+     - Resistor and capacitor corners are never simulated. A low
+       res_high_po corner lowers RL and the gain.
+     - M
+     - The crossing runs outside CI take the resistor and capacitor
+       corners.
+     - ``finebias:study:crossings``.
+   * - RV-2
+     - Wire resistance is not extracted (parasitics "c"), while the LO
+       reaches each p-well through its tap ring and wiring.
+     - H
+     - The matching layout signs off with parasitics "rc".
+     - config-1, a listed miss: ``finebias:miss:wire_resistance``.
+   * - RV-3
+     - A pair device's deep n-well ring left without its via to VDD passed
+       drc, lvs and every row, because nothing extracts the floating well and
+       the benches tie both well junctions to VDD.
+     - H
+     - The layout rule check must find each n-well ring joined to VDD.
+     - ``finebias:survivor:dnw_floating``, ``finebias:check:layout_rules``.
+
+2. Reference pin below ground (case 1)
+======================================
 
 IREF is drawn out of the pin, and the reference device of ``mixer_bias`` is a
 pfet diode from VDD, so the pin sits at VDD minus VSG. An ideal bench source
 keeps drawing 10 uA whatever that voltage is, while a real current sink needs
-some headroom above VSS. With the kit's standard ``pfet_01v8`` the case held:
-a W = 4 um, L = 4 um diode at 10 uA put the pin at -0.63 V at ss and -0.65 V
-at sf, both at -40 C, in plain ngspice operating points of the diode alone
-that were run while sizing and are not kept.
+some headroom above VSS.
+
+``make study-iref-diode`` runs an operating point of a standard
+``pfet_01v8`` diode of W = 4 um and L = 4 um at 10 uA beside the committed
+``mixer_bias`` on the schematic at every corner at 1.0 V. The table below
+gives the pin voltage of both at the three coldest corners, where VSG is
+largest.
+
+==========  ==================  ========================
+corner      pfet_01v8, 4 by 4   mixer_bias (lvt), V
+==========  ==================  ========================
+ss_cold     -0.626              0.254
+sf_cold     -0.653              0.201
+tt_cold     -0.612              0.336
+==========  ==================  ========================
 
 The mirror therefore uses ``pfet_01v8_lvt``, eight 10 um fingers at L = 2 um
 for the reference. The supply testbench prints the pin voltage as ``v_iref``
 (its mean over the LO window), and the project's own row ``iref_compliance``
-holds it at 0.15 V or more at every corner. On the extracted netlists in
-``signoff run signoff/mixer.toml`` the pin stays at 0.20 V or above, the
-lowest at sf_cold. The row ``iref_compliance_0v6`` does the same at a 0.6 V
-supply. It is a stretch row beside ``gain_0v6``, and in the same run it
-misses at 8 of 11 corners, down to -0.20 V at sf_cold, because VSG of the lvt
-diode alone exceeds 0.6 V in the cold.
+holds it at 0.15 V or more at every corner. On the extracted netlists
+``signoff run signoff/mixer.toml -j 6`` at 4e5d083 gave 0.200 V at sf_cold,
+the lowest of the 11 corners. The stretch row ``iref_compliance_0v6`` does
+the same at a 0.6 V supply, and in the same run it missed at 8 of 11 corners,
+down to -0.200 V at sf_cold, because VSG of the lvt diode alone exceeds
+0.45 V in the cold.

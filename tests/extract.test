@@ -72,12 +72,6 @@ proc relative {found wanted} {
     return [expr {abs($found - $wanted) / abs($wanted)}]
 }
 
-proc factorial {n} {
-    set product 1
-    for {set i 2} {$i <= $n} {incr i} { set product [expr {$product * $i}] }
-    return $product
-}
-
 # A small kit grid around the bias of the second simulation.
 set small [dict create vgs_range {0.56 0.64 0.04} vbs_range {-0.10 0.10 0.10} vds_range {0.30 0.50 0.20}]
 set small_ranges [ranges_with small $small]
@@ -137,37 +131,7 @@ test extract-3 {a window of 5 points cannot carry a sixth-order fit} -body {
 # The behavioural device of tests/cases runs through the extractor's own
 # deck, ngspice run, reader and fit, with the design's window.
 
-proc device_parameters {} {
-    set text [read_text [file join $::cases exponential_nfet.spice]]
-    if {![regexp -line {^\.param\s+(.*)$} $text -> pairs]} {
-        error "exponential_nfet.spice has no .param line"
-    }
-    set found [dict create]
-    foreach pair $pairs {
-        lassign [split $pair =] key value
-        dict set found $key $value
-    }
-    return $found
-}
-
-# Coefficient of vgs^j vbs^k vds^l of the exponential device.  The factorial
-# and the order of the rates can be spoiled to show that the test sees it.
-proc closed_form {term vgs vbs vds {factorials 1} {rates {gate body drain}}} {
-    set parameters [device_parameters]
-    dict with parameters {}
-    set rate [dict create gate [expr {1.0 / $slope}] body $body drain [expr {-1.0 / $thermal}]]
-    lassign [lmap name $rates {dict get $rate $name}] gate_rate body_rate drain_rate
-    lassign $term j k l
-    set gate [expr {exp($vgs / $slope) * $gate_rate ** $j}]
-    set bulk [expr {exp($body * $vbs) * $body_rate ** $k}]
-    if {$l == 0} {
-        set drain [expr {1 - exp(-$vds / $thermal)}]
-    } else {
-        set drain [expr {-exp(-$vds / $thermal) * $drain_rate ** $l}]
-    }
-    set divisor [expr {$factorials ? [factorial $j] * [factorial $k] * [factorial $l] : 1}]
-    return [expr {$i0 * $gate * $bulk * $drain / $divisor}]
-}
+source [file join $::cases exponential_nfet.tcl]
 
 set closed_tolerance 0.02
 

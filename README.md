@@ -11,8 +11,9 @@ On a fresh machine, from the repository root:
 | `make` | emits the netlists from design/mixer.tcl, draws the layouts, extracts the coefficient tables and runs the sign-off |
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
 | `make coeffs` | extracts the coefficient table of every corner into build/coeffs, in parallel |
+| `make studies` | runs the studies that the design notes quote, outside CI |
 
-The unit tests end with a line `N passed, N failed`. The sign-off is `signoff run signoff/mixer.toml`, and its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which states what is still unmet and why.
+The unit tests end with a line `N passed, N failed`. A case listed in tests/misses is a known miss: it stays in, is reported by name, and counts as neither, and each one is a row finebias:miss:NAME on the pending list. The sign-off is `signoff run signoff/mixer.toml`, and its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which states what is still unmet and why.
 
 ## 2. Tools
 
@@ -41,6 +42,6 @@ The table below lists where each part lives.
 | layout/ | Magic Tcl scripts that draw both cells |
 | benches/ | ngspice testbenches and their Tcl post-processing |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
-| docs/ | design notes (design.md), review table (review.md) and CI budget (ci-budget.md) |
-| doc/ | cases from the second review of the plan (design_review.rst) |
-| tests/ | tcltest files, cases, fixtures and planted faults |
+| studies/ | design variants and decks of the studies outside CI |
+| doc/ | design notes (design.md), review table (design_review.rst) and CI budget (ci-budget.md) |
+| tests/ | tcltest files, cases, fixtures, planted faults and the list of known misses (misses) |

@@ -1,0 +1,132 @@
+# Mixer block design notes
+
+## 1. Circuit
+
+The block is a single-balanced mixer of two nfets M1 and M2 (sky130_fd_pr__nfet_01v8) whose gates share the RF input through the MIM capacitor CIN. Each device sits in an isolated p-well inside its own deep n-well, and the LO drives the p-well, so the body modulates the transconductance and the drains carry the IF. The gate bias comes from the replica diode MB through RG, and MB is fed by the pfet mirror of `mixer_bias` from the 10 uA reference drawn out of IREF. RW holds each p-well at VSS, and RL loads each drain. All sizes live in design/mixer.tcl and the netlists and layouts are built from it.
+
+## 2. Sizes
+
+The table below lists the committed sizes. Finger widths come from design/ranges.tcl.
+
+| device | model | size |
+|--------|-------|------|
+| M1, M2 | nfet_01v8 | 14 fingers of 10 um, L = 0.35 um |
+| MB | nfet_01v8 | 1 finger of 10 um, L = 0.35 um |
+| XMR (reference) | pfet_01v8_lvt | 8 fingers of 10 um, L = 2 um |
+| XMO (output) | pfet_01v8_lvt | 12 fingers of 10 um, L = 2 um (mirror ratio 1.5) |
+| RL | res_high_po_1p41 | L = 6.6 um, about 1.8 kohm |
+| RG | res_high_po_0p35 | L = 20 um, about 19.5 kohm |
+| RW | res_high_po_0p69 | L = 1 um, about 1.0 kohm |
+| CIN | cap_mim_m3_1 | 30 um by 30 um, about 1.8 pF |
+
+Each pair device therefore runs at 14 x 1.5 x 10 uA = 0.21 mA with the LO off, a density of 1.5 uA per um of width.
+
+## 3. Measured performance
+
+The figures below are the worst over the 11 corners of the specification, on the netlists that Magic extracts from the layout, from `signoff run signoff/mixer.toml -j 6` at commit 4e5d083 (verdict SIGNOFF OPEN, with only the rows of unbuilt parts open).
+
+| row | worst | corner | limit |
+|-----|-------|--------|-------|
+| gain | 12.15 dB | ss_hot | >= 10 dB |
+| iip3 | -1.92 dBm | ff_cold | >= -5 dBm |
+| if_slope | 0.975 to 0.986 | ff_cold, ss_hot | 0.9 to 1.1 |
+| im3_slope | 3.04 to 3.14 | ss_cold, sf_hot | 2.7 to 3.3 |
+| current | 0.636 mA | ff_cold | <= 0.8 mA |
+| bias_current | -6.2 % | ss_cold | within +/- 10 % |
+| iref_compliance (project row) | 0.200 V | sf_cold | >= 0.15 V |
+
+In the same run the stretch rows at 0.6 V miss (gain_0v6 from -3.16 dB at fs_cold to 8.95 dB at sf_hot, and the IREF pin down to -0.200 V at sf_cold), and the rows mirror, offset, gain_prediction and im3_prediction wait for the mismatch bench and the Volterra engine.
+
+## 4. Design choices
+
+### 4.1 Pair length and current density
+
+The pair is drawn at L = 0.35 um rather than the 0.15 um first proposed. With the replica bias the current is held, and the shorter device loses gain at the fast hot corner. `make study-pair-length` runs the twotone bench on the schematic at 1.0 V at every corner, once with the committed design and once with only pair_length set to 0.15 um. The table below gives its gain at the corner where the short pair is worst and at the committed block's worst corner.
+
+| pair length | gain at ff_hot | gain at ss_hot | worst gain over 11 corners |
+|-------------|----------------|----------------|----------------------------|
+| 0.15 um | 9.00 dB | 12.48 dB | 9.00 dB (ff_hot) |
+| 0.35 um | 12.64 dB | 12.21 dB | 12.21 dB (ss_hot) |
+
+The longer device also has less threshold mismatch for the same width.
+
+The IM3 mixing coefficient changes sign near moderate inversion. Near the null the fifth-order term lifts the IM3 slope at the hot corners. At commit 96fbcef (20 fingers at mirror ratio 1.0, a density of 1.0 uA per um) `signoff run signoff/mixer.toml` gave im3_slope up to 3.35 at ss_hot on the extracted netlists, so the density was raised to 1.5 uA per um (14 fingers, ratio 1.5). In the run of section 3 the IM3 slope then lies between 3.04 and 3.14 at every corner.
+
+### 4.2 Well resistors
+
+The positive LO peaks rectify slightly in the body junctions, so the p-well's DC level settles with RW and the bench's 100 pF coupling capacitor. The settling time of the testbenches is five times the larger of RG with CIN and RW with the coupling capacitor, written by `finebias emit` to build/emit/timing.spice. RW of about 1 kohm gives 498 ns. With RW near 20 kohm the time constant is about 2 us and the settling time 10 us, which would make every two-tone window about ten times as long.
+
+The drift itself is small at the specified LO. `make study-well-settling` runs the block with the LO on and the RF terminated for 3 us on the schematic at every corner, once as committed and once with well_res_length set to 41.4 um (20.0 kohm), and averages the supply current over 139 LO periods ending at 1 us and at 3 us. The table below gives fs_cold, the corner of the largest current.
+
+| RW | supply current to 1 us | supply current to 3 us | p-well DC level, 1 us and 3 us |
+|----|------------------------|------------------------|--------------------------------|
+| 1.0 kohm | 0.6359 mA | 0.6359 mA | 0.013 mV, 0.013 mV |
+| 20.0 kohm | 0.6553 mA | 0.6555 mA | -0.065 mV, 0.024 mV |
+
+The lower RW loads the 50 ohm LO source, which costs a few percent of LO swing at the well and shows as 3 % less supply current.
+
+### 4.3 Reference mirror
+
+IREF is the drain of the reference diode, so the pin sits at VDD minus VSG and a real current sink needs headroom above VSS. The kit's standard pfet_01v8 would put the pin below ground in the cold, so the mirror uses pfet_01v8_lvt (design review, section 2, with `make study-iref-diode`).
+
+### 4.4 Well junction in the testbenches
+
+Magic does not extract the p-well to deep n-well junction, so each testbench adds it from the drawn well (168.6 um^2 and 52.0 um a well, from build/layout/wells.spice). The kit's diode model carries a series resistance of 9e-10 scaled by area, which gives a conductance near 2e11 S. Its DC current then comes out in whole powers of two of microamperes (test pw2dn-kit), and the small IM3 tones become unreliable. `make study-well-junction` runs the twotone bench on the schematic at every corner with benches/pw2dn.spice and again with the kit's own card. Gain agrees within 0.05 dB, but with the kit's card the IM3 slope ranges from 2.79 (tt_hot) to 3.81 (sf_hot), where the testbench's card gives 3.05 to 3.08, and sf_hot would fail the im3_slope row. The testbenches therefore use benches/pw2dn.spice, the same model card without that resistance. tests/pw2dn.test holds its capacitance to the kit model's within 0.01 % from -1.4 to +0.3 V at tt 27 C, ss -40 C and ff 85 C.
+
+### 4.5 RF pin
+
+The RF pin reaches only the bottom plate of CIN, so it has no DC path on chip. The testbenches hold it with a 1 Gohm resistor to ground for the operating point.
+
+### 4.6 Coefficient tables
+
+`finebias extract CORNER` writes build/coeffs/CORNER.tsv, the small-signal description of one pair finger at one corner that the Volterra engine and the sizer will read. One ngspice run loads the kit library once and sweeps one sky130_fd_pr__nfet_01v8 finger at finger_width, L from pair_length and nf = 1. Each finger is given half of the 0.29 um diffusion strip on either side, which is what Magic extracts for the inner fingers of the pair (ad = as = 1.45 um^2 and pd = ps = 10.29 um at 10 um). The tolerances are reltol 1e-6, abstol 1e-15 and vntol 1e-12. `make coeffs` runs the 11 corners in parallel and is part of `make build`.
+
+Each table row holds the bias (vgs, vbs, vds), the drain current, the 34 coefficients of orders one to four and five capacitances. The coefficient of vgs^j vbs^k vds^l is the partial derivative divided by j! k! l!, as in Section 4.2 of the thesis, and is named by its order and its variables (K2_gm for j = 2, K3_2gm_gmb for j = 2 and k = 1, K4_gm_gmb_2gds for j = k = 1 and l = 2). The first line names the corner, temperature, model file and finger geometry.
+
+The grid and the fitting window are set in design/ranges.tcl and are listed below.
+
+| axis | grid | window step |
+|------|------|-------------|
+| vgs | 0.40 to 0.80 V in 0.02 V | 5 mV |
+| vbs | -0.40 to 0.40 V in 0.05 V | 10 mV |
+| vds | 0.10 to 1.00 V in 0.10 V | 5 mV |
+
+At each of the 3570 points a sixth-order polynomial is fitted by least squares to 7 x 7 x 7 samples around the point, and its terms of orders one to four are kept. A window of 5 samples along an axis cannot tell a fifth or sixth power from lower ones, so it takes 7. The window must also stay small against the exponential rates of the device. `make study-window-steps` (studies/window_steps.tcl) measures this in two parts. With the exponential device of tests/cases against its closed form, the worst error over every coefficient and point is listed below.
+
+| window steps (vgs, vbs, vds) | worst error | coefficient |
+|------------------------------|-------------|-------------|
+| 20, 20, 20 mV | 91.4 % | K3_2gmb_gds |
+| 10, 10, 10 mV | 3.86 % | K3_2gmb_gds |
+| 5, 10, 5 mV (chosen) | 0.303 % | K3_2gm_gds |
+
+The chosen case is the same run as test extract-4. On the kit finger at tt_cold, at 18 points (vgs 0.40, 0.60 and 0.80 V, vbs -0.40, 0 and 0.40 V, vds 0.10 and 1.00 V), halving every step changed K1_gm, K1_gmb, K1_gds and K2_gm by less than 0.005 %, K3_gm by up to 0.16 %, K4_gm by up to 0.49 % and K4_3gm_gmb by up to 0.58 %. The largest changes all fall at vgs = 0.80 V, vbs = 0 and vds = 0.10 V, where K4_gm is small and changes sign between 0.6 and 0.8 V, so a small absolute shift is a large relative one. The fourth-order terms therefore carry about 0.5 % of window error at the top of the grid.
+
+The capacitances include the overlap and junction parts. BSIM4 reports the intrinsic derivatives of the gate, drain and source charges apart from those, so Cgs is @m[cgso] - @m[cgs], Cgd is @m[cgdo] - @m[cgd], Cgb is @m[cgbo] - @m[cgb], Cdb is @m[capbd] - @m[cdb] and Csb is @m[capbs] - @m[csb].
+
+The table is checked against a second simulation at tt, vgs = 0.60 V, vbs = 0 and vds = 0.50 V. The results of `tclsh tests/extract.test` are listed below.
+
+| figure | reference | difference |
+|--------|-----------|------------|
+| K1_gm, K1_gmb, K1_gds | @m[gm], @m[gmbs], @m[gds] | 0.071 % each |
+| K2_gm | half the central difference of @m[gm] over +/- 5 mV | 0.24 % |
+| Cgs + Cgd + Cgb | gate capacitance of an .ac run at 1 MHz | 0.034 % |
+| Cgb + Cdb + Csb | body capacitance of the same .ac run | 0.003 % |
+| id at 10 um against 1 um | current per micron | 0.406 against 0.318 uA/um |
+
+The K1 terms are derivatives at the terminals, so they sit slightly below the intrinsic values that ngspice reports behind the source and drain resistances. The narrow finger carries 22 % less current per micron, which is why a table extracted at 1 um cannot be scaled to the pair.
+
+`taskset -c 0,1 make coeffs` took 122 s for the 11 corners, about 20 s a corner, of which loading the kit library takes 6 s.
+
+## 5. Studies
+
+The figures of section 4 that no sign-off row gives come from the studies below, which run outside CI. Each prints its figures and keeps them in build/studies, and `make studies JOBS=4` ran them all in 108 s on four cores.
+
+| target | what it runs | section |
+|--------|--------------|---------|
+| `make study-pair-length` | twotone on the schematic at every corner, pair at 0.35 and 0.15 um | 4.1 |
+| `make study-well-settling` | supply current over 3 us at every corner, RW at 1.0 and 20.0 kohm | 4.2 |
+| `make study-iref-diode` | IREF pin of a pfet_01v8 diode and of mixer_bias at every corner | 4.3 |
+| `make study-well-junction` | twotone on the schematic at every corner, the testbench's junction card and the kit's | 4.4 |
+| `make study-window-steps` | extractor error against the window steps, exponential device and kit finger | 4.6 |
+
+The schematic variants are written by studies/variant.tcl into build/studies and simulated by `signoff sim studies/variant.toml`, so they run the sign-off's own decks with the kit's models at the corner's conditions.
