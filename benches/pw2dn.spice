@@ -4,9 +4,9 @@
 * The kit's sky130_fd_pr__model__parasitic__diode_pw2dn with its series
 * resistance left out, every other card as the kit gives it.  The kit's rs of
 * 9e-10 puts an internal node behind a conductance of about 2.5e11 S for a
-* 220 um^2 well, and ngspice then rejects time points at every LO peak, which
-* leaves a numerical floor of 1e-5 to 5e-5 V on the IF bins, as large as the
-* lower-level IM3.  The junction stays reverse biased, so the resistance plays
+* 220 um^2 well, which leaves the junction's DC current unresolved and the
+* small IM3 tones unreliable (make study-well-junction).  The junction stays
+* reverse biased, so the resistance plays
 * no part in the circuit.  Area is in um^2 and perimeter in um, as for the
 * kit's model, and the corner parameters come from the kit's library.
 
