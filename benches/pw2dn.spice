@@ -6,9 +6,9 @@
 * 9e-10 puts an internal node behind a conductance of about 2.5e11 S for a
 * 220 um^2 well, which leaves the junction's DC current unresolved and the
 * small IM3 tones unreliable (make study-well-junction).  The junction stays
-* reverse biased, so the resistance plays
-* no part in the circuit.  Area is in um^2 and perimeter in um, as for the
-* kit's model, and the corner parameters come from the kit's library.
+* reverse biased, so the resistance plays no part in the circuit.  Area is in
+* um^2 and perimeter in um, as for the kit's model, and the corner parameters
+* come from the kit's library.
 
 .subckt pw2dn_junction a c
 + area=1 perim=1
