@@ -33,6 +33,6 @@ The table below counts the simulations of one CI pass as the plan lays them out,
 
 ## 3. Whole run
 
-`.ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, passed in 1152 s (19.2 minutes). The sign-off's spec check took 646 s and its faults check 432 s, and the build, unit tests, drc, lvs and pex took the rest. The coefficient tables were added to the build after that run. At commit abd18fa, with the tables in the build, the same run passed in 1307 s (21.8 minutes), of which the spec check took 632 s and the faults check 466 s. At commit 1758e21 it passed in 1394 s (23.2 minutes), with 682 s in the spec check and 442 s in the faults check.
+`.ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, passed in 1152 s (19.2 minutes). The sign-off's spec check took 646 s and its faults check 432 s, and the build, unit tests, drc, lvs and pex took the rest. The coefficient tables were added to the build after that run. At commit abd18fa, with the tables in the build, the same run passed in 1307 s (21.8 minutes), of which the spec check took 632 s and the faults check 466 s. At commit 1758e21 it passed in 1394 s (23.2 minutes), with 682 s in the spec check and 442 s in the faults check. At commit dc4cb79, with 109 unit test cases and one listed miss, it passed in 829 s (13.8 minutes), with 402 s in the spec check and 276 s in the faults check.
 
 The items still to come add about 33 twotone runs (25 minutes of one core), 90 short mismatch transients and 11 noise records. At the measured rates the two-tone part fits in about 12 more minutes on two cores, which leaves roughly 25 minutes for the mismatch and noise benches together.
