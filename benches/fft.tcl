@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] fft_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] prediction.tcl]
 
 proc fail {message} {
     puts stderr "fft.tcl: $message"
@@ -37,3 +38,23 @@ if {[catch {::fft::run $paths $f_lo $f_rf $f_step} figures]} {
 foreach name {gain_db iip3_dbm if_slope im3_slope} {
     puts [format "%-9s = %.6f" $name [dict get $figures $name]]
 }
+
+# ----------------------------------------------------------------------------
+# Volterra prediction
+# ----------------------------------------------------------------------------
+# A prediction that cannot be made prints its reason and no error figures,
+# so the prediction rows fail as unmeasured while the figures above stand.
+# At a 0.6 V supply the drain leaves the coefficient table's vds range.
+if {[catch {::prediction::run $folder [dict get $figures lower]} prediction]} {
+    puts "prediction not made: [lindex [split $prediction \n] 0]"
+    exit 0
+}
+foreach name {gain_error_db im3_error_db} {
+    puts [format "%-13s = %.6f" $name [dict get $prediction $name]]
+}
+set predicted [dict get $prediction predicted]
+puts [format "predicted: gain %.3f dB, IM3 %.3f dBm, IIP3 %.3f dBm, vgs %.4f V, vds %.4f V" \
+    [dict get $predicted gain_db] [dict get $predicted im3_dbm] [dict get $predicted iip3_dbm] \
+    [dict get $predicted vgs] [dict get $predicted vds]]
+puts "residual capacitance, fF (rows and columns gate, drain, bulk): [lmap row [dict get $prediction wiring] {lmap value $row {format %.2f [expr {1e15 * $value}]}}]"
+

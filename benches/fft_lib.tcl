@@ -197,7 +197,7 @@ proc ::fft::check_balance {tones} {
 }
 
 # Figures from the tones of both windows, in either order. The window with
-# the smaller RF pin tone is the lower level.
+# the smaller RF pin tone is the lower level, whose tones come back too.
 proc ::fft::figures {first second} {
     check_balance $first
     check_balance $second
@@ -213,6 +213,7 @@ proc ::fft::figures {first second} {
     set if_lower [db [dict get $lower if]]
     set im3_lower [im3_db $lower]
     return [dict create \
+        lower     $lower \
         gain_db   [expr {$if_lower - $rf_lower}] \
         iip3_dbm  [intercept [dbm [dict get $lower rf]] $if_lower $im3_lower] \
         if_slope  [slope $if_lower [db [dict get $upper if]] $rf_lower $rf_upper] \

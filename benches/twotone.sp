@@ -27,6 +27,7 @@ mixer two-tone testbench
 .csparam window1_start = {window1_start}
 .csparam window2_start = {window2_start}
 .csparam grid_step     = {grid_step}
+.csparam f_probe       = {f_rf}
 
 * ----------------------------------------------------------------------------
 * Block
@@ -67,6 +68,18 @@ RRF    rf_source rf_couple 50
 CRF    rf_couple RF 100p
 RRFDC  RF 0 1G
 
+* ----------------------------------------------------------------------------
+* Admittance probes
+* ----------------------------------------------------------------------------
+* Current sources of no DC value at the gate and at both drains and wells,
+* driven one group at a time in the .ac runs below.  Each half of the
+* block receives 1 A, so the shared gate takes 2 A.
+IPROBEG  0 xdut.g DC 0 AC 0
+IPROBEDP 0 IFP    DC 0 AC 0
+IPROBEDN 0 IFN    DC 0 AC 0
+IPROBEBP 0 LOP    DC 0 AC 0
+IPROBEBN 0 LON    DC 0 AC 0
+
 .tran {grid_step} {stop_time} 0 {grid_step}
 
 * ----------------------------------------------------------------------------
@@ -76,6 +89,25 @@ RRFDC  RF 0 1G
 set numdgt = 12
 set wr_singlescale
 set wr_vecnames
+
+* half-circuit impedance columns at the first RF tone, LO and RF off
+alter iprobeg acmag = 2
+ac lin 1 $&f_probe $&f_probe
+wrdata probe_gate.dat v(xdut.g) v(ifp) v(lop)
+alter iprobeg acmag = 0
+alter iprobedp acmag = 1
+alter iprobedn acmag = 1
+ac lin 1 $&f_probe $&f_probe
+wrdata probe_drain.dat v(xdut.g) v(ifp) v(lop)
+alter iprobedp acmag = 0
+alter iprobedn acmag = 0
+alter iprobebp acmag = 1
+alter iprobebn acmag = 1
+ac lin 1 $&f_probe $&f_probe
+wrdata probe_bulk.dat v(xdut.g) v(ifp) v(lop)
+alter iprobebp acmag = 0
+alter iprobebn acmag = 0
+
 run
 set tran_plot = $curplot
 

@@ -3,12 +3,17 @@
 # ============================================================================
 
 namespace eval ::finebias::extract {
+    variable root         [file dirname [file dirname [file normalize [info script]]]]
     variable model        sky130_fd_pr__nfet_01v8
     variable library      sky130A/libs.tech/combined/sky130.lib.spice
     variable order        6
     variable options      {reltol 1e-6 abstol 1e-15 vntol 1e-12}
     variable rounding     1e-9
     variable capacitances {cgs cgd cgb cdb csb}
+    variable passives     {rl_ohms rg_ohms rw_ohms cin_farads well_f_per_um2 well_f_per_um}
+    variable mim          sky130_fd_pr__cap_mim_m3_1
+    # probe area of the well junction, um^2 and um
+    variable probe_size   1000.0
 }
 
 proc ::finebias::extract::number {value} {
@@ -100,6 +105,8 @@ proc ::finebias::extract::settings {corner {ranges_path ""} {design_path ""} {li
     return [dict create \
         corner     $corner \
         temp       [dict get $conditions temp] \
+        vdd        [dict get $conditions vdd] \
+        elements   [passive_elements $sizes [dict get $conditions vdd]] \
         half       $half \
         steps      $steps \
         axes       $axes \
@@ -110,6 +117,58 @@ proc ::finebias::extract::settings {corner {ranges_path ""} {design_path ""} {li
         models     [list ".lib $::env(PDK_ROOT)/$library $process"] \
         instance   $instance \
         probe      "@m.x1.m$model"]
+}
+
+# The design's resistors and CIN, and two well junctions reverse biased by
+# the supply, one with area only and one with as much perimeter, so that
+# the engine sees the passives as the kit gives them at this corner.
+proc ::finebias::extract::passive_elements {sizes vdd} {
+    variable root
+    variable mim
+    variable probe_size
+    set lines [list ".include [file join $root benches pw2dn.spice]"]
+    foreach {name width length} {rl load_width load_length rg gate_res_width gate_res_length rw well_res_width well_res_length} {
+        set model [::finebias::emit::resistor_model $width [dict get $sizes $width]]
+        lappend lines "v$name $name 0 0.1" "x$name $name 0 0 $model l=[number [dict get $sizes $length]]"
+    }
+    lappend lines "vcin cin 0 0 ac 1" \
+        "xcin cin 0 $mim w=[number [dict get $sizes cin_width]] l=[number [dict get $sizes cin_length]]"
+    lappend lines "vwell well 0 [number [expr {-$vdd}]] ac 1" \
+        "xwell well 0 pw2dn_junction area=[number $probe_size] perim=0" \
+        "vedge edge 0 [number [expr {-$vdd}]] ac 1" \
+        "xedge edge 0 pw2dn_junction area=[number $probe_size] perim=[number $probe_size]"
+    return $lines
+}
+
+# Control lines that print the passives as name = value.
+proc ::finebias::extract::passive_control {} {
+    variable probe_size
+    return [list "op" \
+        "let rl_ohms = 0.1 / -i(vrl)" "let rg_ohms = 0.1 / -i(vrg)" "let rw_ohms = 0.1 / -i(vrw)" \
+        "print rl_ohms rg_ohms rw_ohms" \
+        "ac lin 1 1e6 1e6" \
+        "let cin_farads = imag(-i(vcin)) / (2 * pi * 1e6)" \
+        "let well_f_per_um2 = imag(-i(vwell)) / (2 * pi * 1e6 * [number $probe_size])" \
+        "let well_f_per_um = imag(i(vwell) - i(vedge)) / (2 * pi * 1e6 * [number $probe_size])" \
+        "print cin_farads well_f_per_um2 well_f_per_um"]
+}
+
+# Passive values from the log, each printed once as a finite number above 0.
+proc ::finebias::extract::read_passives {settings text} {
+    variable passives
+    set found [dict create]
+    foreach name $passives {
+        set matches [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
+        if {[llength $matches] != 2} {
+            error "ngspice at corner [dict get $settings corner] printed no single $name"
+        }
+        set value [lindex $matches 1]
+        if {![string is double -strict $value] || [catch {expr {$value > 0 && $value < Inf}} good] || !$good} {
+            error "ngspice at corner [dict get $settings corner] printed $name = $value, not a finite value above 0"
+        }
+        dict set found $name $value
+    }
+    return $found
 }
 
 # ----------------------------------------------------------------------------
@@ -130,6 +189,10 @@ proc ::finebias::extract::deck {settings} {
     lappend lines $option
     lappend lines "vg g 0 0" "vb b 0 0" "vd d 0 0"
     lappend lines [dict get $settings instance]
+    set probe [dict get $settings probe]
+    if {$probe ne ""} {
+        lappend lines {*}[dict get $settings elements]
+    }
 
     lappend lines ".control" "set numdgt=15" "set wr_singlescale" "set appendwrite"
     lappend lines "foreach vds [lmap index [drain_indices $settings] {number [voltage $drain $index]}]"
@@ -140,7 +203,6 @@ proc ::finebias::extract::deck {settings} {
     lappend lines "  destroy all"
     lappend lines "end"
 
-    set probe [dict get $settings probe]
     if {$probe ne ""} {
         set names {cgs cgso cgd cgdo cgb cgbo cdb capbd csb capbs}
         lappend lines "save all [join [lmap name $names {string cat $probe \[ $name \]}]]"
@@ -156,6 +218,7 @@ proc ::finebias::extract::deck {settings} {
         lappend lines "  wrdata capacitance.dat v(b) v(d) id cgs cgd cgb cdb csb"
         lappend lines "  destroy all"
         lappend lines "end"
+        lappend lines {*}[passive_control]
     }
     lappend lines "echo finebias: sweeps complete" ".endc" ".end" ""
     return [join $lines \n]
@@ -196,7 +259,8 @@ proc ::finebias::extract::drain_indices {settings} {
 # ----------------------------------------------------------------------------
 
 # Run the deck in its own folder with one thread.  Returns the samples and,
-# when the device has a probe, the capacitances at each centre.
+# when the device has a probe, the capacitances at each centre and the
+# design's passives.
 proc ::finebias::extract::simulate {settings folder} {
     file mkdir $folder
     foreach name {sweep.dat capacitance.dat ngspice.log} {
@@ -236,10 +300,12 @@ proc ::finebias::extract::simulate {settings folder} {
 
     set samples [read_sweep $settings [file join $folder sweep.dat]]
     set capacitance {}
+    set passives {}
     if {[dict get $settings probe] ne ""} {
         set capacitance [read_capacitance $settings [file join $folder capacitance.dat]]
+        set passives [read_passives $settings $text]
     }
-    return [list $samples $capacitance]
+    return [list $samples $capacitance $passives]
 }
 
 # One row of a wrdata file: the numbers, checked to be finite.
@@ -451,6 +517,11 @@ proc ::finebias::extract::header {settings} {
     foreach key {w l nf ad as pd ps} {
         lappend words "$key=[number [dict get $geometry $key]]"
     }
+    if {[dict exists $settings passives]} {
+        dict for {name value} [dict get $settings passives] {
+            lappend words "$name=[number $value]"
+        }
+    }
     lappend words "strip=[number [dict get $settings strip]]" \
         "(half of a shared diffusion strip on either side of the finger, as the layout draws it)" \
         "window=[expr {2 * [dict get $settings half] + 1}]" \
@@ -484,7 +555,8 @@ proc ::finebias::extract::run {corner out {ranges_path ""} {design_path ""}} {
     set settings [settings $corner $ranges_path $design_path]
     file delete -force $out
     set folder [file rootname $out].run
-    lassign [simulate $settings $folder] samples capacitance
+    lassign [simulate $settings $folder] samples capacitance passives
+    dict set settings passives $passives
     set table [fit $settings $samples $capacitance]
 
     set temporary $out.[pid].tmp

@@ -10,7 +10,7 @@ namespace eval ::window_steps {
     variable rounding  1e-9
 }
 
-foreach name {design limits fit extract} {
+foreach name {design limits fit emit extract} {
     source [file join $::window_steps::root finebias $name.tcl]
 }
 source [file join $::window_steps::root tests cases exponential_nfet.tcl]
