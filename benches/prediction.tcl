@@ -29,15 +29,21 @@ proc ::prediction::conditions {} {
     }
     foreach key $parameters {
         set name SIGNOFF_[string toupper $key]
-        if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
+        if {![info exists ::env($name)] || ![finite $::env($name)]} {
             error "$name is not set to a number"
         }
         dict set found params $key $::env($name)
     }
-    if {![string is double -strict [dict get $found vdd]]} {
-        error "SIGNOFF_VDD is '[dict get $found vdd]', not a number"
+    foreach {key name} {vdd SIGNOFF_VDD temp SIGNOFF_TEMP} {
+        if {![finite [dict get $found $key]]} {
+            error "$name is '[dict get $found $key]', not a number"
+        }
     }
     return $found
+}
+
+proc ::prediction::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} below] && $below}]
 }
 
 # One impedance column written by wrdata: the gate, drain and bulk voltages

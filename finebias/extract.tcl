@@ -9,7 +9,7 @@ namespace eval ::finebias::extract {
     variable order        6
     variable options      {reltol 1e-6 abstol 1e-15 vntol 1e-12}
     variable rounding     1e-9
-    variable capacitances {cgs cgd cgb cdb csb}
+    variable capacitances {cgs cgd cgb cdb csb cxdg cxdd cxbg cxbd}
     variable passives     {rl_ohms rg_ohms rw_ohms cin_farads well_f_per_um2 well_f_per_um}
     variable mim          sky130_fd_pr__cap_mim_m3_1
     # probe area of the well junction, um^2 and um
@@ -204,7 +204,7 @@ proc ::finebias::extract::deck {settings} {
     lappend lines "end"
 
     if {$probe ne ""} {
-        set names {cgs cgso cgd cgdo cgb cgbo cdb capbd csb capbs}
+        set names {cgs cgso cgd cgdo cgb cgbo cdb capbd csb capbs cdg cdd cbg cbd}
         lappend lines "save all [join [lmap name $names {string cat $probe \[ $name \]}]]"
         lappend lines "foreach vbs [lmap index [dict get $body centres] {number [voltage $body $index]}]"
         lappend lines "  alter vb dc = \$vbs"
@@ -215,7 +215,15 @@ proc ::finebias::extract::deck {settings} {
         foreach {name intrinsic outer} {cgs cgs cgso  cgd cgd cgdo  cgb cgb cgbo  cdb cdb capbd  csb csb capbs} {
             lappend lines "  let $name = $probe\[$outer\] - $probe\[$intrinsic\]"
         }
-        lappend lines "  wrdata capacitance.dat v(b) v(d) id cgs cgd cgb cdb csb"
+        # The five capacitances make a reciprocal matrix, while the drain and
+        # bulk rows of the intrinsic charges are not: cx holds what those rows
+        # carry beyond it, at (drain, gate), (drain, drain), (bulk, gate) and
+        # (bulk, drain).  The gate row and the bulk diagonal need none.
+        foreach {name first second} {cxdg cdg cgd  cxbg cbg cgb  cxbd cbd cdb} {
+            lappend lines "  let $name = $probe\[$first\] - $probe\[$second\]"
+        }
+        lappend lines "  let cxdd = $probe\[cdd\] + $probe\[cgd\] + $probe\[cdb\]"
+        lappend lines "  wrdata capacitance.dat v(b) v(d) id cgs cgd cgb cdb csb cxdg cxdd cxbg cxbd"
         lappend lines "  destroy all"
         lappend lines "end"
         lappend lines {*}[passive_control]

@@ -4,7 +4,7 @@
 
 namespace eval ::finebias::table {
     variable axes         {vgs vbs vds}
-    variable capacitances {cgs cgd cgb cdb csb}
+    variable capacitances {cgs cgd cgb cdb csb cxdg cxdd cxbg cxbd}
     # grid points may sit this far off their uniform places, volts
     variable rounding     1e-6
 }

@@ -125,26 +125,28 @@ proc ::finebias::volterra::branches {circuit omega} {
 # (4-7), with the device's linear terms and capacitances, the loads, the
 # source branches and the wiring capacitance.  Rows and columns follow
 # {gate drain bulk}; the drain current gm vg + gmb vb + gds vd leaves the
-# drain.
+# drain.  The cx terms add the device's non-reciprocal charge derivatives
+# to the drain and bulk rows, which the thesis's five capacitances leave
+# out.
 proc ::finebias::volterra::admittance {circuit device omega} {
     set branch [branches $circuit $omega]
     set w $omega
     set gm [dict get $device K1_gm]
     set gmb [dict get $device K1_gmb]
     set gds [dict get $device K1_gds]
-    foreach name {cgs cgd cgb cdb csb} { set $name [dict get $device $name] }
+    foreach name {cgs cgd cgb cdb csb cxdg cxdd cxbg cxbd} { set $name [dict get $device $name] }
 
     set gate_total [add [add [dict get $branch rf] [dict get $branch gate_bias]] \
         [list 0.0 [expr {$w * ($cgs + $cgd + $cgb)}]]]
     set drain_total [list [expr {1.0 / [dict get $circuit rl] + $gds}] \
-        [expr {$w * ($cgd + $cdb + [dict get $circuit c_load])}]]
+        [expr {$w * ($cgd + $cdb + $cxdd + [dict get $circuit c_load])}]]
     set bulk_total [add [dict get $branch lo] [list [expr {1.0 / [dict get $circuit rw]}] \
         [expr {$w * ($cgb + $cdb + $csb + [dict get $circuit c_well])}]]]
 
     set matrix [list \
         [list $gate_total [list 0.0 [expr {-$w * $cgd}]] [list 0.0 [expr {-$w * $cgb}]]] \
-        [list [list $gm [expr {-$w * $cgd}]] $drain_total [list $gmb [expr {-$w * $cdb}]]] \
-        [list [list 0.0 [expr {-$w * $cgb}]] [list 0.0 [expr {-$w * $cdb}]] $bulk_total]]
+        [list [list $gm [expr {$w * ($cxdg - $cgd)}]] $drain_total [list $gmb [expr {-$w * $cdb}]]] \
+        [list [list 0.0 [expr {$w * ($cxbg - $cgb)}]] [list 0.0 [expr {$w * ($cxbd - $cdb)}]] $bulk_total]]
 
     # wiring capacitance, a nodal matrix of its own
     set wiring [dict get $circuit wiring]
@@ -199,9 +201,9 @@ proc ::finebias::volterra::omega {circuit mix {harmonic 0}} {
 # impedance at one frequency, measured as three columns (the gate, drain
 # and bulk voltages for 1 A into each node in turn, LO and RF off).  The
 # imaginary part of the measured admittance beyond the engine's own, at the
-# static bias, is taken as capacitance: the wiring, and the device's
-# transcapacitances, which the table's five capacitances cannot hold, so
-# the matrix need not be symmetric.
+# static bias, is taken as capacitance.  On an extracted netlist that is
+# the wiring, with whatever else the half circuit leaves out, so the matrix
+# is not forced to be symmetric.
 proc ::finebias::volterra::wiring {table circuit columns omega} {
     if {[llength $columns] != 3 || $omega <= 0} {
         error "the wiring needs three impedance columns at a frequency above zero"
@@ -470,8 +472,9 @@ proc ::finebias::volterra::slot_product {state_name slots order mix} {
 
 # Nonlinear drain current of one order at one mix, by coefficient: a dict
 # from coefficient name to a vector of LO harmonics.  Every term of order
-# two or more mixes its coefficient's harmonics with the product of its
-# node voltages.
+# two or more multiplies the product of its node voltages by its
+# coefficient, which in pumped mode is itself a signal of LO harmonics and
+# mixes with the product.
 proc ::finebias::volterra::nonlinear_currents {state_name order mix} {
     upvar 1 $state_name state
     variable harmonics
@@ -484,8 +487,13 @@ proc ::finebias::volterra::nonlinear_currents {state_name order mix} {
         set product [slot_product state $slots $order $mix]
         if {$product eq {}} { continue }
         set name [::finebias::fit::name $term]
-        set coefficient [dict get $state device $name]
-        dict set currents $name [truncate [mix $coefficient $product $harmonics] $harmonics]
+        if {[dict get $state mode] eq "thesis"} {
+            set coefficient [dict get $state linear $name]
+            dict set currents $name [lmap value $product {scale $coefficient $value}]
+        } else {
+            set coefficient [dict get $state device $name]
+            dict set currents $name [truncate [mix $coefficient $product $harmonics] $harmonics]
+        }
     }
     return $currents
 }
@@ -565,11 +573,6 @@ proc ::finebias::volterra::thesis {table circuit {pin_volts {}} {highest 4}} {
 
 proc ::finebias::volterra::first_order_thesis {table circuit values pin_volts} {
     set state [dict create circuit $circuit responses {} products {} mode thesis linear $values]
-    set device [dict create]
-    dict for {name value} $values {
-        dict set device $name [list [list [expr {2.0 * $value}] 0.0]]
-    }
-    dict set state device $device
     excite state $pin_volts thesis_solve
     return $state
 }
@@ -642,16 +645,16 @@ proc ::finebias::volterra::lo_cycle {table circuit} {
     for {set step 0} {$step < $settle_steps} {incr step} {
         set trajectory [trajectory $nodes $count $reach]
         set currents {}
-        set sums [dict create cgs 0.0 cgd 0.0 cgb 0.0 cdb 0.0 csb 0.0]
+        set sums [dict create cgs 0.0 cgd 0.0 cgb 0.0 cdb 0.0 csb 0.0 cxdg 0.0 cxdd 0.0 cxbg 0.0 cxbd 0.0]
         foreach point $trajectory {
             lassign $point vg vd vb
             set values [device_at $table $circuit $vg $vb $vd]
             lappend currents [dict get $values id]
-            foreach name {cgs cgd cgb cdb csb} {
+            foreach name {cgs cgd cgb cdb csb cxdg cxdd cxbg cxbd} {
                 dict set sums $name [expr {[dict get $sums $name] + [dict get $values $name]}]
             }
         }
-        foreach name {cgs cgd cgb cdb csb} {
+        foreach name {cgs cgd cgb cdb csb cxdg cxdd cxbg cxbd} {
             dict set average $name [expr {[dict get $sums $name] / $count}]
         }
         set spectrum [fourier $currents $reach]
@@ -821,7 +824,7 @@ proc ::finebias::volterra::pumped_solve {state_name order mix currents excitatio
     return {}
 }
 
-proc ::finebias::volterra::pumped {table circuit {pin_volts {}} {highest 3}} {
+proc ::finebias::volterra::pumped {table circuit {pin_volts {}} {highest 4}} {
     set circuit [bias $table $circuit]
     set cycle [lo_cycle $table $circuit]
     set device [pumped_device $table $circuit $cycle]

@@ -193,7 +193,7 @@ if {[lindex $run 0] == 0} {
     set table [read_table [file join $folder tt.tsv]]
 }
 
-test extract-6 {the table holds 34 coefficients and five capacitances at each of 18 points} -body {
+test extract-6 {the table holds 34 coefficients and nine capacitances at each of 18 points} -body {
     lassign $run status output
     set columns [lindex $table 1]
     list $status [regexp {^extract tt: 27 C, 18 points in [0-9.]+ s, wrote } $output] \
@@ -202,7 +202,7 @@ test extract-6 {the table holds 34 coefficients and five capacitances at each of
         [lrange $columns 0 4] [lrange $columns end-5 end] [llength $columns] [llength [lindex $table 2]] \
         [file exists [file join $folder tt.run]] [glob -nocomplain -directory $folder tt.tsv.*]
 } -result [list 0 1 1 {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} tt \
-    {vgs vbs vds id K1_gm} {K4_gds cgs cgd cgb cdb csb} 43 18 0 {}]
+    {vgs vbs vds id K1_gm} {cdb csb cxdg cxdd cxbg cxbd} 47 18 0 {}]
 
 # The same finger at one bias point: ngspice's own small-signal values, gm
 # either side for a central difference (K2_gm is half of dgm/dvgs), and the
@@ -419,6 +419,83 @@ test extract-26 {a missing corner name is a usage error} -body {
     lassign [run_program tclsh $finebias extract --out [file join $folder none.tsv]] status output
     list $status [string match "finebias: usage: *extract CORNER*" $output]
 } -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Passives
+# ----------------------------------------------------------------------------
+# Figures of the kit run at tt, 27 C, against the kit's cards: res_high_po
+# has a body of 325 ohm/sq with tc1 and tc2 about tnom = 30 C and a head
+# without a temperature term, the MIM cap 2 fF/um^2, and the pw2dn junction
+# 0.3824 fF/um^2 at 0 V with pb and mj of benches/pw2dn.spice.
+
+set passive_names {rl_ohms rg_ohms rw_ohms cin_farads well_f_per_um2 well_f_per_um}
+
+# Read again, because extract-24 reuses the name table.
+set kit_table {}
+if {[lindex $run 0] == 0} {
+    set kit_table [read_table [file join $folder tt.tsv]]
+}
+set sizes [::finebias::design::sizes]
+set conditions [::finebias::limits::corner tt]
+
+proc passive {name} {
+    set value [comment_value $::kit_table $name]
+    if {![string is double -strict $value] || [catch {expr {$value > 0 && $value < Inf}} good] || !$good} {
+        error "$name is '$value', not a finite value above 0"
+    }
+    return $value
+}
+
+proc report_passive {test name found wanted} {
+    puts [format "%s: %s %.6g against %.6g, %+.3f %%" $test $name $found $wanted \
+        [expr {100 * ($found / $wanted - 1)}]]
+}
+
+test extract-27 {the comment line carries the six passives as finite values above 0} -body {
+    set words [regexp -all -inline {\m(?:rl_ohms|rg_ohms|rw_ohms|cin_farads|well_f_per_um2|well_f_per_um)=} [lindex $kit_table 0]]
+    list [lmap name $passive_names {expr {[passive $name] > 0}}] [llength $words]
+} -result {{1 1 1 1 1 1} 6}
+
+test extract-28 {rl_ohms is the kit's res_high_po at 27 C within 0.15 %} -body {
+    set width [dict get $sizes load_width]
+    set head [expr {345.8 / ($width + 0.1558)}]
+    set body [expr {[::finebias::emit::poly_ohms $width [dict get $sizes load_length]] - $head}]
+    set rise [expr {[dict get $conditions temp] - 30.0}]
+    set wanted [expr {$body * (1 + 0.514e-3 * $rise + 0.122e-5 * $rise ** 2) + $head}]
+    set found [passive rl_ohms]
+    report_passive extract-28 rl_ohms $found $wanted
+    expr {[relative $found $wanted] < 0.0015}
+} -result 1
+
+test extract-29 {cin_farads is 2 fF/um^2 of the drawn area within 2 %} -body {
+    set wanted [expr {2e-15 * [dict get $sizes cin_width] * [dict get $sizes cin_length]}]
+    set found [passive cin_farads]
+    report_passive extract-29 cin_farads $found $wanted
+    expr {[relative $found $wanted] < 0.02}
+} -result 1
+
+test extract-30 {well_f_per_um2 is the card's area capacitance reverse biased by vdd within 1 %} -body {
+    set wanted [expr {0.3824e-15 * (1 + [dict get $conditions vdd] / 0.58758) ** -0.33982}]
+    set found [passive well_f_per_um2]
+    report_passive extract-30 well_f_per_um2 $found $wanted
+    expr {[relative $found $wanted] < 0.01}
+} -result 1
+
+test extract-31 {a log without its rl_ohms line leaves no table} -body {
+    faulty no_passive
+} -result {1 {finebias: ngspice at corner tt printed no single rl_ohms} 0 1}
+
+test extract-32 {a log with its rl_ohms line twice leaves no table} -body {
+    faulty twice_passive
+} -result {1 {finebias: ngspice at corner tt printed no single rl_ohms} 0 1}
+
+test extract-33 {an rl_ohms of nan leaves no table} -body {
+    faulty bad_passive
+} -result {1 {finebias: ngspice at corner tt printed rl_ohms = nan, not a finite value above 0} 0 1}
+
+test extract-34 {a negative cin_farads leaves no table} -body {
+    faulty negative_passive
+} -match glob -result {1 {finebias: ngspice at corner tt printed cin_farads = -*e-12, not a finite value above 0} 0 1}
 
 file delete -force $folder
 cleanupTests

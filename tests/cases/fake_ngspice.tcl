@@ -57,10 +57,27 @@ set log [read_text [file join $folder ngspice.log]]
 if {$env(FINEBIAS_FAKE) eq "no_end"} {
     regsub -all -line {^finebias: sweeps complete$} $log "" log
 }
+
+# Passive lines of the log.  A fault that finds no line stops, so that a
+# changed log cannot pass as the good run.
+set passive_faults {
+    no_passive       {{^rl_ohms = [^\n]*\n}          {}}
+    twice_passive    {{^(rl_ohms = [^\n]*\n)}        {\1\1}}
+    bad_passive      {{^rl_ohms = [^\n]*$}           {rl_ohms = nan}}
+    negative_passive {{^cin_farads = ([^\n]*)$}      {cin_farads = -\1}}
+}
+if {[dict exists $passive_faults $env(FINEBIAS_FAKE)]} {
+    lassign [dict get $passive_faults $env(FINEBIAS_FAKE)] pattern replacement
+    if {![regsub -line $pattern $log $replacement log]} {
+        puts "fake ngspice: the recorded log has no line for $env(FINEBIAS_FAKE)"
+        exit 2
+    }
+}
 puts -nonewline $log
 
 switch -- $env(FINEBIAS_FAKE) {
     good - no_end {}
+    no_passive - twice_passive - bad_passive - negative_passive {}
     truncated {
         set lines [split [string trimright [read_text sweep.dat] \n] \n]
         write_text sweep.dat [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]\n
