@@ -36,9 +36,10 @@ row of ``signoff/pending`` that stands for it.
      - The coefficient table has a VBS axis from -0.40 to +0.40 V
        (``vbs_range`` of design/ranges.tcl). The engine's pumped mode takes
        the LO exactly over its cycle and keeps RF orders one to four.
-     - VBS axis: extract-6. Pumped mode and its 0.3 V LO case:
-       ``finebias:step:volterra``, ``mixer:spec:gain_prediction``,
-       ``mixer:spec:im3_prediction``.
+     - extract-6 (the VBS axis); volterra-12, where the pumped mode is
+       within -0.06 dB of gain and -0.38 dB of IM3 of a transient at a
+       0.3 V bulk swing and thesis mode's error is recorded; rows
+       gain_prediction and im3_prediction at all 11 corners.
    * - DR-2
      - The mirror output device at half width halves the bias, the block
        falls to about 0.4 mA and still meets the 0.8 mA ceiling of row
@@ -82,8 +83,9 @@ row of ``signoff/pending`` that stands for it.
      - M
      - The half circuit holds the gate at zero for odd-LO frequencies and
        sees twice the source impedance for even ones.
-     - ``finebias:step:volterra`` (the .ac run of the full two-device
-       circuit comes with the engine).
+     - volterra-11, where the .ac run of the two-device circuit gives a
+       gate voltage at f_lo below 1e-6 of the bulk's and the engine's
+       gate, drain and bulk agree with it within 0.4 %; volterra-2.
    * - DR-7
      - The sizer rewrote the file that the extractor read, a CI rebuild
        overwrote the half-width patch, and a modest sweep overran the build
@@ -122,8 +124,8 @@ row of ``signoff/pending`` that stands for it.
      - M
      - ``make coeffs`` extracts each corner once into build/coeffs with one
        ngspice run and one folded pseudo-inverse.
-     - extract-2, extract-6. Benches and fault copies reading the tables:
-       ``finebias:step:volterra``.
+     - extract-2, extract-6. The twotone post script and the fault copies
+       read build/coeffs and never extract.
    * - DR-12
      - ngspice's ``fourier`` on its default 200-point grid put the 1.39 GHz
        LO onto the 10 MHz bin.
@@ -137,8 +139,9 @@ row of ``signoff/pending`` that stands for it.
        carries a sign slip in the LO source term.
      - M
      - The engine derives the matrix from the nodal equations (4-5) to (4-7)
-       and is checked against an .ac run.
-     - ``finebias:step:volterra``.
+       and adds the device's non-reciprocal capacitances, which the printed
+       matrix also lacks.
+     - volterra-11 at f_rf and f_lo; volterra-1.
    * - DR-14
      - The sign-off command fails a figure that meets a lone maximum only by
        being negative.

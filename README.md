@@ -11,6 +11,7 @@ On a fresh machine, from the repository root:
 | `make` | emits the netlists from design/mixer.tcl, draws the layouts, extracts the coefficient tables and runs the sign-off |
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
 | `make coeffs` | extracts the coefficient table of every corner into build/coeffs, in parallel |
+| `tclsh bin/finebias predict tt` | predicts gain, IM3 and IIP3 of the committed design at a corner from its table, with each coefficient's share |
 | `make studies` | runs the studies that the design notes quote, outside CI |
 
 The unit tests end with a line `N passed, N failed`. A case listed in tests/misses is a known miss: it stays in, is reported by name, and counts as neither, and each one is a row finebias:miss:NAME on the pending list. The sign-off is `signoff run signoff/mixer.toml`, and its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which states what is still unmet and why.
@@ -35,7 +36,7 @@ The table below lists where each part lives.
 
 | path | contents |
 |------|----------|
-| bin/finebias | command line (`finebias emit`, `finebias extract CORNER`) |
+| bin/finebias | command line (`finebias emit`, `finebias extract CORNER`, `finebias predict CORNER`) |
 | finebias/ | Tcl sources of the tool |
 | design/ | ranges.tcl (fixed choices) and mixer.tcl (chosen sizes) |
 | cells/ | emitted SPICE netlists of mixer and mixer_bias |

@@ -7,10 +7,11 @@ CI must end within 60 minutes on a 2-core machine. The times below were taken on
 | run | netlist | time |
 |-----|---------|------|
 | twotone at tt, both RF levels (3.0 us of transient at a 30.5 ps maximum step) | extracted | 43.0 s of ngspice and 1.7 s of post script |
+| twotone post script with the pumped Volterra prediction (`taskset -c 3 tclsh benches/fft.tcl` on the run folder of tt) | extracted | 3.9 s |
 | twotone at tt, the same deck | schematic | 6.1 s |
 | supply at tt | extracted | 12.7 s |
 | drc, lvs and pex of both cells | layout | 16 s |
-| coefficient tables, 11 corners (`taskset -c 0,1 make coeffs`) | one kit finger | 122 s |
+| coefficient tables, 11 corners (`taskset -c 0,1 make coeffs JOBS=2`), with the design's passives and nine capacitances | one kit finger | 108 s |
 | unit tests (`taskset -c 0,1 tclsh tests/all.tcl`), 87 cases | | 109 s |
 
 The extracted two-tone time is the deck of `signoff run signoff/mixer.toml` rerun alone with `taskset -c 5 ngspice -b run.sp` from its run folder (build/signoff/mixer/spec/twotone/tt).
@@ -29,7 +30,7 @@ The table below counts the simulations of one CI pass as the plan lays them out,
 | noise, 4 us record, 11 corners | 11 | not built |
 | fault mirror_half_width: gain (twotone) and bias_current (supply) | 22 | built |
 | fault LO bulk open: gain (twotone) | 11 | not planted |
-| fault dropped 1/2: gain_prediction (twotone) | 11 | not planted |
+| fault dropped 1/2: gain_prediction (twotone) | 11 | built |
 
 ## 3. Whole run
 

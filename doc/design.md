@@ -23,7 +23,7 @@ Each pair device therefore runs at 14 x 1.5 x 10 uA = 0.21 mA with the LO off, a
 
 ## 3. Measured performance
 
-The figures below are the worst over the 11 corners of the specification, on the netlists that Magic extracts from the layout, from `signoff run signoff/mixer.toml -j 6` at commit 4e5d083 (verdict SIGNOFF OPEN, with only the rows of unbuilt parts open).
+The figures below are the worst over the 11 corners of the specification, on the netlists that Magic extracts from the layout, from `signoff run signoff/mixer.toml -j 5` at commit 752a732 (verdict SIGNOFF OPEN, with only the rows of unbuilt parts open). The conversion and supply figures are the same as in the run at commit 4e5d083.
 
 | row | worst | corner | limit |
 |-----|-------|--------|-------|
@@ -34,8 +34,10 @@ The figures below are the worst over the 11 corners of the specification, on the
 | current | 0.636 mA | ff_cold | <= 0.8 mA |
 | bias_current | -6.2 % | ss_cold | within +/- 10 % |
 | iref_compliance (project row) | 0.200 V | sf_cold | >= 0.15 V |
+| gain_prediction | -0.22 dB | fs_hot | within +/- 1.5 dB |
+| im3_prediction | -0.65 dB | fs_hot | within +/- 3 dB |
 
-In the same run the stretch rows at 0.6 V miss (gain_0v6 from -3.16 dB at fs_cold to 8.95 dB at sf_hot, and the IREF pin down to -0.200 V at sf_cold), and the rows mirror, offset, gain_prediction and im3_prediction wait for the mismatch bench and the Volterra engine.
+In the same run the stretch rows at 0.6 V miss (gain_0v6 from -3.16 dB at fs_cold to 8.95 dB at sf_hot, and the IREF pin down to -0.200 V at sf_cold), and the rows mirror and offset wait for the mismatch bench.
 
 ## 4. Design choices
 
@@ -81,7 +83,7 @@ The RF pin reaches only the bottom plate of CIN, so it has no DC path on chip. T
 
 `finebias extract CORNER` writes build/coeffs/CORNER.tsv, the small-signal description of one pair finger at one corner that the Volterra engine and the sizer will read. One ngspice run loads the kit library once and sweeps one sky130_fd_pr__nfet_01v8 finger at finger_width, L from pair_length and nf = 1. Each finger is given half of the 0.29 um diffusion strip on either side, which is what Magic extracts for the inner fingers of the pair (ad = as = 1.45 um^2 and pd = ps = 10.29 um at 10 um). The tolerances are reltol 1e-6, abstol 1e-15 and vntol 1e-12. `make coeffs` runs the 11 corners in parallel and is part of `make build`.
 
-Each table row holds the bias (vgs, vbs, vds), the drain current, the 34 coefficients of orders one to four and five capacitances. The coefficient of vgs^j vbs^k vds^l is the partial derivative divided by j! k! l!, as in Section 4.2 of the thesis, and is named by its order and its variables (K2_gm for j = 2, K3_2gm_gmb for j = 2 and k = 1, K4_gm_gmb_2gds for j = k = 1 and l = 2). The first line names the corner, temperature, model file and finger geometry.
+Each table row holds the bias (vgs, vbs, vds), the drain current, the 34 coefficients of orders one to four and nine capacitances. The coefficient of vgs^j vbs^k vds^l is the partial derivative divided by j! k! l!, as in Section 4.2 of the thesis, and is named by its order and its variables (K2_gm for j = 2, K3_2gm_gmb for j = 2 and k = 1, K4_gm_gmb_2gds for j = k = 1 and l = 2). The first line names the corner, temperature, model file and finger geometry, and the design's passives at the corner, measured in the same ngspice run: the resistances of RL, RG and RW (rl_ohms, rg_ohms, rw_ohms), the capacitance of CIN (cin_farads), and the well junction's capacitance per um^2 and per um at a reverse bias of the corner's supply (well_f_per_um2, well_f_per_um).
 
 The grid and the fitting window are set in design/ranges.tcl and are listed below.
 
@@ -101,7 +103,7 @@ At each of the 3570 points a sixth-order polynomial is fitted by least squares t
 
 The chosen case is the same run as test extract-4. On the kit finger at tt_cold, at 18 points (vgs 0.40, 0.60 and 0.80 V, vbs -0.40, 0 and 0.40 V, vds 0.10 and 1.00 V), halving every step changed K1_gm, K1_gmb, K1_gds and K2_gm by less than 0.005 %, K3_gm by up to 0.16 %, K4_gm by up to 0.49 % and K4_3gm_gmb by up to 0.58 %. The largest changes all fall at vgs = 0.80 V, vbs = 0 and vds = 0.10 V, where K4_gm is small and changes sign between 0.6 and 0.8 V, so a small absolute shift is a large relative one. The fourth-order terms therefore carry about 0.5 % of window error at the top of the grid.
 
-The capacitances include the overlap and junction parts. BSIM4 reports the intrinsic derivatives of the gate, drain and source charges apart from those, so Cgs is @m[cgso] - @m[cgs], Cgd is @m[cgdo] - @m[cgd], Cgb is @m[cgbo] - @m[cgb], Cdb is @m[capbd] - @m[cdb] and Csb is @m[capbs] - @m[csb].
+The capacitances include the overlap and junction parts. BSIM4 reports the intrinsic derivatives of the gate, drain and source charges apart from those, so Cgs is @m[cgso] - @m[cgs], Cgd is @m[cgdo] - @m[cgd], Cgb is @m[cgbo] - @m[cgb], Cdb is @m[capbd] - @m[cdb] and Csb is @m[capbs] - @m[csb]. These five make a reciprocal capacitance matrix, as the thesis's half circuit assumes, but the intrinsic charge derivatives are not reciprocal. The four columns cxdg, cxdd, cxbg and cxbd hold what the drain and bulk rows of the device's matrix carry beyond the five: cxdg is @m[cdg] - @m[cgd], cxdd is @m[cdd] + @m[cgd] + @m[cdb], cxbg is @m[cbg] - @m[cgb] and cxbd is @m[cbd] - @m[cdb]. The gate row and the bulk diagonal need no correction, because every row and column of the charge matrix sums to zero. In build/coeffs/tt.tsv at vgs = 0.66 V, vbs = 0 and vds = 0.60 V, cxdg is -5.17 fF a finger against a Cgd of 2.43 fF. Test volterra-11 holds the engine's first-order gate, drain and bulk voltages to an ngspice .ac of the two-device circuit within 1 %.
 
 The table is checked against a second simulation at tt, vgs = 0.60 V, vbs = 0 and vds = 0.50 V. The results of `tclsh tests/extract.test` are listed below.
 
@@ -115,7 +117,64 @@ The table is checked against a second simulation at tt, vgs = 0.60 V, vbs = 0 an
 
 The K1 terms are derivatives at the terminals, so they sit slightly below the intrinsic values that ngspice reports behind the source and drain resistances. The narrow finger carries 22 % less current per micron, which is why a table extracted at 1 um cannot be scaled to the pair.
 
-`taskset -c 0,1 make coeffs` took 122 s for the 11 corners, about 20 s a corner, of which loading the kit library takes 6 s.
+`taskset -c 0,1 make coeffs JOBS=2` took 108 s for the 11 corners, about 19 s a corner on each core.
+
+### 4.7 Volterra engine
+
+`finebias predict CORNER` and the twotone bench's post script predict the conversion gain, IM3 and IIP3 from the coefficient table with the direct calculation method of Section 4.2 of the thesis "Design of Broadband Si Carrier Flip-Chip Structure and Low-Power Bulk-Driven Mixer". The engine (finebias/volterra.tcl) builds the thesis's half circuit of one pair device, with the gate, drain and bulk as its nodes and the source grounded. Its admittance is derived from the nodal equations (4-5) to (4-7) rather than copied from the printed matrix, so the drain diagonal holds Cgd + Cdb, the gate sum holds Cgb, and the LO source drives the bulk with a positive sign. The drain and bulk rows also carry the non-reciprocal capacitances cx of section 4.6. Complex 3 x 3 systems are solved by Gaussian elimination with partial pivoting on tcllib's math::complexnumbers (finebias/complex.tcl), and a singular matrix, or one whose 1-norm condition number exceeds 1e12, fails with a message.
+
+The elements of the half circuit are listed below. The series resistance rB of the well path is zero, because the sign-off extracts no wire resistance (RV-2).
+
+| branch | value in the half circuit | taken from |
+|--------|---------------------------|------------|
+| RF source | twice the series of CIN and the pin's Thevenin impedance (50 ohm and 100 pF, in parallel with 1 Gohm) | cin_farads of the table, the bench values of design/ranges.tcl |
+| gate bias | twice RG in series with the replica's 1/(gm + gds) | rg_ohms, the replica's row of the table |
+| load | RL in parallel with c_if | rl_ohms, the corner's c_if |
+| bulk | RW, the well junction to VDD, and the LO source (50 ohm and 100 pF) | rw_ohms, well_f_per_um2 and well_f_per_um with build/layout/wells.spice |
+| wiring | a 3 x 3 capacitance matrix | the twotone deck's .ac, below |
+
+The gate is one node for both halves. A product whose LO index is odd (the LO, the IF and both IM3 tones) is equal and opposite in the two halves, so the half circuit holds its gate at zero there and sees twice the gate's branches at even LO indices. The differential IF is twice the half circuit's drain. The gate voltage comes from the replica, which carries the mirror output (mirror_out_fingers / mirror_ref_fingers times IREF) at VDS = VGS and VBS = 0, the drain voltage from the load line, and the drain's DC shift of equation (4-19) is iterated into the bias in both modes.
+
+Phasors follow the thesis, v(t) = 1/2 sum V e^(j w t), so a product of two phasors carries 1/2 V1 V2 at the sum frequency (Table 4.1). One procedure, mix_pair, applies this rule everywhere, and the planted fault volterra_half removes its 1/2. Nonlinear currents of every order are built by summing, for each coefficient, the products of its node voltages over every ordered choice of lower-order responses, which reproduces Tables 4.1 to 4.5 (the 1/2 and 3/4 factors among them) and extends them to any mix.
+
+The engine has two modes.
+
+- Thesis mode expands RF1, RF2 and the LO together to order four with the coefficients at the bias. The IF at f_rf - f_lo is the sum of orders two and four, and IM3 at 2 f_rf1 - f_rf2 - f_lo is order four. `finebias predict` prints each coefficient's share of both, in the form of Figs. 4.22 and 4.23.
+- Pumped mode first finds the LO steady state with the RF off: the drain current is read from the table at 64 points of the LO cycle and fed back through the passive network until the node harmonics up to the eighth settle. Every coefficient is then read along that cycle and split into its LO harmonics, and RF orders one to four are solved over the LO harmonics -4 to +4. At each order the pumped gm, gmb and gds carry current between harmonics, and each harmonic is solved against its own 3 x 3 admittance by block Gauss-Seidel sweeps (at most 200). The IF is RF order one with its order-three correction, and IM3 is RF order three. RF order four falls only on even RF mixes, so it is computed but reaches no output tone. The prediction rows use this mode.
+
+The twotone deck measures the capacitance that the half circuit leaves out. Before the transient it runs three .ac analyses at f_rf with the LO and RF off, driving 1 A into each half's gate, both drains and both wells in turn from current sources of zero DC value, and writes the three node voltages. The post script inverts these impedance columns and keeps the imaginary part of what the measured admittance holds beyond the engine's own. On the extracted netlist at tt this is 38.3 fF at the drain, 39.2 fF at the bulk and 24.9 fF at the gate, with -5.6 fF between gate and drain, which matches the extracted coupling capacitor between IFP and g (5.58 fF). The prediction is then made at the RF pin amplitudes that the transient measured at the lower level.
+
+`signoff run signoff/mixer.toml -j 5` at commit 752a732 gave the prediction errors below on the extracted netlists (prediction minus transient at the lower RF level).
+
+| corner | gain_error_db | im3_error_db |
+|--------|---------------|--------------|
+| tt | -0.15 | -0.34 |
+| tt_cold | -0.12 | -0.22 |
+| tt_hot | -0.18 | -0.29 |
+| ss_cold | -0.09 | +0.04 |
+| ss_hot | -0.15 | -0.04 |
+| ff_cold | -0.15 | -0.48 |
+| ff_hot | -0.21 | -0.47 |
+| sf_cold | -0.10 | +0.02 |
+| sf_hot | -0.16 | +0.05 |
+| fs_cold | -0.14 | -0.40 |
+| fs_hot | -0.22 | -0.65 |
+
+`finebias predict tt` (no wiring capacitance) gives 14.07 dB of gain, -75.94 dBm of IM3 and -0.40 dBm of IIP3 in pumped mode, and 13.79 dB, -76.66 dBm and -0.16 dBm in thesis mode. In thesis mode K2_gm_gmb carries 104 % of the IF, and K2_gm none, because the gate holds no LO. The IM3 comes mainly from K3_2gm_gds (30 %), K3_gm_gmb_gds (28 %), K4_3gm_gmb (22 %), K2_gds (11 %) and K3_2gm_gmb (9 %), the same terms that Section 4.3.3 of the thesis names for its sweet spot.
+
+The engine is checked by the cases of `tclsh tests/volterra.test` listed below.
+
+| case | check | result |
+|------|-------|--------|
+| volterra-1 | second order of a lone K2_gm at f_rf1 + f_rf2, f_rf1 - f_rf2 and 2 f_rf1 against K2 Vg1 Vg2, K2 Vg1 Vg2* and 1/2 K2 Vg1^2 through the load | within 1e-9 |
+| volterra-3, -4 | gate-to-IF gain of the exponential device of tests/cases against the closed form (4-17), and thesis mode's gain from the pin | 0.00 % and 0.003 dB |
+| volterra-5 | the IF with the 1/2 of Table 4.1 removed | exactly twice |
+| volterra-11 | first-order gate, drain and bulk voltages against an ngspice .ac of the two-device circuit (two kit fingers a device) at f_rf and f_lo, with the gate at zero at f_lo | within 0.4 % |
+| volterra-12 | one kit finger with a 0.3 V bulk swing against a transient: pumped mode | -0.06 dB gain, -0.38 dB IM3 |
+
+In volterra-12 thesis mode is off by -0.37 dB in gain and -1.70 dB in IM3 at the same 0.3 V swing, inside both prediction rows. The rows use the pumped mode because it takes the LO exactly, where thesis mode truncates it at order four.
+
+At a 0.6 V supply the drain voltage falls below the table's 0.1 V at most corners, so the post script prints "prediction not made" with the reason and no error figures. The prediction rows are judged at 1.0 V only.
 
 ## 5. Studies
 
