@@ -89,10 +89,6 @@ proc ::finebias::volterra::wells {path} {
 # Small-signal network
 # ----------------------------------------------------------------------------
 
-proc ::finebias::volterra::capacitor {farads omega} {
-    return [list 0.0 [expr {$omega * $farads}]]
-}
-
 # Admittance of a resistor in series with a capacitor; open at DC.
 proc ::finebias::volterra::series_rc {ohms farads omega} {
     if {$omega == 0.0 || $farads <= 0.0} {
