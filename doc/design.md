@@ -171,6 +171,7 @@ The engine is checked by the cases of `tclsh tests/volterra.test` listed below.
 | volterra-5 | the IF with the 1/2 of Table 4.1 removed | exactly twice |
 | volterra-11 | first-order gate, drain and bulk voltages against an ngspice .ac of the two-device circuit (two kit fingers a device) at f_rf and f_lo, with the gate at zero at f_lo | within 0.4 % |
 | volterra-12 | one kit finger with a 0.3 V bulk swing against a transient: pumped mode | -0.06 dB gain, -0.38 dB IM3 |
+| volterra-13 | a known wiring matrix, couplings included, from impedance columns made with it | within 1e-20 F |
 
 In volterra-12 thesis mode is off by -0.37 dB in gain and -1.70 dB in IM3 at the same 0.3 V swing, inside both prediction rows. The rows use the pumped mode because it takes the LO exactly, where thesis mode truncates it at order four.
 
