@@ -8,7 +8,7 @@ endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build emit layout coeffs test check signoff clean studies \
+.PHONY: all build emit layout coeffs test check signoff clean mc studies \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps
 
 all: build signoff
@@ -64,6 +64,18 @@ check: build
 
 signoff:
 	signoff run signoff/mixer.toml
+
+# ----------------------------------------------------------------------------
+# Monte Carlo outside CI
+# ----------------------------------------------------------------------------
+# 300 samples at each temperature of the mismatch rows.  signoff sim exits 1
+# when a row misses, so the report, which needs every sample's figures,
+# decides whether the run is whole.
+mc: build
+	git describe --always --dirty > build/mc.commit
+	signoff sim signoff/mixer.toml mismatch --samples 300 -j $(JOBS) --out build/mc > build/mc.txt || true
+	mv build/mc.commit build/mc/commit
+	tclsh studies/mismatch_report.tcl build/mc doc/mismatch.md
 
 # ----------------------------------------------------------------------------
 # Studies outside CI

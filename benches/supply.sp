@@ -6,13 +6,8 @@ mixer supply testbench
 .include $ROOT/build/emit/timing.spice
 .include $ROOT/build/layout/wells.spice
 .include $ROOT/benches/pw2dn.spice
+.include $ROOT/benches/design_ratio.spice
 
-* ----------------------------------------------------------------------------
-* Design values
-* ----------------------------------------------------------------------------
-* The mirror ratio is written here as a number, not read from the design, so
-* a wrong finger count in the design shows up as a bias current error.
-.param mirror_ratio = 1.5
 
 * ----------------------------------------------------------------------------
 * Timing and levels

@@ -10,7 +10,8 @@ namespace eval ::finebias::extract {
     variable options      {reltol 1e-6 abstol 1e-15 vntol 1e-12}
     variable rounding     1e-9
     variable capacitances {cgs cgd cgb cdb csb cxdg cxdd cxbg cxbd}
-    variable passives     {rl_ohms rg_ohms rw_ohms cin_farads well_f_per_um2 well_f_per_um}
+    variable passives     {rl_ohms rg_ohms rw_ohms cin_farads well_f_per_um2 well_f_per_um mirror_gm_per_amp mirror_vsg}
+    variable mirror_model sky130_fd_pr__pfet_01v8_lvt
     variable mim          sky130_fd_pr__cap_mim_m3_1
     # probe area of the well junction, um^2 and um
     variable probe_size   1000.0
@@ -106,7 +107,8 @@ proc ::finebias::extract::settings {corner {ranges_path ""} {design_path ""} {li
         corner     $corner \
         temp       [dict get $conditions temp] \
         vdd        [dict get $conditions vdd] \
-        elements   [passive_elements $sizes [dict get $conditions vdd]] \
+        elements   [passive_elements $sizes $ranges $conditions] \
+        mirror_amps [mirror_amps $sizes $conditions] \
         half       $half \
         steps      $steps \
         axes       $axes \
@@ -119,13 +121,17 @@ proc ::finebias::extract::settings {corner {ranges_path ""} {design_path ""} {li
         probe      "@m.x1.m$model"]
 }
 
-# The design's resistors and CIN, and two well junctions reverse biased by
-# the supply, one with area only and one with as much perimeter, so that
-# the engine sees the passives as the kit gives them at this corner.
-proc ::finebias::extract::passive_elements {sizes vdd} {
+# The design's resistors and CIN, two well junctions reverse biased by the
+# supply, one with area only and one with as much perimeter, and one finger
+# of the mirror's reference diode at its share of IREF, so that the engine
+# and the mismatch estimates see the passives and the mirror as the kit
+# gives them at this corner.
+proc ::finebias::extract::passive_elements {sizes ranges conditions} {
     variable root
     variable mim
     variable probe_size
+    variable mirror_model
+    set vdd [dict get $conditions vdd]
     set lines [list ".include [file join $root benches pw2dn.spice]"]
     foreach {name width length} {rl load_width load_length rg gate_res_width gate_res_length rw well_res_width well_res_length} {
         set model [::finebias::emit::resistor_model $width [dict get $sizes $width]]
@@ -137,15 +143,30 @@ proc ::finebias::extract::passive_elements {sizes vdd} {
         "xwell well 0 pw2dn_junction area=[number $probe_size] perim=0" \
         "vedge edge 0 [number [expr {-$vdd}]] ac 1" \
         "xedge edge 0 pw2dn_junction area=[number $probe_size] perim=[number $probe_size]"
+    set width [dict get $ranges mirror_finger_width]
+    set strip [dict get $ranges diffusion_strip]
+    set area [number [expr {$width * $strip / 2}]]
+    set perimeter [number [expr {$width + $strip}]]
+    lappend lines "vmir mir_s 0 [number $vdd]" \
+        "xmir mir_d mir_d mir_s mir_s $mirror_model w=[number $width] l=[number [dict get $sizes mirror_length]] nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter" \
+        "imir mir_d 0 [number [mirror_amps $sizes $conditions]]"
     return $lines
 }
 
+proc ::finebias::extract::mirror_amps {sizes conditions} {
+    return [expr {[dict get $conditions params iref] / double([dict get $sizes mirror_ref_fingers])}]
+}
+
 # Control lines that print the passives as name = value.
-proc ::finebias::extract::passive_control {} {
+proc ::finebias::extract::passive_control {settings} {
     variable probe_size
+    variable mirror_model
     return [list "op" \
         "let rl_ohms = 0.1 / -i(vrl)" "let rg_ohms = 0.1 / -i(vrg)" "let rw_ohms = 0.1 / -i(vrw)" \
         "print rl_ohms rg_ohms rw_ohms" \
+        "let mirror_gm_per_amp = @m.xmir.m$mirror_model\[gm\] / [number [dict get $settings mirror_amps]]" \
+        "let mirror_vsg = v(mir_s) - v(mir_d)" \
+        "print mirror_gm_per_amp mirror_vsg" \
         "ac lin 1 1e6 1e6" \
         "let cin_farads = imag(-i(vcin)) / (2 * pi * 1e6)" \
         "let well_f_per_um2 = imag(-i(vwell)) / (2 * pi * 1e6 * [number $probe_size])" \
@@ -226,7 +247,7 @@ proc ::finebias::extract::deck {settings} {
         lappend lines "  wrdata capacitance.dat v(b) v(d) id cgs cgd cgb cdb csb cxdg cxdd cxbg cxbd"
         lappend lines "  destroy all"
         lappend lines "end"
-        lappend lines {*}[passive_control]
+        lappend lines {*}[passive_control $settings]
     }
     lappend lines "echo finebias: sweeps complete" ".endc" ".end" ""
     return [join $lines \n]

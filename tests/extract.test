@@ -428,7 +428,7 @@ test extract-26 {a missing corner name is a usage error} -body {
 # without a temperature term, the MIM cap 2 fF/um^2, and the pw2dn junction
 # 0.3824 fF/um^2 at 0 V with pb and mj of benches/pw2dn.spice.
 
-set passive_names {rl_ohms rg_ohms rw_ohms cin_farads well_f_per_um2 well_f_per_um}
+set passive_names {rl_ohms rg_ohms rw_ohms cin_farads well_f_per_um2 well_f_per_um mirror_gm_per_amp mirror_vsg}
 
 # Read again, because extract-24 reuses the name table.
 set kit_table {}
@@ -451,10 +451,36 @@ proc report_passive {test name found wanted} {
         [expr {100 * ($found / $wanted - 1)}]]
 }
 
-test extract-27 {the comment line carries the six passives as finite values above 0} -body {
-    set words [regexp -all -inline {\m(?:rl_ohms|rg_ohms|rw_ohms|cin_farads|well_f_per_um2|well_f_per_um)=} [lindex $kit_table 0]]
+test extract-27 {the comment line carries the eight passives as finite values above 0} -body {
+    set words [regexp -all -inline {\m(?:rl_ohms|rg_ohms|rw_ohms|cin_farads|well_f_per_um2|well_f_per_um|mirror_gm_per_amp|mirror_vsg)=} [lindex $kit_table 0]]
     list [lmap name $passive_names {expr {[passive $name] > 0}}] [llength $words]
-} -result {{1 1 1 1 1 1} 6}
+} -result {{1 1 1 1 1 1 1 1} 8}
+
+# The mirror's reference finger in a deck of its own: a diode at IREF over
+# the reference finger count, whose gm per ampere and VSG must agree.
+test extract-35 {mirror_gm_per_amp and mirror_vsg agree with a second simulation of the diode within 0.1 %} -body {
+    set ranges [::finebias::design::ranges]
+    set amps [expr {[dict get $conditions params iref] / double([dict get $sizes mirror_ref_fingers])}]
+    set width [dict get $ranges mirror_finger_width]
+    set strip [dict get $ranges diffusion_strip]
+    set area [expr {$width * $strip / 2}]
+    set perimeter [expr {$width + $strip}]
+    set deck [file join $folder mirror.sp]
+    write_text $deck [join [list "* mirror reference finger" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" ".temp 27" \
+        "vs s 0 1.0" \
+        "x1 d d s s sky130_fd_pr__pfet_01v8_lvt w=$width l=[dict get $sizes mirror_length] nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter" \
+        "i1 d 0 $amps" ".control" "op" \
+        "let ratio = @m.x1.msky130_fd_pr__pfet_01v8_lvt\[gm\] / $amps" "let vsg = 1.0 - v(d)" \
+        "print ratio vsg" ".endc" ".end"] \n]\n
+    lassign [run_program sh -c "cd '$folder' && ngspice -b mirror.sp"] status log
+    if {![regexp -line {^ratio = (\S+)} $log -> ratio] || ![regexp -line {^vsg = (\S+)} $log -> vsg]} {
+        error "the second simulation printed no ratio or vsg"
+    }
+    report_passive extract-35 mirror_gm_per_amp [passive mirror_gm_per_amp] $ratio
+    report_passive extract-35 mirror_vsg [passive mirror_vsg] $vsg
+    list [expr {[relative [passive mirror_gm_per_amp] $ratio] < 1e-3}] [expr {[relative [passive mirror_vsg] $vsg] < 1e-3}]
+} -result {1 1}
 
 test extract-28 {rl_ohms is the kit's res_high_po at 27 C within 0.15 %} -body {
     set width [dict get $sizes load_width]

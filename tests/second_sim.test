@@ -92,7 +92,8 @@ set cells [list [file join $::project cells mixer_bias.spice] [file join $::proj
 set includes [dict create \
     build/emit/timing.spice  $timing \
     build/layout/wells.spice [file join $::cases wells.spice] \
-    benches/pw2dn.spice      [file join $::project benches pw2dn.spice]]
+    benches/pw2dn.spice      [file join $::project benches pw2dn.spice] \
+    benches/design_ratio.spice [file join $::project benches design_ratio.spice]]
 
 # ----------------------------------------------------------------------------
 # Two-tone figures against ngspice's own FFT
@@ -154,14 +155,14 @@ test second-1 {twotone gain and IM3 agree with ngspice's fft of the same run} -b
 # 2 kohm and 10 uA into IREF at 1 V, IREF at 1 V less 30 kohm times 10 uA,
 # and a mirror output of 1.2 times IREF plus (1 V - 0.55 V) / 100 kohm.
 proc bench_ratio {} {
-    set text [read_text [file join $::project benches supply.sp]]
+    set text [read_text [file join $::project benches design_ratio.spice]]
     if {![regexp -line {^\.param\s+mirror_ratio\s*=\s*([0-9.eE+-]+)\s*$} $text -> ratio]} {
-        error "benches/supply.sp writes no literal mirror_ratio"
+        error "benches/design_ratio.spice writes no literal mirror_ratio"
     }
     return $ratio
 }
 
-test second-2 {the supply bench's mirror ratio is the committed design's} -body {
+test second-2 {the benches' mirror ratio is the committed design's} -body {
     set sandbox [interp create -safe]
     try {
         interp invokehidden $sandbox source [file join $::project design mixer.tcl]
@@ -219,6 +220,76 @@ test second-5 {a well file without the LON well stops the twotone deck} -body {
 test second-6 {an unknown corner fails rather than running with no parameters} -body {
     list [catch {corner_conditions no_such_corner} message] $message
 } -result {1 {no corner no_such_corner in signoff/mixer.limits.toml}}
+
+# ----------------------------------------------------------------------------
+# Mismatch bench against hand values
+# ----------------------------------------------------------------------------
+# The mismatch deck runs without mismatch on cells with one planted
+# asymmetry.  Its window mean of V(IFN) gives the load current,
+# ::finebias::emit::poly_ohms the resistance step, and the pair's mean
+# output conductance over the LO cycle (from build/coeffs/tt.tsv) the
+# divider that the drain's own gds makes with the load.
+
+foreach name {design fit emit complex table volterra mismatch} {
+    source [file join $::project finebias $name.tcl]
+}
+
+# A copy of an emitted netlist with one line rewritten.
+proc planted {name cell pattern replacement} {
+    set text [read_text [file join $::project cells $cell.spice]]
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "cells/$cell.spice has no line matching $pattern"
+    }
+    return [write_text [file join $::folder $name.spice] $text]
+}
+
+set mismatch_control {
+    meas tran ifn_mean avg v(ifn) from=$&window_start to=$&window_stop
+    print ifn_mean
+}
+
+proc mismatch_run {name cells} {
+    set run [file join $::folder $name]
+    set log [ngspice_run $run [plain_deck [file join $::project benches mismatch.sp] $cells $::includes \
+        [corner_conditions tt] [split [string trim $::mismatch_control] \n]]]
+    if {[ngspice_errors $log]} {
+        error "ngspice failed, see [file join $run run.log]"
+    }
+    return $log
+}
+
+test second-7 {a load 1 % longer gives the offset that its current times the step predicts, IFP low, within 10 %} -body {
+    set sizes [::finebias::design::sizes]
+    set width [dict get $sizes load_width]
+    set length [dict get $sizes load_length]
+    set longer [expr {1.01 * $length}]
+    set mixer [planted long_load mixer {^XRL1 (VDD IFP VSS \S+) L=\S+$} "XRL1 \\1 L=[format %.6g $longer]"]
+    set log [mismatch_run long_load [list [file join $::project cells mixer_bias.spice] $mixer]]
+    set nominal [::finebias::emit::poly_ohms $width $length]
+    set step [expr {[::finebias::emit::poly_ohms $width $longer] - $nominal}]
+    set current [expr {(1.0 - [printed $log ifn_mean]) / $nominal}]
+    set table [::finebias::table::read [file join $::project build coeffs tt.tsv]]
+    set circuit [::finebias::volterra::circuit $sizes [::finebias::design::ranges] $table [corner_conditions tt] \
+        [::finebias::volterra::wells [file join $::project build layout wells.spice]]]
+    set gds [lindex [::finebias::mismatch::cycle_means $table $circuit] 1]
+    set hand [expr {-1000.0 * $current * $step / (1.0 + $gds * $nominal)}]
+    set found [printed $log offset_mv]
+    puts [format "second-7: offset %.4f mV, hand %.4f mV" $found $hand]
+    list [expr {$found < 0}] [expr {abs($found / $hand - 1) < 0.1}]
+} -result {1 1}
+
+test second-8 {an output device one finger short gives the mirror error of its finger ratio, negative} -body {
+    set bias [file join $::project cells mixer_bias.spice]
+    set mixer [file join $::project cells mixer.spice]
+    set ratio [expr {11.0 / 12.0}]
+    set short [planted short_mirror mixer_bias {^XMO IOUT IREF VDD VDD (\S+) W=\S+ L=(\S+) nf=\S+ .*$} \
+        "XMO IOUT IREF VDD VDD \\1 W=110 L=\\2 nf=11 [::finebias::emit::diffusion 110 11 0.29]"]
+    set nominal [printed [mismatch_run nominal_mirror [list $bias $mixer]] mirror_pct]
+    set found [printed [mismatch_run short_mirror [list $short $mixer]] mirror_pct]
+    set hand [expr {100.0 * ($ratio * (1 + $nominal / 100.0) - 1)}]
+    puts [format "second-8: mirror error %.3f %% with 11 fingers, %.3f %% with 12, hand %.3f %%" $found $nominal $hand]
+    list [expr {$found < $nominal}] [expr {abs(($found - $nominal) / ($hand - $nominal) - 1) < 0.02}]
+} -result {1 1}
 
 file delete -force $folder
 cleanupTests
