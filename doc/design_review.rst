@@ -57,7 +57,9 @@ row of ``signoff/pending`` that stands for it.
      - H
      - The sizer adds pair and load offset from the kit's mismatch
        parameters to its margin, and row offset judges the block.
-     - ``finebias:step:sizer``, ``mixer:spec:offset``.
+     - Row offset at three temperatures (met, 29.1 mV at -40 C with 30
+       samples, 27.1 mV with 300); the sizer's margin:
+       ``finebias:step:sizer``.
    * - DR-4
      - Weak-inversion mismatch grows in the cold, so a mirror at 0.95 % at
        27 C is about 1.2 % at -40 C, and a run at the typical corner alone
@@ -65,8 +67,9 @@ row of ``signoff/pending`` that stands for it.
      - M
      - Rows mirror and offset carry ``at = {temp = [-40, 27, 85]}`` in the
        locked limits.
-     - ``mixer:spec:mirror``, ``mixer:spec:offset`` (mismatch bench not
-       built).
+     - Rows mirror and offset at -40, 27 and 85 C on benches/mismatch.sp;
+       ``make mc`` with 300 samples (doc/mismatch.md). The mirror misses at
+       every temperature: ``mixer:spec:mirror``.
    * - DR-5
      - Current per micron at VGS = 0.6 V is 0.25 uA/um at W = 1 um and
        0.66 uA/um at 10 um, so a 1 um table scaled to 200 um predicts 2.6
@@ -179,7 +182,9 @@ row of ``signoff/pending`` that stands for it.
      - M
      - The Pelgrom estimates are held against the 300-sample Monte Carlo at
        the same temperature within 25 %.
-     - ``finebias:step:sizer``, ``mixer:spec:mirror``.
+     - mismatch-mc-tt_cold, -tt and -tt_hot: the estimates of
+       finebias/mismatch.tcl within 25 % of the 300-sample sigma at each
+       temperature. The sizer's own use: ``finebias:step:sizer``.
    * - DR-18
      - At 15 fingers the halves are 8 and 7, and the centroids of A B B A
        lie about 1 um apart, past the 0.5 um row.

@@ -13,6 +13,7 @@ On a fresh machine, from the repository root:
 | `make coeffs` | extracts the coefficient table of every corner into build/coeffs, in parallel |
 | `tclsh bin/finebias predict tt` | predicts gain, IM3 and IIP3 of the committed design at a corner from its table, with each coefficient's share |
 | `make studies` | runs the studies that the design notes quote, outside CI |
+| `make mc` | runs 300 mismatch samples at each temperature and writes doc/mismatch.md, outside CI |
 
 The unit tests end with a line `N passed, N failed`. A case listed in tests/misses is a known miss: it stays in, is reported by name, and counts as neither, and each one is a row finebias:miss:NAME on the pending list. The sign-off is `signoff run signoff/mixer.toml`, and its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which states what is still unmet and why.
 

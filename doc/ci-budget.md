@@ -10,6 +10,7 @@ CI must end within 60 minutes on a 2-core machine. The times below were taken on
 | twotone post script with the pumped Volterra prediction (`taskset -c 3 tclsh benches/fft.tcl` on the run folder of tt) | extracted | 3.9 s |
 | twotone at tt, the same deck | schematic | 6.1 s |
 | supply at tt | extracted | 12.7 s |
+| mismatch, one sample at tt 27 C (`taskset -c 7 ngspice -b run.sp` in a copy of its run folder) | extracted | 11.1 s |
 | drc, lvs and pex of both cells | layout | 16 s |
 | coefficient tables, 11 corners (`taskset -c 0,1 make coeffs JOBS=2`), with the design's passives and nine capacitances | one kit finger | 108 s |
 | unit tests (`taskset -c 0,1 tclsh tests/all.tcl`), 87 cases | | 109 s |
@@ -26,7 +27,7 @@ The table below counts the simulations of one CI pass as the plan lays them out,
 | gain_0v6, 11 corners (twotone at 0.6 V) | 11 | built |
 | supply, 11 corners | 11 | built |
 | iref_compliance_0v6, 11 corners (supply at 0.6 V) | 11 | built |
-| mismatch, 30 samples at 3 temperatures, short transient | 90 | not built |
+| mismatch, 30 samples at 3 temperatures, 0.6 us transient | 90 | built |
 | noise, 4 us record, 11 corners | 11 | not built |
 | fault mirror_half_width: gain (twotone) and bias_current (supply) | 22 | built |
 | fault LO bulk open: gain (twotone) | 11 | not planted |
