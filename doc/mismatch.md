@@ -3,7 +3,7 @@
 
 ## 1. Monte Carlo
 
-`make mc` ran `signoff sim signoff/mixer.toml mismatch --samples 300` at commit 93065c1-dirty on the extracted netlists, at tt and -40, 27 and 85 C, with the seeds 1 to 300 of the sign-off. The sign-off in CI runs the seeds 1 to 30, so its figures are the first 30 samples of this run. Each sample prints mirror_pct, the error of mixer_bias's output current against 1.5 times IREF, and offset_mv, the mean of V(IFP) - V(IFN) over 139 LO periods with the LO applied and the RF terminated (benches/mismatch.sp).
+`make mc` ran `signoff sim signoff/mixer.toml mismatch --samples 300` at commit 6d3e263 on the extracted netlists, at tt and -40, 27 and 85 C, with the seeds 1 to 300 of the sign-off. The sign-off in CI runs the seeds 1 to 30, so its figures are the first 30 samples of this run. Each sample prints mirror_pct, the error of mixer_bias's output current against 1.5 times IREF, and offset_mv, the mean of V(IFP) - V(IFN) over 139 LO periods with the LO applied and the RF terminated (benches/mismatch.sp).
 
 The table below gives the mean, the standard deviation and the bounds of mean plus and minus three standard deviations, for all 300 samples and for the first 30.
 
