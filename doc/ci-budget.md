@@ -13,7 +13,8 @@ CI must end within 60 minutes on a 2-core machine. The times below were taken on
 | mismatch, one sample at tt 27 C (`taskset -c 7 ngspice -b run.sp` in a copy of its run folder) | extracted | 11.1 s |
 | drc, lvs and pex of both cells | layout | 16 s |
 | coefficient tables, 11 corners (`taskset -c 0,1 make coeffs JOBS=2`), with the design's passives and nine capacitances | one kit finger | 108 s |
-| unit tests (`taskset -c 0,1 tclsh tests/all.tcl`), 87 cases | | 109 s |
+| unit tests (`taskset -c 0,1 tclsh tests/all.tcl`), 87 cases, at commit 1758e21 | | 109 s |
+| unit tests (`taskset -c 6,7 tclsh tests/all.tcl`), 174 cases, at commit 752a732 | | 124 s |
 
 The extracted two-tone time is the deck of `signoff run signoff/mixer.toml` rerun alone with `taskset -c 5 ngspice -b run.sp` from its run folder (build/signoff/mixer/spec/twotone/tt).
 
@@ -35,6 +36,6 @@ The table below counts the simulations of one CI pass as the plan lays them out,
 
 ## 3. Whole run
 
-`.ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, passed in 1152 s (19.2 minutes). The sign-off's spec check took 646 s and its faults check 432 s, and the build, unit tests, drc, lvs and pex took the rest. The coefficient tables were added to the build after that run. At commit abd18fa, with the tables in the build, the same run passed in 1307 s (21.8 minutes), of which the spec check took 632 s and the faults check 466 s. At commit 1758e21 it passed in 1394 s (23.2 minutes), with 682 s in the spec check and 442 s in the faults check. At commit dc4cb79, with 109 unit test cases and one listed miss, it passed in 829 s (13.8 minutes), with 402 s in the spec check and 276 s in the faults check.
+`.ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, passed in 1152 s (19.2 minutes). The sign-off's spec check took 646 s and its faults check 432 s, and the build, unit tests, drc, lvs and pex took the rest. The coefficient tables were added to the build after that run. At commit abd18fa, with the tables in the build, the same run passed in 1307 s (21.8 minutes), of which the spec check took 632 s and the faults check 466 s. At commit 1758e21 it passed in 1394 s (23.2 minutes), with 682 s in the spec check and 442 s in the faults check. At commit dc4cb79, with 109 unit test cases and one listed miss, it passed in 829 s (13.8 minutes), with 402 s in the spec check and 276 s in the faults check. At commit 7680db2, with the Volterra prediction in every twotone run and the fault volterra_half, it passed in 1241 s (20.7 minutes), with 517 s in the spec check and 461 s in the faults check. At commit 3a48e01, with the 90 mismatch runs and 196 unit test cases, it passed in 1524 s (25.4 minutes), with 838 s in the spec check and 464 s in the faults check.
 
-The items still to come add about 33 twotone runs (25 minutes of one core), 90 short mismatch transients and 11 noise records. At the measured rates the two-tone part fits in about 12 more minutes on two cores, which leaves roughly 25 minutes for the mismatch and noise benches together.
+The items still to come are the fault LO bulk open (11 twotone runs, about 9 minutes of one core at the measured rates), the layout rule check (one run) and 11 noise records of 4 us. The two-tone part adds about 5 minutes on two cores to the 25.4 of the last run, which leaves about 29 minutes for the noise bench.
