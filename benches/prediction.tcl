@@ -29,22 +29,19 @@ proc ::prediction::conditions {} {
     }
     foreach key $parameters {
         set name SIGNOFF_[string toupper $key]
-        if {![info exists ::env($name)] || ![finite $::env($name)]} {
+        if {![info exists ::env($name)] || ![::fft::finite $::env($name)]} {
             error "$name is not set to a number"
         }
         dict set found params $key $::env($name)
     }
     foreach {key name} {vdd SIGNOFF_VDD temp SIGNOFF_TEMP} {
-        if {![finite [dict get $found $key]]} {
+        if {![::fft::finite [dict get $found $key]]} {
             error "$name is '[dict get $found $key]', not a number"
         }
     }
     return $found
 }
 
-proc ::prediction::finite {value} {
-    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} below] && $below}]
-}
 
 # One impedance column written by wrdata: the gate, drain and bulk voltages
 # at the probe frequency, which must be the first RF tone.
@@ -64,7 +61,7 @@ proc ::prediction::probe_column {path frequency} {
         error "$path: the row has not 7 numbers"
     }
     foreach value $values {
-        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        if {![::fft::finite $value]} {
             error "$path: '$value' is not a finite number"
         }
     }
