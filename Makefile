@@ -8,7 +8,7 @@ endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build emit layout coeffs test check signoff clean mc studies \
+.PHONY: all build emit layout coeffs test check signoff balance clean mc studies \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps
 
 all: build signoff
@@ -64,6 +64,12 @@ check: build
 
 signoff:
 	signoff run signoff/mixer.toml
+
+# Ground capacitance of IFP against IFN and LOP against LON, outside CI.
+# The netlist is the one that signoff run signoff/mixer.toml --only pex
+# writes, and the target fails when either pair is more than 5 % apart.
+balance:
+	tclsh bin/finebias balance build/signoff/mixer/netlists/mixer.spice
 
 # ----------------------------------------------------------------------------
 # Monte Carlo outside CI

@@ -12,6 +12,7 @@ On a fresh machine, from the repository root:
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
 | `make coeffs` | extracts the coefficient table of every corner into build/coeffs, in parallel |
 | `tclsh bin/finebias predict tt` | predicts gain, IM3 and IIP3 of the committed design at a corner from its table, with each coefficient's share |
+| `make balance` | compares the extracted ground capacitance of IFP with IFN and of LOP with LON in the pex netlist of mixer, which must be within 5 % of each other |
 | `make studies` | runs the studies that the design notes quote, outside CI |
 | `make mc` | runs 300 mismatch samples at each temperature and writes doc/mismatch.md, outside CI |
 
@@ -37,7 +38,7 @@ The table below lists where each part lives.
 
 | path | contents |
 |------|----------|
-| bin/finebias | command line (`finebias emit`, `finebias extract CORNER`, `finebias predict CORNER`) |
+| bin/finebias | command line (`finebias emit`, `finebias extract CORNER`, `finebias predict CORNER`, `finebias balance NETLIST`) |
 | finebias/ | Tcl sources of the tool |
 | design/ | ranges.tcl (fixed choices) and mixer.tcl (chosen sizes) |
 | cells/ | emitted SPICE netlists of mixer and mixer_bias |
