@@ -107,6 +107,10 @@ proc ::finebias::design::sizes {{path ""}} {
     if {([dict get $found cfb_width] > 0) != ([dict get $found cfb_length] > 0)} {
         error "$path: cfb_width and cfb_length are both 0 or both above 0"
     }
+    # Each pair device is drawn as two equal halves of a cross-quad.
+    if {[dict get $found pair_fingers] % 2} {
+        error "$path: pair_fingers is [dict get $found pair_fingers]; each pair device is drawn as two equal halves, so it must be even"
+    }
     return $found
 }
 

@@ -38,6 +38,18 @@ proc ::finebias::emit::mos {name drain gate source body model width length finge
     return "$name $drain $gate $source $body $model W=[number $width] L=[number $length] nf=$fingers [diffusion $width $fingers $strip]"
 }
 
+# The dummy finger at each end of a row.  Each shares the row's outer strip
+# and has its gate and other strip tied to it: the left one always meets a
+# source (VSS), the right one a drain when the row has an odd finger count.
+proc ::finebias::emit::dummies {name drain body fingers model width length strip} {
+    set right [expr {$fingers % 2 ? $drain : "VSS"}]
+    set lines {}
+    foreach side {L R} net [list VSS $right] {
+        lappend lines [mos XD[string range $name 1 end]$side $net $net $net $body $model $width $length 1 $strip]
+    }
+    return $lines
+}
+
 proc ::finebias::emit::header {cell words} {
     set rule [string repeat = 76]
     return [join [list \
@@ -76,12 +88,18 @@ proc ::finebias::emit::mixer_text {sizes ranges} {
     lappend lines "* bias"
     lappend lines "XBIAS VDD VSS IREF VB mixer_bias"
     lappend lines [mos XMB VB VB VSS VSS $nfet [expr {$finger * $replica_fingers}] $pair_length $replica_fingers $strip]
+    lappend lines {*}[dummies XMB VB VSS $replica_fingers $nfet $finger $pair_length $strip]
     lappend lines "XRG VB G VSS $gate_res L=[number $gate_res_length]"
     lappend lines "XCIN G RF $mim W=[number $cin_width] L=[number $cin_length]"
 
-    lappend lines "* pair, each in its own p-well"
-    lappend lines [mos XM1 IFP G VSS LOP $nfet [expr {$finger * $pair_fingers}] $pair_length $pair_fingers $strip]
-    lappend lines [mos XM2 IFN G VSS LON $nfet [expr {$finger * $pair_fingers}] $pair_length $pair_fingers $strip]
+    lappend lines "* pair as a cross-quad of halves, each half in its own p-well"
+    set half [expr {$pair_fingers / 2}]
+    foreach name {XM1A XM1B XM2A XM2B} drain {IFP IFP IFN IFN} well {LOP LOP LON LON} {
+        lappend lines [mos $name $drain G VSS $well $nfet [expr {$finger * $half}] $pair_length $half $strip]
+    }
+    foreach name {XM1A XM1B XM2A XM2B} drain {IFP IFP IFN IFN} well {LOP LOP LON LON} {
+        lappend lines {*}[dummies $name $drain $well $half $nfet $finger $pair_length $strip]
+    }
     lappend lines "XRW1 LOP VSS VSS $well_res L=[number $well_res_length]"
     lappend lines "XRW2 LON VSS VSS $well_res L=[number $well_res_length]"
 

@@ -13,6 +13,7 @@ namespace eval ::layout {
     variable magdir ""     ;# folder where the .mag files go
     variable extent ""     ;# rectangle round all that the edit cell holds
     variable generated {}  ;# device and parameters -> what generate returned
+    variable mirror 0      ;# 1 draws everything mirrored about x = 0
 }
 
 # ----------------------------------------------------------------------------
@@ -29,8 +30,16 @@ proc ::layout::um {units} {
     return [expr {$units * $grid}]
 }
 
+# x as drawn, under the mirror.
+proc ::layout::fx {x} {
+    variable mirror
+    return [expr {$mirror ? -$x : $x}]
+}
+
 # Set Magic's box to a rectangle given by two corners in any order.
 proc ::layout::setbox {x1 y1 x2 y2} {
+    set x1 [fx $x1]
+    set x2 [fx $x2]
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     magic::box values ${x1}i ${y1}i ${x2}i ${y2}i
@@ -46,6 +55,8 @@ proc ::layout::rect {layer x1 y1 x2 y2} {
 proc ::layout::covers {r} {
     variable extent
     lassign $r x1 y1 x2 y2
+    set x1 [fx $x1]
+    set x2 [fx $x2]
     set extent [union $extent [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]]
 }
@@ -195,9 +206,12 @@ proc ::layout::generate {device args} {
 
 # Place a generated device with its origin at (x, y) in the edit cell, name
 # the instance, and return the device dict moved to parent coordinates.
+# Under the mirror only the origin moves, which is right for the kit's MOS
+# and resistor cells because they are drawn symmetric about their origin.
 proc ::layout::place {dev name x y} {
     setbox $x $y $x $y
-    magic::getcell [dict get $dev cell] child 0 0 parent ${x}i ${y}i
+    set drawn [fx $x]
+    magic::getcell [dict get $dev cell] child 0 0 parent ${drawn}i ${y}i
     magic::identify $name
     set moved [dict create]
     dict for {type list} [dict get $dev rects] {

@@ -3,28 +3,40 @@
 # ============================================================================
 #
 # Floor plan, from the bottom up:
-#   pair row   M1 and M2, each in its own deep n-well (n-well ring at VDD)
-#              inside a p+ guard ring at VSS; the p+ tap ring of each device
-#              is its isolated p-well, wired on metal2 to RW1 (LOP) or RW2
-#              (LON) in the column to its right.  Sources run down to the
-#              guard ring, drains up to a metal2 bus.
-#   G rail     metal3, from the gates of M1 and M2 to RG's lower head and to
-#              CIN's top plate.
-#   load row   RL1 over M1 and RL2 over M2 (and CFB1, CFB2 beside them when
-#              cfb_width > 0), lower heads on IFP and IFN.
-#   VDD rail   metal3, over the loads' upper heads and the n-well rings.
+#   RW row     RW1 and RW2 either side of the centre line, lower heads on the
+#              block's guard ring, upper heads on the LOP and LON wires.
+#   pair quad  the halves of M1 and M2 as a cross-quad (M1A M2A over M2B
+#              M1B), each in its own deep n-well with its n-well ring at VDD
+#              and a p+ guard ring at VSS.  The right column is the mirror
+#              image of the left with IFP, LOP swapped for IFN, LON.  LOP and
+#              LON run down the centre channel on metal2 and reach the far
+#              wells on metal3; IFP and IFN cross in the channel between the
+#              rows.  Source buses carry metal2 to metal4 and join on metal4.
+#   G rail     metal3, from the gates of the four halves to RG's lower head
+#              and to CIN's top plate.
+#   load row   RL1 over the left column and RL2 over the right, lower heads
+#              on IFP and IFN.
+#   VDD rail   metal3, over the loads' upper heads and the n-well risers.
 #   bias row   mixer_bias and the replica XMB, joined by the VB rail to RG's
 #              upper head.
 # CIN stands to the right of RG.  A p+ guard ring at VSS closes the block.
 
 namespace eval ::layout::mixer {
-    variable m_in      [::layout::u 1.0]  ;# p+ tap ring to the n-well ring's inner edge
-    variable m_out     [::layout::u 0.6]  ;# n-well ring's outer edge to the guard ring
-    variable rail      [::layout::u 0.5]  ;# metal3 rails and metal2 risers
-    variable space     [::layout::u 1.0]  ;# clearance between parts
-    variable mim_space [::layout::u 1.6]  ;# a MIM cap to unrelated metal3 (capm.11: 1.34)
-    variable dnw_space [::layout::u 6.8]  ;# between the deep n-wells (dnwell.3: 6.3)
-    variable ring_hole [::layout::u 1.03] ;# n-well ring's overlap inside the deep n-well
+    variable m_in       [::layout::u 1.0]  ;# p+ tap ring to the n-well ring's inner edge
+    variable m_out      [::layout::u 0.6]  ;# n-well ring's outer edge to the guard ring
+    variable rail       [::layout::u 0.5]  ;# metal3 rails and metal2 risers
+    variable space      [::layout::u 1.0]  ;# clearance between parts
+    variable mim_space  [::layout::u 1.6]  ;# a MIM cap to unrelated metal3 (capm.11: 1.34)
+    variable quad_space [::layout::u 8.0]  ;# between the deep n-wells of the quad (dnwell.3: 6.3)
+    variable ring_hole  [::layout::u 1.03] ;# n-well ring's overlap inside the deep n-well
+    variable tap_x      85                 ;# diffusion edge to the tap ring's centre line, across
+    variable tap_y      157                ;# and along the fingers
+    variable bus_half   150                ;# half height of a source bus
+    variable lo_x       80                 ;# LOP at -lo_x, LON at +lo_x
+    variable lo_width   100
+    variable if_x       250                ;# IFP riser at -if_x, IFN at +if_x
+    variable if_lift    160                ;# a bottom drain bus climbs this far out of if_x
+    variable cross_step 150                ;# between the two wires of a crossing
 }
 
 proc ::layout::mixer::mim {key width length} {
@@ -78,85 +90,359 @@ proc ::layout::mixer::well_hole {r} {
     return $hole
 }
 
-# Rings and wires of one pair transistor, placed as dev: deep n-well with its
-# n-well ring (strapped on top), p+ guard ring, buses, gate and well straps.
-proc ::layout::mixer::pair_block {dev} {
+# ----------------------------------------------------------------------------
+# Rows of fingers with dummies
+# ----------------------------------------------------------------------------
+
+# Where the two dummies go against a real device, and the tap ring round the
+# three, all relative to the real device's origin.  The dummies share the
+# real device's outer strips; a dummy drawn with its gate contact on top only
+# sits lower in its own cell, so it is moved up to line up the diffusions.
+proc ::layout::mixer::row_geometry {real dummy} {
+    variable tap_x
+    variable tap_y
+    set diffc [expr {[string match *pfet* [dict get $real device]] ? "pdiffc" : "ndiffc"}]
+    set strips [lsort -integer -index 0 [::layout::rects $real $diffc]]
+    set own [::layout::rects $dummy $diffc]
+    if {[llength $strips] < 2 || [llength $own] != 2} {
+        error "[dict get $real cell] and [dict get $dummy cell] do not make a row"
+    }
+    set left [::layout::cx [lindex $strips 0]]
+    set right [::layout::cx [lindex $strips end]]
+    set pitch [expr {[::layout::cx [lindex $strips 1]] - $left}]
+    set half [expr {$pitch / 2}]
+    set dy [expr {[::layout::cy [lindex $strips 0]] - [::layout::cy [lindex $own 0]]}]
+    set body ""
+    foreach r [::layout::rects $real [string range $diffc 0 end-1]] { set body [::layout::union $body $r] }
+    set edge [expr {$left - [lindex $body 0]}]
+    set ring [list [expr {$left - $pitch - $edge - $tap_x}] [expr {[lindex $body 1] - $tap_y}] \
+        [expr {$right + $pitch + $edge + $tap_x}] [expr {[lindex $body 3] + $tap_y}]]
+    return [dict create left [expr {$left - $half}] right [expr {$right + $half}] dy $dy ring $ring]
+}
+
+# Place the real device at (x, y) and a dummy at each end.  Returns the row:
+# real, dummies (left, right) and ring (tap ring centre lines).
+proc ::layout::mixer::row {real dummy name x y} {
+    set g [row_geometry $real $dummy]
+    set placed [::layout::place $real $name $x $y]
+    set dy [dict get $g dy]
+    set left [::layout::place $dummy ${name}_DL [expr {$x + [dict get $g left]}] [expr {$y + $dy}]]
+    set right [::layout::place $dummy ${name}_DR [expr {$x + [dict get $g right]}] [expr {$y + $dy}]]
+    return [dict create real $placed dummies [list $left $right] \
+        ring [::layout::shift [dict get $g ring] $x $y]]
+}
+
+# Strips, gates and dummies of a row.  Real strips alternate source and drain
+# from the left, source first; each dummy's outer strip and gate join the
+# strip it shares, so every dummy is shorted.  Source strips run down on
+# metal2 to the source bus and drain strips up to the drain bus.  The upper
+# gate contacts of the real fingers are strapped together; the lower ones
+# carry the gate out to the left, under the left dummy, which has no lower
+# contact.
+#
+# opts: sbus {y1 y2}, dbus {y1 y2}, gate_x {x1 x2}, and optionally
+#       gate_y {y1 y2}, sbus_x {x1 x2}, dbus_x {x1 x2}.
+# Returns a dict: sbus, dbus, gate, bottom_bar.
+proc ::layout::mixer::row_wires {row opts} {
+    set real [dict get $row real]
+    lassign [dict get $row dummies] dleft dright
+    set diffc [expr {[string match *pfet* [dict get $real device]] ? "pdiffc" : "ndiffc"}]
+    set strips [lsort -integer -index 0 [::layout::rects $real $diffc]]
+    set outer_left [lindex [lsort -integer -index 0 [::layout::rects $dleft $diffc]] 0]
+    set outer_right [lindex [lsort -integer -index 0 [::layout::rects $dright $diffc]] end]
+    set last_is_drain [expr {([llength $strips] - 1) % 2}]
+
+    # strip -> source (0) or drain (1)
+    set kinds [list $outer_left 0]
+    set k 0
+    foreach s $strips {
+        lappend kinds $s [expr {$k % 2}]
+        incr k
+    }
+    lappend kinds $outer_right $last_is_drain
+
+    lassign [dict get $opts sbus] sy1 sy2
+    lassign [dict get $opts dbus] dy1 dy2
+    set sources ""
+    set drains ""
+    foreach {s kind} $kinds {
+        lassign $s x1 y1 x2 y2
+        set c [expr {($x1 + $x2) / 2}]
+        set vx1 [expr {$c - 26}]
+        set vx2 [expr {$vx1 + 52}]
+        ::layout::rect m1 $vx1 [expr {$y1 - 12}] $vx2 [expr {$y2 + 12}]
+        ::layout::rect via1 $vx1 $y1 $vx2 $y2
+        if {$kind == 0} {
+            ::layout::rect m2 $vx1 $sy1 $vx2 [expr {$y2 + 10}]
+            set sources [::layout::union $sources [list $vx1 $sy1 $vx2 $sy2]]
+        } else {
+            ::layout::rect m2 $vx1 [expr {$y1 - 10}] $vx2 $dy2
+            set drains [::layout::union $drains [list $vx1 $dy1 $vx2 $dy2]]
+        }
+    }
+    foreach {key bus} {sbus_x sources dbus_x drains} {
+        if {[dict exists $opts $key]} {
+            lassign [dict get $opts $key] bx1 bx2
+            set $bus [::layout::union [set $bus] [list $bx1 [lindex [set $bus] 1] $bx2 [lindex [set $bus] 3]]]
+        }
+    }
+    ::layout::rect m2 {*}$sources
+    if {$drains ne ""} {
+        ::layout::rect m2 {*}$drains
+    }
+
+    # Gate bars of the real fingers
+    lassign [dict get $real origin] ox oy
+    set top ""
+    set bottom ""
+    foreach p [::layout::rects $real polycont] {
+        set pad [list [expr {[lindex $p 0] - 12}] [expr {[lindex $p 1] - 6}] \
+            [expr {[lindex $p 2] + 12}] [expr {[lindex $p 3] + 6}]]
+        if {[::layout::cy $p] > $oy} {
+            set top [::layout::union $top $pad]
+        } else {
+            set bottom [::layout::union $bottom $pad]
+        }
+    }
+    if {$top eq "" || $bottom eq ""} {
+        error "[dict get $real cell] lacks gate contacts at one end"
+    }
+    # One finger's strap alone is under the least metal1 area (m1.6)
+    set least [expr {3400 / [::layout::width $top] + 1}]
+    if {[::layout::height $top] < $least} {
+        lset top 3 [expr {[lindex $top 1] + $least}]
+    }
+    ::layout::rect m1 {*}$top
+    lassign [dict get $opts gate_x] gx1 gx2
+    set bottom [::layout::union $bottom [list $gx1 [lindex $bottom 1] $gx2 [lindex $bottom 3]]]
+    ::layout::rect m1 {*}$bottom
+    set gate [list $gx1 [lindex $bottom 1] $gx2 [lindex $bottom 3]]
+    if {[dict exists $opts gate_y]} {
+        lassign [dict get $opts gate_y] gy1 gy2
+        set gate [::layout::union $gate [list $gx1 $gy1 $gx2 $gy2]]
+    }
+    ::layout::rect m1 {*}$gate
+
+    # Dummy gates onto their outer strips
+    foreach dummy [list $dleft $dright] s [list $outer_left $outer_right] {
+        set p [lindex [::layout::rects $dummy polycont] 0]
+        set pad [list [expr {[lindex $p 0] - 12}] [expr {[lindex $p 1] - 6}] \
+            [expr {[lindex $p 2] + 12}] [expr {[lindex $p 3] + 6}]]
+        set c [::layout::cx $s]
+        ::layout::rect m1 {*}[::layout::union $pad [list [expr {$c - 26}] [lindex $pad 1] [expr {$c + 26}] [lindex $pad 3]]]
+        ::layout::rect m1 [expr {$c - 26}] [lindex $s 3] [expr {$c + 26}] [lindex $pad 3]
+    }
+    return [dict create sbus $sources dbus $drains gate $gate bottom_bar $bottom]
+}
+
+# The p+ tap ring of a row, its p-well, and metal1 over the ring.  The lower
+# gate bar leaves across the left side, so the left strap starts above it.
+proc ::layout::mixer::tap_ring {ring bottom_bar} {
+    ::layout::setbox {*}$ring
+    sky130::subconn_guard_draw
+    ::layout::rect pwell {*}[::layout::grow $ring 53]
+    lassign $ring x1 y1 x2 y2
+    foreach side {bottom top right} { ::layout::strap $ring $side }
+    set from [expr {[lindex $bottom_bar 3] + 60}]
+    ::layout::via mcon [expr {$x1 - 17}] [expr {$from + 12}] [expr {$x1 + 17}] [expr {$y2 - 60}]
+    ::layout::hbar m1 [expr {$x1 - 29}] [expr {$x2 + 29}] $y1 58
+    ::layout::hbar m1 [expr {$x1 - 29}] [expr {$x2 + 29}] $y2 58
+    ::layout::vbar m1 [expr {$y1 - 29}] [expr {$y2 + 29}] $x2 58
+    ::layout::vbar m1 $from [expr {$y2 + 29}] $x1 58
+}
+
+# ----------------------------------------------------------------------------
+# Pair quad
+# ----------------------------------------------------------------------------
+
+# The deep n-well of a half drawn at the origin, from the row geometry.
+proc ::layout::mixer::half_well {real dummy} {
     variable m_in
+    return [::layout::grow [dict get [row_geometry $real $dummy] ring] [expr {17 + $m_in + 206}]]
+}
+
+# One half of a pair device at (x, y): the row in its deep n-well with the
+# n-well ring, the p+ guard ring, a source bus of metal2 to metal4 on the
+# guard ring's lower side and a drain bus above the guard ring.  The drain
+# bus reaches out to the right as far as reach.
+proc ::layout::mixer::half_block {real dummy name x y reach} {
     variable m_out
-    lassign [dict get $dev origin] ox oy
-    set pr [::layout::ring_of $dev psubdiffcont]
+    variable m_in
+    variable bus_half
+    set row [row $real $dummy $name $x $y]
+    set pr [dict get $row ring]
     set dnw [::layout::grow $pr [expr {17 + $m_in + 206}]]
     set nring [::layout::deep_nwell $dnw]
     ::layout::strap $nring top
     set vring [::layout::grow $dnw [expr {80 + $m_out + 17}]]
     set outer [::layout::substrate_ring $vring]
 
-    set sbus [list [expr {[lindex $vring 1] - 40}] [expr {[lindex $vring 1] + 40}]]
+    set sy [lindex $vring 1]
     set dy1 [expr {[lindex $outer 3] + [::layout::u 0.3]}]
-    set dbus [list $dy1 [expr {$dy1 + [::layout::u 0.5]}]]
     set gx2 [expr {[lindex $pr 0] - 17 - 30}]
     set gx1 [expr {$gx2 - 80}]
-    set w [::layout::mos_wires $dev [dict create sbus $sbus dbus $dbus \
-        gate_x [list $gx1 $gx2] dbus_x [list [expr {$ox - 50}] [expr {$ox + 50}]]]]
-    set sb [dict get $w sbus]
-    ::layout::via via1 [expr {[lindex $sb 0] + 10}] [expr {[lindex $vring 1] - 26}] \
-        [expr {[lindex $sb 2] - 10}] [expr {[lindex $vring 1] + 26}]
+    set w [row_wires $row [dict create \
+        sbus [list [expr {$sy - $bus_half}] [expr {$sy + $bus_half}]] \
+        dbus [list $dy1 [expr {$dy1 + [::layout::u 0.5]}]] \
+        gate_x [list $gx1 $gx2] dbus_x [list $x $reach]]]
+    tap_ring $pr [dict get $w bottom_bar]
 
-    # Gate up to metal3 at the upper gate bar.
+    # Source bus down to the guard ring, and up to metal4
+    set sb [dict get $w sbus]
+    ::layout::via via1 [expr {[lindex $sb 0] + 10}] [expr {$sy - 26}] [expr {[lindex $sb 2] - 10}] [expr {$sy + 26}]
+    ::layout::via via2 {*}[::layout::grow $sb -10]
+    ::layout::via via3 {*}[::layout::grow $sb -10]
+
+    # Gate up to metal3
     set gx [::layout::cx [dict get $w gate]]
-    set gy [::layout::cy [dict get $w top_bar]]
+    set gy [::layout::cy [dict get $w bottom_bar]]
     ::layout::stack m1 m3 $gx $gy
 
-    # Well tap: strap on the right side of the p+ ring, via1 near its top.
-    ::layout::strap $pr right
-    set well_y [expr {[lindex $pr 3] - [::layout::u 0.6]}]
-    set px [lindex $pr 2]
-    ::layout::via via1 [expr {$px - 26}] [expr {$well_y - 26}] [expr {$px + 26}] [expr {$well_y + 26}]
-
-    # VDD: via1 near the left end of the n-well ring's upper side.
+    # VDD via near the left end of the n-well ring's upper side
     set vx [expr {[lindex $nring 0] + 126}]
     set vy [lindex $nring 3]
     ::layout::via via1 [expr {$vx - 26}] [expr {$vy - 26}] [expr {$vx + 26}] [expr {$vy + 26}]
 
-    return [dict create dnwell $dnw nring $nring vring $vring outer $outer \
-        dbus [dict get $w dbus] gate [list $gx $gy] well [list $px $well_y] vdd [list $vx $vy]]
+    return [dict create dnwell $dnw vring $vring outer $outer sbus $sb dbus [dict get $w dbus] \
+        gate [list $gx $gy] tap [list [lindex $pr 2] [::layout::cy $pr]] vdd [list $vx $vy] centre $x]
 }
 
-# An nfet with its drains up, sources down on its own tap ring and the gate
-# joined to the drains (the replica's diode); the source bus reaches out to
-# the right by 'reach'.  Returns the drain bus and the source bus.
-proc ::layout::mixer::diode_wires {dev reach} {
-    set ring [::layout::ring_of $dev psubdiffcont]
-    set ybot [lindex $ring 1]
-    set s [::layout::strap $ring bottom]
-    ::layout::via via1 [expr {[lindex $s 0] + 10}] [expr {$ybot - 26}] \
-        [expr {[lindex $s 2] - 10}] [expr {$ybot + 26}]
-    set dy1 [expr {[lindex $ring 3] + 17 + 40}]
-    set gx2 [expr {[lindex $ring 0] - 17 - 30}]
+# One column of the quad, top half over bottom half, drawn in the left
+# column's coordinates; the right column is the same call under the mirror.
+# Joins the two halves' gates on a metal3 riser up to y_g and their n-well
+# rings on a metal2 riser up to y_vdd; both risers are drawn later, once the
+# rails are placed, from what this returns.
+proc ::layout::mixer::column {real dummy names x y_top y_bottom} {
+    variable if_x
+    variable if_lift
+    lassign $names top_name bottom_name
+    set top [half_block $real $dummy $top_name $x $y_top [expr {-$if_x + 40}]]
+    set bottom [half_block $real $dummy $bottom_name $x $y_bottom [expr {-$if_x - $if_lift + 40}]]
+    return [dict create top $top bottom $bottom]
+}
+
+# Mirror a point or rectangle of the left column into the right one.
+proc ::layout::mixer::flip {r} {
+    if {[llength $r] == 2} {
+        return [list [expr {-[lindex $r 0]}] [lindex $r 1]]
+    }
+    lassign $r x1 y1 x2 y2
+    return [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+}
+
+# Right column's halves in drawn coordinates.
+proc ::layout::mixer::flipped {half} {
+    set moved [dict create]
+    dict for {key value} $half {
+        if {$key eq "centre"} {
+            dict set moved $key [expr {-$value}]
+        } else {
+            dict set moved $key [flip $value]
+        }
+    }
+    return $moved
+}
+
+# The LO and IF wiring of the quad, in drawn coordinates.  Each crossing uses
+# two heights cross_step apart, so that each net's path is its partner's
+# mirror image except for that step.
+proc ::layout::mixer::quad_wires {tl bl tr br y_low} {
+    variable lo_x
+    variable lo_width
+    variable if_x
+    variable if_lift
+    variable cross_step
+    set lw [expr {$lo_width / 2}]
+
+    # LO: down the centre channel, across on metal3 to the far wells
+    lassign [dict get $tl tap] tlx tly
+    lassign [dict get $br tap] brx bry
+    lassign [dict get $tr tap] trx try
+    lassign [dict get $bl tap] blx bly
+    set half_step [expr {$cross_step / 2}]
+    foreach net {LOP LON} sense {-1 1} near_tap [list [list $tlx $tly] [list $trx $try]] \
+        far_tap [list [list $brx [expr {$bry - $half_step}]] [list $blx [expr {$bly + $half_step}]]] {
+        set x [expr {$sense * $lo_x}]
+        lassign $near_tap nx ny
+        lassign $far_tap fx fy
+        ::layout::rect m2 [expr {$x - $lw}] $y_low [expr {$x + $lw}] [expr {$ny + 38}]
+        foreach {tx ty} [list $nx $ny $fx $fy] {
+            ::layout::stack m2 m3 $x $ty
+            ::layout::stack m1 m3 $tx $ty
+            ::layout::rect m3 [expr {min($x, $tx)}] [expr {$ty - 40}] [expr {max($x, $tx)}] [expr {$ty + 40}]
+        }
+    }
+
+    # IF: each bottom drain bus climbs to metal3, crosses the centre line and
+    # drops onto the riser that runs up to the other column's top drain bus
+    set y_b [::layout::cy [dict get $bl dbus]]
+    set y_cross [expr {$y_b + 200}]
+    foreach sense {-1 1} bottom [list $bl $br] top [list $tr $tl] step [list 0 $cross_step] {
+        set lift_x [expr {$sense * ($if_x + $if_lift)}]
+        set drop_x [expr {-$sense * $if_x}]
+        set y [expr {$y_cross + $step}]
+        ::layout::stack m2 m3 $lift_x $y_b
+        ::layout::rect m3 [expr {$lift_x - 40}] $y_b [expr {$lift_x + 40}] [expr {$y + 40}]
+        ::layout::rect m3 [expr {min($lift_x, $drop_x) - 40}] [expr {$y - 40}] [expr {max($lift_x, $drop_x) + 40}] [expr {$y + 40}]
+        ::layout::stack m2 m3 $drop_x $y
+        ::layout::rect m2 [expr {$drop_x - 40}] [expr {$y - 38}] [expr {$drop_x + 40}] [lindex [dict get $top dbus] 3]
+    }
+
+    # VSS: the four source buses joined on metal4 along each row and down
+    # the centre line
+    set spine_top [lindex [dict get $tl sbus] 3]
+    set spine_bottom [lindex [dict get $bl sbus] 1]
+    foreach left [list $tl $bl] right [list $tr $br] {
+        set sl [dict get $left sbus]
+        set sr [dict get $right sbus]
+        ::layout::rect m4 [lindex $sl 0] [lindex $sl 1] [lindex $sr 2] [lindex $sl 3]
+    }
+    ::layout::rect m4 -150 $spine_bottom 150 $spine_top
+}
+# A diode-connected row (the replica) at (x, y) in a p+ tap ring at VSS:
+# drains up to a drain bus that the gate bar joins, sources down to a source
+# bus on the ring's lower side that reaches out to the right by reach.
+# Returns the drain bus and the source bus.
+proc ::layout::mixer::diode_row {real dummy name x y reach} {
+    set g [row_geometry $real $dummy]
+    set pr [::layout::shift [dict get $g ring] $x $y]
+    set ybot [lindex $pr 1]
+    set dy1 [expr {[lindex $pr 3] + 17 + 40}]
+    set gx2 [expr {[lindex $pr 0] - 17 - 50}]
     set gx1 [expr {$gx2 - 60}]
-    set w [::layout::mos_wires $dev [dict create \
+    set row [row $real $dummy $name $x $y]
+    set w [row_wires $row [dict create \
         sbus [list [expr {$ybot - 40}] [expr {$ybot + 40}]] \
         dbus [list $dy1 [expr {$dy1 + 80}]] \
         gate_x [list $gx1 $gx2] gate_y [list [expr {$dy1 + 80}] [expr {$dy1 + 80}]] \
-        dbus_x [list $gx1 $gx2] sbus_x [list [lindex $ring 0] [expr {[lindex $ring 2] + $reach}]]]]
+        dbus_x [list $gx1 $gx2] sbus_x [list [lindex $pr 0] [expr {[lindex $pr 2] + $reach}]]]]
+    tap_ring $pr [dict get $w bottom_bar]
+    ::layout::via via1 [expr {[lindex $pr 0] + 70}] [expr {$ybot - 26}] [expr {[lindex $pr 2] - 70}] [expr {$ybot + 26}]
     ::layout::via via1 [expr {$gx1 + 4}] [expr {$dy1 + 14}] [expr {$gx1 + 56}] [expr {$dy1 + 66}]
-    return [list [dict get $w dbus] [dict get $w sbus]]
+    return [list [dict get $w dbus] [dict get $w sbus] $pr]
 }
 
 # Draw the mixer cell; bias is what ::layout::bias::build returned.  Returns
-# the isolated p-wells as a dict: lop, lon -> rectangle.
+# the isolated p-wells as a dict: lop, lon -> list of rectangles.
 proc ::layout::mixer::build {sizes ranges bias} {
     variable rail
     variable space
     variable mim_space
-    variable dnw_space
+    variable quad_space
+    variable lo_x
+    variable lo_width
     dict with sizes {}
     set finger [dict get $ranges finger_width]
     set nfet sky130_fd_pr__nfet_01v8
     set half [expr {$rail / 2}]
+    if {$cfb_width > 0} {
+        error "cfb_width is $cfb_width; the cross-quad floor plan has no place for CFB1 and CFB2"
+    }
 
-    set pair [::layout::generate $nfet w $finger l $pair_length nf $pair_fingers guard 1]
-    set replica [::layout::generate $nfet w $finger l $pair_length nf $replica_fingers guard 1]
+    set fingers [expr {$pair_fingers / 2}]
+    set pair [::layout::generate $nfet w $finger l $pair_length nf $fingers guard 0]
+    set dummy [::layout::generate $nfet w $finger l $pair_length nf 1 guard 0 botc 0]
+    set replica [::layout::generate $nfet w $finger l $pair_length nf $replica_fingers guard 0]
     set rl_dev [::layout::generate [::finebias::emit::resistor_model load_width $load_width] \
         w $load_width l $load_length guard 1]
     set rw_dev [::layout::generate [::finebias::emit::resistor_model well_res_width $well_res_width] \
@@ -164,108 +450,68 @@ proc ::layout::mixer::build {sizes ranges bias} {
     set rg_dev [::layout::generate [::finebias::emit::resistor_model gate_res_width $gate_res_width] \
         w $gate_res_width l $gate_res_length guard 1]
     set cin_dev [mim cin $cin_width $cin_length]
-    set feedback [expr {$cfb_width > 0}]
-    if {$feedback} {
-        set cfb_dev [mim cfb $cfb_width $cfb_length]
-    }
 
     magic::cellname create mixer
     magic::load mixer
     set ::layout::extent ""
 
     # ------------------------------------------------------------------
-    # Pair row
+    # Pair quad, centred on the origin
     # ------------------------------------------------------------------
-    set m1 [::layout::place $pair XM1 0 0]
-    set b1 [pair_block $m1]
-    set rw_half [expr {-[lindex [dict get $rw_dev bbox] 0]}]
-    set rl_half [expr {-[lindex [dict get $rl_dev bbox] 0]}]
-    set rw1_x [expr {[lindex [dict get $b1 outer] 2] + $space + $rw_half}]
+    set well [half_well $pair $dummy]
+    set x [expr {-$quad_space / 2 - [lindex $well 2]}]
+    set y_top [expr {$quad_space / 2 - [lindex $well 1]}]
+    set y_bottom [expr {-$quad_space / 2 - [lindex $well 3]}]
+    set left [column $pair $dummy {XM1A XM2B} $x $y_top $y_bottom]
+    set ::layout::mirror 1
+    set right [column $pair $dummy {XM2A XM1B} $x $y_top $y_bottom]
+    set ::layout::mirror 0
+    set tl [dict get $left top]
+    set bl [dict get $left bottom]
+    set tr [flipped [dict get $right top]]
+    set br [flipped [dict get $right bottom]]
 
-    # M2 to the right: past RW1, far enough from M1's deep n-well, and past
-    # CFB1 when there is one.
-    set dnw [dict get $b1 dnwell]
-    set ox2 [expr {$rw1_x + $rw_half + $space - [lindex [dict get $b1 outer] 0]}]
-    set ox2 [expr {max($ox2, [::layout::width $dnw] + $dnw_space)}]
-    if {$feedback} {
-        set cfb_plate [dict get [mim_parts $cfb_dev] plate]
-        set cfb_w [::layout::width $cfb_plate]
-        set cfb1_right [expr {$rl_half + $mim_space + $cfb_w}]
-        set vdd_rel [lindex [dict get $b1 vdd] 0]
-        set ox2 [expr {max($ox2, $cfb1_right + $mim_space + 40)}]
-        set ox2 [expr {max($ox2, $cfb1_right + $space + 40 - $vdd_rel)}]
-    }
-    set m2 [::layout::place $pair XM2 $ox2 0]
-    set b2 [pair_block $m2]
-    set rw2_x [expr {[lindex [dict get $b2 outer] 2] + $space + $rw_half}]
-
-    # Well resistors, upper head level with the well strap.
+    # Well resistors below the quad, either side of the centre line
+    set low_edge [expr {[lindex [dict get $bl sbus] 1] - $space}]
     lassign [::layout::heads $rw_dev] rw_low rw_high
+    set rw_half [expr {-[lindex [dict get $rw_dev bbox] 0]}]
+    set rw_y [expr {$low_edge - [lindex [dict get $rw_dev bbox] 3]}]
+    set rw_x [expr {$lo_x + $lo_width / 2 + $space + $rw_half}]
     set rws {}
-    foreach b [list $b1 $b2] x [list $rw1_x $rw2_x] name {XRW1 XRW2} net {LOP LON} index {4 5} {
-        lassign [dict get $b well] px wy
-        set rw [::layout::place $rw_dev $name $x [expr {$wy - [::layout::cy $rw_high]}]]
+    foreach sense {-1 1} name {XRW1 XRW2} net {LOP LON} index {4 5} {
+        set rw [::layout::place $rw_dev $name [expr {$sense * $rw_x}] $rw_y]
         lassign [::layout::heads $rw] low high
-        ::layout::stack m1 m2 [::layout::cx $high] $wy
-        ::layout::rect m2 [expr {$px - 36}] [expr {$wy - 40}] [expr {$x + 36}] [expr {$wy + 40}]
-        set edge [lindex [dict get $b outer] 2]
-        ::layout::pin $net m2 [list [expr {$edge + 20}] [expr {$wy - 40}] [expr {$edge + 120}] [expr {$wy + 40}]] $index
+        set hy [::layout::cy $high]
+        ::layout::stack m1 m2 [::layout::cx $high] $hy
+        set lx [expr {$sense * $lo_x}]
+        ::layout::rect m2 [expr {min($lx, [::layout::cx $high])}] [expr {$hy - 40}] \
+            [expr {max($lx, [::layout::cx $high])}] [expr {$hy + 40}]
+        ::layout::pin $net m2 [list [expr {$lx - $lo_width / 2}] [expr {$hy - 40}] \
+            [expr {$lx + $lo_width / 2}] [expr {$hy + 160}]] $index
         lappend rws $rw
     }
+    set y_low [expr {[::layout::cy [lindex [::layout::heads [lindex $rws 0]] 1]] - 40}]
+    quad_wires $tl $bl $tr $br $y_low
 
     # ------------------------------------------------------------------
     # G rail, load row, VDD rail
     # ------------------------------------------------------------------
-    set dbus1 [dict get $b1 dbus]
-    set y_g [expr {[lindex $dbus1 3] + $space}]
+    set y_g [expr {[lindex [dict get $tl dbus] 3] + $space + $half}]
     set row_bottom [expr {$y_g + $half + $space}]
-    lassign [::layout::heads $rl_dev] rl_low rl_high
-    set row_top [expr {$row_bottom + [::layout::height [dict get $rl_dev bbox]]}]
     set loads {}
-    foreach m [list $m1 $m2] b [list $b1 $b2] name {XRL1 XRL2} net {IFP IFN} index {6 7} {
-        set ox [lindex [dict get $m origin] 0]
+    foreach top [list $tl $tr] name {XRL1 XRL2} net {IFP IFN} index {6 7} {
+        set ox [dict get $top centre]
         set rl [::layout::place $rl_dev $name $ox [expr {$row_bottom - [lindex [dict get $rl_dev bbox] 1]}]]
         lassign [::layout::heads $rl] low high
         set ly [::layout::cy $low]
-        ::layout::stack m1 [expr {$feedback ? "m3" : "m2"}] $ox $ly
-        set dbus [dict get $b dbus]
+        ::layout::stack m1 m2 $ox $ly
+        set dbus [dict get $top dbus]
         ::layout::rect m2 [expr {$ox - 50}] [lindex $dbus 1] [expr {$ox + 50}] $ly
         ::layout::pin $net m2 [list [expr {$ox - 50}] [lindex $dbus 3] [expr {$ox + 50}] \
             [expr {[lindex $dbus 3] + 100}]] $index
         lappend loads $rl
     }
-
-    # Feedback caps beside the loads: bottom plate on the load's lower head
-    # by a metal3 stub, top plate down to the G rail on metal4.
-    set g_reach {}
-    if {$feedback} {
-        foreach rl $loads name {XCFB1 XCFB2} {
-            set low [lindex [::layout::heads $rl] 0]
-            set ly [::layout::cy $low]
-            set local [mim_parts $cfb_dev]
-            set px1 [expr {[lindex [dict get $rl bbox] 2] + $mim_space}]
-            set py1 [expr {max($ly - [::layout::u 1.0], $y_g + $half + $mim_space)}]
-            set cap [::layout::place $cfb_dev $name \
-                [expr {$px1 - [lindex [dict get $local plate] 0]}] \
-                [expr {$py1 - [lindex [dict get $local plate] 1]}]]
-            set parts [mim_parts $cap]
-            set plate [dict get $parts plate]
-            if {$ly - 50 < [lindex $plate 1] || $ly + 50 > [lindex $plate 3]} {
-                error "the feedback cap's plate does not reach its load's lower head"
-            }
-            ::layout::rect m3 [lindex [dict get $rl origin] 0] [expr {$ly - 50}] \
-                [expr {[lindex $plate 0] + 100}] [expr {$ly + 50}]
-            set top [dict get $parts top]
-            set tx [expr {[lindex $top 0] + 60}]
-            ::layout::rect m4 [expr {$tx - 60}] [expr {$y_g - 50}] [expr {$tx + 60}] [expr {[lindex $top 1] + 100}]
-            ::layout::stack m3 m4 $tx $y_g
-            lappend g_reach $tx
-            set row_top [expr {max($row_top, [lindex $plate 3])}]
-            set cfb_right [lindex $plate 2]
-        }
-    }
-
-    # VDD rail over the loads' upper heads, or above the caps.
+    set row_top [expr {$row_bottom + [::layout::height [dict get $rl_dev bbox]]}]
     set y_vdd [expr {max([::layout::cy [lindex [::layout::heads [lindex $loads 0]] 1]], \
         $row_top + $mim_space + $half)}]
     set vdd_x {}
@@ -276,17 +522,15 @@ proc ::layout::mixer::build {sizes ranges bias} {
         ::layout::rect m3 [expr {$x - 40}] [::layout::cy $high] [expr {$x + 40}] $y_vdd
         lappend vdd_x $x
     }
-    foreach b [list $b1 $b2] {
-        lassign [dict get $b vdd] vx vy
+
+    # n-well rings up to the VDD rail, gates up to the G rail
+    set g_x {}
+    foreach top [list $tl $tr] bottom [list $bl $br] {
+        lassign [dict get $bottom vdd] vx vy
         ::layout::rect m2 [expr {$vx - 40}] [expr {$vy - 36}] [expr {$vx + 40}] $y_vdd
         ::layout::stack m2 m3 $vx $y_vdd
         lappend vdd_x $vx
-    }
-
-    # Gate risers up to the G rail.
-    set g_x {}
-    foreach b [list $b1 $b2] {
-        lassign [dict get $b gate] gx gy
+        lassign [dict get $bottom gate] gx gy
         ::layout::rect m3 [expr {$gx - 40}] [expr {$gy - 38}] [expr {$gx + 40}] [expr {$y_g + $half}]
         lappend g_x $gx
     }
@@ -295,7 +539,7 @@ proc ::layout::mixer::build {sizes ranges bias} {
     # Bias row: mixer_bias, then the replica to its right
     # ------------------------------------------------------------------
     set bias_y [expr {$y_vdd + $half + $space - [lindex [dict get $bias bbox] 1]}]
-    set bias_x [expr {[lindex [dict get $b1 outer] 0] - [lindex [dict get $bias bbox] 0]}]
+    set bias_x [expr {[lindex [dict get $tl outer] 0] - [lindex [dict get $bias bbox] 0]}]
     ::layout::setbox $bias_x $bias_y $bias_x $bias_y
     magic::getcell mixer_bias child 0 0 parent ${bias_x}i ${bias_y}i
     magic::identify XBIAS
@@ -305,7 +549,6 @@ proc ::layout::mixer::build {sizes ranges bias} {
     }
     ::layout::covers [dict get $placed bbox]
 
-    # VDD of the bias: riser from its VDD bus down to the rail.
     set bv [dict get $placed VDD]
     set bvx [expr {[lindex $bv 0] + 50}]
     ::layout::rect m2 [expr {$bvx - 40}] $y_vdd [expr {$bvx + 40}] [lindex $bv 3]
@@ -318,37 +561,27 @@ proc ::layout::mixer::build {sizes ranges bias} {
         [expr {[lindex $vdd_rail 0] + 220}] [lindex $vdd_rail 3]] 1
     ::layout::pin IREF m2 [dict get $placed IREF] 8
 
-    # Replica, its drain bus level with the bias's IOUT bus.
+    # Replica, its drain bus level with the bias's IOUT bus
     set iout [dict get $placed IOUT]
-    set mr [::layout::ring_of $replica psubdiffcont]
-    set left [expr {[lindex $mr 0] - 17 - 30 - 60 - 10}]
+    set g [row_geometry $replica $dummy]
+    set ring [dict get $g ring]
+    set left [expr {[lindex $ring 0] - 17 - 50 - 60 - 10}]
     set mx [expr {[lindex [dict get $placed bbox] 2] + $space - $left}]
-    set my [expr {[::layout::cy $iout] - ([lindex $mr 3] + 17 + 40 + 40)}]
-    set mb [::layout::place $replica XMB $mx $my]
-    lassign [diode_wires $mb [::layout::u 0.8]] mbus msbus
+    set my [expr {[::layout::cy $iout] - ([lindex $ring 3] + 17 + 40 + 40)}]
+    lassign [diode_row $replica $dummy XMB $mx $my [::layout::u 0.8]] mbus msbus mring
+    set mb_right [expr {[lindex $mring 2] + 29}]
 
     # ------------------------------------------------------------------
     # RG, VB rail, CIN
     # ------------------------------------------------------------------
     lassign [::layout::heads $rg_dev] rg_low rg_high
     set rg_half [expr {-[lindex [dict get $rg_dev bbox] 0]}]
-    set rg_x $rw2_x
-    set rw2_top [lindex [dict get [lindex $rws 1] bbox] 3]
-    set rg_bottom [expr {$y_g - [::layout::cy $rg_low] + [lindex [dict get $rg_dev bbox] 1]}]
-    if {$rg_bottom < $rw2_top + $space} {
-        set rg_x [expr {$rw2_x + $rw_half + $space + $rg_half}]
-    }
-    set mb_right [lindex [dict get $mb bbox] 2]
-    set rg_x [expr {max($rg_x, $mb_right + 2 * $space + $rg_half)}]
-    if {$feedback} {
-        set rg_x [expr {max($rg_x, $cfb_right + $mim_space + 2 * $space + $rg_half)}]
-    }
+    set quad_right [lindex [dict get $tr outer] 2]
+    set rg_x [expr {max($quad_right + $space + $rg_half, $mb_right + [::layout::u 0.8] + 2 * $space + $rg_half)}]
     set rg [::layout::place $rg_dev XRG $rg_x [expr {$y_g - [::layout::cy $rg_low]}]]
     lassign [::layout::heads $rg] low high
     ::layout::stack m1 m3 [::layout::cx $low] $y_g
 
-    # VB: the bias's IOUT bus and the replica's drain bus to RG's upper head,
-    # by a jog left of RG.
     set y_vb [::layout::cy $iout]
     set jx [expr {$rg_x - $rg_half - $space}]
     set hy [::layout::cy $high]
@@ -361,7 +594,6 @@ proc ::layout::mixer::build {sizes ranges bias} {
     ::layout::setbox [expr {$jx - 40}] [expr {$y_vb - $half}] [expr {$jx + 40}] [expr {$y_vb + $half}]
     magic::label VB c m3
 
-    # CIN right of RG; the G rail ends short of it and climbs to metal4.
     set g_end [expr {$rg_x + $rg_half + $space}]
     set local [mim_parts $cin_dev]
     set cx1 [expr {$g_end + $mim_space}]
@@ -382,15 +614,12 @@ proc ::layout::mixer::build {sizes ranges bias} {
     magic::label G c m3
 
     # ------------------------------------------------------------------
-    # Guard ring round the block; the well resistors' lower heads on it
+    # Guard ring round the block; well resistors and replica onto it
     # ------------------------------------------------------------------
     set ring [::layout::grow $::layout::extent [expr {$space + 29}]]
     set outer [::layout::substrate_ring $ring]
-    # The sources of M1, M2 and the replica reach VSS on metal, not only
-    # through the substrate: metal1 from each pair guard ring down to this
-    # ring, metal2 from the replica's source bus up to it.
-    foreach b [list $b1 $b2] {
-        set x [expr {[lindex [dict get $b vring] 0] + 100}]
+    foreach b [list $bl $br] {
+        set x [expr {[::layout::cx [dict get $b sbus]] - 50}]
         ::layout::rect m1 $x [lindex $ring 1] [expr {$x + 100}] [lindex [dict get $b vring] 1]
     }
     set x [expr {[lindex $msbus 2] - 40}]
@@ -403,10 +632,13 @@ proc ::layout::mixer::build {sizes ranges bias} {
         ::layout::rect m2 [expr {$x - 40}] [expr {[lindex $ring 1] - 36}] [expr {$x + 40}] [::layout::cy $low]
         ::layout::via via1 [expr {$x - 26}] [expr {[lindex $ring 1] - 26}] [expr {$x + 26}] [expr {[lindex $ring 1] + 26}]
     }
-    ::layout::pin VSS m1 [list [expr {[lindex $outer 0] + 200}] [lindex $outer 1] \
-        [expr {[lindex $outer 0] + 600}] [expr {[lindex $outer 1] + 58}]] 2
+    set sb [dict get $bl sbus]
+    ::layout::pin VSS m4 [list -150 [lindex $sb 1] 150 [lindex $sb 3]] 2
 
-    return [dict create lop [well_hole [dict get $b1 dnwell]] lon [well_hole [dict get $b2 dnwell]]]
+    set wells [dict create lop {} lon {}]
+    foreach b [list $tl $br] { dict lappend wells lop [well_hole [dict get $b dnwell]] }
+    foreach b [list $tr $bl] { dict lappend wells lon [well_hole [dict get $b dnwell]] }
+    return $wells
 }
 
 # ----------------------------------------------------------------------------
@@ -423,20 +655,25 @@ proc ::layout::write_gds {top gds} {
     }
 }
 
-# The isolated p-wells' area (um^2) and perimeter (um), for the benches'
-# p-well to deep n-well diodes.
+# The isolated p-wells' area (um^2) and perimeter (um), summed over the two
+# wells of each LO net, for the benches' p-well to deep n-well diodes.
 proc ::layout::write_wells {path wells} {
     set params {}
     foreach key {lop lon} {
-        set r [dict get $wells $key]
-        set w [::layout::um [::layout::width $r]]
-        set h [::layout::um [::layout::height $r]]
-        lappend params [format "%s_well_area=%.4f" $key [expr {$w * $h}]]
-        lappend params [format "%s_well_perim=%.3f" $key [expr {2 * ($w + $h)}]]
+        set area 0.0
+        set perimeter 0.0
+        foreach r [dict get $wells $key] {
+            set w [::layout::um [::layout::width $r]]
+            set h [::layout::um [::layout::height $r]]
+            set area [expr {$area + $w * $h}]
+            set perimeter [expr {$perimeter + 2 * ($w + $h)}]
+        }
+        lappend params [format "%s_well_area=%.4f" $key $area]
+        lappend params [format "%s_well_perim=%.3f" $key $perimeter]
     }
     set text [join [list \
         "* generated by layout/build.tcl from design/mixer.tcl; isolated p-wells of mixer's M1 (LOP) and M2 (LON)" \
-        "* area in um^2 and perimeter in um of the p-well inside each deep n-well's n-well ring" \
+        "* area in um^2 and perimeter in um of the p-wells inside the n-well rings, two wells a net" \
         ".param [join $params { }]" ""] \n]
     set temporary $path.[pid].tmp
     set channel [open $temporary w]

@@ -29,14 +29,23 @@ test wells-1 {wells.spice gives the area and perimeter that KLayout measures in 
     if {$status} { error "well_geometry.py failed: $output" }
     set measured [split [string trim $output] \n]
     set params [well_params $wells]
+
+    # Cross-quad: M1's wells (LOP) at the upper left and lower right
+    set totals [dict create lop {0 0} lon {0 0}]
+    foreach line $measured {
+        lassign $line area perimeter left bottom
+        set net [expr {($left < 0) == ($bottom > 0) ? "lop" : "lon"}]
+        lassign [dict get $totals $net] a p
+        dict set totals $net [list [expr {$a + $area}] [expr {$p + $perimeter}]]
+    }
     set results [list [llength $measured]]
-    foreach line $measured prefix {lop lon} {
-        lassign $line area perimeter
+    foreach prefix {lop lon} {
+        lassign [dict get $totals $prefix] area perimeter
         lappend results \
             [expr {abs([dict get $params ${prefix}_well_area] / $area - 1) < 0.01}] \
             [expr {abs([dict get $params ${prefix}_well_perim] / $perimeter - 1) < 0.01}]
     }
     set results
-} -result {2 1 1 1 1}
+} -result {4 1 1 1 1}
 
 cleanupTests

@@ -1,0 +1,247 @@
+# ============================================================================
+# reduce.tcl    time-constant reduction of an extracted RC netlist
+# ============================================================================
+
+namespace eval ::finebias::reduce {
+    variable most_branches 200   ;# a node with more resistors than this is kept
+    variable weakest       1e-3  ;# of the smaller of its two nodes' conductance
+}
+
+# A SPICE value with an optional scale suffix, or an error naming the line.
+proc ::finebias::reduce::value {text where} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {[regexp -nocase {^([-+0-9.eE]+)([fpnumk])$} $text -> number suffix]
+        && [string is double -strict $number]} {
+        return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+    }
+    error "$where: '$text' is not a value"
+}
+
+# Read a flat netlist of one subcircuit: its header, device lines, and the
+# resistors and capacitors as node pair -> total conductance or capacitance.
+proc ::finebias::reduce::read_netlist {path} {
+    if {![file readable $path]} {
+        error "$path: no such netlist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text [string map {"\n+" " "} $text]
+
+    set header ""
+    set devices {}
+    set conductance [dict create]
+    set capacitance [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set where "$path line $number"
+        regsub {\s\$.*$} $line "" line
+        set fields [regexp -all -inline {\S+} $line]
+        if {$fields eq "" || [string index $line 0] eq "*"} { continue }
+        switch -regexp -- [string tolower [lindex $fields 0]] {
+            {^\.subckt$} {
+                if {$header ne ""} { error "$where: a second .subckt" }
+                set header $fields
+            }
+            {^\.ends$} {}
+            {^r} {
+                if {[llength $fields] != 4} { error "$where: a resistor has [llength $fields] fields, not 4" }
+                lassign $fields name a b ohms
+                set ohms [value $ohms $where]
+                if {$ohms <= 0} { error "$where: resistor $name is $ohms ohm" }
+                if {$a ne $b} { add conductance $a $b [expr {1.0 / $ohms}] }
+            }
+            {^c} {
+                if {[llength $fields] != 4} { error "$where: a capacitor has [llength $fields] fields, not 4" }
+                lassign $fields name a b farads
+                set farads [value $farads $where]
+                if {$farads < 0} { error "$where: capacitor $name is $farads F" }
+                if {$a ne $b} { add capacitance $a $b $farads }
+            }
+            {^x} { lappend devices $line }
+            default { error "$where: cannot read '[lindex $fields 0]'" }
+        }
+    }
+    if {$header eq ""} {
+        error "$path: no .subckt"
+    }
+    return [dict create header $header devices $devices conductance $conductance capacitance $capacitance]
+}
+
+# Add to a symmetric table of node -> node -> value.
+proc ::finebias::reduce::add {tableName a b amount} {
+    upvar 1 $tableName table
+    foreach {from to} [list $a $b $b $a] {
+        if {[dict exists $table $from $to]} {
+            dict set table $from $to [expr {[dict get $table $from $to] + $amount}]
+        } else {
+            dict set table $from $to $amount
+        }
+    }
+}
+
+proc ::finebias::reduce::drop {tableName node} {
+    upvar 1 $tableName table
+    if {![dict exists $table $node]} { return }
+    foreach other [dict keys [dict get $table $node]] {
+        dict unset table $other $node
+    }
+    dict unset table $node
+}
+
+# Nodes that a device or the subcircuit's ports name; these stay.
+proc ::finebias::reduce::kept {netlist} {
+    set keep [dict create]
+    foreach port [lrange [dict get $netlist header] 2 end] { dict set keep $port 1 }
+    foreach line [dict get $netlist devices] {
+        set fields [regexp -all -inline {\S+} $line]
+        foreach field [lrange $fields 1 end] {
+            if {[string first = $field] >= 0} { break }
+            dict set keep $field 1
+        }
+    }
+    return $keep
+}
+
+# Remove each resistor whose conductance is under 'weakest' of the total
+# conductance at either end; the extraction's meshes hold many of them,
+# tera-ohms beside ohms.
+proc ::finebias::reduce::prune {netlist} {
+    variable weakest
+    set g [dict get $netlist conductance]
+    set totals [dict create]
+    dict for {node branches} $g {
+        set sum 0.0
+        dict for {other value} $branches { set sum [expr {$sum + $value}] }
+        dict set totals $node $sum
+    }
+    set pruned [expr {[dict exists $netlist pruned] ? [dict get $netlist pruned] : 0}]
+    foreach {a b value} [pairs $g] {
+        if {$value < $weakest * min([dict get $totals $a], [dict get $totals $b])} {
+            dict unset g $a $b
+            dict unset g $b $a
+            incr pruned
+        }
+    }
+    dict set netlist conductance $g
+    dict set netlist pruned $pruned
+    return $netlist
+}
+
+# Eliminate every other node whose time constant, its capacitance over its
+# conductance, is under tau seconds.  Its resistors become the star-mesh
+# equivalent among its neighbours, which is exact at DC, and its capacitors
+# are shared among the same neighbours in proportion to their conductance.
+# Nodes are taken fewest resistors first, to keep the fill-in small.
+proc ::finebias::reduce::ticer {netlist tau} {
+    variable most_branches
+    set keep [kept $netlist]
+    set g [dict get $netlist conductance]
+    set c [dict get $netlist capacitance]
+    set removed 0
+    while 1 {
+        set candidates {}
+        dict for {node branches} $g {
+            if {[dict exists $keep $node]} { continue }
+            set count [dict size $branches]
+            if {$count > $most_branches} { continue }
+            lappend candidates [list $count $node]
+        }
+        set done 0
+        foreach item [lsort -integer -index 0 $candidates] {
+            set node [lindex $item 1]
+            if {![dict exists $g $node]} { continue }
+            set branches [dict get $g $node]
+            if {[dict size $branches] > $most_branches} { continue }
+            set total 0.0
+            dict for {other value} $branches { set total [expr {$total + $value}] }
+            set caps [expr {[dict exists $c $node] ? [dict get $c $node] : {}}]
+            set farads 0.0
+            dict for {other value} $caps { set farads [expr {$farads + $value}] }
+            if {$farads > $tau * $total} { continue }
+
+            set neighbours [dict keys $branches]
+            for {set i 0} {$i < [llength $neighbours]} {incr i} {
+                set a [lindex $neighbours $i]
+                set ga [dict get $branches $a]
+                for {set j [expr {$i + 1}]} {$j < [llength $neighbours]} {incr j} {
+                    set b [lindex $neighbours $j]
+                    add g $a $b [expr {$ga * [dict get $branches $b] / $total}]
+                }
+                dict for {other value} $caps {
+                    if {$other ne $a} {
+                        add c $a $other [expr {$value * $ga / $total}]
+                    }
+                }
+            }
+            drop g $node
+            drop c $node
+            incr removed
+            incr done
+        }
+        if {$done == 0} { break }
+    }
+    dict set netlist conductance $g
+    dict set netlist capacitance $c
+    dict set netlist removed $removed
+    return $netlist
+}
+
+# One line for each node pair of a table, each pair once.
+proc ::finebias::reduce::pairs {table} {
+    set found {}
+    dict for {a row} $table {
+        dict for {b value} $row {
+            if {[string compare $a $b] < 0} { lappend found $a $b $value }
+        }
+    }
+    return $found
+}
+
+proc ::finebias::reduce::total {table} {
+    set sum 0.0
+    foreach {a b value} [pairs $table] { set sum [expr {$sum + $value}] }
+    return $sum
+}
+
+proc ::finebias::reduce::write_netlist {netlist path words} {
+    set lines [list "* generated by bin/finebias reduce; $words" [join [dict get $netlist header] " "]]
+    lappend lines {*}[dict get $netlist devices]
+    set k 0
+    foreach {a b value} [pairs [dict get $netlist conductance]] {
+        lappend lines [format "R%d %s %s %.6g" [incr k] $a $b [expr {1.0 / $value}]]
+    }
+    set k 0
+    foreach {a b value} [pairs [dict get $netlist capacitance]] {
+        lappend lines [format "C%d %s %s %.6g" [incr k] $a $b $value]
+    }
+    lappend lines ".ends" ""
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+}
+
+# Reduce a netlist and write it; returns a line of counts.
+proc ::finebias::reduce::run {input output tau} {
+    if {![string is double -strict $tau] || $tau <= 0} {
+        error "the time constant is '$tau', not a number of seconds above 0"
+    }
+    set netlist [read_netlist $input]
+    set before [dict size [dict get $netlist conductance]]
+    set resistors [expr {[llength [pairs [dict get $netlist conductance]]] / 3}]
+    set farads [total [dict get $netlist capacitance]]
+    set reduced [prune [ticer [prune $netlist] $tau]]
+    set left [expr {[llength [pairs [dict get $reduced conductance]]] / 3}]
+    set kept [total [dict get $reduced capacitance]]
+    file mkdir [file dirname $output]
+    write_netlist $reduced $output [format "time constant under %g s removed, from %s" $tau [file tail $input]]
+    return [format "%s: %d resistors pruned, %d of %d resistive nodes removed, resistors %d to %d, capacitance %.1f of %.1f fF" \
+        $output [dict get $reduced pruned] [dict get $reduced removed] $before $resistors $left \
+        [expr {$kept * 1e15}] [expr {$farads * 1e15}]]
+}

@@ -1,0 +1,112 @@
+# ============================================================================
+# reduce.test    time-constant reduction of extracted netlists
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::project finebias reduce.tcl]
+
+set folder [scratch reduce]
+set finebias [file join $::project bin finebias]
+set star [file join $::cases reduce_star.spice]
+
+proc write_text {name text} {
+    set path [file join $::folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Resistance (ohm) and capacitance (fF) of each pair left in a reduced netlist.
+proc elements {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {whole kind a b value} [regexp -all -inline -line {^([RC])\d+ (\S+) (\S+) (\S+)$} $text] {
+        set scale [expr {$kind eq "C" ? 1e15 : 1}]
+        lappend found "$kind $a $b [format %.4g [expr {$value * $scale}]]"
+    }
+    return [lsort $found]
+}
+
+proc reduce {input output args} {
+    run_program [info nameofexecutable] $::finebias reduce $input $output {*}$args
+}
+
+# ----------------------------------------------------------------------------
+# Network
+# ----------------------------------------------------------------------------
+
+test reduce-1 {a 1 fF star node goes to the star-mesh of a hand calculation} -body {
+    set out [file join $folder star.spice]
+    lassign [reduce $star $out --tau 1e-12] status output
+    list $status [elements $out]
+} -result {0 {{C A VSS 0.5714} {C B VSS 0.2857} {C C VSS 0.1429} {C VSS k 1e+06} {R A B 3.5} {R A C 7} {R B C 14} {R C k 1} {R VSS k 1}}}
+
+test reduce-2 {a time constant just above tau keeps the node, just below removes it} -body {
+    set results {}
+    foreach tau {5.7e-16 5.72e-16} {
+        set out [file join $folder tau-$tau.spice]
+        reduce $star $out --tau $tau
+        lappend results [expr {[lsearch -glob [elements $out] "* s *"] >= 0}]
+    }
+    set results
+} -result {1 0}
+
+test reduce-3 {ports and device terminals stay whatever their time constant} -body {
+    set out [file join $folder ports.spice]
+    reduce $star $out --tau 1
+    set nodes {}
+    foreach line [elements $out] { lappend nodes [lindex $line 1] [lindex $line 2] }
+    lsort -unique $nodes
+} -result {A B C VSS}
+
+test reduce-4 {a cross resistor just under 1e-3 of its nodes' conductance is pruned, just over is kept} -body {
+    set results {}
+    foreach ohms {1.2e3 8e2} {
+        set text "* weak\n.subckt w A B C\nR1 A B 1\nR2 B C 1\nR3 A C $ohms\n.ends\n"
+        set out [file join $folder weak-$ohms.spice]
+        reduce [write_text weak-$ohms.spice $text] $out
+        lappend results [elements $out]
+    }
+    set results
+} -result {{{R A B 1} {R B C 1}} {{R A B 1} {R A C 800} {R B C 1}}}
+
+test reduce-5 {the printed capacitance is kept whole} -body {
+    lassign [reduce $star [file join $folder whole.spice] --tau 1e-12] status output
+    regexp {capacitance (\S+) of (\S+) fF} $output -> kept total
+    list $kept $total
+} -result {1000001.0 1000001.0}
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+test reduce-6 {a garbled value fails with its line and writes nothing} -body {
+    set out [file join $folder garbled-out.spice]
+    lassign [reduce [write_text garbled.spice ".subckt g A B\nR1 A B 1x\n.ends\n"] $out] status output
+    list $status [string match "*line 2*'1x' is not a value*" $output] [file exists $out]
+} -result {1 1 0}
+
+test reduce-7 {a resistor with a missing field fails} -body {
+    lassign [reduce [write_text short.spice ".subckt g A B\nR1 A 1\n.ends\n"] [file join $folder short-out.spice]] status output
+    list $status [string match "*3 fields, not 4*" $output]
+} -result {1 1}
+
+test reduce-8 {a missing file, an empty file and a bad tau fail} -body {
+    set results {}
+    foreach {input tau} [list [file join $folder none.spice] 1e-12 [write_text empty.spice ""] 1e-12 $star 0 $star abc] {
+        lassign [reduce $input [file join $folder bad-out.spice] --tau $tau] status output
+        lappend results $status
+    }
+    lappend results [file exists [file join $folder bad-out.spice]]
+} -result {1 1 1 1 0}
+
+test reduce-9 {an unknown element fails rather than being dropped} -body {
+    lassign [reduce [write_text unknown.spice ".subckt g A B\nL1 A B 1n\n.ends\n"] [file join $folder unknown-out.spice]] status output
+    list $status [string match "*cannot read 'L1'*" $output]
+} -result {1 1}
+
+file delete -force $folder
+cleanupTests
