@@ -1,103 +1,173 @@
 # ============================================================================
-# bias.tcl    layout of mixer_bias, the PMOS mirror that feeds the replica
+# bias.tcl    layout of mixer_bias, the interdigitated PMOS mirror
 # ============================================================================
 #
-# XMR (diode, IREF) and XMO (output, IOUT) side by side, each drawn by the
-# kit's pfet_01v8_lvt generator with its n+ tap ring; one n-well over both,
-# tied to VDD through the rings.  Sources run down on metal2 to the VDD bus
-# that lies on the rings' lower sides; drains run up to the IREF and IOUT
-# buses; the gates of both join through metal1 bars above and below the
-# fingers, and the XMR gate bar climbs to the IREF bus.  A p+ guard ring,
-# the VSS port, closes the block.
+# XMR (A) and XMO (B) share one generated row, in pairs of fingers round a
+# shared drain strip, with a dummy finger on VDD at each end.  The device
+# with fewer pairs is spread evenly and mirrored about the centre (the
+# reference on a tie), so the pair order is a palindrome:
+#   8 + 12 fingers   B A B A B B A B A B
+#   8 + 6 fingers    A B A B A B A
 
 namespace eval ::layout::bias {
-    variable ring_gap     [::layout::u 1.0]   ;# between the two tap rings
     variable guard_margin [::layout::u 1.0]   ;# from the n-well to the guard ring
     variable bus_height   [::layout::u 0.4]   ;# metal2 buses
+    variable bus_gap      [::layout::u 0.2]   ;# ring to IREF bus, IREF bus to IOUT bus
 }
+
+# ----------------------------------------------------------------------------
+# Pair order
+# ----------------------------------------------------------------------------
+
+# Order of the finger pairs along the row, from the finger counts of the two
+# devices: a list of A (reference) and B (output).
+proc ::layout::bias::order {ref_fingers out_fingers} {
+    foreach {key count} [list mirror_ref_fingers $ref_fingers mirror_out_fingers $out_fingers] {
+        if {![string is integer -strict $count] || $count < 2 || $count % 2} {
+            error "$key is $count; the interdigitated mirror needs an even count of at least 2 fingers"
+        }
+    }
+    set ref_pairs [expr {$ref_fingers / 2}]
+    set out_pairs [expr {$out_fingers / 2}]
+    if {$ref_pairs % 2 && $out_pairs % 2} {
+        error "mirror_ref_fingers $ref_fingers and mirror_out_fingers $out_fingers make $ref_pairs and\
+            $out_pairs pairs; a symmetric row needs at least one even pair count"
+    }
+
+    set total [expr {$ref_pairs + $out_pairs}]
+    if {$ref_pairs <= $out_pairs} {
+        lassign [list A B $ref_pairs] few many spread
+    } else {
+        lassign [list B A $out_pairs] few many spread
+    }
+    set row [lrepeat $total $many]
+    for {set k 0} {$k < $spread / 2} {incr k} {
+        set at [expr {(2 * $k + 1) * $total / (2 * $spread)}]
+        lset row $at $few
+        lset row [expr {$total - 1 - $at}] $few
+    }
+    if {$spread % 2} {
+        lset row [expr {($total - 1) / 2}] $few
+    }
+    return $row
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
 
 # Draw the cell from the sizes (dict of design/mixer.tcl) and the ranges
 # (dict of design/ranges.tcl).  Returns the cell's pins and extent, in the
 # cell's coordinates: dict with keys bbox VDD IREF IOUT VSS nwell.
 proc ::layout::bias::build {sizes ranges} {
-    variable ring_gap
     variable guard_margin
     variable bus_height
+    variable bus_gap
 
-    set model sky130_fd_pr__pfet_01v8_lvt
-    set w [dict get $ranges mirror_finger_width]
-    set l [dict get $sizes mirror_length]
-    set ref [::layout::generate $model w $w l $l nf [dict get $sizes mirror_ref_fingers] guard 1]
-    set out [::layout::generate $model w $w l $l nf [dict get $sizes mirror_out_fingers] guard 1]
+    set pairs [order [dict get $sizes mirror_ref_fingers] [dict get $sizes mirror_out_fingers]]
+    set fingers [expr {2 * [llength $pairs] + 2}]
+    set row [::layout::generate sky130_fd_pr__pfet_01v8_lvt w [dict get $ranges mirror_finger_width] \
+        l [dict get $sizes mirror_length] nf $fingers guard 1]
 
     magic::cellname create mixer_bias
     magic::load mixer_bias
     set ::layout::extent ""
 
-    # XMR at the origin, XMO to its right with ring_gap between the rings.
-    set xmr [::layout::place $ref XMR 0 0]
-    set rr [::layout::ring_of $xmr nsubdiffcont]
-    set local [::layout::ring_of $out nsubdiffcont]
-    set x [expr {[lindex $rr 2] + 17 + $ring_gap + 17 - [lindex $local 0]}]
-    set xmo [::layout::place $out XMO $x 0]
-    set ro [::layout::ring_of $xmo nsubdiffcont]
-    if {[lindex $rr 1] != [lindex $ro 1] || [lindex $rr 3] != [lindex $ro 3]} {
-        error "the two mirror devices differ in height"
-    }
-
-    # One n-well over both devices and the gap between them.
-    set nwell [::layout::union [dict get $xmr bbox] [dict get $xmo bbox]]
+    set dev [::layout::place $row XMIRROR 0 0]
+    set ring [::layout::ring_of $dev nsubdiffcont]
+    set nwell [dict get $dev bbox]
     ::layout::rect nwell {*}$nwell
 
-    # VDD: straps on the rings' lower sides, under the source bus.
-    set ybot [lindex $rr 1]
-    set sbus [list [expr {$ybot - $bus_height / 2}] [expr {$ybot + $bus_height / 2}]]
-    foreach ring [list $rr $ro] {
-        set s [::layout::strap $ring bottom]
-        ::layout::via via1 [expr {[lindex $s 0] + 10}] [expr {$ybot - 26}] \
-            [expr {[lindex $s 2] - 10}] [expr {$ybot + 26}]
-    }
-
-    # Drain buses above the rings' upper sides.
-    set dy1 [expr {[lindex $rr 3] + 17 + [::layout::u 0.2]}]
-    set dbus [list $dy1 [expr {$dy1 + $bus_height}]]
-
-    # XMR: gate bar left of its ring, reaching up to the IREF bus.
-    set gx2 [expr {[lindex $rr 0] - 17 - [::layout::u 0.15]}]
-    set gx1 [expr {$gx2 - [::layout::u 0.3]}]
-    set r [::layout::mos_wires $xmr [dict create sbus $sbus dbus $dbus \
-        gate_x [list $gx1 $gx2] gate_y [list [lindex $dbus 1] [lindex $dbus 1]] \
-        dbus_x [list $gx1 $gx2]]]
-    ::layout::via via1 [expr {$gx1 + 4}] [expr {$dy1 + 14}] [expr {$gx1 + 56}] [expr {$dy1 + 66}]
-    set iref [dict get $r dbus]
-    set vdd [dict get $r sbus]
-
-    # XMO: gate bar in the gap between the rings.
-    set hx2 [expr {[lindex $ro 0] - 17 - ($ring_gap - [::layout::u 0.3]) / 2}]
-    set hx1 [expr {$hx2 - [::layout::u 0.3]}]
-    set o [::layout::mos_wires $xmo [dict create sbus $sbus dbus $dbus gate_x [list $hx1 $hx2]]]
-    set iout [dict get $o dbus]
-    set vdd [::layout::union $vdd [dict get $o sbus]]
-    ::layout::rect m2 {*}$vdd
-
-    # Join the two gates: the bars lie at the same heights.
-    foreach side {top_bar bottom_bar} {
-        set a [dict get $r $side]
-        set b [dict get $o $side]
-        if {[lindex $a 1] != [lindex $b 1] || [lindex $a 3] != [lindex $b 3]} {
-            error "the gate contacts of XMR and XMO lie at different heights"
+    # Strips and gate contacts, left to right
+    set strips [lsort -integer -index 0 [::layout::rects $dev pdiffc]]
+    set top {}
+    set bottom {}
+    foreach contact [lsort -integer -index 0 [::layout::rects $dev polycont]] {
+        if {[::layout::cy $contact] > 0} {
+            lappend top $contact
+        } else {
+            lappend bottom $contact
         }
-        ::layout::rect m1 [lindex $a 0] [lindex $a 1] [lindex $b 2] [lindex $b 3]
+    }
+    if {[llength $strips] != $fingers + 1 || [llength $top] != $fingers || [llength $bottom] != $fingers} {
+        error "the generator drew [llength $strips] strips and [llength $top] + [llength $bottom]\
+            gate contacts for $fingers fingers"
     }
 
-    # p+ guard ring round everything, the VSS port.
-    set inner [::layout::union $nwell [::layout::union $iref $iout]]
-    set inner [::layout::union $inner [dict get $r gate]]
-    set guard [::layout::substrate_ring [::layout::grow $inner $guard_margin]]
+    # Bus heights
+    lassign $ring rx1 ry1 rx2 ry2
+    set vdd_y [list [expr {$ry1 - $bus_height / 2}] [expr {$ry1 + $bus_height / 2}]]
+    set iref_y [list [expr {$ry2 + 17 + $bus_gap}] [expr {$ry2 + 17 + $bus_gap + $bus_height}]]
+    set iout_y [list [expr {[lindex $iref_y 1] + $bus_gap}] [expr {[lindex $iref_y 1] + $bus_gap + $bus_height}]]
+    set step_y [expr {[lindex $iref_y 0] - $bus_gap - 38}]
+    set land_y [expr {([lindex $iout_y 0] + [lindex $iout_y 1]) / 2}]
+
+    # Gate bars over the real fingers' contacts
+    set bars {}
+    foreach side [list $bottom $top] {
+        lassign [lindex $side 1] x1 y1
+        lassign [lindex $side end-1] - - x2 y2
+        set bar [list [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]]
+        ::layout::rect m1 {*}$bar
+        lappend bars $bar
+    }
+    set gate_y1 [lindex $bars 0 1]
+    set gate_y2 [lindex $bars 1 3]
+
+    # Strips: the outer and odd ones are sources, the rest A or B drains.
+    # The A drain strips reach the gate bars, which makes XMR the diode.
+    set sources ""
+    for {set j 0} {$j <= $fingers} {incr j} {
+        lassign [lindex $strips $j] x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2}]
+        set vx1 [expr {$x - 26}]
+        set vx2 [expr {$x + 26}]
+        ::layout::rect m1 $vx1 [expr {$y1 - 12}] $vx2 [expr {$y2 + 12}]
+        ::layout::rect via1 $vx1 $y1 $vx2 $y2
+        if {$j == 0 || $j == $fingers || $j % 2} {
+            ::layout::rect m2 $vx1 [lindex $vdd_y 0] $vx2 [expr {$y2 + 10}]
+            set sources [::layout::union $sources [list $vx1 [lindex $vdd_y 0] $vx2 [lindex $vdd_y 1]]]
+        } elseif {[lindex $pairs [expr {$j / 2 - 1}]] eq "A"} {
+            ::layout::rect m2 $vx1 [expr {$y1 - 10}] $vx2 [lindex $iref_y 1]
+            ::layout::rect m1 $vx1 $gate_y1 $vx2 $gate_y2
+        } else {
+            ::layout::rect m2 $vx1 [expr {$y1 - 10}] $vx2 $step_y
+            ::layout::stack m2 m3 $x $step_y
+            ::layout::rect m3 [expr {$x - 38}] $step_y [expr {$x + 38}] $land_y
+            ::layout::stack m2 m3 $x $land_y
+        }
+    }
+
+    # Dummies: both gate contacts to the outer strip
+    foreach {j finger} [list 0 0 $fingers [expr {$fingers - 1}]] {
+        lassign [lindex $strips $j] x1 - x2 -
+        set x [expr {($x1 + $x2) / 2}]
+        ::layout::rect m1 [expr {$x - 26}] $gate_y1 [expr {$x + 26}] $gate_y2
+        foreach side [list $bottom $top] {
+            lassign [lindex $side $finger] px1 py1 px2 py2
+            ::layout::rect m1 [expr {min($x - 26, $px1 - 12)}] [expr {$py1 - 6}] \
+                [expr {max($x + 26, $px2 + 12)}] [expr {$py2 + 6}]
+        }
+    }
+
+    # Buses, the VDD one over the ring's strap
+    set strap [::layout::strap $ring bottom]
+    ::layout::via via1 [expr {[lindex $strap 0] + 10}] [expr {$ry1 - 26}] \
+        [expr {[lindex $strap 2] - 10}] [expr {$ry1 + 26}]
+    set vdd [::layout::union $sources [list [lindex $strap 0] [lindex $vdd_y 0] [lindex $strap 2] [lindex $vdd_y 1]]]
+    lassign $vdd bx1 - bx2 -
+    set iref [list $bx1 [lindex $iref_y 0] $bx2 [lindex $iref_y 1]]
+    set iout [list $bx1 [lindex $iout_y 0] $bx2 [lindex $iout_y 1]]
+    foreach bus [list $vdd $iref $iout] {
+        ::layout::rect m2 {*}$bus
+    }
+
+    # Guard ring, the VSS port
+    set guard [::layout::substrate_ring [::layout::grow [::layout::union $nwell $iout] $guard_margin]]
     lassign $guard gx1 gy1 gx2 gy2
     set vss [list [expr {$gx1 + 100}] $gy1 [expr {$gx1 + 300}] [expr {$gy1 + 58}]]
 
-    # Ports, in the order of the schematic.
+    # Ports, in the order of the schematic
     ::layout::pin VDD m2 $vdd 1
     ::layout::pin VSS m1 $vss 2
     ::layout::pin IREF m2 $iref 3
