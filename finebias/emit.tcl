@@ -47,6 +47,10 @@ proc ::finebias::emit::header {cell words} {
         "* $rule"] \n]
 }
 
+# The layout interleaves XMR and XMO in one row, so every finger owns half
+# of the strip on either side.  The row's end dummies have gate, source and
+# drain on VDD, and the sign-off drops such devices before it compares, so
+# they are left out here.
 proc ::finebias::emit::bias_text {sizes ranges} {
     dict with sizes {}
     set finger [dict get $ranges mirror_finger_width]
@@ -54,8 +58,13 @@ proc ::finebias::emit::bias_text {sizes ranges} {
     set model sky130_fd_pr__pfet_01v8_lvt
     set lines [list [header mixer_bias "PMOS mirror that feeds the replica"] ""]
     lappend lines ".subckt mixer_bias VDD VSS IREF IOUT"
-    lappend lines [mos XMR IREF IREF VDD VDD $model [expr {$finger * $mirror_ref_fingers}] $mirror_length $mirror_ref_fingers $strip]
-    lappend lines [mos XMO IOUT IREF VDD VDD $model [expr {$finger * $mirror_out_fingers}] $mirror_length $mirror_out_fingers $strip]
+    foreach {name drain fingers} [list XMR IREF $mirror_ref_fingers XMO IOUT $mirror_out_fingers] {
+        set width [expr {$finger * $fingers}]
+        set area [number [expr {$width * $strip / 2.0}]]
+        set perimeter [number [expr {$fingers * ($finger + $strip)}]]
+        lappend lines "$name $drain IREF VDD VDD $model W=[number $width] L=[number $mirror_length] nf=$fingers\
+            ad=$area as=$area pd=$perimeter ps=$perimeter"
+    }
     lappend lines ".ends mixer_bias" ""
     return [join $lines \n]
 }
