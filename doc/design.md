@@ -187,6 +187,17 @@ finebias/mismatch.tcl estimates both sigmas from the kit's own matching cards, r
 
 The bench is checked against hand values by tests second-7 and second-8 of `tclsh tests/second_sim.test`, which run the deck without mismatch on cells with one planted asymmetry. RL1 made 1 % longer gives -3.78 mV (IFP below IFN), against -3.77 mV from the load current, the step that ::finebias::emit::poly_ohms gives and the divider of the load with the pair's mean gds. The output device one finger short gives -10.51 % against -10.57 % from the finger ratio.
 
+### 4.9 Mirror layout
+
+XMR and XMO share one row of pfet_01v8_lvt fingers drawn by the kit's generator, with nf = mirror_ref_fingers + mirror_out_fingers + 2, in one n-well with the generator's n+ tap ring at VDD and a p+ guard ring at VSS. Neighbouring fingers of the two devices can only share a source strip, so each device's fingers are grouped in pairs that share a drain strip (A for XMR, B for XMO), and both finger counts must be even. A dummy finger at each end of the row has its gate, source and drain on VDD. The device with fewer pairs is spread over the row and mirrored about its centre, the reference on a tie. With n pairs in all and m of the spread device, its k-th pair from each end (k = 0, 1, ...) stands at slot floor((2k + 1) n / 2m), counting from 0 at that end, and an odd one takes the centre. The order is therefore a palindrome, and the centroids of both devices fall at the centre of the row. Such an order exists only if at most one of the pair counts is odd, and otherwise the layout build stops with both counts named. The orders of the committed design and of the planted fault mirror_half_width are listed below.
+
+| fingers (XMR + XMO) | pair order |
+|---------------------|------------|
+| 8 + 12 | B A B A B B A B A B |
+| 8 + 6 | A B A B A B A |
+
+Sources run down on metal2 to the VDD bus below the row. XMR's drains run up to the IREF bus, and XMO's drains step up to metal3 below it and cross it to the IOUT bus above. The gate bars on metal1 above and below the fingers meet XMR's drain strips, which closes the diode. The sign-off drops every device whose gate, source and drain share a net before it compares, so the dummies are left out of cells/mixer_bias.spice. Every finger is given half of the strip on either side (ad = as = 1.45 um^2 and pd = ps = 10.29 um at 10 um), which is what Magic extracts. tests/bias_order.test checks the order.
+
 ## 5. Studies
 
 The figures of section 4 that no sign-off row gives come from the studies below, which run outside CI. Each prints its figures and keeps them in build/studies, and `make studies JOBS=4` ran them all in 108 s on four cores.
