@@ -13,7 +13,7 @@ export OMP_NUM_THREADS := 1
 
 all: build signoff
 
-build: emit layout coeffs
+build: emit layout rc coeffs
 
 # ----------------------------------------------------------------------------
 # Netlists and layouts
@@ -30,6 +30,29 @@ layout:
 	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl </dev/null
 	for file in $(LAYOUTS); do test -s $$file || { echo "layout: no $$file" >&2; exit 1; }; done
+
+# Both cells are signed off on reduced RC netlists: Magic's full resistance
+# extraction from signoff extract, with nodes under RC_TAU removed and
+# parallel fingers joined.  rc-compare holds the mixer's against the full
+# one at tt and at the lowest gain corner.
+RC_TAU := 1e-12
+
+rc: layout
+	rm -rf build/rc/mixer.spice build/rc/mixer_bias.spice build/extracted
+	signoff extract signoff/mixer.toml -D mixer_netlist= -D bias_netlist= mixer_bias mixer
+	for cell in mixer_bias mixer; do \
+	    tclsh bin/finebias reduce build/extracted/$$cell.spice build/rc/$$cell.spice --tau $(RC_TAU) || exit 1; \
+	done
+
+RC_CORNERS := tt ss_hot
+
+rc-compare: emit rc
+	rm -rf build/rc/full build/rc/reduced build/rc/full.txt build/rc/reduced.txt
+	for corner in $(RC_CORNERS); do \
+	    signoff sim signoff/mixer.toml twotone --corner $$corner --at vdd=1.0 --out build/rc/reduced/$$corner >> build/rc/reduced.txt; \
+	    signoff sim signoff/mixer.toml twotone -D mixer_netlist= -D bias_netlist= --corner $$corner --at vdd=1.0 --out build/rc/full/$$corner >> build/rc/full.txt; \
+	done; true
+	tclsh studies/rc_compare.tcl build/rc/full.txt build/rc/reduced.txt $(RC_CORNERS)
 
 # ----------------------------------------------------------------------------
 # Coefficient tables

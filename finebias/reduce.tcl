@@ -93,10 +93,14 @@ proc ::finebias::reduce::drop {tableName node} {
     dict unset table $node
 }
 
-# Nodes that a device or the subcircuit's ports name; these stay.
+# Nodes that a device or the subcircuit's ports name, and the node that
+# bears each net's own name, which benches may probe; these stay.
 proc ::finebias::reduce::kept {netlist} {
     set keep [dict create]
     foreach port [lrange [dict get $netlist header] 2 end] { dict set keep $port 1 }
+    foreach node [dict keys [dict get $netlist conductance]] {
+        if {[net_of $node] eq $node} { dict set keep $node 1 }
+    }
     foreach line [dict get $netlist devices] {
         set fields [regexp -all -inline {\S+} $line]
         foreach field [lrange $fields 1 end] {
@@ -142,7 +146,7 @@ proc ::finebias::reduce::ticer {netlist tau} {
     set keep [kept $netlist]
     set g [dict get $netlist conductance]
     set c [dict get $netlist capacitance]
-    set removed 0
+    set removed [expr {[dict exists $netlist removed] ? [dict get $netlist removed] : 0}]
     while 1 {
         set candidates {}
         dict for {node branches} $g {
@@ -191,6 +195,84 @@ proc ::finebias::reduce::ticer {netlist tau} {
     return $netlist
 }
 
+# The net of an extracted node: NET__labelNxtM from the sign-off, NET.tM
+# from Magic, or the plain name.
+proc ::finebias::reduce::net_of {node} {
+    regexp {^(.*?)(__label|\.)} $node -> node
+    return $node
+}
+
+# A device line as name, nodes, model and parameters.
+proc ::finebias::reduce::device {line} {
+    set fields [regexp -all -inline {\S+} $line]
+    set first [lsearch -glob $fields *=*]
+    if {$first < 0} { set first [llength $fields] }
+    return [list [lindex $fields 0] [lrange $fields 1 [expr {$first - 2}]] \
+        [lindex $fields [expr {$first - 1}]] [lrange $fields $first end]]
+}
+
+# Join the terminals of parallel fingers: devices of one model and size
+# whose terminals lie on the same nets have their nodes joined terminal by
+# terminal (drain and source taken in net order).  This assumes that the
+# fingers of a device share their current evenly, which the extraction would
+# otherwise resolve through every finger's own contacts.  A port keeps its
+# name.
+proc ::finebias::reduce::join_fingers {netlist} {
+    set ports [lrange [dict get $netlist header] 2 end]
+    set groups [dict create]
+    foreach line [dict get $netlist devices] {
+        lassign [device $line] name nodes model params
+        set size [lsort [lsearch -all -inline -regexp $params {(?i)^(w|l|nf)=}]]
+        if {[llength $nodes] == 4 && [net_of [lindex $nodes 0]] > [net_of [lindex $nodes 2]]} {
+            set nodes [list [lindex $nodes 2] [lindex $nodes 1] [lindex $nodes 0] [lindex $nodes 3]]
+        }
+        set key [list $model $size [lmap node $nodes { net_of $node }]]
+        dict lappend groups $key $nodes
+    }
+    set target [dict create]
+    dict for {key members} $groups {
+        set width [llength [lindex $members 0]]
+        for {set p 0} {$p < $width} {incr p} {
+            set column [lmap nodes $members { lindex $nodes $p }]
+            set keep [lindex $column 0]
+            foreach node $column {
+                if {$node in $ports} { set keep $node }
+            }
+            while {[dict exists $target $keep]} { set keep [dict get $target $keep] }
+            foreach node $column {
+                while {[dict exists $target $node]} { set node [dict get $target $node] }
+                if {$node ne $keep && $node ni $ports} { dict set target $node $keep }
+            }
+        }
+    }
+    set final [dict create]
+    foreach node [dict keys $target] {
+        set to $node
+        while {[dict exists $target $to]} { set to [dict get $target $to] }
+        dict set final $node $to
+    }
+
+    # Contract the joined nodes
+    foreach name {conductance capacitance} {
+        set merged [dict create]
+        foreach {a b value} [pairs [dict get $netlist $name]] {
+            if {[dict exists $final $a]} { set a [dict get $final $a] }
+            if {[dict exists $final $b]} { set b [dict get $final $b] }
+            if {$a ne $b} { add merged $a $b $value }
+        }
+        dict set netlist $name $merged
+    }
+    set devices {}
+    foreach line [dict get $netlist devices] {
+        lassign [device $line] name nodes model params
+        set nodes [lmap node $nodes { expr {[dict exists $final $node] ? [dict get $final $node] : $node} }]
+        lappend devices [join [concat [list $name] $nodes [list $model] $params] " "]
+    }
+    dict set netlist devices $devices
+    dict set netlist joined [dict size $final]
+    return $netlist
+}
+
 # One line for each node pair of a table, each pair once.
 proc ::finebias::reduce::pairs {table} {
     set found {}
@@ -236,12 +318,13 @@ proc ::finebias::reduce::run {input output tau} {
     set before [dict size [dict get $netlist conductance]]
     set resistors [expr {[llength [pairs [dict get $netlist conductance]]] / 3}]
     set farads [total [dict get $netlist capacitance]]
-    set reduced [prune [ticer [prune $netlist] $tau]]
+    set reduced [prune [ticer [join_fingers [ticer [prune $netlist] $tau]] $tau]]
     set left [expr {[llength [pairs [dict get $reduced conductance]]] / 3}]
     set kept [total [dict get $reduced capacitance]]
     file mkdir [file dirname $output]
-    write_netlist $reduced $output [format "time constant under %g s removed, from %s" $tau [file tail $input]]
-    return [format "%s: %d resistors pruned, %d of %d resistive nodes removed, resistors %d to %d, capacitance %.1f of %.1f fF" \
-        $output [dict get $reduced pruned] [dict get $reduced removed] $before $resistors $left \
+    write_netlist $reduced $output [format "nodes under %g s removed, parallel fingers joined, from %s" \
+        $tau [file tail $input]]
+    return [format "%s: %d resistors pruned, %d of %d resistive nodes removed, %d joined, resistors %d to %d, capacitance %.1f of %.1f fF" \
+        $output [dict get $reduced pruned] [dict get $reduced removed] $before [dict get $reduced joined] $resistors $left \
         [expr {$kept * 1e15}] [expr {$farads * 1e15}]]
 }

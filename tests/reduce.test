@@ -42,14 +42,14 @@ test reduce-1 {a 1 fF star node goes to the star-mesh of a hand calculation} -bo
     set out [file join $folder star.spice]
     lassign [reduce $star $out --tau 1e-12] status output
     list $status [elements $out]
-} -result {0 {{C A VSS 0.5714} {C B VSS 0.2857} {C C VSS 0.1429} {C VSS k 1e+06} {R A B 3.5} {R A C 7} {R B C 14} {R C k 1} {R VSS k 1}}}
+} -result {0 {{C A VSS 0.5714} {C B VSS 0.2857} {C C VSS 0.1429} {C VSS W.n2 1e+06} {R A B 3.5} {R A C 7} {R B C 14} {R C W.n2 1} {R VSS W.n2 1}}}
 
 test reduce-2 {a time constant just above tau keeps the node, just below removes it} -body {
     set results {}
     foreach tau {5.7e-16 5.72e-16} {
         set out [file join $folder tau-$tau.spice]
         reduce $star $out --tau $tau
-        lappend results [expr {[lsearch -glob [elements $out] "* s *"] >= 0}]
+        lappend results [expr {[lsearch -glob [elements $out] "* W.n1 *"] >= 0}]
     }
     set results
 } -result {1 0}
@@ -78,6 +78,21 @@ test reduce-5 {the printed capacitance is kept whole} -body {
     regexp {capacitance (\S+) of (\S+) fF} $output -> kept total
     list $kept $total
 } -result {1000001.0 1000001.0}
+
+test reduce-5b {parallel fingers have their terminals joined, and a finger of another size does not} -body {
+    set text [join [list "* fingers" ".subckt f D G S B" \
+        "X1 D.t1 G.t1 S.t1 B sky130_fd_pr__nfet_01v8 w=10 l=0.35" \
+        "X2 S.t2 G.t2 D.t2 B sky130_fd_pr__nfet_01v8 w=10 l=0.35" \
+        "X3 D.t3 G.t3 S.t3 B sky130_fd_pr__nfet_01v8 w=5 l=0.35" \
+        "R1 D D.t1 2" "R2 D D.t2 2" "R3 D D.t3 2" "R4 G G.t1 10" "R5 G G.t2 10" "R6 G G.t3 10" \
+        "R7 S S.t1 4" "R8 S S.t2 4" "R9 S S.t3 4" ".ends" ""] \n]
+    set out [file join $folder fingers-out.spice]
+    lassign [reduce [write_text fingers.spice $text] $out] status output
+    set channel [open $out r]
+    set netlist [read $channel]
+    close $channel
+    list $status [regexp -all -inline -line {^X\d .*nfet_01v8} $netlist] [elements $out]
+} -result {0 {{X1 D.t1 G.t1 S.t1 B sky130_fd_pr__nfet_01v8} {X2 S.t1 G.t1 D.t1 B sky130_fd_pr__nfet_01v8} {X3 D.t3 G.t3 S.t3 B sky130_fd_pr__nfet_01v8}} {{R D D.t1 1} {R D D.t3 2} {R G G.t1 5} {R G G.t3 10} {R S S.t1 2} {R S S.t3 4}}}
 
 # ----------------------------------------------------------------------------
 # Bad input
