@@ -8,8 +8,9 @@ endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build emit layout coeffs test check signoff balance clean mc studies \
-        study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps
+.PHONY: all build emit layout rc rc-compare coeffs test check signoff balance clean mc studies \
+        study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
+        study-rc-groups
 
 all: build signoff
 
@@ -124,7 +125,8 @@ cat $(2).part >> $(2)
 rm $(2).part
 endef
 
-studies: study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps
+studies: study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
+         study-rc-groups
 
 study-pair-length: emit layout
 	$(VARIANT) committed
@@ -161,6 +163,25 @@ study-well-junction: emit layout
 
 study-window-steps:
 	tclsh studies/window_steps.tcl
+
+# The reduced RC netlist with one group of nets' wiring shorted at a time,
+# twotone at tt.
+RC_GROUPS := vss_vdd:VSS,VDD lo:LOP,LON gate:g
+
+study-rc-groups: emit rc
+	rm -rf build/studies/rc_groups build/studies/rc_groups.txt
+	mkdir -p build/studies/rc_groups
+	signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0 --out build/studies/rc_groups/none \
+	    | grep '^twotone ' | sed 's/^/none: /' >> build/studies/rc_groups.txt || true
+	for group in $(RC_GROUPS); do \
+	    name=$${group%%:*}; nets=$$(echo $${group#*:} | tr , ' '); \
+	    tclsh studies/rc_groups.tcl build/rc/mixer.spice build/studies/rc_groups/$$name.spice $$nets || exit 1; \
+	    signoff sim signoff/mixer.toml twotone -D mixer_netlist=build/studies/rc_groups/$$name.spice \
+	        --corner tt --at vdd=1.0 --out build/studies/rc_groups/$$name \
+	        | grep '^twotone ' | sed "s/^/$$name: /" >> build/studies/rc_groups.txt || true; \
+	done
+	test "$$(grep -c ': twotone tt' build/studies/rc_groups.txt)" -eq 4 || { echo "study: a group printed no twotone line" >&2; exit 1; }
+	cat build/studies/rc_groups.txt
 
 clean:
 	rm -rf build
