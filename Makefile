@@ -32,17 +32,28 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl </dev/null
 	for file in $(LAYOUTS); do test -s $$file || { echo "layout: no $$file" >&2; exit 1; }; done
 
-# Both cells are signed off on reduced RC netlists: Magic's full resistance
-# extraction from signoff extract, with nodes under RC_TAU removed and
-# parallel fingers joined.  rc-compare holds the mixer's against the full
-# one at tt and at the lowest gain corner.
+# Both cells are signed off on reduced RC netlists: the sign-off's own full
+# resistance extraction (signoff extract), with nodes under RC_TAU removed,
+# parallel fingers joined and quick nodes' capacitors lumped.  signoff
+# extract writes nothing for a layout that does not match its schematic, so
+# such a layout (a planted layout fault) is extracted by Magic directly with
+# layout/extract_rc.tcl; the sign-off's pex and lvs checks fail it anyway.
+# rc-compare holds the mixer's netlist against the full one at tt and at the
+# lowest gain corner.
 RC_TAU := 1e-12
 
 rc: layout
-	rm -rf build/rc/mixer.spice build/rc/mixer_bias.spice build/extracted
-	signoff extract signoff/mixer.toml -D mixer_netlist= -D bias_netlist= mixer_bias mixer
+	rm -rf build/rc build/extracted
+	mkdir -p build/rc
+	if signoff extract signoff/mixer.toml -D mixer_netlist= -D bias_netlist= mixer_bias mixer; then \
+	    source=build/extracted; \
+	else \
+	    echo "rc: the layout does not match its schematic, so Magic extracts it directly" >&2; \
+	    magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract_rc.tcl </dev/null || exit 1; \
+	    source=build/rc/raw; \
+	fi; \
 	for cell in mixer_bias mixer; do \
-	    tclsh bin/finebias reduce build/extracted/$$cell.spice build/rc/$$cell.spice --tau $(RC_TAU) || exit 1; \
+	    tclsh bin/finebias reduce $$source/$$cell.spice build/rc/$$cell.spice --tau $(RC_TAU) --subckt $$cell || exit 1; \
 	done
 
 RC_CORNERS := tt ss_hot

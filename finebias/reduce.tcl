@@ -140,54 +140,49 @@ proc ::finebias::reduce::prune {netlist} {
 # conductance, is under tau seconds.  Its resistors become the star-mesh
 # equivalent among its neighbours, which is exact at DC, and its capacitors
 # are shared among the same neighbours in proportion to their conductance.
-# Nodes are taken fewest resistors first, to keep the fill-in small.
+# Nodes are taken in rounds of a rising limit on their resistor count, which
+# comes near a least-degree order and keeps the fill-in small.
 proc ::finebias::reduce::ticer {netlist tau} {
     variable most_branches
     set keep [kept $netlist]
     set g [dict get $netlist conductance]
     set c [dict get $netlist capacitance]
     set removed [expr {[dict exists $netlist removed] ? [dict get $netlist removed] : 0}]
-    while 1 {
-        set candidates {}
-        dict for {node branches} $g {
-            if {[dict exists $keep $node]} { continue }
-            set count [dict size $branches]
-            if {$count > $most_branches} { continue }
-            lappend candidates [list $count $node]
-        }
-        set done 0
-        foreach item [lsort -integer -index 0 $candidates] {
-            set node [lindex $item 1]
-            if {![dict exists $g $node]} { continue }
-            set branches [dict get $g $node]
-            if {[dict size $branches] > $most_branches} { continue }
-            set total 0.0
-            dict for {other value} $branches { set total [expr {$total + $value}] }
-            set caps [expr {[dict exists $c $node] ? [dict get $c $node] : {}}]
-            set farads 0.0
-            dict for {other value} $caps { set farads [expr {$farads + $value}] }
-            if {$farads > $tau * $total} { continue }
+    foreach limit [list 1 2 3 4 6 8 12 16 24 32 48 64 96 128 $most_branches] {
+        while 1 {
+            set done 0
+            foreach node [dict keys $g] {
+                if {[dict exists $keep $node] || ![dict exists $g $node]} { continue }
+                set branches [dict get $g $node]
+                if {[dict size $branches] > $limit} { continue }
+                set total 0.0
+                dict for {other value} $branches { set total [expr {$total + $value}] }
+                set caps [expr {[dict exists $c $node] ? [dict get $c $node] : {}}]
+                set farads 0.0
+                dict for {other value} $caps { set farads [expr {$farads + $value}] }
+                if {$farads > $tau * $total} { continue }
 
-            set neighbours [dict keys $branches]
-            for {set i 0} {$i < [llength $neighbours]} {incr i} {
-                set a [lindex $neighbours $i]
-                set ga [dict get $branches $a]
-                for {set j [expr {$i + 1}]} {$j < [llength $neighbours]} {incr j} {
-                    set b [lindex $neighbours $j]
-                    add g $a $b [expr {$ga * [dict get $branches $b] / $total}]
-                }
-                dict for {other value} $caps {
-                    if {$other ne $a} {
-                        add c $a $other [expr {$value * $ga / $total}]
+                set neighbours [dict keys $branches]
+                for {set i 0} {$i < [llength $neighbours]} {incr i} {
+                    set a [lindex $neighbours $i]
+                    set ga [dict get $branches $a]
+                    for {set j [expr {$i + 1}]} {$j < [llength $neighbours]} {incr j} {
+                        set b [lindex $neighbours $j]
+                        add g $a $b [expr {$ga * [dict get $branches $b] / $total}]
+                    }
+                    dict for {other value} $caps {
+                        if {$other ne $a} {
+                            add c $a $other [expr {$value * $ga / $total}]
+                        }
                     }
                 }
+                drop g $node
+                drop c $node
+                incr removed
+                incr done
             }
-            drop g $node
-            drop c $node
-            incr removed
-            incr done
+            if {$done == 0} { break }
         }
-        if {$done == 0} { break }
     }
     dict set netlist conductance $g
     dict set netlist capacitance $c
@@ -196,9 +191,9 @@ proc ::finebias::reduce::ticer {netlist tau} {
 }
 
 # The net of an extracted node: NET__labelNxtM from the sign-off, NET.tM
-# from Magic, or the plain name.
+# from Magic (written out as NET__tM), or the plain name.
 proc ::finebias::reduce::net_of {node} {
-    regexp {^(.*?)(__label|\.)} $node -> node
+    regexp {^(.*?)(__|\.)} $node -> node
     return $node
 }
 
@@ -273,6 +268,36 @@ proc ::finebias::reduce::join_fingers {netlist} {
     return $netlist
 }
 
+# A node that must stay but whose time constant is under tau hands its
+# capacitors to the neighbour it is most strongly joined to.  This keeps the
+# transient's time step from being set by femtosecond nodes.
+proc ::finebias::reduce::lump {netlist tau} {
+    set g [dict get $netlist conductance]
+    set c [dict get $netlist capacitance]
+    set lumped 0
+    foreach node [dict keys $g] {
+        if {![dict exists $c $node]} { continue }
+        set total 0.0
+        set strongest ""
+        set best 0.0
+        dict for {other value} [dict get $g $node] {
+            set total [expr {$total + $value}]
+            if {$value > $best} { set best $value; set strongest $other }
+        }
+        set farads 0.0
+        dict for {other value} [dict get $c $node] { set farads [expr {$farads + $value}] }
+        if {$farads > $tau * $total} { continue }
+        dict for {other value} [dict get $c $node] {
+            if {$other ne $strongest} { add c $strongest $other $value }
+        }
+        drop c $node
+        incr lumped
+    }
+    dict set netlist capacitance $c
+    dict set netlist lumped $lumped
+    return $netlist
+}
+
 # One line for each node pair of a table, each pair once.
 proc ::finebias::reduce::pairs {table} {
     set found {}
@@ -290,16 +315,21 @@ proc ::finebias::reduce::total {table} {
     return $sum
 }
 
-proc ::finebias::reduce::write_netlist {netlist path words} {
-    set lines [list "* generated by bin/finebias reduce; $words" [join [dict get $netlist header] " "]]
-    lappend lines {*}[dict get $netlist devices]
+proc ::finebias::reduce::write_netlist {netlist path words {name ""}} {
+    set header [dict get $netlist header]
+    if {$name ne ""} { lset header 1 $name }
+    set lines [list "* generated by bin/finebias reduce; $words" [join $header " "]]
+    foreach line [dict get $netlist devices] {
+        lassign [device $line] device nodes model params
+        lappend lines [join [concat [list $device] [lmap node $nodes { spice_name $node }] [list $model] $params] " "]
+    }
     set k 0
     foreach {a b value} [pairs [dict get $netlist conductance]] {
-        lappend lines [format "R%d %s %s %.6g" [incr k] $a $b [expr {1.0 / $value}]]
+        lappend lines [format "R%d %s %s %.6g" [incr k] [spice_name $a] [spice_name $b] [expr {1.0 / $value}]]
     }
     set k 0
     foreach {a b value} [pairs [dict get $netlist capacitance]] {
-        lappend lines [format "C%d %s %s %.6g" [incr k] $a $b $value]
+        lappend lines [format "C%d %s %s %.6g" [incr k] [spice_name $a] [spice_name $b] $value]
     }
     lappend lines ".ends" ""
     set temporary $path.[pid].tmp
@@ -309,8 +339,13 @@ proc ::finebias::reduce::write_netlist {netlist path words} {
     file rename -force $temporary $path
 }
 
+# ngspice reads a dot in a node name as a level of hierarchy.
+proc ::finebias::reduce::spice_name {node} {
+    return [string map {. __} $node]
+}
+
 # Reduce a netlist and write it; returns a line of counts.
-proc ::finebias::reduce::run {input output tau} {
+proc ::finebias::reduce::run {input output tau {name ""}} {
     if {![string is double -strict $tau] || $tau <= 0} {
         error "the time constant is '$tau', not a number of seconds above 0"
     }
@@ -318,13 +353,13 @@ proc ::finebias::reduce::run {input output tau} {
     set before [dict size [dict get $netlist conductance]]
     set resistors [expr {[llength [pairs [dict get $netlist conductance]]] / 3}]
     set farads [total [dict get $netlist capacitance]]
-    set reduced [prune [ticer [join_fingers [ticer [prune $netlist] $tau]] $tau]]
+    set reduced [lump [prune [ticer [join_fingers [prune $netlist]] $tau]] $tau]
     set left [expr {[llength [pairs [dict get $reduced conductance]]] / 3}]
     set kept [total [dict get $reduced capacitance]]
     file mkdir [file dirname $output]
     write_netlist $reduced $output [format "nodes under %g s removed, parallel fingers joined, from %s" \
-        $tau [file tail $input]]
-    return [format "%s: %d resistors pruned, %d of %d resistive nodes removed, %d joined, resistors %d to %d, capacitance %.1f of %.1f fF" \
-        $output [dict get $reduced pruned] [dict get $reduced removed] $before [dict get $reduced joined] $resistors $left \
+        $tau [file tail $input]] $name
+    return [format "%s: %d resistors pruned, %d of %d resistive nodes removed, %d joined, %d lumped, resistors %d to %d, capacitance %.1f of %.1f fF" \
+        $output [dict get $reduced pruned] [dict get $reduced removed] $before [dict get $reduced joined] [dict get $reduced lumped] $resistors $left \
         [expr {$kept * 1e15}] [expr {$farads * 1e15}]]
 }

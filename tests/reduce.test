@@ -38,18 +38,18 @@ proc reduce {input output args} {
 # Network
 # ----------------------------------------------------------------------------
 
-test reduce-1 {a 1 fF star node goes to the star-mesh of a hand calculation} -body {
+test reduce-1 {a 1 fF star node goes to the star-mesh of a hand calculation, dots written as __} -body {
     set out [file join $folder star.spice]
     lassign [reduce $star $out --tau 1e-12] status output
     list $status [elements $out]
-} -result {0 {{C A VSS 0.5714} {C B VSS 0.2857} {C C VSS 0.1429} {C VSS W.n2 1e+06} {R A B 3.5} {R A C 7} {R B C 14} {R C W.n2 1} {R VSS W.n2 1}}}
+} -result {0 {{C A VSS 0.5714} {C B VSS 0.2857} {C C VSS 0.1429} {C VSS W__n2 1e+06} {R A B 3.5} {R A C 7} {R B C 14} {R C W__n2 1} {R VSS W__n2 1}}}
 
 test reduce-2 {a time constant just above tau keeps the node, just below removes it} -body {
     set results {}
     foreach tau {5.7e-16 5.72e-16} {
         set out [file join $folder tau-$tau.spice]
         reduce $star $out --tau $tau
-        lappend results [expr {[lsearch -glob [elements $out] "* W.n1 *"] >= 0}]
+        lappend results [expr {[lsearch -glob [elements $out] "* W__n1 *"] >= 0}]
     }
     set results
 } -result {1 0}
@@ -92,7 +92,7 @@ test reduce-5b {parallel fingers have their terminals joined, and a finger of an
     set netlist [read $channel]
     close $channel
     list $status [regexp -all -inline -line {^X\d .*nfet_01v8} $netlist] [elements $out]
-} -result {0 {{X1 D.t1 G.t1 S.t1 B sky130_fd_pr__nfet_01v8} {X2 S.t1 G.t1 D.t1 B sky130_fd_pr__nfet_01v8} {X3 D.t3 G.t3 S.t3 B sky130_fd_pr__nfet_01v8}} {{R D D.t1 1} {R D D.t3 2} {R G G.t1 5} {R G G.t3 10} {R S S.t1 2} {R S S.t3 4}}}
+} -result {0 {{X1 D__t1 G__t1 S__t1 B sky130_fd_pr__nfet_01v8} {X2 S__t1 G__t1 D__t1 B sky130_fd_pr__nfet_01v8} {X3 D__t3 G__t3 S__t3 B sky130_fd_pr__nfet_01v8}} {{R D D__t1 1} {R D D__t3 2} {R G G__t1 5} {R G G__t3 10} {R S S__t1 2} {R S S__t3 4}}}
 
 # ----------------------------------------------------------------------------
 # Bad input

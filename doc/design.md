@@ -2,7 +2,7 @@
 
 ## 1. Circuit
 
-The block is a single-balanced mixer of two nfets M1 and M2 (sky130_fd_pr__nfet_01v8) whose gates share the RF input through the MIM capacitor CIN. Each device sits in an isolated p-well inside its own deep n-well, and the LO drives the p-well, so the body modulates the transconductance and the drains carry the IF. The gate bias comes from the replica diode MB through RG, and MB is fed by the pfet mirror of `mixer_bias` from the 10 uA reference drawn out of IREF. RW holds each p-well at VSS, and RL loads each drain. All sizes live in design/mixer.tcl and the netlists and layouts are built from it.
+The block is a single-balanced mixer of two nfets M1 and M2 (sky130_fd_pr__nfet_01v8) whose gates share the RF input through the MIM capacitor CIN. Each device is drawn as two halves, each in an isolated p-well inside its own deep n-well, and the LO drives the p-wells, so the body modulates the transconductance and the drains carry the IF. The gate bias comes from the replica diode MB through RG, and MB is fed by the pfet mirror of `mixer_bias` from the 10 uA reference drawn out of IREF. RW holds each p-well at VSS, and RL loads each drain. All sizes live in design/mixer.tcl and the netlists and layouts are built from it.
 
 ## 2. Sizes
 
@@ -10,7 +10,7 @@ The table below lists the committed sizes. Finger widths come from design/ranges
 
 | device | model | size |
 |--------|-------|------|
-| M1, M2 | nfet_01v8 | 14 fingers of 10 um, L = 0.35 um |
+| M1, M2 | nfet_01v8 | 14 fingers of 10 um, L = 0.35 um, drawn as two halves of 7 |
 | MB | nfet_01v8 | 1 finger of 10 um, L = 0.35 um |
 | XMR (reference) | pfet_01v8_lvt | 8 fingers of 10 um, L = 2 um |
 | XMO (output) | pfet_01v8_lvt | 12 fingers of 10 um, L = 2 um (mirror ratio 1.5) |
@@ -197,6 +197,14 @@ XMR and XMO share one row of pfet_01v8_lvt fingers drawn by the kit's generator,
 | 8 + 6 | A B A B A B A |
 
 Sources run down on metal2 to the VDD bus below the row. XMR's drains run up to the IREF bus, and XMO's drains step up to metal3 below it and cross it to the IOUT bus above. The gate bars on metal1 above and below the fingers meet XMR's drain strips, which closes the diode. The sign-off drops every device whose gate, source and drain share a net before it compares, so the dummies are left out of cells/mixer_bias.spice. Every finger is given half of the strip on either side (ad = as = 1.45 um^2 and pd = ps = 10.29 um at 10 um), which is what Magic extracts. tests/bias_order.test checks the order.
+
+### 4.10 Pair layout
+
+Each pair device is drawn as two halves of pair_fingers / 2 fingers, so pair_fingers must be even, and the four halves form a cross-quad: M1A at the upper left, M2A at the upper right, M2B at the lower left and M1B at the lower right. A cross-quad was chosen over A B B A in a row because its two diagonals are mirror images of each other about the vertical centre line. The right column is drawn as the mirror of the left with IFP and LOP exchanged for IFN and LON, so the LO and IF wiring of M2 is the mirror image of M1's, and the gate centroids of both devices fall on the centre of the quad in both directions. In an A B B A row, LOP and IFP would join the outer halves and LON and IFN the inner ones, and the two nets of a pair would differ in length.
+
+Every half stands in its own deep n-well with its n-well ring at VDD and a p+ guard ring at VSS, so each deep n-well holds exactly one bulk net. The row of a half is the kit generator's nfet_01v8 with nf = pair_fingers / 2 between two one-finger dummies that share its outer strips. Each dummy has its gate and its other strip tied to the strip it shares, so the left dummy lies on VSS and, for an odd half, the right one on the drain net. The dummies are drawn with their gate contact on top only, which lets the lower gate bar of the real fingers pass under them and leave the row. The upper contacts of the real fingers are strapped together. The p+ tap ring of the isolated p-well is strapped with metal1 all round except where the lower gate bar crosses it. The replica MB is drawn in the same way beside mixer_bias, with a dummy at each end of its row and its own p+ tap ring at VSS.
+
+The LO wires run down the centre channel on metal2, reach the near well at its inner side on metal3 and cross to the far well on metal3, the two crossings 0.75 um apart in height. The drain buses of the lower halves climb to metal3, cross the centre line and drop onto metal2 risers that meet the upper halves' drain buses, again with the two crossings 0.75 um apart. The source bus of each half carries metal2, metal3 and metal4 over its guard ring, and the four buses are joined on metal4 along each row and down the centre line, where the VSS pin is placed. The emitter writes the four halves (XM1A, XM1B, XM2A, XM2B) and the ten dummies into cells/mixer.spice. The sign-off drops the dummies on both sides before it compares, because their gate, source and drain share a net.
 
 ## 5. Studies
 
