@@ -12,6 +12,7 @@ On a fresh machine, from the repository root:
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
 | `make coeffs` | extracts the coefficient table of every corner into build/coeffs, in parallel |
 | `tclsh bin/finebias predict tt` | predicts gain, IM3 and IIP3 of the committed design at a corner from its table, with each coefficient's share |
+| `$PYTHON_EXE layout/check_rules.py` | checks the guard rings, deep n-wells, pair centroids and p-well figures of the built cells, which RC extraction cannot see |
 | `make balance` | compares the extracted ground capacitance of IFP with IFN and of LOP with LON in the pex netlist of mixer, which must be within 5 % of each other |
 | `make studies` | runs the studies that the design notes quote, outside CI |
 | `make mc` | runs 300 mismatch samples at each temperature and writes doc/mismatch.md, outside CI |
@@ -29,6 +30,7 @@ The flow needs the tools below on PATH. The PDK is found through $PDK_ROOT (sky1
 | Magic 8.3 | layout scripts, extraction and DRC |
 | netgen | LVS, run by the sign-off |
 | KLayout | the PDK's DRC deck, run by the sign-off |
+| Python 3 with the klayout module, named by $PYTHON_EXE rather than found on PATH | layout/check_rules.py and the layout tests |
 | signoff | the project's sign-off command (drc, lvs, pex and the specification over corners) |
 | GNU make | the build |
 
@@ -42,7 +44,7 @@ The table below lists where each part lives.
 | finebias/ | Tcl sources of the tool |
 | design/ | ranges.tcl (fixed choices) and mixer.tcl (chosen sizes) |
 | cells/ | emitted SPICE netlists of mixer and mixer_bias |
-| layout/ | Magic Tcl scripts that draw both cells |
+| layout/ | Magic Tcl scripts that draw both cells, and the KLayout rule check check_rules.py |
 | benches/ | ngspice testbenches and their Tcl post-processing |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | studies/ | design variants and decks of the studies outside CI |
