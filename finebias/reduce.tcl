@@ -269,14 +269,16 @@ proc ::finebias::reduce::join_fingers {netlist} {
 }
 
 # A node that must stay but whose time constant is under tau hands its
-# capacitors to the neighbour it is most strongly joined to.  This keeps the
+# capacitors to the neighbour it is most strongly joined to.  Ports keep
+# theirs, since the testbench drives them.  This keeps the
 # transient's time step from being set by femtosecond nodes.
 proc ::finebias::reduce::lump {netlist tau} {
+    set ports [lrange [dict get $netlist header] 2 end]
     set g [dict get $netlist conductance]
     set c [dict get $netlist capacitance]
     set lumped 0
-    foreach node [dict keys $g] {
-        if {![dict exists $c $node]} { continue }
+    foreach node [lsort [dict keys $g]] {
+        if {![dict exists $c $node] || $node in $ports} { continue }
         set total 0.0
         set strongest ""
         set best 0.0

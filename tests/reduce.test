@@ -94,6 +94,15 @@ test reduce-5b {parallel fingers have their terminals joined, and a finger of an
     list $status [regexp -all -inline -line {^X\d .*nfet_01v8} $netlist] [elements $out]
 } -result {0 {{X1 D__t1 G__t1 S__t1 B sky130_fd_pr__nfet_01v8} {X2 S__t1 G__t1 D__t1 B sky130_fd_pr__nfet_01v8} {X3 D__t3 G__t3 S__t3 B sky130_fd_pr__nfet_01v8}} {{R D D__t1 1} {R D D__t3 2} {R G G__t1 5} {R G G__t3 10} {R S S__t1 2} {R S S__t3 4}}}
 
+test reduce-5c {a device terminal 2 ohm from its port with 1 fF hands the 1 fF to the port} -body {
+    set text [join [list "* lump" ".subckt l A VSS" \
+        "X1 A.t1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15" \
+        "R1 A A.t1 2" "C1 A.t1 VSS 1f" "C2 A VSS 2f" ".ends" ""] \n]
+    set out [file join $folder lump-out.spice]
+    reduce [write_text lump.spice $text] $out
+    elements $out
+} -result {{C A VSS 3} {R A A__t1 2}}
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
