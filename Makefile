@@ -53,7 +53,7 @@ rc: layout
 	    source=build/rc/raw; \
 	fi; \
 	for cell in mixer_bias mixer; do \
-	    tclsh bin/finebias reduce $$source/$$cell.spice build/rc/$$cell.spice --tau $(RC_TAU) --subckt $$cell || exit 1; \
+	    tclsh bin/finebias reduce $$source/$$cell.spice build/rc/$$cell.spice --tau $(RC_TAU) --subckt $$cell --merge 1 || exit 1; \
 	done
 
 RC_CORNERS := tt ss_hot
@@ -100,11 +100,11 @@ check: build
 signoff:
 	signoff run signoff/mixer.toml
 
-# Ground capacitance of IFP against IFN and LOP against LON, outside CI.
-# The netlist is the one that signoff run signoff/mixer.toml --only pex
-# writes, and the target fails when either pair is more than 5 % apart.
-balance:
-	tclsh bin/finebias balance build/signoff/mixer/netlists/mixer.spice
+# Ground capacitance of IFP against IFN and LOP against LON, outside CI,
+# on the sign-off's full RC extraction that make rc leaves in
+# build/extracted.  The target fails when either pair is more than 5 % apart.
+balance: rc
+	tclsh bin/finebias balance build/extracted/mixer.spice
 
 # ----------------------------------------------------------------------------
 # Monte Carlo outside CI

@@ -9,7 +9,7 @@ Every finding raised against the plan and the block is kept in the table
 below. DR-1 to DR-14 come from the first round of the design review of the
 plan and DR-15 to DR-19 from its second round, case 1 comes from the second
 review of the plan and the specification (section 2), and RV-1 to RV-3 come
-from the review of the first block. The first round graded its findings by
+from the review of the first block, and RV-4 from the matching layout. The first round graded its findings by
 kind only (ordinary operation, limits, budgets), so the severities of DR-1 to
 DR-14 and of case 1 were set by the project: H where a row, a fault or the CI
 budget would be lost, M where a figure would be wrong or a check weaker.
@@ -220,8 +220,10 @@ row of ``signoff/pending`` that stands for it.
      - Wire resistance is not extracted (parasitics "c"), while the LO
        reaches each p-well through its tap ring and wiring.
      - H
-     - The matching layout signs off with parasitics "rc".
-     - config-1, a listed miss: ``finebias:miss:wire_resistance``.
+     - The matching layout signs off with parasitics "rc", on the reduced
+       netlists of ``make rc`` (doc/design.md, section 4.11).
+     - config-1 of ``tests/config.test``; ``make rc-compare`` against the
+       full extraction at tt and ss_hot.
    * - RV-3
      - A pair device's deep n-well ring left without its via to VDD passed
        drc, lvs and every row, because nothing extracts the floating well and
@@ -229,6 +231,17 @@ row of ``signoff/pending`` that stands for it.
      - H
      - The layout rule check must find each n-well ring joined to VDD.
      - ``finebias:survivor:dnw_floating``, ``finebias:check:layout_rules``.
+   * - RV-4
+     - On the RC netlist the pumped prediction runs high: gain by 0.92 dB
+       and IM3 by 1.81 dB at tt against -0.09 dB and -0.12 dB with wiring
+       capacitance only. The engine takes the residual admittance of the
+       three probe runs as capacitance alone, so the series resistance of
+       the gate (about 16 ohm of poly, each finger driven from its lower end),
+       the well path and the source return is not seen.
+     - M
+     - Open. The rows gain_prediction and im3_prediction still hold; the
+       engine is to take the real part of the residual as series resistance.
+     - Rows gain_prediction and im3_prediction at all 11 corners.
 
 2. Reference pin below ground (case 1)
 ======================================

@@ -300,6 +300,68 @@ proc ::finebias::reduce::lump {netlist tau} {
     return $netlist
 }
 
+# Merge MOS fingers that now sit on the same four nodes into one device of
+# their summed width, finger count and diffusion, as the schematic draws a
+# multi-finger device.  Drain and source may be swapped between fingers.
+proc ::finebias::reduce::merge_fingers {netlist} {
+    set groups [dict create]
+    set order {}
+    set others {}
+    foreach line [dict get $netlist devices] {
+        lassign [device $line] name nodes model params
+        set values [dict create]
+        foreach param $params {
+            lassign [split $param =] key value
+            dict set values [string tolower $key] $value
+        }
+        if {[llength $nodes] != 4 || ![string match *fet* $model] || ![dict exists $values w] || ![dict exists $values l]} {
+            lappend others $line
+            continue
+        }
+        if {[string compare [lindex $nodes 0] [lindex $nodes 2]] > 0} {
+            set nodes [list [lindex $nodes 2] [lindex $nodes 1] [lindex $nodes 0] [lindex $nodes 3]]
+            set swapped $values
+            foreach {from to} {ad as as ad pd ps ps pd} {
+                if {[dict exists $values $from]} {
+                    dict set swapped $to [dict get $values $from]
+                } else {
+                    dict unset swapped $to
+                }
+            }
+            set values $swapped
+        }
+        set key [list $model $nodes [dict get $values l]]
+        if {![dict exists $groups $key]} { lappend order $key }
+        dict lappend groups $key [list $name $values]
+    }
+    set devices $others
+    set merged 0
+    foreach key $order {
+        lassign $key model nodes length
+        set members [dict get $groups $key]
+        set sums [dict create w 0.0 nf 0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
+        foreach member $members {
+            lassign $member name values
+            foreach field {w ad as pd ps} {
+                if {[dict exists $values $field]} {
+                    dict set sums $field [expr {[dict get $sums $field] + [value [dict get $values $field] $name]}]
+                }
+            }
+            set nf [expr {[dict exists $values nf] ? [dict get $values nf] : 1}]
+            dict set sums nf [expr {[dict get $sums nf] + $nf}]
+        }
+        set params [list w=[format %.6g [dict get $sums w]] l=$length nf=[dict get $sums nf]]
+        foreach field {ad as pd ps} {
+            lappend params $field=[format %.6g [dict get $sums $field]]
+        }
+        lappend devices [join [concat [list [lindex $members 0 0]] $nodes [list $model] $params] " "]
+        incr merged [expr {[llength $members] - 1}]
+    }
+    dict set netlist devices $devices
+    dict set netlist merged $merged
+    return $netlist
+}
+
 # One line for each node pair of a table, each pair once.
 proc ::finebias::reduce::pairs {table} {
     set found {}
@@ -347,7 +409,7 @@ proc ::finebias::reduce::spice_name {node} {
 }
 
 # Reduce a netlist and write it; returns a line of counts.
-proc ::finebias::reduce::run {input output tau {name ""}} {
+proc ::finebias::reduce::run {input output tau {name ""} {merge 0}} {
     if {![string is double -strict $tau] || $tau <= 0} {
         error "the time constant is '$tau', not a number of seconds above 0"
     }
@@ -356,12 +418,16 @@ proc ::finebias::reduce::run {input output tau {name ""}} {
     set resistors [expr {[llength [pairs [dict get $netlist conductance]]] / 3}]
     set farads [total [dict get $netlist capacitance]]
     set reduced [lump [prune [ticer [join_fingers [prune $netlist]] $tau]] $tau]
+    dict set reduced merged 0
+    if {$merge} {
+        set reduced [merge_fingers $reduced]
+    }
     set left [expr {[llength [pairs [dict get $reduced conductance]]] / 3}]
     set kept [total [dict get $reduced capacitance]]
     file mkdir [file dirname $output]
     write_netlist $reduced $output [format "nodes under %g s removed, parallel fingers joined, from %s" \
         $tau [file tail $input]] $name
-    return [format "%s: %d resistors pruned, %d of %d resistive nodes removed, %d joined, %d lumped, resistors %d to %d, capacitance %.1f of %.1f fF" \
-        $output [dict get $reduced pruned] [dict get $reduced removed] $before [dict get $reduced joined] [dict get $reduced lumped] $resistors $left \
+    return [format "%s: %d resistors pruned, %d of %d resistive nodes removed, %d joined, %d lumped, %d fingers merged, resistors %d to %d, capacitance %.1f of %.1f fF" \
+        $output [dict get $reduced pruned] [dict get $reduced removed] $before [dict get $reduced joined] [dict get $reduced lumped] [dict get $reduced merged] $resistors $left \
         [expr {$kept * 1e15}] [expr {$farads * 1e15}]]
 }

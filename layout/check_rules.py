@@ -382,7 +382,7 @@ def name_wells(wells):
 # One cell
 # ----------------------------------------------------------------------------
 
-def check_cell(layout, cell, is_mixer, wells_spice):
+def check_cell(layout, cell, is_mixer, wells_spice, netlist_fingers=None):
     dbu = layout.dbu
     region = {name: db.Region(cell.begin_shapes_rec(layout.layer(*spec))) for name, spec in LAYERS.items()}
     nets = Nets(layout, cell)
@@ -399,7 +399,10 @@ def check_cell(layout, cell, is_mixer, wells_spice):
 
     result = {"rings_missing": rings_missing}
     if is_mixer:
-        result["centroid_um"], centroid_lines = centroid(wells, nets, dbu, cell.name)
+        result["centroid_um"], fingers, centroid_lines = centroid(wells, nets, dbu, cell.name)
+        if netlist_fingers is not None and fingers != netlist_fingers:
+            raise Failure(f"{cell.name}: the layout has {fingers} pair fingers on net G and the netlist "
+                          f"{netlist_fingers}, so the layout read is not the circuit signed off")
         errors, area_lines = well_areas(wells, wells_spice, dbu)
         result["well_area_error_pct"] = max(errors.values())
         for well in wells:
@@ -443,6 +446,7 @@ def centroid(wells, nets, dbu, cell_name):
     gate_poly = nets.shapes(gate_nets, "poly_wire")
     points = {}
     lines = []
+    fingers = 0
     for net, device in BULK_DEVICES.items():
         gates = db.Region()
         for well in wells:
@@ -454,9 +458,10 @@ def centroid(wells, nets, dbu, cell_name):
                           "so centroid_um cannot be measured")
         points[device] = (round(first_x / area * dbu, 9) + 0.0, round(first_y / area * dbu, 9) + 0.0)
         lines.append(f"mixer {device} gate centroid at ({points[device][0]:.4f}, {points[device][1]:.4f}) um, "
-                     f"{area * dbu * dbu:.4f} um2 of gate")
+                     f"{area * dbu * dbu:.4f} um2 of gate in {gates.count()} fingers")
+        fingers += gates.count()
     (x1, y1), (x2, y2) = points["M1"], points["M2"]
-    return math.hypot(x1 - x2, y1 - y2) + 0.0, lines
+    return math.hypot(x1 - x2, y1 - y2) + 0.0, fingers, lines
 
 
 # ----------------------------------------------------------------------------
@@ -478,8 +483,43 @@ figure cannot be measured (no figure is printed then), 2 when this Python
 has no klayout module.
 
 Either cell can be left out with 'none' (--bias none checks the mixer
-only); wells.spice is read only when the mixer is checked.
+only); wells.spice is read only when the mixer is checked.  When a netlist
+is given, its pair fingers on net G must number the same as the layout's.
 """
+
+
+# Pair fingers of the mixer in a netlist: nf of each nfet_01v8 instance
+# inside .subckt mixer whose gate is on net G, named G, g or G__piece.
+def netlist_fingers(path):
+    try:
+        with open(path) as handle:
+            text = handle.read().replace("\n+", " ")
+    except OSError as error:
+        raise Failure(f"{path}: cannot read the netlist ({error.strerror})")
+    count = 0
+    inside = False
+    found = False
+    for line in text.split("\n"):
+        fields = line.split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "mixer"
+            found = found or inside
+        elif word == ".ends":
+            inside = False
+        elif inside and word.startswith("x") and len(fields) > 5:
+            model = next((field for field in fields[1:] if "=" not in field and "nfet_01v8" in field), None)
+            if model == "sky130_fd_pr__nfet_01v8" and re.split(r"__|\.", fields[2])[0].lower() == "g":
+                nf = next((field.split("=", 1)[1] for field in fields if field.lower().startswith("nf=")), "1")
+                try:
+                    count += int(nf)
+                except ValueError:
+                    raise Failure(f"{path}: {fields[0]} has nf={nf}")
+    if not found:
+        raise Failure(f"{path}: no .subckt mixer")
+    return count
 
 
 def arguments():
@@ -488,6 +528,9 @@ def arguments():
     parser.add_argument("--mixer", default="build/gds/mixer.gds", help="GDS with cell mixer, or none")
     parser.add_argument("--bias", default="build/gds/mixer_bias.gds", help="GDS with cell mixer_bias, or none")
     parser.add_argument("--wells", default="build/layout/wells.spice", help="p-well figures that make layout writes")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", "none"),
+                        help="extracted netlist whose pair fingers must match the layout's, or none "
+                             "(default $SIGNOFF_NETLIST, which the sign-off sets)")
     given = parser.parse_args()
     if given.mixer == "none" and given.bias == "none":
         parser.error("--mixer none and --bias none leave nothing to check")
@@ -503,11 +546,12 @@ def main():
         if given.bias != "none":
             cells.append((*load_cell(given.bias, "mixer_bias"), False))
         wells_spice = read_wells(given.wells) if given.mixer != "none" else None
+        fingers = netlist_fingers(given.netlist) if given.netlist != "none" and given.mixer != "none" else None
 
         totals = {"rings_missing": 0, "wells_missing": 0}
         lines = []
         for layout, cell, is_mixer in cells:
-            result, cell_lines = check_cell(layout, cell, is_mixer, wells_spice)
+            result, cell_lines = check_cell(layout, cell, is_mixer, wells_spice, fingers)
             lines += cell_lines
             for key, value in result.items():
                 totals[key] = totals.get(key, 0) + value

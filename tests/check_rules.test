@@ -200,5 +200,31 @@ test check_rules-19 {the built cells meet every rule with the default paths} -se
     cd $here
 } -result {{rings_missing wells_missing centroid_um well_area_error_pct} 0 0 1 1}
 
+test check_rules-20 {the netlist's pair fingers on G must number the layout's} -setup {
+    set here [pwd]
+    cd $::project
+} -body {
+    set channel [open [file join $::project cells mixer.spice] r]
+    set schematic [read $channel]
+    close $channel
+    set short [file join $folder short.spice]
+    set channel [open $short w]
+    puts $channel [regsub -line {^(XM1A .* )nf=7 } $schematic {\1nf=6 }]
+    close $channel
+    set other [file join $folder other.spice]
+    set channel [open $other w]
+    puts $channel [string map {".subckt mixer " ".subckt mixer2 "} $schematic]
+    close $channel
+    set results {}
+    foreach netlist [list [file join $::project cells mixer.spice] $short $other [file join $folder none.spice]] {
+        lassign [run_program [python] $check --netlist $netlist] status output
+        lappend results $status [llength [figures $output]]
+    }
+    lappend results [string match "*28 pair fingers on net G and the netlist 27*" \
+        [lindex [run_program [python] $check --netlist $short] 1]]
+} -cleanup {
+    cd $here
+} -result {0 4 1 0 1 0 1 0 1}
+
 file delete -force $folder
 cleanupTests

@@ -103,6 +103,21 @@ test reduce-5c {a device terminal 2 ohm from its port with 1 fF hands the 1 fF t
     elements $out
 } -result {{C A VSS 3} {R A A__t1 2}}
 
+test reduce-5d {joined fingers merge into one device of summed width, swapped drain and source too} -body {
+    set text [join [list "* merge" ".subckt m D G S B" \
+        "X1 D.t1 G.t1 S.t1 B sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.35" \
+        "X2 S.t2 G.t2 D.t2 B sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=2.9 ps=20.58 w=10 l=0.35" \
+        "X3 D.t3 G.t3 S.t3 B sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5" \
+        "R1 D D.t1 2" "R2 D D.t2 2" "R3 D D.t3 2" "R4 G G.t1 10" "R5 G G.t2 10" "R6 G G.t3 10" \
+        "R7 S S.t1 4" "R8 S S.t2 4" "R9 S S.t3 4" ".ends" ""] \n]
+    set out [file join $folder merge-out.spice]
+    lassign [reduce [write_text merge.spice $text] $out --merge 1] status output
+    set channel [open $out r]
+    set netlist [read $channel]
+    close $channel
+    list $status [lsort [regexp -all -inline -line {^X\d .*$} $netlist]]
+} -result {0 {{X1 D__t1 G__t1 S__t1 B sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=2 ad=4.35 as=2.9 pd=30.87 ps=20.58} {X3 D__t3 G__t3 S__t3 B sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29}}}
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------

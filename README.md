@@ -8,12 +8,14 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---------|--------------|
-| `make` | emits the netlists from design/mixer.tcl, draws the layouts, extracts the coefficient tables and runs the sign-off |
+| `make` | emits the netlists from design/mixer.tcl, draws the layouts, writes the reduced RC netlists, extracts the coefficient tables and runs the sign-off |
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
 | `make coeffs` | extracts the coefficient table of every corner into build/coeffs, in parallel |
 | `tclsh bin/finebias predict tt` | predicts gain, IM3 and IIP3 of the committed design at a corner from its table, with each coefficient's share |
-| `$PYTHON_EXE layout/check_rules.py` | checks the guard rings, deep n-wells, pair centroids and p-well figures of the built cells, which RC extraction cannot see |
-| `make balance` | compares the extracted ground capacitance of IFP with IFN and of LOP with LON in the pex netlist of mixer, which must be within 5 % of each other |
+| `$PYTHON_EXE layout/check_rules.py` | checks the guard rings, deep n-wells, pair centroids and p-well figures of the built cells, which RC extraction cannot see. The sign-off runs it as the bench rules |
+| `make rc` | extracts both cells with wire resistance through `signoff extract` and reduces the netlists into build/rc, on which the sign-off simulates |
+| `make rc-compare` | holds the reduced mixer netlist against the full extraction at tt and ss_hot (gain within 0.1 dB, IM3 within 0.5 dB), about 40 minutes, outside CI |
+| `make balance` | compares the extracted ground capacitance of IFP with IFN and of LOP with LON in the full RC netlist of mixer, which must be within 5 % of each other |
 | `make studies` | runs the studies that the design notes quote, outside CI |
 | `make mc` | runs 300 mismatch samples at each temperature and writes doc/mismatch.md, outside CI |
 
@@ -40,7 +42,7 @@ The table below lists where each part lives.
 
 | path | contents |
 |------|----------|
-| bin/finebias | command line (`finebias emit`, `finebias extract CORNER`, `finebias predict CORNER`, `finebias balance NETLIST`) |
+| bin/finebias | command line (`finebias emit`, `finebias extract CORNER`, `finebias predict CORNER`, `finebias reduce NETLIST OUT`, `finebias balance NETLIST`) |
 | finebias/ | Tcl sources of the tool |
 | design/ | ranges.tcl (fixed choices) and mixer.tcl (chosen sizes) |
 | cells/ | emitted SPICE netlists of mixer and mixer_bias |

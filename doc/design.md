@@ -206,6 +206,50 @@ Every half stands in its own deep n-well with its n-well ring at VDD and a p+ gu
 
 The LO wires run down the centre channel on metal2, reach the near well at its inner side on metal3 and cross to the far well on metal3, the two crossings 0.75 um apart in height. The drain buses of the lower halves climb to metal3, cross the centre line and drop onto metal2 risers that meet the upper halves' drain buses, again with the two crossings 0.75 um apart. The source bus of each half carries metal2, metal3 and metal4 over its guard ring, and the four buses are joined on metal4 along each row and down the centre line, where the VSS pin is placed. The emitter writes the four halves (XM1A, XM1B, XM2A, XM2B) and the ten dummies into cells/mixer.spice. The sign-off drops the dummies on both sides before it compares, because their gate, source and drain share a net.
 
+### 4.11 Wire resistance
+
+Both cells are signed off with wire resistance (parasitics "rc"). The sign-off's own full extraction of the mixer (`signoff extract`) holds 5205 resistors on 430 nodes, and one two-tone run at 1.0 V on it took 18.5 minutes at tt and 18.9 minutes at ss_hot, far too long for 11 corners in CI. The cells are therefore signed off on the netlists that `make rc` writes to build/rc, reduced from that extraction by `finebias reduce` (finebias/reduce.tcl) in four steps:
+
+1. Each resistor whose conductance is under 1e-3 of the total conductance at either of its nodes is removed.
+2. The terminals of parallel fingers (one model and size, with every terminal on the same net) are joined terminal by terminal. This assumes that the fingers of a device share their current evenly.
+3. Every node that is neither a port, a device terminal nor a net's own named node is removed when its capacitance over its conductance is under 1 ps (RC_TAU). Its resistors become the star-mesh equivalent among its neighbours, which is exact at DC, and its capacitors are shared among the same neighbours in proportion to their conductance.
+4. A remaining node other than a port whose time constant is under 1 ps hands its capacitors to the neighbour it is most strongly joined to, so that femtosecond nodes do not set the transient's time step.
+
+The reduced mixer netlist has 269 resistors and all 624.6 fF of the extraction's capacitance, and the two-tone run at tt takes 57 s of ngspice. `make rc-compare` holds it against the full extraction at tt and at ss_hot, the corner of the lowest gain, with studies/rc_compare.tcl. The table below is its output at commit e14128a, on the layout drawn since commit 73e5a89, with the full runs taken by `signoff sim signoff/mixer.toml twotone -D mixer_netlist= -D bias_netlist= --corner CORNER --at vdd=1.0`. The IM3 output level at one input level moves by the gain change less twice the IIP3 change.
+
+| corner | full RC gain | reduced gain | full RC IIP3 | reduced IIP3 | gain change | IM3 change | bound |
+|--------|--------------|--------------|--------------|--------------|-------------|------------|-------|
+| tt | 13.565 dB | 13.643 dB | -0.416 dBm | -0.409 dBm | +0.078 dB | +0.064 dB | 0.1 dB, 0.5 dB |
+| ss_hot | 11.725 dB | 11.800 dB | 0.794 dBm | 0.810 dBm | +0.075 dB | +0.043 dB | 0.1 dB, 0.5 dB |
+
+`signoff extract` writes no netlist for a layout that does not match its schematic. Such a layout, which only a planted layout fault gives, is extracted by Magic directly with layout/extract_rc.tcl, whose capacitances differ from the sign-off's (0.35 dB more loss at tt on the committed layout). The sign-off's pex and lvs checks fail such a layout in any case.
+
+The table below gives the two-tone gain at tt before and after the matching layout. The earlier side-by-side layout lost 1.48 dB to wire resistance, mostly in the source returns and the LO taps. The cross-quad layout loses 0.28 dB at tt and 0.21 dB at ss_hot (11.932 dB with wiring capacitance only).
+
+| layout | wiring capacitance only | with wire resistance | loss |
+|--------|-------------------------|----------------------|------|
+| side by side, before this layout | 14.03 dB | 12.55 dB (3071 resistors) | 1.48 dB |
+| cross-quad (commit e14128a) | 13.845 dB | 13.565 dB (full), 13.643 dB (reduced) | 0.28 dB |
+
+The table below gives what each group of wiring still costs, from `make study-rc-groups` at commit e14128a. It runs the two-tone at tt on the reduced netlist with the resistors of one group of nets shorted at a time (studies/rc_groups.tcl), as was done on the side-by-side layout's full netlist. The wide source buses and the tap rings strapped all round gave back most of what the side-by-side layout lost there. The gate gave back nothing, because each finger is still driven from its lower contact alone (its upper contacts are only strapped together), so about 16 ohm of poly stays in series with the gate.
+
+| group shorted | side by side, full netlist | cross-quad, reduced netlist | given back |
+|---------------|----------------------------|-----------------------------|------------|
+| VSS and VDD | +0.8 dB | +0.14 dB (13.782 dB) | 0.66 dB |
+| LOP and LON | +0.7 dB (IM3 slope 2.67) | +0.09 dB (13.735 dB, IM3 slope 3.01) | 0.61 dB |
+| G | +0.1 dB | +0.12 dB (13.759 dB) | none |
+
+### 4.12 Wiring balance
+
+`make balance` sums the extracted capacitance from each of IFP, IFN, LOP and LON to VSS on the sign-off's full RC extraction (`tclsh bin/finebias balance build/extracted/mixer.spice` after `make rc`, commit e14128a). Coupling to other nets, VDD among them, is listed apart and left out of the balance. Each pair must be within 5 % of the smaller of its two capacitances.
+
+| net | to VSS | coupling | pair balance |
+|-----|--------|----------|--------------|
+| IFP | 31.917 fF | 17.036 fF | 0.02 % |
+| IFN | 31.911 fF | 17.094 fF | |
+| LOP | 12.445 fF | 52.249 fF | 0.21 % |
+| LON | 12.420 fF | 52.300 fF | |
+
 ## 5. Studies
 
 The figures of section 4 that no sign-off row gives come from the studies below, which run outside CI. Each prints its figures and keeps them in build/studies, and `make studies JOBS=4` ran them all in 108 s on four cores.
