@@ -8,9 +8,9 @@ finebias design review
 Every finding raised against the plan and the block is kept in the table
 below. DR-1 to DR-14 come from the first round of the design review of the
 plan and DR-15 to DR-19 from its second round, case 1 comes from the second
-review of the plan and the specification (section 2), and RV-1 to RV-3 come
-from the review of the first block, and RV-4 from the matching layout. The first round graded its findings by
-kind only (ordinary operation, limits, budgets), so the severities of DR-1 to
+review of the plan and the specification (section 2), RV-1 to RV-3 come
+from the review of the first block, and RV-4 from the matching layout. The
+first round graded its findings by kind only (ordinary operation, limits, budgets), so the severities of DR-1 to
 DR-14 and of case 1 were set by the project: H where a row, a fault or the CI
 budget would be lost, M where a figure would be wrong or a check weaker.
 
@@ -163,8 +163,8 @@ row of ``signoff/pending`` that stands for it.
        is never weakened for the mirror fault: a gain entry that passes goes
        on the pending list as a miss, and bias_current stays the row that
        catches it.
-     - Fault mirror_half_width_bias. ``finebias:fault:lo_bulk_open``,
-       ``finebias:step:sizer``.
+     - Faults mirror_half_width_bias, lo_bulk_open_gain and
+       lo_bulk_open_lvs. ``finebias:step:sizer``.
    * - DR-16
      - The supply bench holds the mirror ratio as a literal 1.5. A sizer
        that picks 8 to 10 (k = 1.25) would read -16.7 % on bias_current on a
@@ -199,7 +199,8 @@ row of ``signoff/pending`` that stands for it.
      - Kept as KLayout Python run by $PYTHON_EXE, because region booleans
        and interactions are what it needs. A missing interpreter or klayout
        module fails the check with a message.
-     - ``finebias:check:layout_rules``.
+     - check_rules-18 of ``tests/check_rules.test``; the bench rules of
+       ``signoff/mixer.toml``.
    * - case 1
      - The reference device is a pfet diode from VDD, so the IREF pin sits
        at VDD minus VSG. A standard pfet_01v8 diode of 4 um by 4 um puts the
@@ -229,8 +230,9 @@ row of ``signoff/pending`` that stands for it.
        drc, lvs and every row, because nothing extracts the floating well and
        the benches tie both well junctions to VDD.
      - H
-     - The layout rule check must find each n-well ring joined to VDD.
-     - ``finebias:survivor:dnw_floating``, ``finebias:check:layout_rules``.
+     - The layout rule check finds each n-well ring joined to VDD.
+     - Fault dnw_floating on row wells_missing; check_rules-8 of
+       ``tests/check_rules.test``.
    * - RV-4
      - On the RC netlist the pumped prediction runs high: gain by 0.92 dB
        and IM3 by 1.81 dB at tt against -0.09 dB and -0.12 dB with wiring
@@ -239,7 +241,7 @@ row of ``signoff/pending`` that stands for it.
        the gate (about 16 ohm of poly, each finger driven from its lower end),
        the well path and the source return is not seen.
      - M
-     - Open. The rows gain_prediction and im3_prediction still hold; the
+     - Open. The rows gain_prediction and im3_prediction still hold. The
        engine is to take the real part of the residual as series resistance.
      - Rows gain_prediction and im3_prediction at all 11 corners.
 

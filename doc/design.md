@@ -214,13 +214,14 @@ Both cells are signed off with wire resistance (parasitics "rc"). The sign-off's
 2. The terminals of parallel fingers (one model and size, with every terminal on the same net) are joined terminal by terminal. This assumes that the fingers of a device share their current evenly.
 3. Every node that is neither a port, a device terminal nor a net's own named node is removed when its capacitance over its conductance is under 1 ps (RC_TAU). Its resistors become the star-mesh equivalent among its neighbours, which is exact at DC, and its capacitors are shared among the same neighbours in proportion to their conductance.
 4. A remaining node other than a port whose time constant is under 1 ps hands its capacitors to the neighbour it is most strongly joined to, so that femtosecond nodes do not set the transient's time step.
+5. The fingers that now share all four nodes are merged into one device of their summed width, finger count and diffusion, as the schematic draws a multi-finger device. The kit scales each device's mismatch draw with its total width, so a merged device of N fingers has the spread of N separate draws averaged, though not the same draws.
 
-The reduced mixer netlist has 269 resistors and all 624.6 fF of the extraction's capacitance, and the two-tone run at tt takes 57 s of ngspice. `make rc-compare` holds it against the full extraction at tt and at ss_hot, the corner of the lowest gain, with studies/rc_compare.tcl. The table below is its output at commit e14128a, on the layout drawn since commit 73e5a89, with the full runs taken by `signoff sim signoff/mixer.toml twotone -D mixer_netlist= -D bias_netlist= --corner CORNER --at vdd=1.0`. The IM3 output level at one input level moves by the gain change less twice the IIP3 change.
+The reduced mixer netlist has 269 resistors, 18 devices and all 624.6 fF of the extraction's capacitance, and the two-tone run at tt takes 27 s of ngspice, against 71 s before steps 4 and 5 were added and 18.5 minutes on the full extraction. `make rc-compare` holds it against the full extraction at tt and at ss_hot, the corner of the lowest gain, with studies/rc_compare.tcl. The table below is its output at commit d2053c7, on the layout drawn since commit 73e5a89, with the full runs taken by `signoff sim signoff/mixer.toml twotone -D mixer_netlist= -D bias_netlist= --corner CORNER --at vdd=1.0`. The IM3 output level at one input level moves by the gain change less twice the IIP3 change.
 
 | corner | full RC gain | reduced gain | full RC IIP3 | reduced IIP3 | gain change | IM3 change | bound |
 |--------|--------------|--------------|--------------|--------------|-------------|------------|-------|
-| tt | 13.565 dB | 13.643 dB | -0.416 dBm | -0.409 dBm | +0.078 dB | +0.064 dB | 0.1 dB, 0.5 dB |
-| ss_hot | 11.725 dB | 11.800 dB | 0.794 dBm | 0.810 dBm | +0.075 dB | +0.043 dB | 0.1 dB, 0.5 dB |
+| tt | 13.565 dB | 13.602 dB | -0.416 dBm | -0.400 dBm | +0.037 dB | +0.005 dB | 0.1 dB, 0.5 dB |
+| ss_hot | 11.725 dB | 11.778 dB | 0.794 dBm | 0.719 dBm | +0.053 dB | +0.203 dB | 0.1 dB, 0.5 dB |
 
 `signoff extract` writes no netlist for a layout that does not match its schematic. Such a layout, which only a planted layout fault gives, is extracted by Magic directly with layout/extract_rc.tcl, whose capacitances differ from the sign-off's (0.35 dB more loss at tt on the committed layout). The sign-off's pex and lvs checks fail such a layout in any case.
 
@@ -229,9 +230,9 @@ The table below gives the two-tone gain at tt before and after the matching layo
 | layout | wiring capacitance only | with wire resistance | loss |
 |--------|-------------------------|----------------------|------|
 | side by side, before this layout | 14.03 dB | 12.55 dB (3071 resistors) | 1.48 dB |
-| cross-quad (commit e14128a) | 13.845 dB | 13.565 dB (full), 13.643 dB (reduced) | 0.28 dB |
+| cross-quad (commit d2053c7) | 13.845 dB | 13.565 dB (full), 13.602 dB (reduced) | 0.28 dB |
 
-The table below gives what each group of wiring still costs, from `make study-rc-groups` at commit e14128a. It runs the two-tone at tt on the reduced netlist with the resistors of one group of nets shorted at a time (studies/rc_groups.tcl), as was done on the side-by-side layout's full netlist. The wide source buses and the tap rings strapped all round gave back most of what the side-by-side layout lost there. The gate gave back nothing, because each finger is still driven from its lower contact alone (its upper contacts are only strapped together), so about 16 ohm of poly stays in series with the gate.
+The table below gives what each group of wiring still costs, from `make study-rc-groups` at commit e14128a, before step 5 of the reduction was added. It runs the two-tone at tt on the reduced netlist with the resistors of one group of nets shorted at a time (studies/rc_groups.tcl), as was done on the side-by-side layout's full netlist. The wide source buses and the tap rings strapped all round gave back most of what the side-by-side layout lost there. The gate gave back nothing, because each finger is still driven from its lower contact alone (its upper contacts are only strapped together), so about 16 ohm of poly stays in series with the gate.
 
 | group shorted | side by side, full netlist | cross-quad, reduced netlist | given back |
 |---------------|----------------------------|-----------------------------|------------|
@@ -249,6 +250,19 @@ The table below gives what each group of wiring still costs, from `make study-rc
 | IFN | 31.911 fF | 17.094 fF | |
 | LOP | 12.445 fF | 52.249 fF | 0.21 % |
 | LON | 12.420 fF | 52.300 fF | |
+
+### 4.13 Layout rule check
+
+Wire resistance and capacitance say nothing of guard rings or deep n-wells, so layout/check_rules.py reads both GDS files with KLayout and checks them. It runs inside the sign-off as the bench rules, through $PYTHON_EXE, at every corner although no corner bears on it, and the project's rows hold its figures. A missing $PYTHON_EXE stops the bench with a message, and a Python without the klayout module exits with status 2.
+
+| figure | what is counted or measured | row |
+|--------|-----------------------------|-----|
+| rings_missing | p+ guard rings not found as a closed tap ring contacted to metal1, one round each deep n-well and one round each cell | at most 0 |
+| wells_missing | deep n-wells without a closed n-well ring joined through contacts and metal to the VDD pin, without a pair gate inside, with other than one bulk net, or whose p-wells differ from wells.spice by more than 1 % in area or perimeter | at most 0 |
+| centroid_um | distance between the gate-area centroids of M1 and M2, counting only the gates on net G, so the dummies are left out | under 0.5 um |
+| well_area_error_pct | largest difference of the p-wells' area or perimeter, summed per bulk net, from wells.spice | none |
+
+The check also counts the pair fingers on net G in $SIGNOFF_NETLIST, which the sign-off sets, and stops when they differ from the layout's, so that the layout read is the circuit signed off. On the committed layout it prints rings_missing = 0, wells_missing = 0, centroid_um = 0.0000 and well_area_error_pct = 0.000, with M1 and M2 each holding 49 um^2 of gate in 14 fingers (`$PYTHON_EXE layout/check_rules.py` at commit d2053c7). Its cases are written by tests/cases/rule_cases.py and checked by tests/check_rules.test.
 
 ## 5. Studies
 
