@@ -93,8 +93,10 @@ proc ::prediction::run {folder lower} {
     set f_rf [dict get $conditions params f_rf]
     set columns [lmap probe $probes {probe_column [file join $folder probe_$probe.dat] $f_rf}]
     set omega [expr {2 * acos(-1) * $f_rf}]
-    set wiring [::finebias::volterra::wiring $table $circuit $columns $omega]
+    set probed [::finebias::volterra::probed $table $circuit $columns $omega]
+    set wiring [dict get $probed wiring]
     dict set circuit wiring $wiring
+    dict set circuit gate_ohms [dict get $probed gate_ohms]
 
     set pin [list [dict get $lower rf] [dict get $lower rf_second]]
     set predicted [::finebias::volterra::pumped $table $circuit $pin]
@@ -105,5 +107,6 @@ proc ::prediction::run {folder lower} {
         gain_error_db [expr {[dict get $predicted gain_db] - $measured_gain}] \
         im3_error_db  [expr {$predicted_im3 - $measured_im3}] \
         predicted     $predicted \
+        gate_ohms     [dict get $probed gate_ohms] \
         wiring        $wiring]
 }

@@ -18,6 +18,7 @@ namespace eval ::finebias::volterra {
     variable settle_steps   60     ;# iterations of a bias or LO steady state
     variable tolerance      1e-10  ;# relative change that ends an iteration
     variable pi             [expr {acos(-1.0)}]
+    variable most_gate_ohms 200.0  ;# search limit of the gate's series resistance
 }
 
 namespace eval ::finebias::volterra {
@@ -63,6 +64,7 @@ proc ::finebias::volterra::circuit {sizes ranges table conditions wells} {
         source_ohms     $source \
         couple_farads   [dict get $ranges couple_farads] \
         rf_pin_ohms     [dict get $ranges rf_pin_ohms] \
+        gate_ohms       0.0 \
         wiring          [zero_matrix 3]]
 }
 
@@ -98,8 +100,9 @@ proc ::finebias::volterra::series_rc {ohms farads omega} {
 }
 
 # Admittances of the source branches at one frequency: the RF branch from
-# the Thevenin source through the pin network and CIN to the gate, the gate
-# bias branch through RG, and the LO branch into the bulk.  With a shared
+# the Thevenin source through the pin network, CIN and the gate's series
+# resistance to the gate, the gate bias branch through RG, and the LO branch
+# into the bulk.  With a shared
 # gate each half carries half of the gate's branches.
 proc ::finebias::volterra::branches {circuit omega} {
     dict with circuit {}
@@ -110,7 +113,8 @@ proc ::finebias::volterra::branches {circuit omega} {
         set source [list $source_ohms [expr {-1.0 / ($omega * $couple_farads)}]]
         set pin [inverse [add [inverse $source] [list [expr {1.0 / $rf_pin_ohms}] 0.0]]]
         set cin [list 0.0 [expr {-1.0 / ($omega * $c_cin)}]]
-        set rf [inverse [scale $share [add $pin $cin]]]
+        set series [expr {[info exists gate_ohms] ? $gate_ohms : 0.0}]
+        set rf [inverse [scale $share [add [add $pin $cin] [list $series 0.0]]]]
     }
     set gate_bias [list [expr {1.0 / ($share * ($rg + $z_vb))}] 0.0]
     set lo [series_rc $source_ohms $couple_farads $omega]
@@ -201,18 +205,80 @@ proc ::finebias::volterra::omega {circuit mix {harmonic 0}} {
 # the wiring, with whatever else the half circuit leaves out, so the matrix
 # is not forced to be symmetric.
 proc ::finebias::volterra::wiring {table circuit columns omega} {
+    return [dict get [probed $table $circuit $columns $omega] wiring]
+}
+
+# Model admittance at the probed nodes {gate drain bulk} when the gate pin
+# reaches the half's device through a series resistance: the source branches
+# stay on the pin and the device sits behind the resistance, which is
+# reduced out.
+proc ::finebias::volterra::probed_model {circuit device omega ohms} {
+    dict set circuit gate_ohms 0.0
+    set full [admittance $circuit $device $omega]
+    if {$ohms <= 0.0} {
+        return $full
+    }
+    set branch [branches $circuit $omega]
+    set outside [add [dict get $branch rf] [dict get $branch gate_bias]]
+    set inner $full
+    lset inner 0 0 [sub [lindex $full 0 0] $outside]
+    set g [list [expr {1.0 / $ohms}] 0.0]
+    set pivot [add [lindex $inner 0 0] $g]
+    set reduced [list [list [sub [add $outside $g] [div [mul $g $g] $pivot]] \
+        [div [mul $g [lindex $inner 0 1]] $pivot] [div [mul $g [lindex $inner 0 2]] $pivot]]]
+    foreach i {1 2} {
+        set row [list [div [mul $g [lindex $inner $i 0]] $pivot]]
+        foreach j {1 2} {
+            lappend row [sub [lindex $inner $i $j] [div [mul [lindex $inner $i 0] [lindex $inner 0 $j]] $pivot]]
+        }
+        lappend reduced $row
+    }
+    return $reduced
+}
+
+# The gate's series resistance and the wiring capacitance from the three
+# impedance columns of the probe runs.  The resistance is the one that
+# leaves no real part in the gate's residual admittance, found between 0
+# and most_gate_ohms; the capacitance is what the residual leaves then.
+proc ::finebias::volterra::probed {table circuit columns omega} {
+    variable most_gate_ohms
     if {[llength $columns] != 3 || $omega <= 0} {
         error "the wiring needs three impedance columns at a frequency above zero"
     }
     set circuit [bias $table $circuit]
     dict set circuit wiring [zero_matrix 3]
     set device [device_at $table $circuit [dict get $circuit vgs] 0.0 [dict get $circuit vds_static]]
-    set model [admittance $circuit $device $omega]
     set impedance {}
     for {set row 0} {$row < 3} {incr row} {
         lappend impedance [lmap column $columns {lindex $column $row}]
     }
     set measured [invert $impedance "measured impedance"]
+    set share [expr {[dict get $circuit shared] ? 2.0 : 1.0}]
+
+    set excess [list ::apply {{measured circuit device omega ohms} {
+        set model [::finebias::volterra::probed_model $circuit $device $omega $ohms]
+        return [lindex [::finebias::complex::sub [lindex $measured 0 0] [lindex $model 0 0]] 0]
+    }} $measured $circuit $device $omega]
+    # The real part of a resistance in series with the device's gate rises
+    # with the resistance only while the resistance stays under the gate's
+    # reactance less its own resistance, so the search ends there.
+    set full [admittance [dict replace $circuit gate_ohms 0.0] $device $omega]
+    set branch [branches $circuit $omega]
+    set gate_alone [sub [lindex $full 0 0] [add [dict get $branch rf] [dict get $branch gate_bias]]]
+    set half_ohms 0.0
+    if {[{*}$excess 0.0] > 1e-9 * [abs [lindex $measured 0 0]]} {
+        if {[abs $gate_alone] == 0.0} {
+            error "the gate shows a series resistance, but the device has no gate admittance"
+        }
+        lassign [inverse $gate_alone] resistance reactance
+        set most [expr {min($share * $most_gate_ohms, -$reactance - $resistance)}]
+        if {$most <= 0.0 || [{*}$excess $most] > 0.0} {
+            error [format "the gate's series resistance is above %g ohm" [expr {max($most, 0.0) / $share}]]
+        }
+        set half_ohms [bisect $excess 0.0 $most "the gate's series resistance"]
+    }
+
+    set model [probed_model $circuit $device $omega $half_ohms]
     set farads [zero_matrix 3]
     for {set row 0} {$row < 3} {incr row} {
         for {set column 0} {$column < 3} {incr column} {
@@ -220,7 +286,7 @@ proc ::finebias::volterra::wiring {table circuit columns omega} {
             lset farads $row $column [expr {$residual / $omega}]
         }
     }
-    return $farads
+    return [dict create wiring $farads gate_ohms [expr {$half_ohms / $share}]]
 }
 
 # ----------------------------------------------------------------------------
