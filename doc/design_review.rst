@@ -234,16 +234,19 @@ row of ``signoff/pending`` that stands for it.
      - Fault dnw_floating on row wells_missing; check_rules-8 of
        ``tests/check_rules.test``.
    * - RV-4
-     - On the RC netlist the pumped prediction runs high: gain by 0.92 dB
-       and IM3 by 1.81 dB at tt against -0.09 dB and -0.12 dB with wiring
-       capacitance only. The engine takes the residual admittance of the
-       three probe runs as capacitance alone, so the series resistance of
-       the gate (about 16 ohm of poly, each finger driven from its lower end),
-       the well path and the source return is not seen.
-     - M
-     - Open. The rows gain_prediction and im3_prediction still hold. The
-       engine is to take the real part of the residual as series resistance.
-     - Rows gain_prediction and im3_prediction at all 11 corners.
+     - On the RC netlist the pumped prediction ran high: gain by 0.96 dB
+       and IM3 by 1.87 dB at tt against -0.09 dB and -0.12 dB with wiring
+       capacitance only, and IM3 by 3.03 dB at sf_cold, past the row. The
+       engine took the residual admittance of the three probe runs as
+       capacitance alone, so the gate's series resistance (about 16 ohm of
+       poly, each finger driven from its lower end) read as -74 fF.
+     - H
+     - The engine fits an effective series resistance at the gate from the
+       same probe runs and takes it into the RF branch (doc/design.md,
+       section 4.7). The well path and the source return are still left
+       out, which leaves +0.31 dB of gain error at tt.
+     - volterra-13b and -13c of ``tests/volterra.test``; rows
+       gain_prediction and im3_prediction at all 11 corners.
 
 2. Reference pin below ground (case 1)
 ======================================

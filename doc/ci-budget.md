@@ -2,7 +2,7 @@
 
 ## 1. Measured runs
 
-CI must end within 60 minutes on a 2-core machine. The times below were taken on this machine with the sign-off's own decks, on the netlists that Magic extracts with wiring capacitance (parasitics "c"), one ngspice thread per run.
+CI must end within 60 minutes on a 2-core machine. The times below were taken on this machine with the sign-off's own decks, one ngspice thread per run. The rows above the rule line were taken on the netlists that Magic extracts with wiring capacitance only (parasitics "c"), those below it on the RC netlists (parasitics "rc") that the sign-off has used since the cross-quad layout.
 
 | run | netlist | time |
 |-----|---------|------|
@@ -15,6 +15,13 @@ CI must end within 60 minutes on a 2-core machine. The times below were taken on
 | coefficient tables, 11 corners (`taskset -c 0,1 make coeffs JOBS=2`), with the design's passives and nine capacitances | one kit finger | 108 s |
 | unit tests (`taskset -c 0,1 tclsh tests/all.tcl`), 87 cases, at commit 1758e21 | | 109 s |
 | unit tests (`taskset -c 6,7 tclsh tests/all.tcl`), 174 cases, at commit 752a732 | | 124 s |
+| twotone at tt, 1.0 V only (`signoff sim signoff/mixer.toml twotone -D mixer_netlist= -D bias_netlist= --corner tt --at vdd=1.0`) | full RC, 5205 resistors | 18.5 min |
+| twotone at tt, 1.0 V only, ngspice alone (`taskset -c 0 ngspice -b run.sp` in a copy of that run folder) | reduced RC of commit 5616521 (269 resistors, 67 devices) | 71 s |
+| the same | reduced RC with quick nodes lumped, commit e14128a | 57 s |
+| the same | reduced RC with fingers merged (18 devices), commit d2053c7 | 27 s |
+| `make rc`: layout, `signoff extract` of both cells and the reduction | | 12 s |
+| `$PYTHON_EXE layout/check_rules.py` on both cells | layout | 0.8 s |
+| `signoff run signoff/mixer.toml -j 4` on a clean clone of commit d9dd079, `taskset -c 4-7` (spec 260 s, faults 256 s) | reduced RC | 518 s |
 
 The extracted two-tone time is the deck of `signoff run signoff/mixer.toml` rerun alone with `taskset -c 5 ngspice -b run.sp` from its run folder (build/signoff/mixer/spec/twotone/tt).
 
@@ -31,7 +38,9 @@ The table below counts the simulations of one CI pass as the plan lays them out,
 | mismatch, 30 samples at 3 temperatures, 0.6 us transient | 90 | built |
 | noise, 4 us record, 11 corners | 11 | not built |
 | fault mirror_half_width: gain (twotone) and bias_current (supply) | 22 | built |
-| fault LO bulk open: gain (twotone) | 11 | not planted |
+| fault lo_bulk_open: gain (twotone, refused by the sign-off, a 'tool:' row) and lvs | 11 and 1 | built |
+| faults well_spacing (drc), guard_ring_removed and dnw_floating (rules), each with a layout build | 3 builds, 1 drc, 22 rules runs | built |
+| rules, 11 corners | 11 | built |
 | fault dropped 1/2: gain_prediction (twotone) | 11 | built |
 
 ## 3. Whole run

@@ -23,21 +23,26 @@ Each pair device therefore runs at 14 x 1.5 x 10 uA = 0.21 mA with the LO off, a
 
 ## 3. Measured performance
 
-The figures below are the worst over the 11 corners of the specification, on the netlists that Magic extracts from the layout, from `signoff run signoff/mixer.toml -j 5` at commit 752a732 (verdict SIGNOFF OPEN, with only the rows of unbuilt parts open). The conversion and supply figures are the same as in the run at commit 4e5d083.
+The table below gives the worst figure of each row over the 11 corners of the specification, before and after the cross-quad layout. The earlier figures come from `signoff run signoff/mixer.toml -j 5` at commit 752a732 (side-by-side layout, wiring capacitance only, with the mirror and offset rows from the run at 3320434). The later ones come from `signoff run signoff/mixer.toml --only spec -j 4` at commit 233c865, on the reduced RC netlists of section 4.11, and the whole run of `.ci/run` repeats them.
 
-| row | worst | corner | limit |
-|-----|-------|--------|-------|
-| gain | 12.15 dB | ss_hot | >= 10 dB |
-| iip3 | -1.92 dBm | ff_cold | >= -5 dBm |
-| if_slope | 0.975 to 0.986 | ff_cold, ss_hot | 0.9 to 1.1 |
-| im3_slope | 3.04 to 3.14 | ss_cold, sf_hot | 2.7 to 3.3 |
-| current | 0.636 mA | ff_cold | <= 0.8 mA |
-| bias_current | -6.2 % | ss_cold | within +/- 10 % |
-| iref_compliance (project row) | 0.200 V | sf_cold | >= 0.15 V |
-| gain_prediction | -0.22 dB | fs_hot | within +/- 1.5 dB |
-| im3_prediction | -0.65 dB | fs_hot | within +/- 3 dB |
+| row | limit | before | after | corner after |
+|-----|-------|--------|-------|--------------|
+| gain | >= 10 dB | 12.15 dB | 11.78 dB | ss_hot |
+| iip3 | >= -5 dBm | -1.92 dBm | -1.65 dBm | ff_cold |
+| if_slope | 0.9 to 1.1 | 0.975 to 0.986 | 0.981 to 0.989 | ff_cold, ss_hot |
+| im3_slope | 2.7 to 3.3 | 3.04 to 3.14 | 3.02 to 3.04 | ff_cold |
+| current | <= 0.8 mA | 0.636 mA | 0.626 mA | fs_cold |
+| bias_current | within +/- 10 % | -6.2 % | -6.2 % | ss_cold |
+| mirror | <= 1 % | 1.29 % (missed) | 1.54 % (missed) | tt at -40 C |
+| offset | within +/- 30 mV | -29.1 mV | 26.8 mV | tt at -40 C |
+| gain_prediction | within +/- 1.5 dB | -0.22 dB | +0.43 dB | sf_cold |
+| im3_prediction | within +/- 3 dB | -0.65 dB | +1.08 dB | sf_cold |
+| iref_compliance (project row) | >= 0.15 V | 0.200 V | 0.201 V | sf_cold |
+| rings_missing (project row) | 0 | not measured | 0 | |
+| wells_missing (project row) | 0 | not measured | 0 | |
+| centroid_um (project row) | < 0.5 um | not measured | 0 um | |
 
-In the same run the stretch rows at 0.6 V miss (gain_0v6 from -3.16 dB at fs_cold to 8.95 dB at sf_hot, and the IREF pin down to -0.200 V at sf_cold), and the rows mirror and offset wait for the mismatch bench.
+The gain lost 0.37 dB at ss_hot, of which 0.21 dB is the remaining wire resistance and the rest the larger wells and longer wiring of the quad (11.93 dB with wiring capacitance only). The mirror and offset rows draw 30 samples whose devices are now the merged fingers of the reduced netlist, so they are new draws of the same spread. The prediction errors grew because the engine still leaves out the well and source resistance (RV-4). In the same run the stretch rows at 0.6 V still miss (gain_0v6 from -3.04 dB at fs_cold to 8.67 dB, and the IREF pin down to -0.199 V at sf_cold).
 
 ## 4. Design choices
 
@@ -123,11 +128,11 @@ The K1 terms are derivatives at the terminals, so they sit slightly below the in
 
 `finebias predict CORNER` and the twotone bench's post script predict the conversion gain, IM3 and IIP3 from the coefficient table with the direct calculation method of Section 4.2 of the thesis "Design of Broadband Si Carrier Flip-Chip Structure and Low-Power Bulk-Driven Mixer". The engine (finebias/volterra.tcl) builds the thesis's half circuit of one pair device, with the gate, drain and bulk as its nodes and the source grounded. Its admittance is derived from the nodal equations (4-5) to (4-7) rather than copied from the printed matrix, so the drain diagonal holds Cgd + Cdb, the gate sum holds Cgb, and the LO source drives the bulk with a positive sign. The drain and bulk rows also carry the non-reciprocal capacitances cx of section 4.6. Complex 3 x 3 systems are solved by Gaussian elimination with partial pivoting on tcllib's math::complexnumbers (finebias/complex.tcl), and a singular matrix, or one whose 1-norm condition number exceeds 1e12, fails with a message.
 
-The elements of the half circuit are listed below. The series resistance rB of the well path is zero, because the sign-off extracts no wire resistance (RV-2).
+The elements of the half circuit are listed below. The series resistance rB of the well path and that of the source return are zero. The gate's series resistance is fitted from the probe runs, as described below.
 
 | branch | value in the half circuit | taken from |
 |--------|---------------------------|------------|
-| RF source | twice the series of CIN and the pin's Thevenin impedance (50 ohm and 100 pF, in parallel with 1 Gohm) | cin_farads of the table, the bench values of design/ranges.tcl |
+| RF source | twice the series of CIN, the gate's series resistance and the pin's Thevenin impedance (50 ohm and 100 pF, in parallel with 1 Gohm) | cin_farads of the table, the probe runs, the bench values of design/ranges.tcl |
 | gate bias | twice RG in series with the replica's 1/(gm + gds) | rg_ohms, the replica's row of the table |
 | load | RL in parallel with c_if | rl_ohms, the corner's c_if |
 | bulk | RW, the well junction to VDD, and the LO source (50 ohm and 100 pF) | rw_ohms, well_f_per_um2 and well_f_per_um with build/layout/wells.spice |
@@ -144,7 +149,9 @@ The engine has two modes.
 
 The twotone deck measures the capacitance that the half circuit leaves out. Before the transient it runs three .ac analyses at f_rf with the LO and RF off, driving 1 A into each half's gate, both drains and both wells in turn from current sources of zero DC value, and writes the three node voltages. The post script inverts these impedance columns and keeps the imaginary part of what the measured admittance holds beyond the engine's own. On the extracted netlist at tt this is 38.3 fF at the drain, 39.2 fF at the bulk and 24.9 fF at the gate, with -5.6 fF between gate and drain, which matches the extracted coupling capacitor between IFP and g (5.58 fF). The prediction is then made at the RF pin amplitudes that the transient measured at the lower level.
 
-`signoff run signoff/mixer.toml -j 5` at commit 752a732 gave the prediction errors below on the extracted netlists (prediction minus transient at the lower RF level).
+On the RC netlist the gate pin reaches the fingers through their poly, and a fit of capacitance alone turned that series resistance into a negative gate capacitance (-74 fF at tt), so the prediction ran 0.96 dB high in gain and 1.87 dB in IM3 (RV-4). The post script therefore first fits a series resistance between the gate pin and the half's device, with the source branches on the pin side, reducing the device's internal gate node out of the model. The resistance is the one that leaves no real part in the gate's residual admittance, searched between 0 and 200 ohm and below the gate's reactance, where the real part still rises with it. It is then taken into the RF branch, and the capacitance comes from what the residual leaves. The fit takes up every real part that the model misses at the gate, not only the poly, so it is an effective figure: 65.2 ohm at tt on the reduced RC netlist and 11.9 ohm on the netlist with wiring capacitance only. With it the errors at tt became +0.31 dB in gain and +0.04 dB in IM3 on the RC netlist, and -0.14 dB and -0.25 dB on the other (from `tclsh benches/fft.tcl` on the run folders of `signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0`, commit 233c865).
+
+`signoff run signoff/mixer.toml -j 5` at commit 752a732 gave the prediction errors below on the netlists with wiring capacitance only (prediction minus transient at the lower RF level). Section 3 gives the worst errors on the RC netlists.
 
 | corner | gain_error_db | im3_error_db |
 |--------|---------------|--------------|
@@ -172,6 +179,7 @@ The engine is checked by the cases of `tclsh tests/volterra.test` listed below.
 | volterra-11 | first-order gate, drain and bulk voltages against an ngspice .ac of the two-device circuit (two kit fingers a device) at f_rf and f_lo, with the gate at zero at f_lo | within 0.4 % |
 | volterra-12 | one kit finger with a 0.3 V bulk swing against a transient: pumped mode | -0.06 dB gain, -0.38 dB IM3 |
 | volterra-13 | a known wiring matrix, couplings included, from impedance columns made with it | within 1e-20 F |
+| volterra-13b, -13c | a gate series resistance of 16 ohm (and of 0) from columns made with it; 250 ohm past the 200 ohm limit fails | 16.0000 ohm |
 
 In volterra-12 thesis mode is off by -0.37 dB in gain and -1.70 dB in IM3 at the same 0.3 V swing, inside both prediction rows. The rows use the pumped mode because it takes the LO exactly, where thesis mode truncates it at order four.
 
@@ -275,5 +283,7 @@ The figures of section 4 that no sign-off row gives come from the studies below,
 | `make study-iref-diode` | IREF pin of a pfet_01v8 diode and of mixer_bias at every corner | 4.3 |
 | `make study-well-junction` | twotone on the schematic at every corner, the testbench's junction card and the kit's | 4.4 |
 | `make study-window-steps` | extractor error against the window steps, exponential device and kit finger | 4.6 |
+| `make study-rc-groups` | twotone at tt on the reduced RC netlist with the wiring of VSS and VDD, LOP and LON, or G shorted | 4.11 |
+| `make rc-compare` | twotone at tt and ss_hot on the reduced and the full RC netlists | 4.11 |
 
 The schematic variants are written by studies/variant.tcl into build/studies and simulated by `signoff sim studies/variant.toml`, so they run the sign-off's own decks with the kit's models at the corner's conditions.
