@@ -17,8 +17,9 @@
 #   load row   RL1 over the left column and RL2 over the right, lower heads
 #              on IFP and IFN.
 #   VDD rail   metal3, over the loads' upper heads and the n-well risers.
-#   bias row   mixer_bias and the replica XMB, joined by the VB rail to RG's
-#              upper head.
+#   bias row   mixer_bias, its IOUT joined by the VB rail to RG's upper head
+#              and by a metal2 riser to the replica XMB, which stands right
+#              of the quad, level with its centre line.
 # CIN stands to the right of RG.  A p+ guard ring at VSS closes the block.
 
 namespace eval ::layout::mixer {
@@ -561,14 +562,13 @@ proc ::layout::mixer::build {sizes ranges bias} {
         [expr {[lindex $vdd_rail 0] + 220}] [lindex $vdd_rail 3]] 1
     ::layout::pin IREF m2 [dict get $placed IREF] 8
 
-    # Replica, its drain bus level with the bias's IOUT bus
+    # Replica beside the quad, level with its centre line
     set iout [dict get $placed IOUT]
     set g [row_geometry $replica $dummy]
     set ring [dict get $g ring]
     set left [expr {[lindex $ring 0] - 17 - 50 - 60 - 10}]
-    set mx [expr {[lindex [dict get $placed bbox] 2] + $space - $left}]
-    set my [expr {[::layout::cy $iout] - ([lindex $ring 3] + 17 + 40 + 40)}]
-    lassign [diode_row $replica $dummy XMB $mx $my [::layout::u 0.8]] mbus msbus mring
+    set mx [expr {[lindex [dict get $tr outer] 2] + $space - $left}]
+    lassign [diode_row $replica $dummy XMB $mx 0 [::layout::u 0.8]] mbus msbus mring
     set mb_right [expr {[lindex $mring 2] + 29}]
 
     # ------------------------------------------------------------------
@@ -577,7 +577,9 @@ proc ::layout::mixer::build {sizes ranges bias} {
     lassign [::layout::heads $rg_dev] rg_low rg_high
     set rg_half [expr {-[lindex [dict get $rg_dev bbox] 0]}]
     set quad_right [lindex [dict get $tr outer] 2]
-    set rg_x [expr {max($quad_right + $space + $rg_half, $mb_right + [::layout::u 0.8] + 2 * $space + $rg_half)}]
+    set bias_right [lindex [dict get $placed bbox] 2]
+    set rg_x [expr {max($quad_right + $space + $rg_half, $mb_right + [::layout::u 0.8] + 2 * $space + $rg_half,
+        $bias_right + 2 * $space + $rg_half)}]
     set rg [::layout::place $rg_dev XRG $rg_x [expr {$y_g - [::layout::cy $rg_low]}]]
     lassign [::layout::heads $rg] low high
     ::layout::stack m1 m3 [::layout::cx $low] $y_g
@@ -586,10 +588,18 @@ proc ::layout::mixer::build {sizes ranges bias} {
     set jx [expr {$rg_x - $rg_half - $space}]
     set hy [::layout::cy $high]
     ::layout::stack m2 m3 [::layout::cx $iout] $y_vb
-    ::layout::stack m2 m3 [::layout::cx $mbus] $y_vb
+
+    # The replica's riser stops below mixer_bias and meets the jog on
+    # metal3 in the gap over the VDD rail, since the cell's own buses are
+    # metal2.
+    set vx [expr {[lindex $mbus 2] - 40}]
+    set y_under [expr {[lindex [dict get $placed bbox] 1] - $space / 2}]
+    ::layout::rect m2 [expr {$vx - 40}] [lindex $mbus 1] [expr {$vx + 40}] $y_under
+    ::layout::stack m2 m3 $vx $y_under
+    ::layout::rect m3 [expr {$vx - 40}] [expr {$y_under - 40}] [expr {$jx + 40}] [expr {$y_under + 40}]
     ::layout::stack m1 m3 [::layout::cx $high] $hy
     ::layout::rect m3 [expr {[::layout::cx $iout] - 40}] [expr {$y_vb - $half}] [expr {$jx + 40}] [expr {$y_vb + $half}]
-    ::layout::rect m3 [expr {$jx - 40}] [expr {min($y_vb, $hy) - 40}] [expr {$jx + 40}] [expr {max($y_vb, $hy) + 40}]
+    ::layout::rect m3 [expr {$jx - 40}] [expr {min($y_vb, $hy, $y_under) - 40}] [expr {$jx + 40}] [expr {max($y_vb, $hy) + 40}]
     ::layout::rect m3 [expr {$jx - 40}] [expr {$hy - 40}] [::layout::cx $high] [expr {$hy + 40}]
     ::layout::setbox [expr {$jx - 40}] [expr {$y_vb - $half}] [expr {$jx + 40}] [expr {$y_vb + $half}]
     magic::label VB c m3
@@ -623,8 +633,8 @@ proc ::layout::mixer::build {sizes ranges bias} {
         ::layout::rect m1 $x [lindex $ring 1] [expr {$x + 100}] [lindex [dict get $b vring] 1]
     }
     set x [expr {[lindex $msbus 2] - 40}]
-    ::layout::rect m2 [expr {$x - 40}] [lindex $msbus 1] [expr {$x + 40}] [expr {[lindex $ring 3] + 36}]
-    ::layout::via via1 [expr {$x - 26}] [expr {[lindex $ring 3] - 26}] [expr {$x + 26}] [expr {[lindex $ring 3] + 26}]
+    ::layout::rect m2 [expr {$x - 40}] [expr {[lindex $ring 1] - 36}] [expr {$x + 40}] [lindex $msbus 3]
+    ::layout::via via1 [expr {$x - 26}] [expr {[lindex $ring 1] - 26}] [expr {$x + 26}] [expr {[lindex $ring 1] + 26}]
     foreach rw $rws {
         set low [lindex [::layout::heads $rw] 0]
         set x [::layout::cx $low]
