@@ -210,13 +210,13 @@ Sources run down on metal2 to the VDD bus below the row. XMR's drains run up to 
 
 Each pair device is drawn as two halves of pair_fingers / 2 fingers, so pair_fingers must be even, and the four halves form a cross-quad: M1A at the upper left, M2A at the upper right, M2B at the lower left and M1B at the lower right. A cross-quad was chosen over A B B A in a row because its two diagonals are mirror images of each other about the vertical centre line. The right column is drawn as the mirror of the left with IFP and LOP exchanged for IFN and LON, so the LO and IF wiring of M2 is the mirror image of M1's, and the gate centroids of both devices fall on the centre of the quad in both directions. In an A B B A row, LOP and IFP would join the outer halves and LON and IFN the inner ones, and the two nets of a pair would differ in length.
 
-Every half stands in its own deep n-well with its n-well ring at VDD and a p+ guard ring at VSS, so each deep n-well holds exactly one bulk net. The row of a half is the kit generator's nfet_01v8 with nf = pair_fingers / 2 between two one-finger dummies that share its outer strips. Each dummy has its gate and its other strip tied to the strip it shares, so the left dummy lies on VSS and, for an odd half, the right one on the drain net. The dummies are drawn with their gate contact on top only, which lets the lower gate bar of the real fingers pass under them and leave the row. The upper contacts of the real fingers are strapped together. The p+ tap ring of the isolated p-well is strapped with metal1 all round except where the lower gate bar crosses it. The replica MB is drawn in the same way beside mixer_bias, with a dummy at each end of its row and its own p+ tap ring at VSS.
+Every half stands in its own deep n-well with its n-well ring at VDD and a p+ guard ring at VSS, so each deep n-well holds exactly one bulk net. The row of a half is the kit generator's nfet_01v8 with nf = pair_fingers / 2 between two one-finger dummies that share its outer strips. Each dummy has its gate and its other strip tied to the strip it shares, so the left dummy lies on VSS and, for an odd half, the right one on the drain net. The dummies are drawn with their gate contact on top only, which lets the lower gate bar of the real fingers pass under them and leave the row. The upper contacts of the real fingers are strapped together. The p+ tap ring of the isolated p-well is strapped with metal1 all round except where the lower gate bar crosses it. The replica MB stands to the right of the quad, level with its centre line, drawn in the same way with a dummy at each end of its row and its own p+ tap ring at VSS. Its drain rises on metal2 to just below mixer_bias and meets the VB rail's jog on metal3 in the gap over the VDD rail, because the buses of mixer_bias are metal2.
 
 The LO wires run down the centre channel on metal2, reach the near well at its inner side on metal3 and cross to the far well on metal3, the two crossings 0.75 um apart in height. The drain buses of the lower halves climb to metal3, cross the centre line and drop onto metal2 risers that meet the upper halves' drain buses, again with the two crossings 0.75 um apart. The source bus of each half carries metal2, metal3 and metal4 over its guard ring, and the four buses are joined on metal4 along each row and down the centre line, where the VSS pin is placed. The emitter writes the four halves (XM1A, XM1B, XM2A, XM2B) and the ten dummies into cells/mixer.spice. The sign-off drops the dummies on both sides before it compares, because their gate, source and drain share a net.
 
 ### 4.11 Wire resistance
 
-Both cells are signed off with wire resistance (parasitics "rc"). The sign-off's own full extraction of the mixer (`signoff extract`) holds 5205 resistors on 430 nodes, and one two-tone run at 1.0 V on it took 18.5 minutes at tt and 18.9 minutes at ss_hot, far too long for 11 corners in CI. The cells are therefore signed off on the netlists that `make rc` writes to build/rc, reduced from that extraction by `finebias reduce` (finebias/reduce.tcl) in four steps:
+Both cells are signed off with wire resistance (parasitics "rc"). The sign-off's own full extraction of the mixer (`signoff extract`) holds 5556 resistors on 443 nodes at commit 1d6e532, and one two-tone run at 1.0 V on it took 18.5 minutes at tt and 18.9 minutes at ss_hot (layout of commit 73e5a89), far too long for 11 corners in CI. The cells are therefore signed off on the netlists that `make rc` writes to build/rc, reduced from that extraction by `finebias reduce` (finebias/reduce.tcl) in five steps:
 
 1. Each resistor whose conductance is under 1e-3 of the total conductance at either of its nodes is removed.
 2. The terminals of parallel fingers (one model and size, with every terminal on the same net) are joined terminal by terminal. This assumes that the fingers of a device share their current evenly.
@@ -224,21 +224,21 @@ Both cells are signed off with wire resistance (parasitics "rc"). The sign-off's
 4. A remaining node other than a port whose time constant is under 1 ps hands its capacitors to the neighbour it is most strongly joined to, so that femtosecond nodes do not set the transient's time step.
 5. The fingers that now share all four nodes are merged into one device of their summed width, finger count and diffusion, as the schematic draws a multi-finger device. The kit scales each device's mismatch draw with its total width, so a merged device of N fingers has the spread of N separate draws averaged, though not the same draws.
 
-The reduced mixer netlist has 269 resistors, 18 devices and all 624.6 fF of the extraction's capacitance, and the two-tone run at tt takes 27 s of ngspice, against 71 s before steps 4 and 5 were added and 18.5 minutes on the full extraction. `make rc-compare` holds it against the full extraction at tt and at ss_hot, the corner of the lowest gain, with studies/rc_compare.tcl. The table below is its output at commit d2053c7, on the layout drawn since commit 73e5a89, with the full runs taken by `signoff sim signoff/mixer.toml twotone -D mixer_netlist= -D bias_netlist= --corner CORNER --at vdd=1.0`. The IM3 output level at one input level moves by the gain change less twice the IIP3 change.
+The reduced mixer netlist has 309 resistors, 18 devices and all 628.3 fF of the extraction's capacitance, and the two-tone run at tt takes 27 s of ngspice, against 71 s before steps 4 and 5 were added and 18.5 minutes on the full extraction. `make rc-compare` holds it against the full extraction at tt and at ss_hot, the corner of the lowest gain, with studies/rc_compare.tcl. The table below is its output at commit 1d6e532, with the full runs taken by `signoff sim signoff/mixer.toml twotone -D mixer_netlist= -D bias_netlist= --corner CORNER --at vdd=1.0`. The IM3 output level at one input level moves by the gain change less twice the IIP3 change.
 
 | corner | full RC gain | reduced gain | full RC IIP3 | reduced IIP3 | gain change | IM3 change | bound |
 |--------|--------------|--------------|--------------|--------------|-------------|------------|-------|
-| tt | 13.565 dB | 13.602 dB | -0.416 dBm | -0.400 dBm | +0.037 dB | +0.005 dB | 0.1 dB, 0.5 dB |
-| ss_hot | 11.725 dB | 11.778 dB | 0.794 dBm | 0.719 dBm | +0.053 dB | +0.203 dB | 0.1 dB, 0.5 dB |
+| tt | 13.571 dB | 13.609 dB | -0.421 dBm | -0.409 dBm | +0.038 dB | +0.013 dB | 0.1 dB, 0.5 dB |
+| ss_hot | 11.731 dB | 11.785 dB | 0.785 dBm | 0.712 dBm | +0.054 dB | +0.201 dB | 0.1 dB, 0.5 dB |
 
 `signoff extract` writes no netlist for a layout that does not match its schematic. Such a layout, which only a planted layout fault gives, is extracted by Magic directly with layout/extract_rc.tcl, whose capacitances differ from the sign-off's (0.35 dB more loss at tt on the committed layout). The sign-off's pex and lvs checks fail such a layout in any case.
 
-The table below gives the two-tone gain at tt before and after the matching layout. The earlier side-by-side layout lost 1.48 dB to wire resistance, mostly in the source returns and the LO taps. The cross-quad layout loses 0.28 dB at tt and 0.21 dB at ss_hot (11.932 dB with wiring capacitance only).
+The table below gives the two-tone gain at tt before and after the matching layout. The earlier side-by-side layout lost 1.48 dB to wire resistance, mostly in the source returns and the LO taps. The cross-quad layout loses 0.27 dB at tt and 0.20 dB at ss_hot (11.932 dB with wiring capacitance only).
 
 | layout | wiring capacitance only | with wire resistance | loss |
 |--------|-------------------------|----------------------|------|
 | side by side, before this layout | 14.03 dB | 12.55 dB (3071 resistors) | 1.48 dB |
-| cross-quad (commit d2053c7) | 13.845 dB | 13.565 dB (full), 13.602 dB (reduced) | 0.28 dB |
+| cross-quad (commit 1d6e532, wiring capacitance only at d2053c7) | 13.845 dB | 13.571 dB (full), 13.609 dB (reduced) | 0.27 dB |
 
 The table below gives what each group of wiring still costs, from `make study-rc-groups` at commit e14128a, before step 5 of the reduction was added. It runs the two-tone at tt on the reduced netlist with the resistors of one group of nets shorted at a time (studies/rc_groups.tcl), as was done on the side-by-side layout's full netlist. The wide source buses and the tap rings strapped all round gave back most of what the side-by-side layout lost there. The gate gave back nothing, because each finger is still driven from its lower contact alone (its upper contacts are only strapped together), so about 16 ohm of poly stays in series with the gate.
 
@@ -250,13 +250,13 @@ The table below gives what each group of wiring still costs, from `make study-rc
 
 ### 4.12 Wiring balance
 
-`make balance` sums the extracted capacitance from each of IFP, IFN, LOP and LON to VSS on the sign-off's full RC extraction (`tclsh bin/finebias balance build/extracted/mixer.spice` after `make rc`, commit e14128a). Coupling to other nets, VDD among them, is listed apart and left out of the balance. Each pair must be within 5 % of the smaller of its two capacitances.
+`make balance` sums the extracted capacitance from each of IFP, IFN, LOP and LON to VSS on the sign-off's full RC extraction (`tclsh bin/finebias balance build/extracted/mixer.spice` after `make rc`, commit 1d6e532). Coupling to other nets, VDD among them, is listed apart and left out of the balance. Each pair must be within 5 % of the smaller of its two capacitances.
 
 | net | to VSS | coupling | pair balance |
 |-----|--------|----------|--------------|
-| IFP | 31.917 fF | 17.036 fF | 0.02 % |
+| IFP | 31.912 fF | 17.036 fF | 0.00 % |
 | IFN | 31.911 fF | 17.094 fF | |
-| LOP | 12.445 fF | 52.249 fF | 0.21 % |
+| LOP | 12.458 fF | 52.249 fF | 0.30 % |
 | LON | 12.420 fF | 52.300 fF | |
 
 ### 4.13 Layout rule check
