@@ -47,6 +47,6 @@ The table below counts the simulations of one CI pass as the plan lays them out,
 
 `.ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, passed in 1152 s (19.2 minutes). The sign-off's spec check took 646 s and its faults check 432 s, and the build, unit tests, drc, lvs and pex took the rest. The coefficient tables were added to the build after that run. At commit abd18fa, with the tables in the build, the same run passed in 1307 s (21.8 minutes), of which the spec check took 632 s and the faults check 466 s. At commit 1758e21 it passed in 1394 s (23.2 minutes), with 682 s in the spec check and 442 s in the faults check. At commit dc4cb79, with 109 unit test cases and one listed miss, it passed in 829 s (13.8 minutes), with 402 s in the spec check and 276 s in the faults check. At commit 7680db2, with the Volterra prediction in every twotone run and the fault volterra_half, it passed in 1241 s (20.7 minutes), with 517 s in the spec check and 461 s in the faults check. At commit 3a48e01, with the 90 mismatch runs and 196 unit test cases, it passed in 1524 s (25.4 minutes), with 838 s in the spec check and 464 s in the faults check.
 
-At commit 7147342, with both cells on the reduced RC netlists, the rule check and its three rows, the four layout faults and 267 unit test cases, it passed in 995 s (16.6 minutes), with 441 s in the spec check and 296 s in the faults check. The merged fingers (section 1) took each two-tone run well under the time of the wiring-capacitance netlists, which paid for the RC extraction and the new faults.
+At commit 7147342, with both cells on the reduced RC netlists, the rule check and its three rows, the four layout faults and 267 unit test cases, it passed in 995 s (16.6 minutes), with 441 s in the spec check and 296 s in the faults check. The merged fingers (section 1) took each two-tone run well under the time of the wiring-capacitance netlists, which paid for the RC extraction and the new faults. At commit 9be12e8, with the replica moved beside the quad, it passed in 1028 s (17.1 minutes), with 458 s in the spec check and 308 s in the faults check.
 
 The items still to come are the sizer's re-sized block, which changes no run count, and 11 noise records of 4 us, which leave about 40 minutes for the noise bench.

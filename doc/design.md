@@ -23,26 +23,26 @@ Each pair device therefore runs at 14 x 1.5 x 10 uA = 0.21 mA with the LO off, a
 
 ## 3. Measured performance
 
-The table below gives the worst figure of each row over the 11 corners of the specification, before and after the cross-quad layout. The earlier figures come from `signoff run signoff/mixer.toml -j 5` at commit 752a732 (side-by-side layout, wiring capacitance only, with the mirror and offset rows from the run at 3320434). The later ones come from `signoff run signoff/mixer.toml --only spec -j 4` at commit 233c865, on the reduced RC netlists of section 4.11, and the whole run of `.ci/run` repeats them.
+The table below gives the worst figure of each row over the 11 corners of the specification, before and after the cross-quad layout. The earlier figures come from `signoff run signoff/mixer.toml -j 5` at commit 752a732 (side-by-side layout, wiring capacitance only, with the mirror and offset rows from the run at 3320434). The later ones come from the whole sign-off of `.ci/run` on a clean clone of commit 9be12e8, on the reduced RC netlists of section 4.11.
 
 | row | limit | before | after | corner after |
 |-----|-------|--------|-------|--------------|
-| gain | >= 10 dB | 12.15 dB | 11.78 dB | ss_hot |
-| iip3 | >= -5 dBm | -1.92 dBm | -1.65 dBm | ff_cold |
+| gain | >= 10 dB | 12.15 dB | 11.79 dB | ss_hot |
+| iip3 | >= -5 dBm | -1.92 dBm | -1.66 dBm | ff_cold |
 | if_slope | 0.9 to 1.1 | 0.975 to 0.986 | 0.981 to 0.989 | ff_cold, ss_hot |
 | im3_slope | 2.7 to 3.3 | 3.04 to 3.14 | 3.02 to 3.04 | ff_cold |
 | current | <= 0.8 mA | 0.636 mA | 0.626 mA | fs_cold |
 | bias_current | within +/- 10 % | -6.2 % | -6.2 % | ss_cold |
-| mirror | <= 1 % | 1.29 % (missed) | 1.54 % (missed) | tt at -40 C |
-| offset | within +/- 30 mV | -29.1 mV | 26.8 mV | tt at -40 C |
-| gain_prediction | within +/- 1.5 dB | -0.22 dB | +0.43 dB | sf_cold |
-| im3_prediction | within +/- 3 dB | -0.65 dB | +1.08 dB | sf_cold |
+| mirror | <= 1 % | 1.29 % (missed) | 1.55 % (missed) | tt at -40 C |
+| offset | within +/- 30 mV | -29.1 mV | -25.8 mV | tt at -40 C |
+| gain_prediction | within +/- 1.5 dB | -0.22 dB | +0.40 dB | sf_cold |
+| im3_prediction | within +/- 3 dB | -0.65 dB | -1.07 dB | fs_hot |
 | iref_compliance (project row) | >= 0.15 V | 0.200 V | 0.201 V | sf_cold |
 | rings_missing (project row) | 0 | not measured | 0 | |
 | wells_missing (project row) | 0 | not measured | 0 | |
 | centroid_um (project row) | < 0.5 um | not measured | 0 um | |
 
-The gain lost 0.37 dB at ss_hot, of which 0.21 dB is the remaining wire resistance and the rest the larger wells and longer wiring of the quad (11.93 dB with wiring capacitance only). The mirror and offset rows draw 30 samples whose devices are now the merged fingers of the reduced netlist, so they are new draws of the same spread. The prediction errors grew because the engine still leaves out the well and source resistance (RV-4). In the same run the stretch rows at 0.6 V still miss (gain_0v6 from -3.04 dB at fs_cold to 8.67 dB, and the IREF pin down to -0.199 V at sf_cold).
+The gain lost 0.36 dB at ss_hot, of which 0.20 dB is the remaining wire resistance and the rest the larger wells and longer wiring of the quad (11.93 dB with wiring capacitance only). The mirror and offset rows draw 30 samples whose devices are now the merged fingers of the reduced netlist, so they are new draws of the same spread. The prediction errors grew because the engine still leaves out the well and source resistance (RV-4). In the same run the stretch rows at 0.6 V still miss (gain_0v6 from -3.03 dB at fs_cold to 8.67 dB at sf_hot, and the IREF pin down to -0.199 V at sf_cold).
 
 ## 4. Design choices
 
@@ -238,7 +238,7 @@ The table below gives the two-tone gain at tt before and after the matching layo
 | layout | wiring capacitance only | with wire resistance | loss |
 |--------|-------------------------|----------------------|------|
 | side by side, before this layout | 14.03 dB | 12.55 dB (3071 resistors) | 1.48 dB |
-| cross-quad (commit 1d6e532, wiring capacitance only at d2053c7) | 13.845 dB | 13.571 dB (full), 13.609 dB (reduced) | 0.27 dB |
+| cross-quad (commit 1d6e532, wiring capacitance only at e14128a) | 13.845 dB | 13.571 dB (full), 13.609 dB (reduced) | 0.27 dB |
 
 The table below gives what each group of wiring still costs, from `make study-rc-groups` at commit e14128a, before step 5 of the reduction was added. It runs the two-tone at tt on the reduced netlist with the resistors of one group of nets shorted at a time (studies/rc_groups.tcl), as was done on the side-by-side layout's full netlist. The wide source buses and the tap rings strapped all round gave back most of what the side-by-side layout lost there. The gate gave back nothing, because each finger is still driven from its lower contact alone (its upper contacts are only strapped together), so about 16 ohm of poly stays in series with the gate.
 
