@@ -102,11 +102,7 @@ proc ::finebias::reduce::kept {netlist} {
         if {[net_of $node] eq $node} { dict set keep $node 1 }
     }
     foreach line [dict get $netlist devices] {
-        set fields [regexp -all -inline {\S+} $line]
-        foreach field [lrange $fields 1 end] {
-            if {[string first = $field] >= 0} { break }
-            dict set keep $field 1
-        }
+        foreach node [lindex [device $line] 1] { dict set keep $node 1 }
     }
     return $keep
 }
@@ -218,7 +214,7 @@ proc ::finebias::reduce::join_fingers {netlist} {
     foreach line [dict get $netlist devices] {
         lassign [device $line] name nodes model params
         set size [lsort [lsearch -all -inline -regexp $params {(?i)^(w|l|nf)=}]]
-        if {[llength $nodes] == 4 && [net_of [lindex $nodes 0]] > [net_of [lindex $nodes 2]]} {
+        if {[llength $nodes] == 4 && [string compare [net_of [lindex $nodes 0]] [net_of [lindex $nodes 2]]] > 0} {
             set nodes [list [lindex $nodes 2] [lindex $nodes 1] [lindex $nodes 0] [lindex $nodes 3]]
         }
         set key [list $model $size [lmap node $nodes { net_of $node }]]
@@ -269,9 +265,9 @@ proc ::finebias::reduce::join_fingers {netlist} {
 }
 
 # A node that must stay but whose time constant is under tau hands its
-# capacitors to the neighbour it is most strongly joined to.  Ports keep
-# theirs, since the testbench drives them.  This keeps the
-# transient's time step from being set by femtosecond nodes.
+# capacitors to the neighbour it is most strongly joined to, so that
+# femtosecond nodes do not set the transient's time step.  Ports keep
+# theirs, since the testbench drives them.
 proc ::finebias::reduce::lump {netlist tau} {
     set ports [lrange [dict get $netlist header] 2 end]
     set g [dict get $netlist conductance]

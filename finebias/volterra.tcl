@@ -208,18 +208,23 @@ proc ::finebias::volterra::wiring {table circuit columns omega} {
     return [dict get [probed $table $circuit $columns $omega] wiring]
 }
 
+# The half circuit's admittance with no gate series resistance, and the
+# part of its gate diagonal that the source branches make.
+proc ::finebias::volterra::gate_split {circuit device omega} {
+    dict set circuit gate_ohms 0.0
+    set branch [branches $circuit $omega]
+    return [list [admittance $circuit $device $omega] [add [dict get $branch rf] [dict get $branch gate_bias]]]
+}
+
 # Model admittance at the probed nodes {gate drain bulk} when the gate pin
 # reaches the half's device through a series resistance: the source branches
 # stay on the pin and the device sits behind the resistance, which is
 # reduced out.
 proc ::finebias::volterra::probed_model {circuit device omega ohms} {
-    dict set circuit gate_ohms 0.0
-    set full [admittance $circuit $device $omega]
+    lassign [gate_split $circuit $device $omega] full outside
     if {$ohms <= 0.0} {
         return $full
     }
-    set branch [branches $circuit $omega]
-    set outside [add [dict get $branch rf] [dict get $branch gate_bias]]
     set inner $full
     lset inner 0 0 [sub [lindex $full 0 0] $outside]
     set g [list [expr {1.0 / $ohms}] 0.0]
@@ -262,9 +267,8 @@ proc ::finebias::volterra::probed {table circuit columns omega} {
     # The real part of a resistance in series with the device's gate rises
     # with the resistance only while the resistance stays under the gate's
     # reactance less its own resistance, so the search ends there.
-    set full [admittance [dict replace $circuit gate_ohms 0.0] $device $omega]
-    set branch [branches $circuit $omega]
-    set gate_alone [sub [lindex $full 0 0] [add [dict get $branch rf] [dict get $branch gate_bias]]]
+    lassign [gate_split $circuit $device $omega] full outside
+    set gate_alone [sub [lindex $full 0 0] $outside]
     set half_ohms 0.0
     if {[{*}$excess 0.0] > 1e-9 * [abs [lindex $measured 0 0]]} {
         if {[abs $gate_alone] == 0.0} {
