@@ -8,7 +8,7 @@ endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build emit layout rc rc-compare coeffs test check signoff balance clean mc studies \
+.PHONY: all build emit layout rc rc-compare coeffs coeffs-all size test check signoff balance clean mc studies \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
         study-rc-groups
 
@@ -69,20 +69,33 @@ rc-compare: emit rc
 # ----------------------------------------------------------------------------
 # Coefficient tables
 # ----------------------------------------------------------------------------
-# One table a corner, extracted in parallel with one ngspice thread each.
-# The corners come from the limits through the tool's own reader.
-CORNERS := $(shell echo 'source finebias/limits.tcl; puts [::finebias::limits::corners]' | tclsh)
-COEFFS  := $(CORNERS:%=build/coeffs/%.tsv)
-EXTRACT := bin/finebias finebias/design.tcl finebias/limits.tcl finebias/fit.tcl \
-           finebias/extract.tcl design/ranges.tcl design/mixer.tcl signoff/mixer.limits.toml
-JOBS    ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+# One table a corner at each pair length, extracted in parallel with one
+# ngspice thread each, in build/coeffs/LENGTH/CORNER.tsv (the path that
+# ::finebias::table::path gives).  coeffs extracts the committed length only;
+# size extracts every length of design/ranges.tcl.  The corners come from
+# the limits and the lengths from the design through the tool's own readers.
+TOOL     := echo 'foreach p {design limits table} { source finebias/$$p.tcl };
+CORNERS  := $(shell $(TOOL) puts [::finebias::limits::corners]' | tclsh)
+LENGTH   := $(shell $(TOOL) puts [format %g [dict get [::finebias::design::sizes] pair_length]]' | tclsh)
+LENGTHS  := $(shell $(TOOL) puts [lmap l [dict get [::finebias::design::ranges] pair_lengths] {format %g $$l}]' | tclsh)
+COEFFS   := $(CORNERS:%=build/coeffs/$(LENGTH)/%.tsv)
+ALL_COEFFS := $(foreach length,$(LENGTHS),$(CORNERS:%=build/coeffs/$(length)/%.tsv))
+EXTRACT  := bin/finebias finebias/design.tcl finebias/limits.tcl finebias/fit.tcl finebias/table.tcl \
+            finebias/extract.tcl design/ranges.tcl design/mixer.tcl signoff/mixer.limits.toml
+JOBS     ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 coeffs:
 	@test -n "$(CORNERS)" || { echo "coeffs: no corners in signoff/mixer.limits.toml" >&2; exit 1; }
+	@test -n "$(LENGTH)" || { echo "coeffs: no pair_length in design/mixer.tcl" >&2; exit 1; }
 	@$(MAKE) --no-print-directory -j $(JOBS) $(COEFFS)
 
+coeffs-all:
+	@test -n "$(LENGTHS)" || { echo "coeffs: no pair_lengths in design/ranges.tcl" >&2; exit 1; }
+	@$(MAKE) --no-print-directory -j $(JOBS) $(ALL_COEFFS)
+
+# build/coeffs/LENGTH/CORNER.tsv: the stem's folder is the length.
 build/coeffs/%.tsv: $(EXTRACT)
-	@tclsh bin/finebias extract $* --out $@
+	@tclsh bin/finebias extract $(*F) --length $(*D) --out $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

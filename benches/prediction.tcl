@@ -84,8 +84,8 @@ proc ::prediction::run {folder lower} {
     variable probes
     set conditions [conditions]
     set corner [dict get $conditions corner]
-    set table [::finebias::table::read [file join $root build coeffs $corner.tsv]]
     set sizes [::finebias::design::sizes [file join $root design mixer.tcl]]
+    set table [::finebias::table::read [::finebias::table::path $root [dict get $sizes pair_length] $corner]]
     set ranges [::finebias::design::ranges [file join $root design ranges.tcl]]
     set wells [::finebias::volterra::wells [file join $root build layout wells.spice]]
     set circuit [::finebias::volterra::circuit $sizes $ranges $table $conditions $wells]

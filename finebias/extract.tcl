@@ -10,7 +10,7 @@ namespace eval ::finebias::extract {
     variable options      {reltol 1e-6 abstol 1e-15 vntol 1e-12}
     variable rounding     1e-9
     variable capacitances {cgs cgd cgb cdb csb cxdg cxdd cxbg cxbd}
-    variable passives     {rl_ohms rg_ohms rw_ohms cin_farads well_f_per_um2 well_f_per_um mirror_gm_per_amp mirror_vsg}
+    variable passives     {rl_ohms rl_ohms_per_um rg_ohms rw_ohms cin_farads well_f_per_um2 well_f_per_um mirror_gm_per_amp mirror_vsg}
     variable mirror_model sky130_fd_pr__pfet_01v8_lvt
     variable mim          sky130_fd_pr__cap_mim_m3_1
     # probe area of the well junction, um^2 and um
@@ -60,13 +60,16 @@ proc ::finebias::extract::voltage {axis index} {
 # Everything one extraction needs, from the corner, the design and the
 # ranges.  Each finger owns half of the strip on either side, as Magic
 # extracts the pair's inner fingers.
-proc ::finebias::extract::settings {corner {ranges_path ""} {design_path ""} {limits_path ""}} {
+proc ::finebias::extract::settings {corner {ranges_path ""} {design_path ""} {limits_path ""} {length ""}} {
     variable model
     variable library
     variable order
     set conditions [::finebias::limits::corner $corner $limits_path]
     set ranges [::finebias::design::ranges $ranges_path]
     set sizes [::finebias::design::sizes $design_path]
+    if {$length ne ""} {
+        dict set sizes pair_length [::finebias::table::length $length [dict get $ranges pair_lengths]]
+    }
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set; it names the folder that holds sky130A"
     }
@@ -109,6 +112,7 @@ proc ::finebias::extract::settings {corner {ranges_path ""} {design_path ""} {li
         vdd        [dict get $conditions vdd] \
         elements   [passive_elements $sizes $ranges $conditions] \
         mirror_amps [mirror_amps $sizes $conditions] \
+        load_length [dict get $sizes load_length] \
         half       $half \
         steps      $steps \
         axes       $axes \
@@ -121,7 +125,8 @@ proc ::finebias::extract::settings {corner {ranges_path ""} {design_path ""} {li
         probe      "@m.x1.m$model"]
 }
 
-# The design's resistors and CIN, two well junctions reverse biased by the
+# The design's resistors and CIN, the load resistor once more at one micron
+# longer, so that the sizer has its ohms per micron of length, two well junctions reverse biased by the
 # supply, one with area only and one with as much perimeter, and one finger
 # of the mirror's reference diode at its share of IREF, so that the engine
 # and the mismatch estimates see the passives and the mirror as the kit
@@ -137,6 +142,9 @@ proc ::finebias::extract::passive_elements {sizes ranges conditions} {
         set model [::finebias::emit::resistor_model $width [dict get $sizes $width]]
         lappend lines "v$name $name 0 0.1" "x$name $name 0 0 $model l=[number [dict get $sizes $length]]"
     }
+    set model [::finebias::emit::resistor_model load_width [dict get $sizes load_width]]
+    lappend lines "vrl_longer rl_longer 0 0.1" \
+        "xrl_longer rl_longer 0 0 $model l=[number [expr {[dict get $sizes load_length] + 1.0}]]"
     lappend lines "vcin cin 0 0 ac 1" \
         "xcin cin 0 $mim w=[number [dict get $sizes cin_width]] l=[number [dict get $sizes cin_length]]"
     lappend lines "vwell well 0 [number [expr {-$vdd}]] ac 1" \
@@ -164,6 +172,7 @@ proc ::finebias::extract::passive_control {settings} {
     return [list "op" \
         "let rl_ohms = 0.1 / -i(vrl)" "let rg_ohms = 0.1 / -i(vrg)" "let rw_ohms = 0.1 / -i(vrw)" \
         "print rl_ohms rg_ohms rw_ohms" \
+        "let rl_ohms_per_um = 0.1 / -i(vrl_longer) - rl_ohms" "print rl_ohms_per_um" \
         "let mirror_gm_per_amp = @m.xmir.m$mirror_model\[gm\] / [number [dict get $settings mirror_amps]]" \
         "let mirror_vsg = v(mir_s) - v(mir_d)" \
         "print mirror_gm_per_amp mirror_vsg" \
@@ -546,6 +555,7 @@ proc ::finebias::extract::header {settings} {
     foreach key {w l nf ad as pd ps} {
         lappend words "$key=[number [dict get $geometry $key]]"
     }
+    lappend words "rl_length=[number [dict get $settings load_length]]"
     if {[dict exists $settings passives]} {
         dict for {name value} [dict get $settings passives] {
             lappend words "$name=[number $value]"
@@ -579,9 +589,9 @@ proc ::finebias::extract::text {settings table} {
 # Extract one corner into out, written under a temporary name and renamed.
 # An older table is removed first, so a failed run leaves none behind.  The
 # ngspice folder beside the table is kept after a failure for its log.
-proc ::finebias::extract::run {corner out {ranges_path ""} {design_path ""}} {
+proc ::finebias::extract::run {corner out {ranges_path ""} {design_path ""} {length ""}} {
     set start [clock milliseconds]
-    set settings [settings $corner $ranges_path $design_path]
+    set settings [settings $corner $ranges_path $design_path "" $length]
     file delete -force $out
     set folder [file rootname $out].run
     lassign [simulate $settings $folder] samples capacitance passives
@@ -598,8 +608,8 @@ proc ::finebias::extract::run {corner out {ranges_path ""} {design_path ""}} {
     }
     file delete -force $folder
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    puts [format "extract %s: %s C, %d points in %.1f s, wrote %s" \
-        $corner [dict get $settings temp] [llength $table] $seconds $out]
+    puts [format "extract %s: %s C, L = %s um, %d points in %.1f s, wrote %s" \
+        $corner [dict get $settings temp] [number [dict get $settings geometry l]] [llength $table] $seconds $out]
 }
 
 # ----------------------------------------------------------------------------

@@ -21,6 +21,34 @@ proc ::finebias::table::columns {} {
 }
 
 # ----------------------------------------------------------------------------
+# Paths
+# ----------------------------------------------------------------------------
+
+# A pair length as written in table paths, checked against the lengths that
+# design/ranges.tcl allows.
+proc ::finebias::table::length {value allowed} {
+    if {![string is double -strict $value] || !($value > 0)} {
+        error "pair length '$value' is not a length in um above 0"
+    }
+    foreach length $allowed {
+        if {abs($length - $value) < 1e-9} {
+            return [format %g $length]
+        }
+    }
+    error "pair length $value um is not one of the pair_lengths {$allowed} of design/ranges.tcl"
+}
+
+# The one place of the table of a pair length at a corner, for the
+# extractor, the engine, the benches and the sizer alike:
+# build/coeffs/LENGTH/CORNER.tsv under the project's root.
+proc ::finebias::table::path {root length corner} {
+    if {![string is double -strict $length] || !($length > 0)} {
+        error "pair length '$length' is not a length in um above 0"
+    }
+    return [file join $root build coeffs [format %g $length] $corner.tsv]
+}
+
+# ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
 

@@ -112,7 +112,7 @@ proc ::report::estimates {temperature} {
     set corner [dict get $corners $temperature]
     set sizes [::finebias::design::sizes [file join $root design mixer.tcl]]
     set ranges [::finebias::design::ranges [file join $root design ranges.tcl]]
-    set table [::finebias::table::read [file join $root build coeffs $corner.tsv]]
+    set table [::finebias::table::read [::finebias::table::path $root [dict get $sizes pair_length] $corner]]
     set wells [::finebias::volterra::wells [file join $root build layout wells.spice]]
     set circuit [::finebias::volterra::circuit $sizes $ranges $table [::finebias::limits::corner $corner [file join $root signoff mixer.limits.toml]] $wells]
     return [::finebias::mismatch::estimate $table $circuit $sizes $ranges]

@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach name {design limits fit emit extract} {
+foreach name {design limits fit emit table extract} {
     source [file join $::project finebias $name.tcl]
 }
 

@@ -123,7 +123,7 @@ proc monte_carlo_sigma {temperature figure} {
 proc estimate {corner} {
     set sizes [::finebias::design::sizes]
     set ranges [::finebias::design::ranges]
-    set table [::finebias::table::read [file join $::project build coeffs $corner.tsv]]
+    set table [::finebias::table::read [::finebias::table::path $::project [dict get $sizes pair_length] $corner]]
     set wells [::finebias::volterra::wells [file join $::project build layout wells.spice]]
     set circuit [::finebias::volterra::circuit $sizes $ranges $table [::finebias::limits::corner $corner] $wells]
     return [::finebias::mismatch::estimate $table $circuit $sizes $ranges]

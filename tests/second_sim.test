@@ -227,7 +227,7 @@ test second-6 {an unknown corner fails rather than running with no parameters} -
 # The mismatch deck runs without mismatch on cells with one planted
 # asymmetry.  Its window mean of V(IFN) gives the load current,
 # ::finebias::emit::poly_ohms the resistance step, and the pair's mean
-# output conductance over the LO cycle (from build/coeffs/tt.tsv) the
+# output conductance over the LO cycle (from the tt table of the committed pair length) the
 # divider that the drain's own gds makes with the load.
 
 foreach name {design fit emit complex table volterra mismatch} {
@@ -268,7 +268,7 @@ test second-7 {a load 1 % longer gives the offset that its current times the ste
     set nominal [::finebias::emit::poly_ohms $width $length]
     set step [expr {[::finebias::emit::poly_ohms $width $longer] - $nominal}]
     set current [expr {(1.0 - [printed $log ifn_mean]) / $nominal}]
-    set table [::finebias::table::read [file join $::project build coeffs tt.tsv]]
+    set table [::finebias::table::read [::finebias::table::path $::project [dict get $sizes pair_length] tt]]
     set circuit [::finebias::volterra::circuit $sizes [::finebias::design::ranges] $table [corner_conditions tt] \
         [::finebias::volterra::wells [file join $::project build layout wells.spice]]]
     set gds [lindex [::finebias::mismatch::cycle_means $table $circuit] 1]
