@@ -38,6 +38,19 @@ namespace eval ::finebias::design {
         source_ohms         size
         couple_farads       size
         rf_pin_ohms         size
+        pair_finger_counts  list
+        bias_ratios         list
+        mirror_ref_counts   list
+        load_lengths        list
+        cfb_sides           list
+        replica_fingers     count
+        load_width          size
+        gate_res_width      size
+        gate_res_length     size
+        well_res_width      size
+        well_res_length     size
+        cin_width           size
+        cin_length          size
     }
 }
 
@@ -119,4 +132,47 @@ proc ::finebias::design::ranges {{path ""}} {
     variable ranges
     if {$path eq ""} { set path [file join $root design ranges.tcl] }
     return [read_file $path $ranges]
+}
+
+# ----------------------------------------------------------------------------
+# Mirror pair order
+# ----------------------------------------------------------------------------
+
+# The mirror's reference (A) and output (B) fingers share one row, in pairs
+# round a shared drain strip.  The device with fewer pairs is spread evenly
+# and mirrored about the centre (the reference on a tie), so the order is a
+# palindrome: 8 + 12 fingers give B A B A B B A B A B.  The layout draws this
+# order and the sizer keeps only the counts that have one.
+#
+# Order of the finger pairs along the row, from the finger counts of the two
+# devices: a list of A (reference) and B (output).
+proc ::finebias::design::mirror_order {ref_fingers out_fingers} {
+    foreach {key count} [list mirror_ref_fingers $ref_fingers mirror_out_fingers $out_fingers] {
+        if {![string is integer -strict $count] || $count < 2 || $count % 2} {
+            error "$key is $count; the interdigitated mirror needs an even count of at least 2 fingers"
+        }
+    }
+    set ref_pairs [expr {$ref_fingers / 2}]
+    set out_pairs [expr {$out_fingers / 2}]
+    if {$ref_pairs % 2 && $out_pairs % 2} {
+        error "mirror_ref_fingers $ref_fingers and mirror_out_fingers $out_fingers make $ref_pairs and\
+            $out_pairs pairs; a symmetric row needs at least one even pair count"
+    }
+
+    set total [expr {$ref_pairs + $out_pairs}]
+    if {$ref_pairs <= $out_pairs} {
+        lassign [list A B $ref_pairs] few many spread
+    } else {
+        lassign [list B A $out_pairs] few many spread
+    }
+    set row [lrepeat $total $many]
+    for {set k 0} {$k < $spread / 2} {incr k} {
+        set at [expr {(2 * $k + 1) * $total / (2 * $spread)}]
+        lset row $at $few
+        lset row [expr {$total - 1 - $at}] $few
+    }
+    if {$spread % 2} {
+        lset row [expr {($total - 1) / 2}] $few
+    }
+    return $row
 }

@@ -6,9 +6,10 @@ namespace eval ::finebias::limits {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# [[corner]] blocks of the limits file, each as its text.  The file is TOML,
-# but only the flat corner keys are read, so a small reader does.
-proc ::finebias::limits::blocks {path} {
+# [[corner]] or [[spec]] blocks of a limits or configuration file, each as
+# its text.  The file is TOML, but only flat keys are read, so a small
+# reader does.
+proc ::finebias::limits::blocks {path {kind corner}} {
     if {![file readable $path]} {
         error "[shown $path]: no such limits file"
     }
@@ -16,7 +17,7 @@ proc ::finebias::limits::blocks {path} {
     set text [read $channel]
     close $channel
     set found {}
-    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
+    foreach block [lrange [split [string map [list "\[\[$kind\]\]" \x01] $text] \x01] 1 end] {
         # a block ends at the next table header
         regsub -line {^\[.*} $block \x02 block
         lappend found [lindex [split $block \x02] 0]
@@ -74,6 +75,33 @@ proc ::finebias::limits::corner {name {path ""}} {
         return $conditions
     }
     error "no corner $name in [shown $path]"
+}
+
+# Bounds of one [[spec]] row as a dict with min, max or both.  A row that is
+# missing, appears twice, or has no number for its bound fails.
+proc ::finebias::limits::spec {name path} {
+    set found {}
+    foreach block [blocks $path spec] {
+        if {[regexp -line {^name\s*=\s*"([^"]+)"\s*$} $block -> row] && $row eq $name} {
+            lappend found $block
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[shown $path] has [llength $found] rows named $name, not one"
+    }
+    set bounds [dict create]
+    foreach key {min max} {
+        if {[regexp -line "^$key\\s*=\\s*(\\S+)\\s*$" [lindex $found 0] -> value]} {
+            if {![string is double -strict $value]} {
+                error "[shown $path]: row $name has $key = $value, not a number"
+            }
+            dict set bounds $key $value
+        }
+    }
+    if {![dict size $bounds]} {
+        error "[shown $path]: row $name has no min or max"
+    }
+    return $bounds
 }
 
 proc ::finebias::limits::shown {path} {

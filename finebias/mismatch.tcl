@@ -149,50 +149,52 @@ proc ::finebias::mismatch::head_ohms {width} {
 proc ::finebias::mismatch::cycle_means {table circuit} {
     set circuit [::finebias::volterra::bias $table $circuit]
     set cycle [::finebias::volterra::lo_cycle $table $circuit]
-    set sums {K1_gm 0.0 K1_gds 0.0 id 0.0}
-    foreach point [dict get $cycle trajectory] {
-        lassign $point vg vd vb
-        set values [::finebias::volterra::device_at $table $circuit $vg $vb $vd]
-        foreach name {K1_gm K1_gds id} {
-            dict set sums $name [expr {[dict get $sums $name] + [dict get $values $name]}]
-        }
-    }
-    set count [llength [dict get $cycle trajectory]]
-    return [lmap name {K1_gm K1_gds id} {expr {[dict get $sums $name] / $count}}]
+    return [dict values [::finebias::volterra::cycle_means $table $circuit $cycle]]
 }
 
-# Standard deviations of the mirror error in percent and of the IF offset
-# in mV, at one corner, from the kit's cards and the coefficient table.
-# Every finger is an instance of its own in the extracted netlist, so a
-# device of N fingers averages N independent draws.
-proc ::finebias::mismatch::estimate {table circuit sizes ranges} {
-    variable pair_model
+# Standard deviation of the mirror error in percent: the threshold draws of
+# the reference and output fingers through gm/I of one finger.  Every finger
+# is an instance of its own in the extracted netlist, so a device of N
+# fingers averages N independent draws.
+proc ::finebias::mismatch::mirror {sizes ranges gm_per_amp} {
     variable mirror_model
     dict with sizes {}
-
-    # mirror: reference against output fingers, through gm/I of one finger
     set finger [vth_sigma $mirror_model $mirror_length [dict get $ranges mirror_finger_width]]
     set mirror_vth [expr {$finger * sqrt(1.0 / $mirror_ref_fingers + 1.0 / $mirror_out_fingers)}]
-    set gm_per_amp [::finebias::table::header $table mirror_gm_per_amp]
-    set mirror_pct [expr {100.0 * $gm_per_amp * $mirror_vth}]
+    return [dict create mirror_pct [expr {100.0 * $gm_per_amp * $mirror_vth}] \
+        mirror_finger_mv [expr {1000.0 * $finger}] mirror_gm_per_amp $gm_per_amp]
+}
 
-    # pair: threshold difference through the LO cycle's mean gm and load
-    lassign [cycle_means $table $circuit] gm gds current
-    set load [dict get $circuit rl]
+# Standard deviation of the IF offset in mV: the pair's threshold difference
+# through the LO cycle's mean gm and the output resistance, and the two
+# loads, each body and head drawn apart, through the mean drain current.
+proc ::finebias::mismatch::offset {sizes ranges load means} {
+    variable pair_model
+    dict with sizes {}
+    set gm [dict get $means K1_gm]
+    set gds [dict get $means K1_gds]
+    set current [dict get $means id]
     set output [expr {1.0 / (1.0 / $load + $gds)}]
     set pair_finger [vth_sigma $pair_model $pair_length [dict get $ranges finger_width]]
     set pair_vth [expr {$pair_finger * sqrt(2.0 / $pair_fingers)}]
     set from_pair [expr {$gm * $output * $pair_vth}]
 
-    # loads: two resistors, each body and head drawn apart
     set head [head_ohms $load_width]
     set relative [resistor_sigma $load_width $load_length [expr {$load - $head}] $head]
     set from_loads [expr {$current * $load * sqrt(2.0) * $relative * $output / $load}]
-    set offset_mv [expr {1000.0 * hypot($from_pair, $from_loads)}]
-
-    return [dict create mirror_pct $mirror_pct offset_mv $offset_mv \
-        mirror_finger_mv [expr {1000.0 * $finger}] mirror_gm_per_amp $gm_per_amp \
+    return [dict create offset_mv [expr {1000.0 * hypot($from_pair, $from_loads)}] \
         pair_finger_mv [expr {1000.0 * $pair_finger}] pair_gain [expr {$gm * $output}] \
         offset_pair_mv [expr {1000.0 * $from_pair}] offset_loads_mv [expr {1000.0 * $from_loads}] \
         load_sigma_pct [expr {100.0 * $relative}] drain_amps $current]
+}
+
+# Both estimates at one corner, from the kit's cards, the coefficient table
+# and its mirror diode.
+proc ::finebias::mismatch::estimate {table circuit sizes ranges} {
+    set biased [::finebias::volterra::bias $table $circuit]
+    set cycle [::finebias::volterra::lo_cycle $table $biased]
+    set means [::finebias::volterra::cycle_means $table $biased $cycle]
+    set gm_per_amp [::finebias::table::header $table mirror_gm_per_amp]
+    return [dict merge [mirror $sizes $ranges $gm_per_amp] \
+        [offset $sizes $ranges [dict get $circuit rl] $means]]
 }

@@ -55,7 +55,7 @@ proc ::finebias::volterra::circuit {sizes ranges table conditions wells} {
         f_rf2           [expr {$f_rf + $f_step}] \
         lo_volts        $lo_volts \
         rf_volts        $rf_volts \
-        rl              [::finebias::table::header $table rl_ohms] \
+        rl              [load_ohms $table [dict get $sizes load_length]] \
         rg              [::finebias::table::header $table rg_ohms] \
         rw              [::finebias::table::header $table rw_ohms] \
         c_cin           [::finebias::table::header $table cin_farads] \
@@ -66,6 +66,16 @@ proc ::finebias::volterra::circuit {sizes ranges table conditions wells} {
         rf_pin_ohms     [dict get $ranges rf_pin_ohms] \
         gate_ohms       0.0 \
         wiring          [zero_matrix 3]]
+}
+
+# The load resistor at a body length, from the table's resistor at the
+# length it was extracted with and its ohms per micron.  A res_high_po is
+# linear in its body length, so this holds at every length of the sizer.
+proc ::finebias::volterra::load_ohms {table length} {
+    set ohms [::finebias::table::header $table rl_ohms]
+    set per_um [::finebias::table::header $table rl_ohms_per_um]
+    set extracted [::finebias::table::header $table rl_length]
+    return [expr {$ohms + ($length - $extracted) * $per_um}]
 }
 
 proc ::finebias::volterra::zero_matrix {size} {
@@ -914,7 +924,49 @@ proc ::finebias::volterra::pumped {table circuit {pin_volts {}} {highest 4}} {
     }
     dict set state vds [lindex [dict get $cycle nodes 0] 1 0]
     dict set state cycle $cycle
-    return [figures $state pumped]
+    set result [figures $state pumped]
+    dict set result im3_parts [im3_parts state]
+    dict set result cycle_means [cycle_means $table $circuit $cycle]
+    return $result
+}
+
+# The low IM3 product split by the order of the coefficients that make it:
+# third-order coefficients on first-order voltages, and second-order
+# coefficients on first- and second-order voltages.  The pumped solve is
+# linear in its currents, so the two parts add up to the whole product.
+proc ::finebias::volterra::im3_parts {state_name} {
+    upvar 1 $state_name state
+    set currents [nonlinear_currents state 3 {2 -1 0}]
+    set parts {}
+    foreach prefix {K3_ K2_} {
+        set part [dict filter $currents key $prefix*]
+        set copy $state
+        pumped_solve copy 3 {2 -1 0} $part {}
+        lappend parts [output_of copy 3 {2 -1 -1}]
+    }
+    return $parts
+}
+
+# Output phasor of one order's response alone at a pumped mix.
+proc ::finebias::volterra::output_of {state_name order mix} {
+    upvar 1 $state_name state
+    set vector [response $state $order [lreplace $mix 2 2 0] drain]
+    set share [expr {[dict get $state circuit shared] ? 2.0 : 1.0}]
+    return [scale $share [at_harmonic $vector [lindex $mix 2]]]
+}
+
+# Mean drain current, gm and gds of one pair device over the LO cycle.
+proc ::finebias::volterra::cycle_means {table circuit cycle} {
+    set sums {K1_gm 0.0 K1_gds 0.0 id 0.0}
+    foreach point [dict get $cycle trajectory] {
+        lassign $point vg vd vb
+        set values [device_at $table $circuit $vg $vb $vd]
+        foreach name {K1_gm K1_gds id} {
+            dict set sums $name [expr {[dict get $sums $name] + [dict get $values $name]}]
+        }
+    }
+    set count [llength [dict get $cycle trajectory]]
+    return [dict map {name sum} $sums {expr {$sum / $count}}]
 }
 
 # ----------------------------------------------------------------------------
@@ -968,6 +1020,8 @@ proc ::finebias::volterra::figures {state mode} {
     set result [dict create mode $mode gain_db $gain im3_dbm $im3_dbm \
         iip3_dbm [expr {$input_dbm + ($if_dbm - $im3_dbm) / 2.0}] \
         pin_volts $pin if_volts $if_volts im3_volts $im3_volts \
+        pin_phasor [dict get $state pin {1 0 0}] if_phasor [output $state {1 0 -1} $highest] \
+        im3_phasor [output $state {2 -1 -1} $highest] \
         vgs [dict get $circuit vgs] vds_static [dict get $circuit vds_static] vds [dict get $state vds]]
     if {$mode eq "thesis"} {
         dict set result contributions [shares $state $pin]

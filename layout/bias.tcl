@@ -16,43 +16,6 @@ namespace eval ::layout::bias {
 }
 
 # ----------------------------------------------------------------------------
-# Pair order
-# ----------------------------------------------------------------------------
-
-# Order of the finger pairs along the row, from the finger counts of the two
-# devices: a list of A (reference) and B (output).
-proc ::layout::bias::order {ref_fingers out_fingers} {
-    foreach {key count} [list mirror_ref_fingers $ref_fingers mirror_out_fingers $out_fingers] {
-        if {![string is integer -strict $count] || $count < 2 || $count % 2} {
-            error "$key is $count; the interdigitated mirror needs an even count of at least 2 fingers"
-        }
-    }
-    set ref_pairs [expr {$ref_fingers / 2}]
-    set out_pairs [expr {$out_fingers / 2}]
-    if {$ref_pairs % 2 && $out_pairs % 2} {
-        error "mirror_ref_fingers $ref_fingers and mirror_out_fingers $out_fingers make $ref_pairs and\
-            $out_pairs pairs; a symmetric row needs at least one even pair count"
-    }
-
-    set total [expr {$ref_pairs + $out_pairs}]
-    if {$ref_pairs <= $out_pairs} {
-        lassign [list A B $ref_pairs] few many spread
-    } else {
-        lassign [list B A $out_pairs] few many spread
-    }
-    set row [lrepeat $total $many]
-    for {set k 0} {$k < $spread / 2} {incr k} {
-        set at [expr {(2 * $k + 1) * $total / (2 * $spread)}]
-        lset row $at $few
-        lset row [expr {$total - 1 - $at}] $few
-    }
-    if {$spread % 2} {
-        lset row [expr {($total - 1) / 2}] $few
-    }
-    return $row
-}
-
-# ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 
@@ -64,7 +27,7 @@ proc ::layout::bias::build {sizes ranges} {
     variable bus_height
     variable bus_gap
 
-    set pairs [order [dict get $sizes mirror_ref_fingers] [dict get $sizes mirror_out_fingers]]
+    set pairs [::finebias::design::mirror_order [dict get $sizes mirror_ref_fingers] [dict get $sizes mirror_out_fingers]]
     set fingers [expr {2 * [llength $pairs] + 2}]
     set row [::layout::generate sky130_fd_pr__pfet_01v8_lvt w [dict get $ranges mirror_finger_width] \
         l [dict get $sizes mirror_length] nf $fingers guard 1]
