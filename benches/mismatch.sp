@@ -3,10 +3,9 @@ mixer mismatch testbench
 * mismatch.sp    mirror error and IF offset of one sample
 * ============================================================================
 
-.include $ROOT/build/emit/timing.spice
+.include $ROOT/build/emit/params.spice
 .include $ROOT/build/layout/wells.spice
 .include $ROOT/benches/pw2dn.spice
-.include $ROOT/benches/design_ratio.spice
 
 * ----------------------------------------------------------------------------
 * Timing and levels

@@ -3,11 +3,9 @@ mixer supply testbench
 * supply.sp    supply current, reference compliance and mirror accuracy
 * ============================================================================
 
-.include $ROOT/build/emit/timing.spice
+.include $ROOT/build/emit/params.spice
 .include $ROOT/build/layout/wells.spice
 .include $ROOT/benches/pw2dn.spice
-.include $ROOT/benches/design_ratio.spice
-
 
 * ----------------------------------------------------------------------------
 * Timing and levels

@@ -3,7 +3,7 @@ mixer two-tone testbench
 * twotone.sp    two-tone windows at two RF levels
 * ============================================================================
 
-.include $ROOT/build/emit/timing.spice
+.include $ROOT/build/emit/params.spice
 .include $ROOT/build/layout/wells.spice
 .include $ROOT/benches/pw2dn.spice
 

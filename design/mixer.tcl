@@ -7,10 +7,12 @@ set pair_fingers         14
 set pair_length          0.35
 set replica_fingers      1
 
-# bias mirror, pfet_01v8_lvt fingers of mirror_finger_width
+# bias mirror, pfet_01v8_lvt fingers of mirror_finger_width, and the
+# intended output to reference ratio that the benches hold it to
 set mirror_length        2.0
 set mirror_ref_fingers   8
 set mirror_out_fingers   12
+set bias_ratio           1.5
 
 # res_high_po resistors, width and body length in um
 set load_width           1.41

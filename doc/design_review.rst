@@ -166,15 +166,20 @@ row of ``signoff/pending`` that stands for it.
      - Faults mirror_half_width_bias, lo_bulk_open_gain and
        lo_bulk_open_lvs. ``finebias:step:sizer``.
    * - DR-16
-     - The supply bench holds the mirror ratio as a literal 1.5. A sizer
-       that picks 8 to 10 (k = 1.25) would read -16.7 % on bias_current on a
-       correct block.
+     - The supply and mismatch benches held the mirror ratio as a literal
+       1.5. A sizer that picks 8 to 10 (k = 1.25) would read -16.7 % on
+       bias_current on a correct block.
      - H
-     - design/mixer.tcl will hold the intended ratio as bias_ratio, emitted
-       into the bench parameters, while the fault patch changes only
-       ``mirror_out_fingers``.
-     - Today: second-2 holds the literal to the committed finger counts.
-       bias_ratio: ``finebias:step:sizer``.
+     - design/mixer.tcl holds the intended ratio as ``bias_ratio`` beside
+       the finger counts, and ``finebias emit`` writes it as mirror_ratio
+       into build/emit/params.spice, which both benches read. The fault
+       patch changes only ``mirror_out_fingers``, so the halved mirror is
+       still held to 1.5.
+     - emit-12 to emit-14 of ``tests/emit.test``. second-2, second-9 and
+       second-10 of ``tests/second_sim.test``, where at tt the supply bench
+       reads -18.58 % with 10 output fingers and +17.08 % with a bias_ratio
+       of 1.25, against -18.70 % and +17.08 % predicted from the committed
+       design's -2.44 %. Fault mirror_half_width_bias.
    * - DR-17
      - A window of 0.67 to 1.5 passes a lost square root of two, and an
        estimate at -40 C held against a Monte Carlo at 27 C is already off by

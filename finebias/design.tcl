@@ -13,6 +13,7 @@ namespace eval ::finebias::design {
         mirror_length       size
         mirror_ref_fingers  count
         mirror_out_fingers  count
+        bias_ratio          size
         load_width          size
         load_length         size
         gate_res_width      size

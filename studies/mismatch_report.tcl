@@ -97,13 +97,7 @@ proc ::report::commit {folder} {
 
 proc ::report::design_ratio {} {
     variable root
-    set channel [open [file join $root benches design_ratio.spice] r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^\.param\s+mirror_ratio\s*=\s*(\S+)\s*$} $text -> ratio]} {
-        error "benches/design_ratio.spice sets no mirror_ratio"
-    }
-    return $ratio
+    return [dict get [::finebias::design::sizes [file join $root design mixer.tcl]] bias_ratio]
 }
 
 proc ::report::estimates {temperature} {

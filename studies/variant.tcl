@@ -39,6 +39,6 @@ set channel [open $design w]
 puts -nonewline $channel "# written by studies/variant.tcl $name $changes\n$text"
 close $channel
 
-if {[catch {::finebias::emit::run $design $folder [file join $folder timing.spice]} message]} {
+if {[catch {::finebias::emit::run $design $folder [file join $folder params.spice]} message]} {
     fail $message
 }

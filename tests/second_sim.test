@@ -86,14 +86,13 @@ proc printed {text name} {
     return $value
 }
 
-set timing [file join $folder emit timing.spice]
-run_program tclsh [file join $::project bin finebias] emit --out [file join $folder emit] --timing $timing
+set bench_params [file join $folder emit params.spice]
+run_program tclsh [file join $::project bin finebias] emit --out [file join $folder emit] --params $bench_params
 set cells [list [file join $::project cells mixer_bias.spice] [file join $::project cells mixer.spice]]
 set includes [dict create \
-    build/emit/timing.spice  $timing \
+    build/emit/params.spice  $bench_params \
     build/layout/wells.spice [file join $::cases wells.spice] \
-    benches/pw2dn.spice      [file join $::project benches pw2dn.spice] \
-    benches/design_ratio.spice [file join $::project benches design_ratio.spice]]
+    benches/pw2dn.spice      [file join $::project benches pw2dn.spice]]
 
 # ----------------------------------------------------------------------------
 # Two-tone figures against ngspice's own FFT
@@ -154,24 +153,25 @@ test second-1 {twotone gain and IM3 agree with ngspice's fft of the same run} -b
 # With the stand-in cells every figure follows from Ohm's law: 0.5 mA in
 # 2 kohm and 10 uA into IREF at 1 V, IREF at 1 V less 30 kohm times 10 uA,
 # and a mirror output of 1.2 times IREF plus (1 V - 0.55 V) / 100 kohm.
-proc bench_ratio {} {
-    set text [read_text [file join $::project benches design_ratio.spice]]
-    if {![regexp -line {^\.param\s+mirror_ratio\s*=\s*([0-9.eE+-]+)\s*$} $text -> ratio]} {
-        error "benches/design_ratio.spice writes no literal mirror_ratio"
+proc bench_ratio {{path ""}} {
+    if {$path eq ""} { set path $::bench_params }
+    if {![regexp -line {^\.param\s+mirror_ratio\s*=\s*([0-9.eE+-]+)\s*$} [read_text $path] -> ratio]} {
+        error "$path holds no mirror_ratio"
     }
     return $ratio
 }
 
-test second-2 {the benches' mirror ratio is the committed design's} -body {
+test second-2 {the committed design intends the ratio its fingers draw, and its bench parameters carry it} -body {
     set sandbox [interp create -safe]
     try {
         interp invokehidden $sandbox source [file join $::project design mixer.tcl]
-        set design [expr {double([$sandbox eval {set mirror_out_fingers}]) / [$sandbox eval {set mirror_ref_fingers}]}]
+        set drawn [expr {double([$sandbox eval {set mirror_out_fingers}]) / [$sandbox eval {set mirror_ref_fingers}]}]
+        set intended [$sandbox eval {set bias_ratio}]
     } finally {
         interp delete $sandbox
     }
-    expr {abs([bench_ratio] - $design) < 1e-9}
-} -result 1
+    list [expr {abs($intended - $drawn) < 1e-9}] [expr {abs([bench_ratio] - $intended) < 1e-9}]
+} -result {1 1}
 
 test second-3 {supply figures match Ohm's law on stand-in cells} -body {
     set run [file join $folder supply]
@@ -290,6 +290,82 @@ test second-8 {an output device one finger short gives the mirror error of its f
     puts [format "second-8: mirror error %.3f %% with 11 fingers, %.3f %% with 12, hand %.3f %%" $found $nominal $hand]
     list [expr {$found < $nominal}] [expr {abs(($found - $nominal) / ($hand - $nominal) - 1) < 0.02}]
 } -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Intended mirror ratio
+# ----------------------------------------------------------------------------
+# The supply bench holds the mirror output to mirror_ratio of the bench
+# parameters, which the emitter takes from bias_ratio.  Its bias current
+# error therefore follows the finger ratio over bias_ratio, from the
+# committed design's own error at the same corner.
+
+test second-9 {the half-width fault changes the mirror_out_fingers line alone and keeps bias_ratio} -body {
+    set copy [file join $folder fault]
+    file mkdir $copy
+    file copy [file join $::project design] $copy
+    lassign [run_program patch -d $copy -p1 -i [file join $::project tests faults mirror_half_width.patch]] status output
+    if {$status} {
+        error "the patch did not apply: $output"
+    }
+    set before [split [read_text [file join $::project design mixer.tcl]] \n]
+    set after [split [read_text [file join $copy design mixer.tcl]] \n]
+    set changed {}
+    foreach old $before new $after {
+        if {$old ne $new} { lappend changed $old $new }
+    }
+    list $changed [dict get [::finebias::design::sizes [file join $copy design mixer.tcl]] bias_ratio]
+} -result {{{set mirror_out_fingers   12} {set mirror_out_fingers   6}} 1.5}
+
+# The committed design with some settings replaced, emitted into its own
+# folder with its bench parameters.
+proc ratio_variant {name changes} {
+    set out [file join $::folder ratio_$name]
+    file mkdir $out
+    set text [read_text [file join $::project design mixer.tcl]]
+    foreach {key value} $changes {
+        if {![regsub -line "^set $key\\s+\\S+" $text [format "set %-20s %s" $key $value] text]} {
+            error "design/mixer.tcl sets no $key"
+        }
+    }
+    set design [write_text [file join $out design.tcl] $text]
+    lassign [run_program tclsh [file join $::project bin finebias] emit --design $design \
+        --out $out --params [file join $out params.spice]] status output
+    if {$status} {
+        error "emit failed: $output"
+    }
+    return $out
+}
+
+# ibias_error_pct of the supply bench at tt on a variant's schematic.
+proc supply_error {out} {
+    set cells [list [file join $out mixer_bias.spice] [file join $out mixer.spice]]
+    set includes [dict replace $::includes build/emit/params.spice [file join $out params.spice]]
+    set run [file join $out supply]
+    set log [ngspice_run $run [plain_deck [file join $::project benches supply.sp] $cells $includes [corner_conditions tt]]]
+    if {[ngspice_errors $log]} {
+        error "ngspice failed, see [file join $run run.log]"
+    }
+    return [printed $log ibias_error_pct]
+}
+
+test second-10 {the bias current error follows the finger ratio over bias_ratio, within 1 point} -body {
+    set committed [supply_error [ratio_variant committed {}]]
+    set results {}
+    foreach {name changes sign} {
+        fingers_10 {mirror_out_fingers 10 bias_ratio 1.5}  -1
+        ratio_1p25 {mirror_out_fingers 12 bias_ratio 1.25} 1
+    } {
+        set out [ratio_variant $name $changes]
+        set sizes [::finebias::design::sizes [file join $out design.tcl]]
+        set drawn [expr {double([dict get $sizes mirror_out_fingers]) / [dict get $sizes mirror_ref_fingers]}]
+        set intended [bench_ratio [file join $out params.spice]]
+        set found [supply_error $out]
+        set hand [expr {100.0 * ((1 + $committed / 100.0) * $drawn / $intended - 1)}]
+        puts [format "second-10: %s bias error %.3f %%, hand %.3f %% from %.3f %% committed" $name $found $hand $committed]
+        lappend results $name [expr {$sign * $found > 0}] [expr {abs($found - $hand) <= 1.0}]
+    }
+    set results
+} -result {fingers_10 1 1 ratio_1p25 1 1}
 
 file delete -force $folder
 cleanupTests

@@ -61,7 +61,7 @@ The IM3 mixing coefficient changes sign near moderate inversion. Near the null t
 
 ### 4.2 Well resistors
 
-The positive LO peaks rectify slightly in the body junctions, so the p-well's DC level settles with RW and the bench's 100 pF coupling capacitor. The settling time of the testbenches is five times the larger of RG with CIN and RW with the coupling capacitor, written by `finebias emit` to build/emit/timing.spice. RW of about 1 kohm gives 498 ns. With RW near 20 kohm the time constant is about 2 us and the settling time 10 us, which would make every two-tone window about ten times as long.
+The positive LO peaks rectify slightly in the body junctions, so the p-well's DC level settles with RW and the bench's 100 pF coupling capacitor. The settling time of the testbenches is five times the larger of RG with CIN and RW with the coupling capacitor, written by `finebias emit` to build/emit/params.spice. RW of about 1 kohm gives 498 ns. With RW near 20 kohm the time constant is about 2 us and the settling time 10 us, which would make every two-tone window about ten times as long.
 
 The drift itself is small at the specified LO. `make study-well-settling` runs the block with the LO on and the RF terminated for 3 us on the schematic at every corner, once as committed and once with well_res_length set to 41.4 um (20.0 kohm), and averages the supply current over 139 LO periods ending at 1 us and at 3 us. The table below gives fs_cold, the corner of the largest current.
 
@@ -75,6 +75,8 @@ The lower RW loads the 50 ohm LO source, which costs a few percent of LO swing a
 ### 4.3 Reference mirror
 
 IREF is the drain of the reference diode, so the pin sits at VDD minus VSG and a real current sink needs headroom above VSS. The kit's standard pfet_01v8 would put the pin below ground in the cold, so the mirror uses pfet_01v8_lvt (design review, section 2, with `make study-iref-diode`).
+
+The intended ratio of output to reference current is a design value of its own, bias_ratio (1.5), set beside the finger counts in design/mixer.tcl. `finebias emit` writes it as mirror_ratio into build/emit/params.spice, and the supply testbench's ibias_error_pct (row bias_current) and the mismatch testbench's mirror_pct compare the mirror output with bias_ratio times IREF. A finger count that differs from the intended ratio therefore shows as a bias current error, which is how the planted fault mirror_half_width, with mirror_out_fingers at 6, fails bias_current.
 
 ### 4.4 Well junction in the testbenches
 
@@ -187,7 +189,7 @@ At a 0.6 V supply the drain voltage falls below the table's 0.1 V at most corner
 
 ### 4.8 Mismatch bench
 
-benches/mismatch.sp runs one mismatch sample a run. mixer_bias is simulated alone, with IREF at 10 uA and its output held at the block's own gate voltage from the first operating point, and prints mirror_pct, the output current's error against the intended ratio (benches/design_ratio.spice, shared with the supply bench, so a wrong finger count shows) times IREF. The whole block then runs with the LO applied and the RF terminated, and offset_mv is the mean of V(IFP) - V(IFN) over 139 LO periods (100 ns) after the settling time of build/emit/timing.spice, a whole number of periods so that the LO leaves no mean behind. A run took 11.1 s on the netlist with wiring capacitance only and takes 18.6 s on average on the reduced RC netlist before the fingers were merged (tt, 27 C, one core). The locked rows judge 30 samples at tt and -40, 27 and 85 C, 90 runs in CI.
+benches/mismatch.sp runs one mismatch sample a run. mixer_bias is simulated alone, with IREF at 10 uA and its output held at the block's own gate voltage from the first operating point, and prints mirror_pct, the output current's error against bias_ratio times IREF (section 4.3). The whole block then runs with the LO applied and the RF terminated, and offset_mv is the mean of V(IFP) - V(IFN) over 139 LO periods (100 ns) after the settling time of build/emit/params.spice, a whole number of periods so that the LO leaves no mean behind. A run took 11.1 s on the netlist with wiring capacitance only and takes 18.6 s on average on the reduced RC netlist before the fingers were merged (tt, 27 C, one core). The locked rows judge 30 samples at tt and -40, 27 and 85 C, 90 runs in CI.
 
 `make mc` runs 300 samples at each temperature and writes doc/mismatch.md, which gives mean, sigma and 3 sigma of both figures and compares them with the first 30 samples, which are those of CI. Its run at commit d9dd079 took 15.2 minutes on four cores, on the reduced RC netlists with merged fingers. The offset meets its row with 300 samples as with 30 (25.7 mV at -40 C against 26.8 mV). The mirror misses its row at every temperature (sigma 1.63 % at -40 C with 300 samples and 1.54 % with 30), because the mirror was sized for compliance and ratio, not for matching. The same 30 draws serve all three temperatures. The run at commit 6d3e263, on the per-finger netlists with wiring capacitance only, gave 1.54 % and 27.1 mV.
 
