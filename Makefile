@@ -89,6 +89,11 @@ coeffs:
 	@test -n "$(LENGTH)" || { echo "coeffs: no pair_length in design/mixer.tcl" >&2; exit 1; }
 	@$(MAKE) --no-print-directory -j $(JOBS) $(COEFFS)
 
+# The sizer's sweep, outside CI: every table of every pair length, then the
+# grid.  It rewrites design/mixer.tcl and doc/sizing.md.
+size: coeffs-all
+	tclsh bin/finebias size --jobs $(JOBS)
+
 coeffs-all:
 	@test -n "$(LENGTHS)" || { echo "coeffs: no pair_lengths in design/ranges.tcl" >&2; exit 1; }
 	@$(MAKE) --no-print-directory -j $(JOBS) $(ALL_COEFFS)

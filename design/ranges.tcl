@@ -8,14 +8,14 @@
 set finger_width         10.0    ;# um, every nfet finger of the pair and replica
 set mirror_finger_width  10.0    ;# um, every pfet finger of the bias mirror
 set pair_lengths         {0.15 0.18 0.25 0.35 0.5}
-set mirror_lengths       {2.0 4.0 8.0}
+set mirror_lengths       {2.0 4.0 6.0}
 set diffusion_strip      0.29    ;# um, source or drain strip shared by two fingers
 
 # ----------------------------------------------------------------------------
 # Fixed sizes, um
 # ----------------------------------------------------------------------------
 set replica_fingers      1
-set load_width           1.41
+set load_width           2.85
 set gate_res_width       0.35
 set gate_res_length      20.0
 set well_res_width       0.69
@@ -30,10 +30,10 @@ set cin_length           30.0
 # mirror_lengths above.  The current density is the mirror ratio, output
 # over reference fingers, into the one-finger replica.  CFB stays 0, because
 # the engine does not model it and the cross-quad has no place for it.
-set pair_finger_counts   {10 12 14 16 18 20}
-set bias_ratios          {1.0 1.25 1.5 2.0}
-set mirror_ref_counts    {4 8}
-set load_lengths         {5.5 6.6 7.7 8.8}
+set pair_finger_counts   {12 16 20 24 28 32}
+set bias_ratios          {0.5 0.75 1.0 1.5}
+set mirror_ref_counts    {16 24 32}
+set load_lengths         {11.0 13.0 15.0 17.0 19.0}
 set cfb_sides            {0}
 
 # ----------------------------------------------------------------------------

@@ -57,9 +57,9 @@ row of ``signoff/pending`` that stands for it.
      - H
      - The sizer adds pair and load offset from the kit's mismatch
        parameters to its margin, and row offset judges the block.
-     - Row offset at three temperatures (met, 29.1 mV at -40 C with 30
-       samples, 27.1 mV with 300); the sizer's margin:
-       ``finebias:step:sizer``.
+     - Row offset at three temperatures. The sizer holds 3 sigma of its
+       Pelgrom estimate at tt_cold under 24 mV (size-10, size-23), and the
+       load width of 2.85 um in design/ranges.tcl halves the loads' share.
    * - DR-4
      - Weak-inversion mismatch grows in the cold, so a mirror at 0.95 % at
        27 C is about 1.2 % at -40 C, and a run at the typical corner alone
@@ -97,8 +97,9 @@ row of ``signoff/pending`` that stands for it.
      - design/ranges.tcl holds the fixed choices and design/mixer.tcl the
        sizes. CI emits from the committed file, and the fault build is
        ``bin/finebias emit && make layout``.
-     - emit-1 to emit-8, the two mirror_half_width faults. Sizer outside
-       CI: ``finebias:step:sizer``.
+     - emit-1 to emit-8, the two mirror_half_width faults. ``make size``
+       runs outside CI, and sizing-report-1 to -3 re-run ``finebias
+       predict`` against doc/sizing.md.
    * - DR-8
      - The IM3 mixing coefficient is +3.4e-3 A/V^3 at tt 27 C and -7.6e-4
        A/V^3 at tt 85 C at VGS = 0.65 V, so it crosses zero between corners,
@@ -108,7 +109,9 @@ row of ``signoff/pending`` that stands for it.
        every corner on one side of the null. The sizer's 6 dB null margin
        comes with the sizer.
      - Rows if_slope and im3_slope at all 11 corners on the extracted
-       netlists. Sizer: ``finebias:step:sizer``.
+       netlists. The sizer keeps the in-phase IM3 coefficient of one sign
+       and the product within 6 dB of its larger part at every corner
+       (size-12, size-13).
    * - DR-9
      - About 170 extracted transients of 86 to 138 s each could not finish
        within 120 minutes on two cores.
@@ -189,14 +192,15 @@ row of ``signoff/pending`` that stands for it.
        the same temperature within 25 %.
      - mismatch-mc-tt_cold, -tt and -tt_hot: the estimates of
        finebias/mismatch.tcl within 25 % of the 300-sample sigma at each
-       temperature. The sizer's own use: ``finebias:step:sizer``.
+       temperature. size-22 and size-23 hold the sizer's mirror and
+       offset estimates against a hand calculation within 1 %.
    * - DR-18
      - At 15 fingers the halves are 8 and 7, and the centroids of A B B A
        lie about 1 um apart, past the 0.5 um row.
      - M
      - The sizer's grid holds even pair finger counts only (the committed
        pair has 14).
-     - ``finebias:step:sizer``, ``finebias:check:layout_rules``.
+     - size-18 (an odd count in the grid fails), row centroid_um.
    * - DR-19
      - The layout rule check is Python in a Tcl tool and adds an interpreter
        that CI must have.

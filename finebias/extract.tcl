@@ -70,6 +70,8 @@ proc ::finebias::extract::settings {corner {ranges_path ""} {design_path ""} {li
     if {$length ne ""} {
         dict set sizes pair_length [::finebias::table::length $length [dict get $ranges pair_lengths]]
     }
+    # The load's width is the designer's fixed choice; the sizer picks its length.
+    dict set sizes load_width [dict get $ranges load_width]
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set; it names the folder that holds sky130A"
     }
@@ -113,6 +115,7 @@ proc ::finebias::extract::settings {corner {ranges_path ""} {design_path ""} {li
         elements   [passive_elements $sizes $ranges $conditions] \
         mirror_amps [mirror_amps $sizes $conditions] \
         load_length [dict get $sizes load_length] \
+        load_width  [dict get $sizes load_width] \
         half       $half \
         steps      $steps \
         axes       $axes \
@@ -555,7 +558,8 @@ proc ::finebias::extract::header {settings} {
     foreach key {w l nf ad as pd ps} {
         lappend words "$key=[number [dict get $geometry $key]]"
     }
-    lappend words "rl_length=[number [dict get $settings load_length]]"
+    lappend words "rl_width=[number [dict get $settings load_width]]" \
+        "rl_length=[number [dict get $settings load_length]]"
     if {[dict exists $settings passives]} {
         dict for {name value} [dict get $settings passives] {
             lappend words "$name=[number $value]"

@@ -15,6 +15,10 @@ namespace eval ::finebias::mismatch {
 
 proc ::finebias::mismatch::kit_text {name} {
     variable kit_folder
+    variable texts
+    if {[info exists texts($name)]} {
+        return $texts($name)
+    }
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set; it names the folder that holds sky130A"
     }
@@ -25,6 +29,7 @@ proc ::finebias::mismatch::kit_text {name} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    set texts($name) $text
     return $text
 }
 
@@ -91,6 +96,15 @@ proc ::finebias::mismatch::translate {body globals values} {
 # Standard deviation of the threshold shift of one instance of a kit MOS
 # of the given length and width (um), from the draw's weight in its delvto.
 proc ::finebias::mismatch::vth_sigma {model length width} {
+    variable sigmas
+    set key [list $model [expr {double($length)}] [expr {double($width)}]]
+    if {![info exists sigmas($key)]} {
+        set sigmas($key) [kit_vth_sigma $model $length $width]
+    }
+    return $sigmas($key)
+}
+
+proc ::finebias::mismatch::kit_vth_sigma {model length width} {
     set globals [kit_text models_global.spice]
     set block [subcircuit [kit_text models_fet.spice] $model]
     set delvto [expression $block delvto $model]
@@ -129,6 +143,14 @@ proc ::finebias::mismatch::resistor_sigma {width length body_ohms head_ohms} {
 # Head resistance of a res_high_po of the given width at nominal process,
 # from the kit's rhead_ps and the width it gives the head.
 proc ::finebias::mismatch::head_ohms {width} {
+    variable heads
+    if {![info exists heads($width)]} {
+        set heads($width) [kit_head_ohms $width]
+    }
+    return $heads($width)
+}
+
+proc ::finebias::mismatch::kit_head_ohms {width} {
     variable resistor
     set block [subcircuit [kit_text models_resistors.spice] $resistor]
     if {![regexp -line {^\+\s*rhead_ps\s*=\s*(\S+)} $block -> sheet] || ![string is double -strict $sheet]} {

@@ -547,9 +547,13 @@ proc ::finebias::size::choose {context pair_results} {
     set points 0
     set tally [dict create]
     set judged {}
+    set runs 0
     foreach pair [dict get $context pairs] {
         set key [pair_key $pair]
         set figures [dict get $pair_results $key]
+        dict for {corner result} $figures {
+            if {[dict get $result status] eq "done"} { incr runs }
+        }
         foreach mirror [dict get $context mirrors] {
             if {abs([dict get $mirror bias_ratio] - [dict get $pair bias_ratio]) > 1e-12} { continue }
             incr points
@@ -586,7 +590,8 @@ proc ::finebias::size::choose {context pair_results} {
             break
         }
     }
-    return [dict create chosen $chosen runner $runner points $points feasible $feasible tally $tally]
+    return [dict create chosen $chosen runner $runner points $points feasible $feasible tally $tally \
+        engine_runs $runs]
 }
 
 proc ::finebias::size::ranking {first second} {
@@ -625,16 +630,18 @@ proc ::finebias::size::evaluate {context jobs folder} {
             size-worker $context_path $worker $jobs $output]
         lappend channels [open |[concat $command [list 2>@1]] r] $output
     }
-    set failures {}
-    set results [dict create]
+    # progress lines pass through as the workers print them
+    variable open_workers [expr {[llength $channels] / 2}]
+    variable worker_failures {}
     foreach {channel output} $channels {
-        while {[gets $channel line] >= 0} {
-            puts $line
-        }
-        if {[catch {close $channel} message]} {
-            lappend failures [lindex [split $message \n] 0]
-        }
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list ::finebias::size::relay $channel]
     }
+    while {$open_workers > 0} {
+        vwait ::finebias::size::open_workers
+    }
+    set failures $worker_failures
+    set results [dict create]
     if {[llength $failures]} {
         error "a sizer worker failed: [lindex $failures 0]"
     }
@@ -658,6 +665,22 @@ proc ::finebias::size::evaluate {context jobs folder} {
         }
     }
     return $results
+}
+
+proc ::finebias::size::relay {channel} {
+    variable open_workers
+    variable worker_failures
+    while {[gets $channel line] >= 0} {
+        puts $line
+        flush stdout
+    }
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            lappend worker_failures [lindex [split $message \n] 0]
+        }
+        incr open_workers -1
+    }
 }
 
 # One worker's share: every jobs-th pair configuration from its index.
@@ -815,9 +838,203 @@ proc ::finebias::size::design_text {sizes command} {
 }
 
 # ----------------------------------------------------------------------------
+# Timing of the engine against a transient
+# ----------------------------------------------------------------------------
+
+# One pumped prediction and one two-tone transient of the chosen point at
+# the typical corner.  The transient is the sign-off's own bench on the
+# schematic netlists, run by signoff sim in a scratch copy of the project
+# that holds the chosen design, so the project's own netlists stay as they
+# are until the sizer has written its files.
+proc ::finebias::size::timing {context options sizes design_text} {
+    variable root
+    set corner [expr {"tt" in [dict get $context corner_names] ? "tt" : [lindex [dict get $context corner_names] 0]}]
+    set ranges [dict get $context ranges]
+    set pair [dict create pair_fingers [dict get $sizes pair_fingers] pair_length [dict get $sizes pair_length]]
+    set table [table $context [dict get $sizes pair_length] $corner]
+    set circuit [::finebias::volterra::circuit $sizes $ranges $table \
+        [dict get $context conditions $corner] [wells $ranges $pair]]
+    set start [clock microseconds]
+    set predicted [::finebias::volterra::pumped $table $circuit]
+    set engine [expr {([clock microseconds] - $start) / 1e6}]
+
+    set folder [file normalize [file join [dict get $options work] transient]]
+    file delete -force $folder
+    foreach part {signoff benches finebias bin} {
+        file mkdir [file join $folder $part]
+        foreach path [glob -nocomplain -directory [file join $root $part] *] {
+            if {[file isfile $path]} { file copy $path [file join $folder $part] }
+        }
+    }
+    file delete -force [file join $folder signoff pending]
+    file mkdir [file join $folder design] [file join $folder build layout]
+    file copy [dict get $options ranges] [file join $folder design ranges.tcl]
+    ::finebias::extract::write_file [file join $folder design mixer.tcl] $design_text
+    ::finebias::emit::run [file join $folder design mixer.tcl] [file join $folder cells] \
+        [file join $folder build emit params.spice]
+    set well [wells $ranges $pair]
+    set area [format %.4f [expr {[dict get $well area]}]]
+    set perimeter [format %.3f [expr {[dict get $well perimeter]}]]
+    ::finebias::extract::write_file [file join $folder build layout wells.spice] [join [list \
+        "* generated by bin/finebias size from the sizer's estimate of the isolated p-wells" \
+        ".param lop_well_area=$area lop_well_perim=$perimeter lon_well_area=$area lon_well_perim=$perimeter" ""] \n]
+    file link -symbolic [file join $folder build coeffs] [file normalize [file join [dict get $options tables] build coeffs]]
+
+    set here [pwd]
+    cd $folder
+    set start [clock microseconds]
+    try {
+        set status [catch {exec signoff sim signoff/mixer.toml twotone --schematic --corner $corner \
+            --at vdd=[dict get $context conditions $corner vdd] --out build/twotone 2>@1} output]
+    } finally {
+        cd $here
+    }
+    set transient [expr {([clock microseconds] - $start) / 1e6}]
+    set measured [dict create]
+    foreach name {gain_db iip3_dbm gain_error_db im3_error_db} {
+        if {[regexp "\\m$name\\s*=\\s*(\[-+0-9.eE\]+)" $output -> value]} {
+            dict set measured $name $value
+        }
+    }
+    if {![dict exists $measured gain_db]} {
+        error "the timed transient at $corner printed no gain_db, see [file join $folder build twotone]: [lindex [split $output \n] end]"
+    }
+    puts [format "size: one pumped prediction at %s in %.2f s, one transient in %.1f s" $corner $engine $transient]
+    return [dict create corner $corner engine $engine transient $transient measured $measured \
+        predicted $predicted]
+}
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
+# Sections of the report that sign-off runs fill, carried over when the
+# sizer writes the report again.
+set ::finebias::size::kept_heading "## 7. Sign-off against the hand-sized block"
+
 proc ::finebias::size::doc_text {context options choice sizes seconds timing} {
-    return "placeholder\n"
+    variable kept_heading
+    variable guards
+    variable null_db
+    set chosen [dict get $choice chosen]
+    set runner [dict get $choice runner]
+    set ranges [dict get $context ranges]
+    set rows [dict get $context rows]
+    set names [dict get $context corner_names]
+    set lines [list "Generated by \`finebias size\` with \`[dict get $options command]\`; the sign-off comparison of section 7 is carried over." ""]
+    lappend lines "# finebias sizing report" ""
+
+    # binding row of the chosen point
+    set binding ""
+    set least Inf
+    dict for {key slack} [dict get $chosen margins] {
+        if {$slack < $least} { set least $slack; set binding $key }
+    }
+    lassign [split $binding ,] binding_row binding_corner
+    lappend lines "## 1. Chosen point" "" \
+        [format "The sizer chose %d pair fingers at L = %s um, a mirror of %d reference and %d output fingers at L = %s um (bias ratio %s), and %s um of load length at %s um of width. Its least normalised margin is %.3f, set by row %s at %s, and it was the best of %d feasible points among %d." \
+            [dict get $sizes pair_fingers] [dict get $sizes pair_length] [dict get $sizes mirror_ref_fingers] \
+            [dict get $sizes mirror_out_fingers] [dict get $sizes mirror_length] [dict get $sizes bias_ratio] \
+            [dict get $sizes load_length] [dict get $sizes load_width] [dict get $chosen least] \
+            $binding_row $binding_corner [dict get $choice feasible] [dict get $choice points]] ""
+    lappend lines "The sizes written to design/mixer.tcl are listed below." "" "| size | value |" "|---|---|"
+    foreach key {pair_fingers pair_length replica_fingers mirror_length mirror_ref_fingers mirror_out_fingers bias_ratio load_width load_length gate_res_width gate_res_length well_res_width well_res_length cin_width cin_length cfb_width cfb_length} {
+        lappend lines "| $key | [dict get $sizes $key] |"
+    }
+    lappend lines ""
+
+    lappend lines "## 2. Method" "" \
+        "Every pair configuration of the grid is evaluated at every corner of the specification. The replica sets VGS, found from the table's drain current at VDS = VGS and VBS = 0 for the replica current, and the pair's VDS follows from the load drop. The pumped Volterra engine gives gain, IM3 and IIP3 at the lower RF level and the mean pair current over the LO cycle. A DC run of every mirror candidate at each corner gives the IREF pin voltage, gm/I of the reference device and the output current at the replica's VGS, from which the bias-current error and the operating current follow. The offset and mirror sigma are Pelgrom estimates from the kit's mismatch cards at [dict get $context coldest], the coldest typical corner." "" \
+        "A figure's normalised margin is its distance inside the nearer limit in units of the guard, less one, so a point is feasible when every margin is 0 or more. The guards and limits are listed below." "" \
+        "| row | limits | guard | sizer's figure |" "|---|---|---|---|"
+    set figures_by_row {
+        gain            "pumped gain at the lower RF level, dB"
+        iip3            "pumped IIP3, dBm"
+        current         "2 x mean pair current + mirror output + IREF, mA"
+        bias_current    "mirror output at the replica's VGS against bias_ratio x IREF, %"
+        mirror          "Pelgrom sigma of the mirror output, %, coldest typical corner"
+        offset          "3 x Pelgrom sigma of the IF offset, mV, coldest typical corner"
+        iref_compliance "IREF pin voltage of the mirror's DC run, V"
+    }
+    dict for {name row} $rows {
+        lassign $row low high guard
+        lassign [dict get $guards $name] amount unit
+        set limits [string trim "[expr {$low ne {} ? "min $low" : {}}] [expr {$high ne {} ? "max $high" : {}}]"]
+        lappend lines "| $name | $limits | $amount $unit ([format %.4g $guard]) | [dict get $figures_by_row $name] |"
+    }
+    lappend lines "" [format "The rows if_slope and im3_slope are held by the IM3 condition: the in-phase part of the low IM3 product against the IF tone keeps one sign at every corner, and the product is no more than %.0f dB below the larger of its two parts (third-order coefficients, and second-order coefficients acting twice) at any corner, so no corner sits near a cancellation null. The prediction rows measure the engine against the transient and are judged by the sign-off only. Configurations whose static current already exceeds the guarded current limit are dropped before the engine runs, because the LO only raises the mean current." $null_db] ""
+
+    set pairs [llength [dict get $context pairs]]
+    set corners [llength $names]
+    set dropped 0
+    set failed 0
+    lappend lines "## 3. Grid" "" "The grid below comes from design/ranges.tcl." "" "| range | values |" "|---|---|"
+    foreach key {pair_finger_counts pair_lengths bias_ratios mirror_ref_counts mirror_lengths load_lengths cfb_sides} {
+        lappend lines "| $key | [dict get $ranges $key] |"
+    }
+    lappend lines "| load_width | [dict get $ranges load_width] |" "" \
+        [format "The grid holds %d pair configurations and %d mirror candidates, which make %d points, evaluated at %d corners (%s). The engine ran %d times, and the whole run took %.0f s with %s worker processes." \
+            $pairs [llength [dict get $context mirrors]] [dict get $choice points] $corners [join $names {, }] \
+            [dict get $choice engine_runs] $seconds [dict get $options jobs]] ""
+    set tally [dict get $choice tally]
+    set ranked [lsort -stride 2 -index 1 -integer -decreasing [concat {*}[lmap key [lsort [dict keys $tally]] {list $key [dict get $tally $key]}]]]
+    lappend lines "The rows that failed most often, counted once per point and corner, are listed below." "" \
+        "| row | corner | points failed |" "|---|---|---|"
+    foreach {key count} [lrange $ranked 0 19] {
+        lappend lines "| [lindex $key 0] | [lindex $key 1] | $count |"
+    }
+    lappend lines ""
+
+    lappend lines "## 4. Predicted figures" ""
+    foreach {title verdict} [list "chosen point" $chosen "runner-up" $runner] {
+        if {$verdict eq {}} {
+            lappend lines "No other pair configuration is feasible, so there is no runner-up." ""
+            continue
+        }
+        lappend lines [format "The %s (%s, least margin %.3f) predicts the figures below." $title [dict get $verdict key] [dict get $verdict least]] "" \
+            "| corner | VGS, V | VDS with LO, V | gain, dB | IIP3, dBm | current, mA | bias current, % | IREF pin, V | IM3 depth, dB | IM3 sign |" \
+            "|---|---|---|---|---|---|---|---|---|---|"
+        foreach corner $names {
+            set measured [dict get $verdict figures $corner]
+            set cells [list $corner]
+            foreach {name form} {vgs %.4f vds %.4f gain %.3f iip3 %.3f current %.4f bias_current %+.2f iref_compliance %.3f im3_depth %+.2f} {
+                if {[dict exists $measured $name]} {
+                    lappend cells [format $form [dict get $measured $name]]
+                } else {
+                    lappend cells -
+                }
+            }
+            lappend cells [expr {[dict exists $measured im3_coefficient] ? ([dict get $measured im3_coefficient] < 0 ? "-" : "+") : "-"}]
+            lappend lines "| [join $cells { | }] |"
+        }
+        set cold [dict get $verdict figures [dict get $context coldest]]
+        lappend lines "" [format "At %s the mirror sigma estimate is %s %% and the offset estimate (3 sigma) is %s mV." \
+            [dict get $context coldest] \
+            [expr {[dict exists $cold mirror] ? [format %.3f [dict get $cold mirror]] : "-"}] \
+            [expr {[dict exists $cold offset] ? [format %.2f [dict get $cold offset]] : "-"}]] ""
+    }
+
+    lappend lines "## 5. Engine against a transient" ""
+    if {$timing eq {}} {
+        lappend lines "The timing was not run." ""
+    } else {
+        set measured [dict get $timing measured]
+        lappend lines [format "At %s, one pumped prediction of the chosen point took %.2f s and one two-tone transient (\`signoff sim signoff/mixer.toml twotone --schematic --corner %s\`, both RF levels in one run, FFT and prediction post-processing included) took %.1f s, so the prediction is %.0f times faster. The transient ran on the schematic netlists with the sizer's well estimate and gave %.3f dB of gain against %.3f dB predicted." \
+            [dict get $timing corner] [dict get $timing engine] [dict get $timing corner] [dict get $timing transient] \
+            [expr {[dict get $timing transient] / [dict get $timing engine]}] [dict get $measured gain_db] \
+            [dict get $timing predicted gain_db]] ""
+    }
+    lappend lines "## 6. Limits of the method" "" \
+        "The engine sees the schematic, so wiring resistance and capacitance are left to the 2 dB gain guard. The well capacitance comes from an estimate of the cross-quad's p-wells, L plus 0.45 um a finger over the half's fingers and two dummies, and 3.74 um over the finger width. CFB is held at 0, because the engine does not model it and the cross-quad has no place for it." ""
+
+    set kept [list $kept_heading "" "This section is written from sign-off runs and is not produced by the sizer." ""]
+    if {[file readable [dict get $options doc]]} {
+        set old [::finebias::extract::read_file [dict get $options doc]]
+        set at [string first $kept_heading $old]
+        if {$at >= 0} {
+            set kept [split [string trimright [string range $old $at end] \n] \n]
+        }
+    }
+    lappend lines {*}$kept
+    return [join $lines \n]\n
 }

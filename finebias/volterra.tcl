@@ -55,7 +55,7 @@ proc ::finebias::volterra::circuit {sizes ranges table conditions wells} {
         f_rf2           [expr {$f_rf + $f_step}] \
         lo_volts        $lo_volts \
         rf_volts        $rf_volts \
-        rl              [load_ohms $table [dict get $sizes load_length]] \
+        rl              [load_ohms $table [dict get $sizes load_width] [dict get $sizes load_length]] \
         rg              [::finebias::table::header $table rg_ohms] \
         rw              [::finebias::table::header $table rw_ohms] \
         c_cin           [::finebias::table::header $table cin_farads] \
@@ -71,7 +71,11 @@ proc ::finebias::volterra::circuit {sizes ranges table conditions wells} {
 # The load resistor at a body length, from the table's resistor at the
 # length it was extracted with and its ohms per micron.  A res_high_po is
 # linear in its body length, so this holds at every length of the sizer.
-proc ::finebias::volterra::load_ohms {table length} {
+proc ::finebias::volterra::load_ohms {table width length} {
+    set drawn [::finebias::table::header $table rl_width]
+    if {abs($drawn - $width) > 1e-6} {
+        error "[dict get $table path]: the table's load resistor is $drawn um wide, not the design's load_width $width um"
+    }
     set ohms [::finebias::table::header $table rl_ohms]
     set per_um [::finebias::table::header $table rl_ohms_per_um]
     set extracted [::finebias::table::header $table rl_length]

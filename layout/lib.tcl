@@ -168,11 +168,19 @@ proc ::layout::read_mag {path} {
     close $channel
     set found [dict create]
     set type ""
+    # Magic writes a cell whose geometry all sits on the 10 nm grid without
+    # its magscale line, in units twice the layout's 5 nm units.
+    set factor 2
     foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            if {(2 * $numerator) % $denominator} {
+                error "$path: magscale $numerator $denominator is not a whole multiple of 5 nm"
+            }
+            set factor [expr {2 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>$} $line -> name]} {
             set type $name
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend found $type [list $x1 $y1 $x2 $y2]
+            dict lappend found $type [lmap value [list $x1 $y1 $x2 $y2] {expr {$factor * $value}}]
         }
     }
     return $found

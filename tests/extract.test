@@ -428,7 +428,7 @@ test extract-26 {a missing corner name is a usage error} -body {
 # without a temperature term, the MIM cap 2 fF/um^2, and the pw2dn junction
 # 0.3824 fF/um^2 at 0 V with pb and mj of benches/pw2dn.spice.
 
-set passive_names {rl_ohms rg_ohms rw_ohms cin_farads well_f_per_um2 well_f_per_um mirror_gm_per_amp mirror_vsg}
+set passive_names {rl_ohms rl_ohms_per_um rg_ohms rw_ohms cin_farads well_f_per_um2 well_f_per_um mirror_gm_per_amp mirror_vsg}
 
 # Read again, because extract-24 reuses the name table.
 set kit_table {}
@@ -451,10 +451,10 @@ proc report_passive {test name found wanted} {
         [expr {100 * ($found / $wanted - 1)}]]
 }
 
-test extract-27 {the comment line carries the eight passives as finite values above 0} -body {
-    set words [regexp -all -inline {\m(?:rl_ohms|rg_ohms|rw_ohms|cin_farads|well_f_per_um2|well_f_per_um|mirror_gm_per_amp|mirror_vsg)=} [lindex $kit_table 0]]
+test extract-27 {the comment line carries the nine passives as finite values above 0} -body {
+    set words [regexp -all -inline {\m(?:rl_ohms|rl_ohms_per_um|rg_ohms|rw_ohms|cin_farads|well_f_per_um2|well_f_per_um|mirror_gm_per_amp|mirror_vsg)=} [lindex $kit_table 0]]
     list [lmap name $passive_names {expr {[passive $name] > 0}}] [llength $words]
-} -result {{1 1 1 1 1 1 1 1} 8}
+} -result {{1 1 1 1 1 1 1 1 1} 9}
 
 # The mirror's reference finger in a deck of its own: a diode at IREF over
 # the reference finger count, whose gm per ampere and VSG must agree.
@@ -492,6 +492,18 @@ test extract-28 {rl_ohms is the kit's res_high_po at 27 C within 0.15 %} -body {
     report_passive extract-28 rl_ohms $found $wanted
     expr {[relative $found $wanted] < 0.0015}
 } -result 1
+
+# The body card's sheet resistance over the width, with its temperature
+# terms, is what one more micron of length adds; the head does not change.
+test extract-36 {rl_ohms_per_um is the kit's body sheet over the load width at 27 C within 0.15 %} -body {
+    set width [dict get $sizes load_width]
+    set rise [expr {[dict get $conditions temp] - 30.0}]
+    set wanted [expr {325.0 / $width * (1 + 0.514e-3 * $rise + 0.122e-5 * $rise ** 2)}]
+    set found [passive rl_ohms_per_um]
+    report_passive extract-36 rl_ohms_per_um $found $wanted
+    list [expr {[relative $found $wanted] < 0.0015}] [comment_value $kit_table rl_length] \
+        [expr {[relative $found [expr {2 * $wanted}]] > 0.4}]
+} -result [list 1 [::finebias::emit::number [dict get $sizes load_length]] 1]
 
 test extract-29 {cin_farads is 2 fF/um^2 of the drawn area within 2 %} -body {
     set wanted [expr {2e-15 * [dict get $sizes cin_width] * [dict get $sizes cin_length]}]

@@ -10,7 +10,8 @@ On a fresh machine, from the repository root:
 |---------|--------------|
 | `make` | emits the netlists from design/mixer.tcl, draws the layouts, writes the reduced RC netlists, extracts the coefficient tables and runs the sign-off |
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
-| `make coeffs` | extracts the coefficient table of every corner into build/coeffs, in parallel |
+| `make coeffs` | extracts the coefficient table of every corner at the committed pair length into build/coeffs/LENGTH, in parallel |
+| `make size` | extracts the tables of every pair length at every corner, then runs `finebias size`, which rewrites design/mixer.tcl and doc/sizing.md (about 35 minutes on 8 cores, outside CI) |
 | `tclsh bin/finebias predict tt` | predicts gain, IM3 and IIP3 of the committed design at a corner from its table, with each coefficient's share |
 | `$PYTHON_EXE layout/check_rules.py` | checks the guard rings, deep n-wells, pair centroids and p-well figures of the built cells, which RC extraction cannot see. The sign-off runs it as the bench rules |
 | `make rc` | extracts both cells with wire resistance through `signoff extract` and reduces the netlists into build/rc, on which the sign-off simulates |
@@ -42,13 +43,13 @@ The table below lists where each part lives.
 
 | path | contents |
 |------|----------|
-| bin/finebias | command line (`finebias emit`, `finebias extract CORNER`, `finebias predict CORNER`, `finebias reduce NETLIST OUT`, `finebias balance NETLIST`) |
+| bin/finebias | command line (`finebias emit`, `finebias extract CORNER [--length L]`, `finebias size`, `finebias predict CORNER`, `finebias reduce NETLIST OUT`, `finebias balance NETLIST`) |
 | finebias/ | Tcl sources of the tool |
-| design/ | ranges.tcl (fixed choices) and mixer.tcl (chosen sizes) |
+| design/ | ranges.tcl (fixed choices and the sizer's grid) and mixer.tcl (the sizes that `finebias size` chose) |
 | cells/ | emitted SPICE netlists of mixer and mixer_bias |
 | layout/ | Magic Tcl scripts that draw both cells, and the KLayout rule check check_rules.py |
 | benches/ | ngspice testbenches and their Tcl post-processing |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | studies/ | design variants and decks of the studies outside CI |
-| doc/ | design notes (design.md), review table (design_review.rst) and CI budget (ci-budget.md) |
+| doc/ | design notes (design.md), sizing report (sizing.md), review table (design_review.rst) and CI budget (ci-budget.md) |
 | tests/ | tcltest files, cases, fixtures, planted faults and the list of known misses (misses) |
