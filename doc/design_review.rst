@@ -167,7 +167,7 @@ row of ``signoff/pending`` that stands for it.
        on the pending list as a miss, and bias_current stays the row that
        catches it.
      - Faults mirror_half_width_bias, lo_bulk_open_gain and
-       lo_bulk_open_lvs. ``finebias:step:sizer``.
+       lo_bulk_open_lvs; size-29 (the engine under the fault at ss_hot).
    * - DR-16
      - The supply and mismatch benches held the mirror ratio as a literal
        1.5. A sizer that picks 8 to 10 (k = 1.25) would read -16.7 % on
@@ -177,12 +177,12 @@ row of ``signoff/pending`` that stands for it.
        the finger counts, and ``finebias emit`` writes it as mirror_ratio
        into build/emit/params.spice, which both benches read. The fault
        patch changes only ``mirror_out_fingers``, so the halved mirror is
-       still held to 1.5.
+       still held to the intended bias_ratio.
      - emit-12 to emit-14 of ``tests/emit.test``. second-2, second-9 and
        second-10 of ``tests/second_sim.test``, where at tt the supply bench
-       reads -18.58 % with 10 output fingers and +17.08 % with a bias_ratio
-       of 1.25, against -18.70 % and +17.08 % predicted from the committed
-       design's -2.44 %. Fault mirror_half_width_bias.
+       reads -17.20 % with 20 of the 24 output fingers and +24.14 % with
+       bias_ratio at 0.6 instead of 0.75, against -17.24 % and +24.14 %
+       predicted from the committed design's -0.69 %. Fault mirror_half_width_bias.
    * - DR-17
      - A window of 0.67 to 1.5 passes a lost square root of two, and an
        estimate at -40 C held against a Monte Carlo at 27 C is already off by

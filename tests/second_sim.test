@@ -281,13 +281,16 @@ test second-7 {a load 1 % longer gives the offset that its current times the ste
 test second-8 {an output device one finger short gives the mirror error of its finger ratio, negative} -body {
     set bias [file join $::project cells mixer_bias.spice]
     set mixer [file join $::project cells mixer.spice]
-    set ratio [expr {11.0 / 12.0}]
+    set out [dict get [::finebias::design::sizes] mirror_out_fingers]
+    set fewer [expr {$out - 1}]
+    set ratio [expr {double($fewer) / $out}]
+    set width [expr {10 * $fewer}]
     set short [planted short_mirror mixer_bias {^XMO IOUT IREF VDD VDD (\S+) W=\S+ L=(\S+) nf=\S+ .*$} \
-        "XMO IOUT IREF VDD VDD \\1 W=110 L=\\2 nf=11 [::finebias::emit::diffusion 110 11 0.29]"]
+        "XMO IOUT IREF VDD VDD \\1 W=$width L=\\2 nf=$fewer [::finebias::emit::diffusion $width $fewer 0.29]"]
     set nominal [printed [mismatch_run nominal_mirror [list $bias $mixer]] mirror_pct]
     set found [printed [mismatch_run short_mirror [list $short $mixer]] mirror_pct]
     set hand [expr {100.0 * ($ratio * (1 + $nominal / 100.0) - 1)}]
-    puts [format "second-8: mirror error %.3f %% with 11 fingers, %.3f %% with 12, hand %.3f %%" $found $nominal $hand]
+    puts [format "second-8: mirror error %.3f %% with %d fingers, %.3f %% with %d, hand %.3f %%" $found $fewer $nominal $out $hand]
     list [expr {$found < $nominal}] [expr {abs(($found - $nominal) / ($hand - $nominal) - 1) < 0.02}]
 } -result {1 1}
 
@@ -313,8 +316,11 @@ test second-9 {the half-width fault changes the mirror_out_fingers line alone an
     foreach old $before new $after {
         if {$old ne $new} { lappend changed $old $new }
     }
-    list $changed [dict get [::finebias::design::sizes [file join $copy design mixer.tcl]] bias_ratio]
-} -result {{{set mirror_out_fingers   12} {set mirror_out_fingers   6}} 1.5}
+    set sizes [::finebias::design::sizes]
+    set out [dict get $sizes mirror_out_fingers]
+    list [expr {$changed eq [list [format "set %-20s %s" mirror_out_fingers $out] [format "set %-20s %s" mirror_out_fingers [expr {$out / 2}]]]}] \
+        [expr {[dict get [::finebias::design::sizes [file join $copy design mixer.tcl]] bias_ratio] == [dict get $sizes bias_ratio]}]
+} -result {1 1}
 
 # The committed design with some settings replaced, emitted into its own
 # folder with its bench parameters.
@@ -351,10 +357,12 @@ proc supply_error {out} {
 test second-10 {the bias current error follows the finger ratio over bias_ratio, within 1 point} -body {
     set committed [supply_error [ratio_variant committed {}]]
     set results {}
-    foreach {name changes sign} {
-        fingers_10 {mirror_out_fingers 10 bias_ratio 1.5}  -1
-        ratio_1p25 {mirror_out_fingers 12 bias_ratio 1.25} 1
-    } {
+    set sizes [::finebias::design::sizes]
+    set fewer [expr {[dict get $sizes mirror_out_fingers] - 4}]
+    set lower [expr {0.8 * [dict get $sizes bias_ratio]}]
+    foreach {name changes sign} [list \
+        fewer_fingers [list mirror_out_fingers $fewer] -1 \
+        lower_ratio   [list bias_ratio $lower]          1] {
         set out [ratio_variant $name $changes]
         set sizes [::finebias::design::sizes [file join $out design.tcl]]
         set drawn [expr {double([dict get $sizes mirror_out_fingers]) / [dict get $sizes mirror_ref_fingers]}]
@@ -365,7 +373,7 @@ test second-10 {the bias current error follows the finger ratio over bias_ratio,
         lappend results $name [expr {$sign * $found > 0}] [expr {abs($found - $hand) <= 1.0}]
     }
     set results
-} -result {fingers_10 1 1 ratio_1p25 1 1}
+} -result {fewer_fingers 1 1 lower_ratio 1 1}
 
 file delete -force $folder
 cleanupTests

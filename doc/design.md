@@ -6,20 +6,20 @@ The block is a single-balanced mixer of two nfets M1 and M2 (sky130_fd_pr__nfet_
 
 ## 2. Sizes
 
-The table below lists the committed sizes. Finger widths come from design/ranges.tcl.
+The committed sizes were chosen by `make size` (doc/sizing.md), and the table below lists them. Finger widths come from design/ranges.tcl.
 
 | device | model | size |
 |--------|-------|------|
-| M1, M2 | nfet_01v8 | 14 fingers of 10 um, L = 0.35 um, drawn as two halves of 7 |
+| M1, M2 | nfet_01v8 | 20 fingers of 10 um, L = 0.35 um, drawn as two halves of 10 |
 | MB | nfet_01v8 | 1 finger of 10 um, L = 0.35 um |
-| XMR (reference) | pfet_01v8_lvt | 8 fingers of 10 um, L = 2 um |
-| XMO (output) | pfet_01v8_lvt | 12 fingers of 10 um, L = 2 um (mirror ratio 1.5) |
-| RL | res_high_po_1p41 | L = 6.6 um, about 1.8 kohm |
+| XMR (reference) | pfet_01v8_lvt | 32 fingers of 10 um, L = 6 um |
+| XMO (output) | pfet_01v8_lvt | 24 fingers of 10 um, L = 6 um (bias_ratio 0.75) |
+| RL | res_high_po_2p85 | L = 19 um, about 2.3 kohm |
 | RG | res_high_po_0p35 | L = 20 um, about 19.5 kohm |
 | RW | res_high_po_0p69 | L = 1 um, about 1.0 kohm |
 | CIN | cap_mim_m3_1 | 30 um by 30 um, about 1.8 pF |
 
-Each pair device therefore runs at 14 x 1.5 x 10 uA = 0.21 mA with the LO off, a density of 1.5 uA per um of width.
+Each pair device therefore runs at 20 x 0.75 x 10 uA = 0.15 mA with the LO off, a density of 0.75 uA per um of width. The hand-sized block before it had 14 pair fingers at a ratio of 1.5, a mirror of 8 and 12 fingers at L = 2 um and loads of 1.41 um by 6.6 um.
 
 ## 3. Measured performance
 
@@ -76,7 +76,7 @@ The lower RW loads the 50 ohm LO source, which costs a few percent of LO swing a
 
 IREF is the drain of the reference diode, so the pin sits at VDD minus VSG and a real current sink needs headroom above VSS. The kit's standard pfet_01v8 would put the pin below ground in the cold, so the mirror uses pfet_01v8_lvt (design review, section 2, with `make study-iref-diode`).
 
-The intended ratio of output to reference current is a design value of its own, bias_ratio (1.5), set beside the finger counts in design/mixer.tcl. `finebias emit` writes it as mirror_ratio into build/emit/params.spice, and the supply testbench's ibias_error_pct (row bias_current) and the mismatch testbench's mirror_pct compare the mirror output with bias_ratio times IREF. A finger count that differs from the intended ratio therefore shows as a bias current error, which is how the planted fault mirror_half_width, with mirror_out_fingers at 6, fails bias_current.
+The intended ratio of output to reference current is a design value of its own, bias_ratio (0.75), set beside the finger counts in design/mixer.tcl. `finebias emit` writes it as mirror_ratio into build/emit/params.spice, and the supply testbench's ibias_error_pct (row bias_current) and the mismatch testbench's mirror_pct compare the mirror output with bias_ratio times IREF. A finger count that differs from the intended ratio therefore shows as a bias current error, which is how the planted fault mirror_half_width, with mirror_out_fingers halved from 24 to 12, fails bias_current.
 
 ### 4.4 Well junction in the testbenches
 
@@ -199,12 +199,13 @@ The bench is checked against hand values by tests second-7 and second-8 of `tcls
 
 ### 4.9 Mirror layout
 
-XMR and XMO share one row of pfet_01v8_lvt fingers drawn by the kit's generator, with nf = mirror_ref_fingers + mirror_out_fingers + 2, in one n-well with the generator's n+ tap ring at VDD and a p+ guard ring at VSS. Neighbouring fingers of the two devices can only share a source strip, so each device's fingers are grouped in pairs that share a drain strip (A for XMR, B for XMO), and both finger counts must be even. A dummy finger at each end of the row has its gate, source and drain on VDD. The device with fewer pairs is spread over the row and mirrored about its centre, the reference on a tie. With n pairs in all and m of the spread device, its k-th pair from each end (k = 0, 1, ...) stands at slot floor((2k + 1) n / 2m), counting from 0 at that end, and an odd one takes the centre. The order is therefore a palindrome, and the centroids of both devices fall at the centre of the row. Such an order exists only if at most one of the pair counts is odd, and otherwise the layout build stops with both counts named. The orders of the committed design and of the planted fault mirror_half_width are listed below.
+XMR and XMO share one row of pfet_01v8_lvt fingers drawn by the kit's generator, with nf = mirror_ref_fingers + mirror_out_fingers + 2, in one n-well with the generator's n+ tap ring at VDD and a p+ guard ring at VSS. Neighbouring fingers of the two devices can only share a source strip, so each device's fingers are grouped in pairs that share a drain strip (A for XMR, B for XMO), and both finger counts must be even. A dummy finger at each end of the row has its gate, source and drain on VDD. The device with fewer pairs is spread over the row and mirrored about its centre, the reference on a tie. With n pairs in all and m of the spread device, its k-th pair from each end (k = 0, 1, ...) stands at slot floor((2k + 1) n / 2m), counting from 0 at that end, and an odd one takes the centre. The order is therefore a palindrome, and the centroids of both devices fall at the centre of the row. Such an order exists only if at most one of the pair counts is odd, and otherwise the layout build stops with both counts named. The orders of the committed design, of the planted fault mirror_half_width and of the hand-sized block are listed below.
 
 | fingers (XMR + XMO) | pair order |
 |---------------------|------------|
-| 8 + 12 | B A B A B B A B A B |
-| 8 + 6 | A B A B A B A |
+| 32 + 24 | A B A B A B A A B A B A B A A B A B A B A A B A B A B A |
+| 32 + 12 | A B A A A B A A A B A A B A A A B A A A B A |
+| 8 + 12 (hand-sized block) | B A B A B B A B A B |
 
 Sources run down on metal2 to the VDD bus below the row. XMR's drains run up to the IREF bus, and XMO's drains step up to metal3 below it and cross it to the IOUT bus above. The gate bars on metal1 above and below the fingers meet XMR's drain strips, which closes the diode. The sign-off drops every device whose gate, source and drain share a net before it compares, so the dummies are left out of cells/mixer_bias.spice. Every finger is given half of the strip on either side (ad = as = 1.45 um^2 and pd = ps = 10.29 um at 10 um), which is what Magic extracts. tests/bias_order.test checks the order.
 

@@ -61,7 +61,7 @@ The grid below comes from design/ranges.tcl.
 | cfb_sides | 0 |
 | load_width | 2.85 |
 
-The grid holds 600 pair configurations and 36 mirror candidates, which make 5400 points, evaluated at 11 corners (tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot). The engine ran 5418 times, and the whole run took 1658 s with 8 worker processes.
+The grid holds 600 pair configurations and 36 mirror candidates, which make 5400 points, evaluated at 11 corners (tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot). The engine ran 5418 times, and the whole run took 2592 s with 5 worker processes.
 
 The rows that failed most often, counted once per point and corner, are listed below.
 
@@ -84,17 +84,17 @@ The chosen point (20/0.35/0.75/19.0/0 32/24/6.0, least margin 0.389) predicts th
 
 | corner | VGS, V | VDS with LO, V | gain, dB | IIP3, dBm | current, mA | bias current, % | IREF pin, V | IM3 depth, dB | IM3 sign |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.627 | 0.484 | 15.288 | 1.352 | 0.4647 | -0.69 | 0.473 | 2.76 | - |
-| tt_cold | 0.6753 | 0.441 | 17.463 | -0.814 | 0.5154 | -1.62 | 0.352 | 4.79 | - |
-| tt_hot | 0.5886 | 0.5055 | 13.431 | 3.41 | 0.4329 | -0.06 | 0.575 | 0.57 | - |
-| ss_cold | 0.6922 | 0.4498 | 17.315 | -0.526 | 0.5095 | -2.18 | 0.272 | 4.65 | - |
-| ss_hot | 0.6062 | 0.5123 | 13.265 | 3.662 | 0.4288 | -0.48 | 0.495 | 0.53 | - |
-| ff_cold | 0.6587 | 0.4321 | 17.603 | -1.12 | 0.5214 | -1.11 | 0.431 | 4.96 | - |
-| ff_hot | 0.5711 | 0.4985 | 13.592 | 3.145 | 0.4372 | 0.42 | 0.654 | 0.64 | - |
-| sf_cold | 0.6442 | 0.4368 | 17.487 | -0.967 | 0.5191 | -2.17 | 0.219 | 5.0 | - |
-| sf_hot | 0.5575 | 0.502 | 13.472 | 3.247 | 0.4358 | -0.46 | 0.443 | 0.8 | - |
-| fs_cold | 0.7065 | 0.4454 | 17.428 | -0.665 | 0.5115 | -1.17 | 0.487 | 4.58 | - |
-| fs_hot | 0.6197 | 0.5091 | 13.379 | 3.581 | 0.4299 | 0.61 | 0.71 | 0.32 | - |
+| tt | 0.6270 | 0.4840 | 15.288 | 1.352 | 0.4647 | -0.69 | 0.473 | +2.76 | - |
+| tt_cold | 0.6753 | 0.4410 | 17.463 | -0.814 | 0.5154 | -1.62 | 0.352 | +4.79 | - |
+| tt_hot | 0.5886 | 0.5055 | 13.431 | 3.410 | 0.4329 | -0.06 | 0.575 | +0.57 | - |
+| ss_cold | 0.6922 | 0.4498 | 17.315 | -0.526 | 0.5095 | -2.18 | 0.272 | +4.65 | - |
+| ss_hot | 0.6062 | 0.5123 | 13.265 | 3.662 | 0.4288 | -0.48 | 0.495 | +0.53 | - |
+| ff_cold | 0.6587 | 0.4321 | 17.603 | -1.120 | 0.5214 | -1.11 | 0.431 | +4.96 | - |
+| ff_hot | 0.5711 | 0.4985 | 13.592 | 3.145 | 0.4372 | +0.42 | 0.654 | +0.64 | - |
+| sf_cold | 0.6442 | 0.4368 | 17.487 | -0.967 | 0.5191 | -2.17 | 0.219 | +5.00 | - |
+| sf_hot | 0.5575 | 0.5020 | 13.472 | 3.247 | 0.4358 | -0.46 | 0.443 | +0.80 | - |
+| fs_cold | 0.7065 | 0.4454 | 17.428 | -0.665 | 0.5115 | -1.17 | 0.487 | +4.58 | - |
+| fs_hot | 0.6197 | 0.5091 | 13.379 | 3.581 | 0.4299 | +0.61 | 0.710 | +0.32 | - |
 
 At tt_cold the mirror sigma estimate is 0.643 % and the offset estimate (3 sigma) is 20.9 mV.
 
@@ -102,23 +102,23 @@ The runner-up (24/0.35/0.75/17.0/0 32/24/6.0, least margin 0.389) predicts the f
 
 | corner | VGS, V | VDS with LO, V | gain, dB | IIP3, dBm | current, mA | bias current, % | IREF pin, V | IM3 depth, dB | IM3 sign |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.627 | 0.4495 | 15.211 | 0.908 | 0.5469 | -0.69 | 0.473 | 3.32 | - |
-| tt_cold | 0.6753 | 0.4052 | 17.329 | -1.231 | 0.6052 | -1.62 | 0.352 | 5.39 | - |
-| tt_hot | 0.5886 | 0.4716 | 13.382 | 2.799 | 0.5101 | -0.06 | 0.575 | 1.36 | - |
-| ss_cold | 0.6922 | 0.4147 | 17.186 | -0.928 | 0.598 | -2.18 | 0.272 | 5.2 | - |
-| ss_hot | 0.6062 | 0.4789 | 13.217 | 3.055 | 0.5051 | -0.48 | 0.495 | 1.3 | - |
-| ff_cold | 0.6587 | 0.3956 | 17.463 | -1.536 | 0.6125 | -1.11 | 0.431 | 5.6 | - |
-| ff_hot | 0.5711 | 0.4641 | 13.543 | 2.53 | 0.5152 | 0.42 | 0.654 | 1.45 | - |
-| sf_cold | 0.6442 | 0.4001 | 17.362 | -1.405 | 0.6102 | -2.17 | 0.219 | 5.63 | - |
-| sf_hot | 0.5575 | 0.4674 | 13.435 | 2.63 | 0.514 | -0.46 | 0.443 | 1.6 | - |
-| fs_cold | 0.7065 | 0.4107 | 17.284 | -1.052 | 0.5998 | -1.17 | 0.487 | 5.14 | - |
-| fs_hot | 0.6197 | 0.4759 | 13.318 | 2.973 | 0.5061 | 0.61 | 0.71 | 1.12 | - |
+| tt | 0.6270 | 0.4495 | 15.211 | 0.908 | 0.5469 | -0.69 | 0.473 | +3.32 | - |
+| tt_cold | 0.6753 | 0.4052 | 17.329 | -1.231 | 0.6052 | -1.62 | 0.352 | +5.39 | - |
+| tt_hot | 0.5886 | 0.4716 | 13.382 | 2.799 | 0.5101 | -0.06 | 0.575 | +1.36 | - |
+| ss_cold | 0.6922 | 0.4147 | 17.186 | -0.928 | 0.5980 | -2.18 | 0.272 | +5.20 | - |
+| ss_hot | 0.6062 | 0.4789 | 13.217 | 3.055 | 0.5051 | -0.48 | 0.495 | +1.30 | - |
+| ff_cold | 0.6587 | 0.3956 | 17.463 | -1.536 | 0.6125 | -1.11 | 0.431 | +5.60 | - |
+| ff_hot | 0.5711 | 0.4641 | 13.543 | 2.530 | 0.5152 | +0.42 | 0.654 | +1.45 | - |
+| sf_cold | 0.6442 | 0.4001 | 17.362 | -1.405 | 0.6102 | -2.17 | 0.219 | +5.63 | - |
+| sf_hot | 0.5575 | 0.4674 | 13.435 | 2.630 | 0.5140 | -0.46 | 0.443 | +1.60 | - |
+| fs_cold | 0.7065 | 0.4107 | 17.284 | -1.052 | 0.5998 | -1.17 | 0.487 | +5.14 | - |
+| fs_hot | 0.6197 | 0.4759 | 13.318 | 2.973 | 0.5061 | +0.61 | 0.710 | +1.12 | - |
 
 At tt_cold the mirror sigma estimate is 0.643 % and the offset estimate (3 sigma) is 20.42 mV.
 
 ## 5. Engine against a transient
 
-At tt, one pumped prediction of the chosen point took 1.73 s and one two-tone transient (`signoff sim signoff/mixer.toml twotone --schematic --corner tt`, both RF levels in one run, FFT and prediction post-processing included) took 12.4 s, so the prediction is 7 times faster. The transient ran on the schematic netlists with the sizer's well estimate and gave 15.242 dB of gain against 15.288 dB predicted.
+At tt, one pumped prediction of the chosen point took 1.70 s and one two-tone transient (`signoff sim signoff/mixer.toml twotone --schematic --corner tt`, both RF levels in one run, FFT and prediction post-processing included) took 12.6 s, so the prediction is 7 times faster. The transient ran on the schematic netlists with the sizer's well estimate and gave 15.242 dB of gain against 15.288 dB predicted.
 
 ## 6. Limits of the method
 
@@ -128,3 +128,25 @@ The engine sees the schematic, so wiring resistance and capacitance are left to 
 
 This section is written from sign-off runs and is not produced by the sizer.
 
+The table below gives each row's worst figure over the 11 corners from two whole sign-off runs on the reduced RC netlists: the hand-sized block from `.ci/run` on a clean clone of commit f7869f9, and the sized block from `signoff run signoff/mixer.toml` at commit 76fea05 after `make build`.
+
+| row | limit | hand-sized | sized |
+|---|---|---|---|
+| gain | >= 10 dB | 11.785 | 12.406 |
+| iip3 | >= -5 dBm | -1.660 | -0.655 |
+| if_slope | 0.9 to 1.1 | 0.981 | 0.988 |
+| im3_slope | 2.7 to 3.3 | 3.044 | 3.124 |
+| current | <= 0.8 mA | 0.626 | 0.505 |
+| bias_current | within +/- 10 % | -6.22 | -2.18 |
+| mirror | <= 1 % | 1.546 (missed) | 0.523 |
+| offset | within +/- 30 mV | -25.80 | 20.78 |
+| gain_prediction | within +/- 1.5 dB | +0.40 | +2.48 (missed, sf_cold) |
+| im3_prediction | within +/- 3 dB | -1.07 | +6.57 (missed, sf_cold) |
+| iref_compliance | >= 0.15 V | 0.201 | 0.219 |
+| rings_missing, wells_missing, centroid_um | 0, 0, < 0.5 um | 0, 0, 0 | 0, 0, 0 |
+
+The sized block gains 0.62 dB of worst gain, 1.0 dB of worst IIP3, 0.12 mA of current headroom and 5 mV of offset margin, and it meets the mirror row that the hand-sized block missed, because its mirror is 32 and 24 fingers at L = 6 um. Its binding figure is the IREF pin at sf_cold, as the sizer predicted (0.219 V).
+
+It loses both prediction rows. The schematic transient at ss_hot gives 13.25 dB against 13.27 dB predicted, so the engine holds on the schematic, and the loss comes with the RC netlist: the extracted block reads about 0.9 dB below the schematic, and the engine's fitted gate series resistance on the RC netlist predicts 2.3 to 2.5 dB above the transient at every corner. The cause (the longer 19 um load resistors and the 20-finger gate against the fit's 200 ohm search limit are the first suspects) has not been found yet, and both rows stay on signoff/pending with their figures. The fault volterra_half cannot be judged while gain_prediction misses without it.
+
+The half-width mirror fault is still caught on gain: under it the engine predicts 10.06 dB at ss_hot (size-29), and the sign-off's gain entry of the fault passed. `make size` in a fresh clone of commit 76fea05 (`make size JOBS=5`, 47.6 minutes with the tables) wrote design/mixer.tcl again byte for byte.
