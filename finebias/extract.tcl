@@ -299,15 +299,15 @@ proc ::finebias::extract::drain_indices {settings} {
 # Running ngspice
 # ----------------------------------------------------------------------------
 
-# Run the deck in its own folder with one thread.  Returns the samples and,
-# when the device has a probe, the capacitances at each centre and the
-# design's passives.
-proc ::finebias::extract::simulate {settings folder} {
+# Run one deck in its own folder with one thread, after removing the
+# outputs of an earlier run, and return the log.  A failed start, a non-zero
+# exit, an error line in the log or a missing closing line fails.
+proc ::finebias::extract::batch {folder deck outputs corner closing what} {
     file mkdir $folder
-    foreach name {sweep.dat capacitance.dat ngspice.log} {
+    foreach name [concat $outputs ngspice.log] {
         file delete -force [file join $folder $name]
     }
-    write_file [file join $folder deck.sp] [deck $settings]
+    write_file [file join $folder deck.sp] $deck
     write_file [file join $folder .spiceinit] "set num_threads=1\n"
 
     set log [file join $folder ngspice.log]
@@ -329,15 +329,24 @@ proc ::finebias::extract::simulate {settings folder} {
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
             error "ngspice did not start: [lindex [split $message \n] 0]"
         }
-        error "ngspice failed at corner [dict get $settings corner] (exit status [lindex [dict get $options -errorcode] 2]), see $log"
+        error "ngspice failed at corner $corner (exit status [lindex [dict get $options -errorcode] 2]), see $log"
     }
     set text [read_file $log]
     if {[regexp -line -nocase {^.*\m(error|fatal|aborted|no convergence|singular)\M.*$} $text line]} {
-        error "ngspice at corner [dict get $settings corner]: [string trim $line], see $log"
+        error "ngspice at corner $corner: [string trim $line], see $log"
     }
-    if {![regexp -line {^finebias: sweeps complete$} $text]} {
-        error "ngspice at corner [dict get $settings corner] stopped before the end of the sweeps, see $log"
+    if {[lsearch -exact [split $text \n] $closing] < 0} {
+        error "ngspice at corner $corner stopped before the end of $what, see $log"
     }
+    return $text
+}
+
+# Run the deck in its own folder with one thread.  Returns the samples and,
+# when the device has a probe, the capacitances at each centre and the
+# design's passives.
+proc ::finebias::extract::simulate {settings folder} {
+    set text [batch $folder [deck $settings] {sweep.dat capacitance.dat} [dict get $settings corner] \
+        "finebias: sweeps complete" "the sweeps"]
 
     set samples [read_sweep $settings [file join $folder sweep.dat]]
     set capacitance {}

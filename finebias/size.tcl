@@ -239,40 +239,8 @@ proc ::finebias::size::lseq {first last} {
 # each candidate's IREF pin voltage, gm/I of the reference device and
 # output current along the sweep.
 proc ::finebias::size::mirror_run {corner conditions ranges mirrors folder} {
-    variable mirror_sweep
-    file mkdir $folder
-    foreach name {mirror.dat ngspice.log} { file delete -force [file join $folder $name] }
-    ::finebias::extract::write_file [file join $folder deck.sp] [mirror_deck $corner $conditions $ranges $mirrors]
-    ::finebias::extract::write_file [file join $folder .spiceinit] "set num_threads=1\n"
-
-    set here [pwd]
-    set saved {}
-    foreach {key value} [list SPICE_USERINIT_DIR [file normalize $folder] OMP_NUM_THREADS 1] {
-        if {[info exists ::env($key)]} { lappend saved $key $::env($key) }
-        set ::env($key) $value
-    }
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b deck.sp > ngspice.log 2>@1} message options]
-    } finally {
-        cd $here
-        unset ::env(SPICE_USERINIT_DIR) ::env(OMP_NUM_THREADS)
-        array set ::env $saved
-    }
-    set log [file join $folder ngspice.log]
-    if {$status} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error "ngspice did not start: [lindex [split $message \n] 0]"
-        }
-        error "the mirror run failed at corner $corner, see $log"
-    }
-    set text [::finebias::extract::read_file $log]
-    if {[regexp -line -nocase {^.*\m(error|fatal|aborted|no convergence|singular)\M.*$} $text line]} {
-        error "the mirror run at corner $corner: [string trim $line], see $log"
-    }
-    if {![regexp -line {^finebias: mirror sweep complete$} $text]} {
-        error "the mirror run at corner $corner stopped early, see $log"
-    }
+    set text [::finebias::extract::batch $folder [mirror_deck $corner $conditions $ranges $mirrors] \
+        {mirror.dat} $corner "finebias: mirror sweep complete" "the mirror sweep"]
     return [read_mirrors $corner $text [file join $folder mirror.dat] $mirrors]
 }
 
