@@ -13,23 +13,35 @@ namespace eval ::finebias::mismatch {
 # Kit cards
 # ----------------------------------------------------------------------------
 
+# The kit's files and what is worked out from them are kept for the run,
+# because the sizer asks for the same cards thousands of times.  A caller
+# that changes the kit under a running process forgets them first.
+proc ::finebias::mismatch::forget {} {
+    variable texts
+    variable sigmas
+    variable heads
+    array unset texts
+    array unset sigmas
+    array unset heads
+}
+
 proc ::finebias::mismatch::kit_text {name} {
     variable kit_folder
     variable texts
-    if {[info exists texts($name)]} {
-        return $texts($name)
-    }
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set; it names the folder that holds sky130A"
     }
     set path [file join $::env(PDK_ROOT) $kit_folder $name]
+    if {[info exists texts($path)]} {
+        return $texts($path)
+    }
     if {![file readable $path]} {
         error "no kit file [file join {$PDK_ROOT} $kit_folder $name]"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set texts($name) $text
+    set texts($path) $text
     return $text
 }
 

@@ -209,7 +209,10 @@ test check_rules-20 {the netlist's pair fingers on G must number the layout's} -
     close $channel
     set short [file join $folder short.spice]
     set channel [open $short w]
-    puts $channel [regsub -line {^(XM1A .* )nf=7 } $schematic {\1nf=6 }]
+    if {![regexp -line {^XM1A .* nf=(\d+) } $schematic -> half]} {
+        error "cells/mixer.spice has no XM1A with nf"
+    }
+    puts $channel [regsub -line "^(XM1A .* )nf=$half " $schematic "\\1nf=[expr {$half - 1}] "]
     close $channel
     set other [file join $folder other.spice]
     set channel [open $other w]
@@ -220,7 +223,8 @@ test check_rules-20 {the netlist's pair fingers on G must number the layout's} -
         lassign [run_program [python] $check --netlist $netlist] status output
         lappend results $status [llength [figures $output]]
     }
-    lappend results [string match "*28 pair fingers on net G and the netlist 27*" \
+    set total [expr {4 * $half}]
+    lappend results [string match "*$total pair fingers on net G and the netlist [expr {$total - 1}]*" \
         [lindex [run_program [python] $check --netlist $short] 1]]
 } -cleanup {
     cd $here

@@ -25,10 +25,12 @@ proc relative {found wanted} {
 proc with_kit {root script} {
     set saved $::env(PDK_ROOT)
     set ::env(PDK_ROOT) $root
+    ::finebias::mismatch::forget
     try {
         return [uplevel 1 $script]
     } finally {
         set ::env(PDK_ROOT) $saved
+        ::finebias::mismatch::forget
     }
 }
 
