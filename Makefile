@@ -42,6 +42,11 @@ layout:
 # lowest gain corner.
 RC_TAU := 1e-12
 
+# The gate probe of the twotone deck reads v(xdut.g), and the engine takes
+# that node to be the CIN end of the gate rail, so the reduced netlist
+# gives the name g to the node at CIN's terminal, wherever the label sits.
+GATE_ANCHOR := g=sky130_fd_pr__cap_mim_m3_1
+
 rc: layout
 	rm -rf build/rc build/extracted
 	mkdir -p build/rc
@@ -52,9 +57,9 @@ rc: layout
 	    magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract_rc.tcl </dev/null || exit 1; \
 	    source=build/rc/raw; \
 	fi; \
-	for cell in mixer_bias mixer; do \
-	    tclsh bin/finebias reduce $$source/$$cell.spice build/rc/$$cell.spice --tau $(RC_TAU) --subckt $$cell --merge 1 || exit 1; \
-	done
+	tclsh bin/finebias reduce $$source/mixer_bias.spice build/rc/mixer_bias.spice --tau $(RC_TAU) --subckt mixer_bias --merge 1 && \
+	tclsh bin/finebias reduce $$source/mixer.spice build/rc/mixer.spice --tau $(RC_TAU) --subckt mixer --merge 1 \
+	    --anchor $(GATE_ANCHOR)
 
 RC_CORNERS := tt ss_hot
 

@@ -57,5 +57,6 @@ puts [format "predicted: gain %.3f dB, IM3 %.3f dBm, IIP3 %.3f dBm, vgs %.4f V, 
     [dict get $predicted gain_db] [dict get $predicted im3_dbm] [dict get $predicted iip3_dbm] \
     [dict get $predicted vgs] [dict get $predicted vds]]
 puts [format "gate series resistance from the probes: %.2f ohm" [dict get $prediction gate_ohms]]
+puts [format "gate rail between the pair, half of it to each gate: %.2f ohm" [dict get $prediction device_gate_ohms]]
 puts "residual capacitance, fF (rows and columns gate, drain, bulk): [lmap row [dict get $prediction wiring] {lmap value $row {format %.2f [expr {1e15 * $value}]}}]"
 

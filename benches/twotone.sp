@@ -108,6 +108,10 @@ wrdata probe_bulk.dat v(xdut.g) v(ifp) v(lop)
 alter iprobebp acmag = 0
 alter iprobebn acmag = 0
 
+* static drain voltages, LO and RF off
+op
+wrdata probe_op.dat v(ifp) v(ifn)
+
 run
 set tran_plot = $curplot
 

@@ -7,7 +7,8 @@ finebias design review
 
 Every finding raised against the plan and the block is kept in the table
 below. DR-1 to DR-14 come from the first round of the design review of the
-plan and DR-15 to DR-19 from its second round, case 1 comes from the second
+plan, DR-15 to DR-19 from its second round and DR-20 to DR-26 from its
+third, case 1 comes from the second
 review of the plan and the specification (section 2), RV-1 to RV-3 come
 from the review of the first block, and RV-4 from the matching layout. The
 first round graded its findings by kind only (ordinary operation, limits, budgets), so the severities of DR-1 to
@@ -256,6 +257,78 @@ row of ``signoff/pending`` that stands for it.
        out, which leaves +0.31 dB of gain error at tt.
      - volterra-13b and -13c of ``tests/volterra.test``; rows
        gain_prediction and im3_prediction at all 11 corners.
+   * - DR-20
+     - On the sized block both prediction rows read high at every corner
+       (+2.28 to +2.48 dB gain, +4.19 to +6.57 dB IM3), while the schematic
+       agreed within 0.05 dB. The G label sits at the star of the gate rail,
+       about 46 ohm from CIN and RG, but the probe model put CIN at the
+       probed node, and the fit answered with -235 fF at the gate.
+     - H
+     - ``make rc`` gives the net name g to the node at CIN's terminal
+       (``finebias reduce --anchor``), so the gate probe reads the CIN end
+       of the rail wherever the label lies. The engine places the rail's
+       capacitance and RG there, ahead of the fitted series resistance;
+       the odd LO products at each device's gate see half of the rail
+       between the two gates, read from the run's netlist; and the static
+       bias follows the run's drain voltage (doc/design.md, section 4.7).
+     - gate_label-1 and -2 of ``tests/gate_label.test`` (the label at the
+       star, a gate of M1 and RG gives one prediction, and without the
+       anchor the prediction moves by 2.8 dB); volterra-11b; reduce-anchor-1,
+       reduce-rail-1; rows gain_prediction and im3_prediction at all 11
+       corners.
+   * - DR-21
+     - The gain entry of the LO bulk fault erred at every corner, because
+       the sign-off refuses the project's reduced netlist of a layout that
+       does not match, and a 'tool:' row excused it. In a copy on the
+       sign-off's own extraction with parasitics "c" the faulted block read
+       6.63 dB at ss_hot.
+     - H
+     - The gain entry applies tests/faults/lo_bulk_open_gain.patch, which
+       also takes the mixer's ``extracted`` entry away and sets parasitics
+       "c" in the copy. The 'tool:' row is gone. The other entries were
+       read for the same pattern: only the gain entry simulates a layout
+       that does not match.
+     - Fault lo_bulk_open_gain in ``signoff run``; lo_bulk_open-3 of
+       ``tests/lo_bulk_open.test`` on a report of that run.
+   * - DR-22
+     - trnoise draws new samples at every run under a fixed seed, so a
+       regenerated datasheet and a 1 dB noise check would differ at random.
+     - H
+     - The noise bench uses TRRANDOM Gaussian sources sized as trnoise
+       would be.
+     - Not built yet: ``finebias:bench:noise`` (issue 20).
+   * - DR-23
+     - Three 4.5 us noise transients at 11 corners come to about 49
+       minutes on two cores before the rest of CI.
+     - H
+     - One record a corner, the source's part from the conversion gains or
+       a short record, the .noise check as its own bench at tt.
+     - Not built yet: ``finebias:bench:noise`` (issue 20).
+   * - DR-24
+     - With the LO applied the operating current rises from 0.320 to
+       0.457 mA at tt, so channel sources sized with the LO off are 1.6 to
+       2.1 dB low, and a share threshold drops every source at the gate.
+     - H
+     - A source for every noisy element, the pair's channel sources
+       following the well voltage from .noise at frozen phases.
+     - Not built yet: ``finebias:bench:noise`` (issue 20).
+   * - DR-25
+     - Parameters from the engine carry the engine's RC error into a 1 dB
+       row, a halved third-order coefficient moved the worst IIP3 error only
+       to +1.0 dB, and the probes lived only in sign-off run folders.
+     - H
+     - Rows hold the model to the engine (0.3 dB gain, 0.5 dB IIP3) as the
+       fault's target; the model's own probe deck runs on build/rc
+       (``finebias probe``); the model runs inside the two-tone deck.
+     - ``finebias probe`` is built; the model is not:
+       ``finebias:view:verilog_a`` (issue 19).
+   * - DR-26
+     - Losing one device's IF costs about 6 dB, so the cold corners of the
+       LO bulk fault stay near 10.3 to 10.6 dB and cannot all fail gain.
+     - M
+     - The fault's gain entry is caught where it falls below 10 dB, and a
+       test holds the drop at 6 +/- 1 dB at each corner.
+     - lo_bulk_open-3 of ``tests/lo_bulk_open.test``.
 
 2. Reference pin below ground (case 1)
 ======================================

@@ -404,12 +404,82 @@ proc ::finebias::reduce::spice_name {node} {
     return [string map {. __} $node]
 }
 
+# Give a net's own name, which benches probe, to the node where a device of
+# the given model meets the net, rather than to wherever the layout's label
+# happened to sit.  The node that bore the name becomes NET__label.
+proc ::finebias::reduce::anchor {netlist net model} {
+    set ports [lrange [dict get $netlist header] 2 end]
+    if {$net in $ports} {
+        error "$net is a port, whose node the testbench drives"
+    }
+    set found {}
+    foreach line [dict get $netlist devices] {
+        lassign [device $line] name nodes kind params
+        if {$kind ne $model} { continue }
+        foreach node $nodes {
+            if {[string equal -nocase [net_of $node] $net] && $node ni $found} { lappend found $node }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] nodes of net $net meet a $model, not 1"
+    }
+    set target [lindex $found 0]
+    if {$target eq $net} {
+        return $netlist
+    }
+
+    # ngspice reads names without regard to case, so Magic's G is the g
+    # that the benches probe.
+    set everything [dict create]
+    foreach table {conductance capacitance} {
+        foreach node [dict keys [dict get $netlist $table]] { dict set everything [string tolower $node] 1 }
+    }
+    set spare ${net}__label
+    set suffix 0
+    while {[dict exists $everything [string tolower $spare]]} {
+        set spare ${net}__label[incr suffix]
+    }
+    set names [dict create $target $net]
+    foreach node [dict keys $everything] {
+        if {$node eq [string tolower $net]} {
+            foreach table {conductance capacitance} {
+                foreach named [dict keys [dict get $netlist $table]] {
+                    if {[string equal -nocase $named $net]} { dict set names $named $spare }
+                }
+            }
+        }
+    }
+    foreach table {conductance capacitance} {
+        set renamed [dict create]
+        foreach {a b value} [pairs [dict get $netlist $table]] {
+            if {[dict exists $names $a]} { set a [dict get $names $a] }
+            if {[dict exists $names $b]} { set b [dict get $names $b] }
+            add renamed $a $b $value
+        }
+        dict set netlist $table $renamed
+    }
+    set devices {}
+    foreach line [dict get $netlist devices] {
+        lassign [device $line] name nodes kind params
+        set nodes [lmap node $nodes { expr {[dict exists $names $node] ? [dict get $names $node] : $node} }]
+        lappend devices [join [concat [list $name] $nodes [list $kind] $params] " "]
+    }
+    dict set netlist devices $devices
+    return $netlist
+}
+
 # Reduce a netlist and write it; returns a line of counts.
-proc ::finebias::reduce::run {input output tau {name ""} {merge 0}} {
+proc ::finebias::reduce::run {input output tau {name ""} {merge 0} {anchors {}}} {
     if {![string is double -strict $tau] || $tau <= 0} {
         error "the time constant is '$tau', not a number of seconds above 0"
     }
     set netlist [read_netlist $input]
+    foreach pair $anchors {
+        if {![regexp {^([^=]+)=([^=]+)$} $pair -> net model]} {
+            error "the anchor is '$pair', not NET=MODEL"
+        }
+        set netlist [anchor $netlist $net $model]
+    }
     set before [dict size [dict get $netlist conductance]]
     set resistors [expr {[llength [pairs [dict get $netlist conductance]]] / 3}]
     set farads [total [dict get $netlist capacitance]]
@@ -426,4 +496,88 @@ proc ::finebias::reduce::run {input output tau {name ""} {merge 0}} {
     return [format "%s: %d resistors pruned, %d of %d resistive nodes removed, %d joined, %d lumped, %d fingers merged, resistors %d to %d, capacitance %.1f of %.1f fF" \
         $output [dict get $reduced pruned] [dict get $reduced removed] $before [dict get $reduced joined] [dict get $reduced lumped] [dict get $reduced merged] $resistors $left \
         [expr {$kept * 1e15}] [expr {$farads * 1e15}]]
+}
+
+# ----------------------------------------------------------------------------
+# Gate rail between the pair
+# ----------------------------------------------------------------------------
+
+# Wiring resistance between the gates of the two pair devices, the devices
+# whose drain lies on one of the two nets named, with each device's finger
+# gates joined.  The odd LO products at the two gates are equal and
+# opposite, so each gate sees half of it to the rail's midpoint.  Gates on
+# one node give 0.
+proc ::finebias::reduce::pair_gate_ohms {path {drains {IFP IFN}}} {
+    set netlist [read_netlist $path]
+    set gates [dict create]
+    foreach line [dict get $netlist devices] {
+        lassign [device $line] name nodes model params
+        if {[llength $nodes] != 4 || ![string match *nfet* $model]} { continue }
+        foreach side $drains {
+            if {[net_of [lindex $nodes 0]] eq $side || [net_of [lindex $nodes 2]] eq $side} {
+                dict lappend gates $side [lindex $nodes 1]
+            }
+        }
+    }
+    foreach side $drains {
+        if {![dict exists $gates $side]} {
+            error "$path: no nfet with its drain on $side"
+        }
+    }
+    lassign [lmap side $drains {lsort -unique [dict get $gates $side]}] first second
+    set nets [lsort -unique [lmap node [concat $first $second] {net_of $node}]]
+    if {[llength $nets] != 1} {
+        error "$path: the pair's gates lie on nets [join $nets {, }], not on one"
+    }
+
+    # the rail's nodes, each side's gates joined into one
+    set merged [dict create]
+    foreach node $first { dict set merged $node A }
+    foreach node $second {
+        if {[dict exists $merged $node]} { return 0.0 }
+        dict set merged $node B
+    }
+    set g [dict create]
+    foreach {a b value} [pairs [dict get $netlist conductance]] {
+        if {[net_of $a] ne $nets || [net_of $b] ne $nets} { continue }
+        if {[dict exists $merged $a]} { set a [dict get $merged $a] }
+        if {[dict exists $merged $b]} { set b [dict get $merged $b] }
+        if {$a ne $b} { add g $a $b $value }
+    }
+
+    # nodes that reach A, with B held at zero
+    set reached [dict create A 0]
+    set queue {A}
+    while {[llength $queue]} {
+        set node [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        if {![dict exists $g $node]} { continue }
+        foreach other [dict keys [dict get $g $node]] {
+            if {$other ne "B" && ![dict exists $reached $other]} {
+                dict set reached $other [dict size $reached]
+                lappend queue $other
+            }
+        }
+    }
+    if {![dict exists $g B] || ![llength [lmap other [dict keys [dict get $g B]] {
+            if {[dict exists $reached $other]} { set other } else { continue }}]]} {
+        error "$path: no wiring joins the gates of the pair"
+    }
+    set size [dict size $reached]
+    set matrix [lrepeat $size [lrepeat $size {0.0 0.0}]]
+    dict for {node row} $reached {
+        set total 0.0
+        dict for {other value} [dict get $g $node] {
+            set total [expr {$total + $value}]
+            if {[dict exists $reached $other]} {
+                set column [dict get $reached $other]
+                lset matrix $row $column [list [expr {[lindex $matrix $row $column 0] - $value}] 0.0]
+            }
+        }
+        lset matrix $row $row [list [expr {[lindex $matrix $row $row 0] + $total}] 0.0]
+    }
+    set current [lrepeat $size {0.0 0.0}]
+    lset current 0 {1.0 0.0}
+    set volts [::finebias::complex::solve $matrix $current "gate rail of $path"]
+    return [lindex $volts 0 0]
 }

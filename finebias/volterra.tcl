@@ -65,6 +65,7 @@ proc ::finebias::volterra::circuit {sizes ranges table conditions wells} {
         couple_farads   [dict get $ranges couple_farads] \
         rf_pin_ohms     [dict get $ranges rf_pin_ohms] \
         gate_ohms       0.0 \
+        gate_farads     0.0 \
         wiring          [zero_matrix 3]]
 }
 
@@ -113,26 +114,40 @@ proc ::finebias::volterra::series_rc {ohms farads omega} {
     return [inverse [list $ohms [expr {-1.0 / ($omega * $farads)}]]]
 }
 
-# Admittances of the source branches at one frequency: the RF branch from
-# the Thevenin source through the pin network, CIN and the gate's series
-# resistance to the gate, the gate bias branch through RG, and the LO branch
-# into the bulk.  With a shared
+# Admittances of the source branches at one frequency, as they meet the
+# device's gate.  The RF source reaches the gate through the pin network and
+# CIN to the CIN end of the gate rail, where RG and the rail's own
+# capacitance (gate_farads) also sit, and from there through the rail and
+# gate series resistance (gate_ohms).  rf is the Norton admittance of all
+# that at the device's gate and ratio the source's share of its open
+# voltage, so the drive is rf_volts * ratio * rf.  gate_bias is the DC path
+# through RG, which at any other frequency is part of rf.  With a shared
 # gate each half carries half of the gate's branches.
 proc ::finebias::volterra::branches {circuit omega} {
     dict with circuit {}
     set share [expr {$shared ? 2.0 : 1.0}]
-    set rf {0.0 0.0}
-    set pin [list $rf_pin_ohms 0.0]
-    if {$omega != 0.0} {
-        set source [list $source_ohms [expr {-1.0 / ($omega * $couple_farads)}]]
-        set pin [inverse [add [inverse $source] [list [expr {1.0 / $rf_pin_ohms}] 0.0]]]
-        set cin [list 0.0 [expr {-1.0 / ($omega * $c_cin)}]]
-        set series [expr {[info exists gate_ohms] ? $gate_ohms : 0.0}]
-        set rf [inverse [scale $share [add [add $pin $cin] [list $series 0.0]]]]
-    }
-    set gate_bias [list [expr {1.0 / ($share * ($rg + $z_vb))}] 0.0]
+    set series [expr {[info exists gate_ohms] ? $share * $gate_ohms : 0.0}]
+    set outer [expr {[info exists gate_farads] ? $gate_farads : 0.0}]
+    set bias [expr {1.0 / ($share * ($rg + $z_vb))}]
     set lo [series_rc $source_ohms $couple_farads $omega]
-    return [dict create rf $rf pin $pin gate_bias $gate_bias lo $lo]
+    if {$omega == 0.0} {
+        set pin [list $rf_pin_ohms 0.0]
+        set gate_bias [list [expr {1.0 / ($series + 1.0 / $bias)}] 0.0]
+        return [dict create rf {0.0 0.0} ratio {1.0 0.0} pin $pin gate_bias $gate_bias lo $lo \
+            source {0.0 0.0} series $series]
+    }
+    set source [list $source_ohms [expr {-1.0 / ($omega * $couple_farads)}]]
+    set pin [inverse [add [inverse $source] [list [expr {1.0 / $rf_pin_ohms}] 0.0]]]
+    set cin [list 0.0 [expr {-1.0 / ($omega * $c_cin)}]]
+    set through [inverse [scale $share [add $pin $cin]]]
+    if {$outer == 0.0 && $series == 0.0} {
+        return [dict create rf $through ratio {1.0 0.0} pin $pin gate_bias [list $bias 0.0] lo $lo \
+            source $through series 0.0]
+    }
+    set node [add [add $through [list $bias 0.0]] [list 0.0 [expr {$omega * $outer}]]]
+    set ratio [div $through $node]
+    set rf [inverse [add [inverse $node] [list $series 0.0]]]
+    return [dict create rf $rf ratio $ratio pin $pin gate_bias {0.0 0.0} lo $lo source $through series $series]
 }
 
 # Nodal admittance of the half circuit from the nodal equations (4-5) to
@@ -186,6 +201,12 @@ proc ::finebias::volterra::gate_held {circuit lo_index} {
 proc ::finebias::volterra::factors {circuit device omega held} {
     set matrix [admittance $circuit $device $omega]
     set label [format "admittance at %.6g Hz" [expr {$omega / (2 * $::finebias::volterra::pi)}]]
+    if {$held && [dict exists $circuit device_gate_ohms] && [dict get $circuit device_gate_ohms] > 0.0} {
+        set branch [branches $circuit $omega]
+        set own [sub [sub [lindex $matrix 0 0] [dict get $branch rf]] [dict get $branch gate_bias]]
+        lset matrix 0 0 [add $own [list [expr {1.0 / [dict get $circuit device_gate_ohms]}] 0.0]]
+        return [list 0 [factor $matrix $label]]
+    }
     if {$held} {
         set matrix [list [lrange [lindex $matrix 1] 1 2] [lrange [lindex $matrix 2] 1 2]]
     }
@@ -226,6 +247,7 @@ proc ::finebias::volterra::wiring {table circuit columns omega} {
 # part of its gate diagonal that the source branches make.
 proc ::finebias::volterra::gate_split {circuit device omega} {
     dict set circuit gate_ohms 0.0
+    dict set circuit gate_farads 0.0
     set branch [branches $circuit $omega]
     return [list [admittance $circuit $device $omega] [add [dict get $branch rf] [dict get $branch gate_bias]]]
 }
@@ -307,6 +329,19 @@ proc ::finebias::volterra::probed {table circuit columns omega} {
     return [dict create wiring $farads gate_ohms [expr {$half_ohms / $share}]]
 }
 
+# The circuit with a probe fit taken in.  The probed gate node is the CIN
+# end of the rail, so the gate's own residual capacitance sits there, ahead
+# of the series resistance, and the couplings to the drain and bulk stay at
+# the device.
+proc ::finebias::volterra::with_probe {circuit probed} {
+    set wiring [dict get $probed wiring]
+    dict set circuit gate_ohms [dict get $probed gate_ohms]
+    dict set circuit gate_farads [lindex $wiring 0 0]
+    lset wiring 0 0 0.0
+    dict set circuit wiring $wiring
+    return $circuit
+}
+
 # ----------------------------------------------------------------------------
 # Bias
 # ----------------------------------------------------------------------------
@@ -345,10 +380,19 @@ proc ::finebias::volterra::load_error {table circuit vgs vbs extra vds} {
 # Gate voltage from the replica, which carries the mirror output at
 # VDS = VGS and VBS = 0, unless the circuit fixes it.  The drain follows
 # from the load line.  Also sets z_vb, the replica node's resistance.
+# Where a run has measured the static drain voltage (drain_dc), the gate
+# voltage is the one that carries the load's current at that drain, so
+# that wiring drops in the replica's and the pair's sources, which the
+# table cannot see, move the bias as they move the run.
 proc ::finebias::volterra::bias {table circuit} {
     lassign [dict get $table grid] gates bodies drains
     if {[dict exists $circuit vgs]} {
         set vgs [dict get $circuit vgs]
+    } elseif {[dict exists $circuit drain_dc]} {
+        set vds [dict get $circuit drain_dc]
+        set vgs [bisect [list ::apply {{table circuit vds vgs} {
+            ::finebias::volterra::load_error $table $circuit $vgs 0.0 0.0 $vds
+        }} $table $circuit $vds] [lindex $gates 0] [lindex $gates end] "the gate voltage at the measured drain"]
     } else {
         set low [expr {max([lindex $gates 0], [lindex $drains 0])}]
         set high [expr {min([lindex $gates end], [lindex $drains end])}]
@@ -665,7 +709,7 @@ proc ::finebias::volterra::excite {state_name pin_volts solver} {
     foreach mix {{1 0 0} {0 1 0}} {
         set omega [omega $circuit $mix]
         set branch [branches $circuit $omega]
-        set drive [mul [list [dict get $circuit rf_volts] 0.0] [dict get $branch rf]]
+        set drive [mul [mul [list [dict get $circuit rf_volts] 0.0] [dict get $branch ratio]] [dict get $branch rf]]
         $solver state 1 $mix {} [list $drive {0.0 0.0} {0.0 0.0}]
         set gate [at_harmonic [response $state 1 $mix gate] 0]
         set pin [pin_voltage $circuit $branch [dict get $circuit rf_volts] $gate]
@@ -687,10 +731,14 @@ proc ::finebias::volterra::excite {state_name pin_volts solver} {
 }
 
 # RF pin voltage: the Thevenin source less the drop across its own
-# impedance, which carries the current into CIN.
+# impedance, which carries the current into CIN.  The CIN end of the rail
+# lies the series resistance's drop above the device's gate.
 proc ::finebias::volterra::pin_voltage {circuit branch source gate} {
     set share [expr {[dict get $circuit shared] ? 2.0 : 1.0}]
-    set current [scale $share [mul [dict get $branch rf] [sub [list $source 0.0] $gate]]]
+    set open [mul [list $source 0.0] [dict get $branch ratio]]
+    set rail [mul [dict get $branch rf] [sub $open $gate]]
+    set outer [add $gate [scale [dict get $branch series] $rail]]
+    set current [scale $share [mul [dict get $branch source] [sub [list $source 0.0] $outer]]]
     return [sub [list $source 0.0] [mul $current [dict get $branch pin]]]
 }
 

@@ -137,16 +137,16 @@ proc write_probe {name lines} {
 proc probe_failure {name lines {frequency ""}} {
     if {$frequency eq ""} { set frequency $::f_rf }
     set path [write_probe $name $lines]
-    list [catch {::prediction::probe_column $path $frequency} message] [string map [list $path PATH] $message]
+    list [catch {::finebias::probe::column $path $frequency} message] [string map [list $path PATH] $message]
 }
 
 test prediction-8 {a good probe file gives the gate, drain and bulk voltages} -body {
-    ::prediction::probe_column [write_probe good [list $header [probe_row $f_rf]]] $f_rf
+    ::finebias::probe::column [write_probe good [list $header [probe_row $f_rf]]] $f_rf
 } -result {{1.234567890123e+00 -2.345678901234e-01} {9.876543210987e-02 3.141592653590e-03} {-4.567890123457e-01 7.654321098765e-05}}
 
 test prediction-9 {a missing or empty probe file fails} -body {
     set path [file join $folder none.dat]
-    list [catch {::prediction::probe_column $path $f_rf} message] [string map [list $path PATH] $message] \
+    list [catch {::finebias::probe::column $path $f_rf} message] [string map [list $path PATH] $message] \
         [probe_failure empty {}]
 } -result {1 {PATH: no such probe file} {1 {PATH: not one row under the header 'frequency v(xdut.g) v(xdut.g) v(ifp) v(ifp) v(lop) v(lop)'}}}
 
@@ -185,6 +185,34 @@ test prediction-13 {a frequency 2 ppm off either way fails and 0.5 ppm off passe
     }
     lappend results [lindex [probe_failure high [list $header [probe_row [expr {$f_rf * (1 + 2e-6)}]]]] 1]
 } -result {1 1 0 0 {PATH: the probe ran at 1.400002800000e+09 Hz, not at 1.4e9 Hz}}
+
+# ----------------------------------------------------------------------------
+# Static drain voltages
+# ----------------------------------------------------------------------------
+
+set op_header " xdut.lon__label1xt3 v(ifp)              v(ifn)"
+
+proc op_failure {name lines} {
+    set path [write_probe $name $lines]
+    list [catch {::finebias::probe::drain_dc $path} message] [string map [list $path PATH] $message]
+}
+
+test prediction-14 {the static drain is the mean of IFP and IFN, whatever the first column} -body {
+    format %.6f [::finebias::probe::drain_dc [write_probe op [list $op_header " 6.2e-05  6.251680861869e-01  6.248710763953e-01"]]]
+} -result 0.625020
+
+test prediction-15 {a missing file, a wrong header, a short row or a nan fails} -body {
+    set path [file join $folder no_op.dat]
+    list [catch {::finebias::probe::drain_dc $path} message] [string map [list $path PATH] $message] \
+        [op_failure wrong_header [list " x v(ifn) v(ifp)" " 0 0.6 0.6"]] \
+        [op_failure short [list $op_header " 0 0.6"]] \
+        [op_failure nan [list $op_header " 0 0.6 nan"]] \
+        [op_failure empty {}]
+} -result [list 1 {PATH: no such operating point file} \
+    {1 {PATH: not one row under a header ending in 'v(ifp) v(ifn)'}} \
+    {1 {PATH: the row has not 3 numbers}} \
+    {1 {PATH: 'nan' is not a finite number}} \
+    {1 {PATH: not one row under a header ending in 'v(ifp) v(ifn)'}}]
 
 file delete -force $folder
 cleanupTests

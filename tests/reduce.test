@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::project finebias complex.tcl]
 source [file join $::project finebias reduce.tcl]
 
 set folder [scratch reduce]
@@ -146,6 +147,63 @@ test reduce-9 {an unknown element fails rather than being dropped} -body {
     lassign [reduce [write_text unknown.spice ".subckt g A B\nL1 A B 1n\n.ends\n"] [file join $folder unknown-out.spice]] status output
     list $status [string match "*cannot read 'L1'*" $output]
 } -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Gate anchor and the pair's gate rail
+# ----------------------------------------------------------------------------
+
+set rail [file join $::cases gate_rail.spice]
+
+proc device_nodes {path name} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regexp -line "^$name (.*) sky130\\S+" $text -> nodes
+    return $nodes
+}
+
+test reduce-anchor-1 {the anchor gives g to CIN's terminal and g__label to the labelled star} -body {
+    set out [file join $folder anchored.spice]
+    lassign [reduce $rail $out --tau 1e-18 --anchor g=sky130_fd_pr__cap_mim_m3_1] status
+    list $status [device_nodes $out X1] [device_nodes $out X2] \
+        [lsearch -inline -all -regexp [elements $out] {g__label}]
+} -result {0 {g RF} {vb g__rg VSS} {{C VSS g__label 5} {R g g__label 40} {R g__label g__m1a 60} {R g__label g__m2 60}}}
+
+test reduce-anchor-2 {a port, a model on no node of the net, one on two nodes, or a garbled anchor fails} -body {
+    set two [write_text two_caps.spice [string map {"R6 " "X7 g__m2 RF sky130_fd_pr__cap_mim_m3_1 l=30 w=30\nR6 "} \
+        [read [set channel [open $rail r]]]]]
+    close $channel
+    set results {}
+    foreach {input anchor} [list $rail RF=sky130_fd_pr__cap_mim_m3_1 $rail g=nokit_cap $two g=sky130_fd_pr__cap_mim_m3_1 $rail g] {
+        set out [file join $folder bad_anchor.spice]
+        file delete $out
+        lassign [reduce $input $out --anchor $anchor] status message
+        lappend results $status $message [file exists $out]
+    }
+    join $results \n
+} -result [join {
+    1 {finebias: RF is a port, whose node the testbench drives} 0
+    1 {finebias: 0 nodes of net g meet a nokit_cap, not 1} 0
+    1 {finebias: 2 nodes of net g meet a sky130_fd_pr__cap_mim_m3_1, not 1} 0
+    1 {finebias: the anchor is 'g', not NET=MODEL} 0
+} \n]
+
+test reduce-rail-1 {the pair's gate rail against a hand calculation, fingers joined} -body {
+    format %.4f [::finebias::reduce::pair_gate_ohms $rail]
+} -result 80.0000
+
+test reduce-rail-2 {gates on one node give 0 ohm, and a pair that cannot be found fails} -body {
+    set joined [write_text joined.spice [string map {g__m2 g__m1a} [read [set channel [open $rail r]]]]]
+    close $channel
+    set lone [write_text lone.spice [regsub -line {^X5 .*$} [read [set channel [open $rail r]]] ""]]
+    close $channel
+    set apart [write_text apart.spice [regsub -line {^R[56] .*$} [regsub -line {^R5 .*$} [read [set channel [open $rail r]]] ""] ""]]
+    close $channel
+    list [::finebias::reduce::pair_gate_ohms $joined] \
+        [catch {::finebias::reduce::pair_gate_ohms $lone} message] [string map [list $lone LONE] $message] \
+        [catch {::finebias::reduce::pair_gate_ohms $apart} message] [string map [list $apart APART] $message] \
+        [catch {::finebias::reduce::pair_gate_ohms [file join $folder none.spice]} message]
+} -result {0.0 1 {LONE: no nfet with its drain on IFN} 1 {APART: no wiring joins the gates of the pair} 1}
 
 file delete -force $folder
 cleanupTests
