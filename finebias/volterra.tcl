@@ -132,7 +132,7 @@ proc ::finebias::volterra::branches {circuit omega} {
     set lo [series_rc $source_ohms $couple_farads $omega]
     if {$omega == 0.0} {
         set pin [list $rf_pin_ohms 0.0]
-        set gate_bias [list [expr {1.0 / ($series + 1.0 / $bias)}] 0.0]
+        set gate_bias [list [expr {$series == 0.0 ? $bias : 1.0 / ($series + 1.0 / $bias)}] 0.0]
         return [dict create rf {0.0 0.0} ratio {1.0 0.0} pin $pin gate_bias $gate_bias lo $lo \
             source {0.0 0.0} series $series]
     }

@@ -31,10 +31,8 @@ test lo_bulk_open-1 {the committed layout has M1's wells on LOP and M2's on LON}
     list [lsort -unique [dict get $found IFP]] [lsort -unique [dict get $found IFN]]
 } -result {LOP LON}
 
-# The sign-off simulates no row on a layout that does not match its
-# schematic when the cell names its own netlist, so this stands in for the
-# gain entry of the fault: the faulted layout is built and extracted as the
-# fault's build does, and M1's bodies must have left LOP.
+# The faulted layout, built and extracted as make rc does for a layout that
+# does not match, has M1's bodies off LOP.
 test lo_bulk_open-2 {under the fault M1's wells are cut off LOP and M2's stay on LON} -body {
     set copy [file join $folder copy]
     file mkdir $copy
@@ -49,6 +47,47 @@ test lo_bulk_open-2 {under the fault M1's wells are cut off LOP and M2's stay on
     list [expr {"LOP" in [dict get $found IFP]}] [lsort -unique [dict get $found IFN]] \
         [string match "*does not match its schematic*" $output]
 } -result {0 LON 1}
+
+# Losing M1's IF takes half the differential output, about 6 dB, at every
+# corner.  The sign-off's fault entry lo_bulk_open_gain judges only the
+# corners that fall under 10 dB, so the drop itself is held here on the
+# figures of one sign-off run (tests/fixtures/lo_bulk_open_ci/README).
+proc fixture_gains {} {
+    set folder [file join $::fixtures lo_bulk_open_ci]
+    set channel [open [file join $folder values.csv] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set unfaulted [dict create]
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] row where value
+        if {$row eq "gain"} { dict set unfaulted $where $value }
+    }
+    set faulted [dict create]
+    foreach path [glob -directory [file join $folder fault] *.post.log] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line {^gain_db\s*=\s*(\S+)$} $text -> value] || ![string is double -strict $value]} {
+            error "$path: no gain_db"
+        }
+        dict set faulted [file rootname [file rootname [file tail $path]]] $value
+    }
+    return [list $unfaulted $faulted]
+}
+
+test lo_bulk_open-3 {under the fault the gain falls 6 +/- 1 dB at each of the 11 corners, and under 10 dB at the hot ones} -body {
+    lassign [fixture_gains] unfaulted faulted
+    set results [list [dict size $unfaulted] [expr {[lsort [dict keys $unfaulted]] eq [lsort [dict keys $faulted]]}]]
+    set words {}
+    foreach corner [dict keys $unfaulted] {
+        set drop [expr {[dict get $unfaulted $corner] - [dict get $faulted $corner]}]
+        lappend words "$corner [format %.2f $drop]"
+        if {abs($drop - 6.0) > 1.0} { lappend results "$corner drops [format %.2f $drop] dB" }
+        if {[string match *_hot $corner] && [dict get $faulted $corner] >= 10.0} { lappend results "$corner stays at or above 10 dB" }
+    }
+    puts "lo_bulk_open-3: drop in dB, [join $words {, }]"
+    set results
+} -result {11 1}
 
 file delete -force $folder
 cleanupTests

@@ -11,8 +11,9 @@ On a fresh machine, from the repository root:
 | `make` | emits the netlists from design/mixer.tcl, draws the layouts, writes the reduced RC netlists, extracts the coefficient tables and runs the sign-off |
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
 | `make coeffs` | extracts the coefficient table of every corner at the committed pair length into build/coeffs/LENGTH, in parallel |
-| `make size` | extracts the tables of every pair length at every corner, then runs `finebias size`, which rewrites design/mixer.tcl and doc/sizing.md (about 35 minutes on 8 cores, outside CI) |
+| `make size` | extracts the tables of every pair length at every corner, then runs `finebias size`, which rewrites design/mixer.tcl and doc/sizing.md, outside CI (doc/sizing.md gives its measured time) |
 | `tclsh bin/finebias predict tt` | predicts gain, IM3 and IIP3 of the committed design at a corner from its table, with each coefficient's share |
+| `tclsh bin/finebias probe tt` | runs the small-signal probes of the twotone deck on build/rc/mixer.spice in build/probe/tt and predicts gain, IM3 and IIP3 with the wiring they find |
 | `$PYTHON_EXE layout/check_rules.py` | checks the guard rings, deep n-wells, pair centroids and p-well figures of the built cells, which RC extraction cannot see. The sign-off runs it as the bench rules |
 | `make rc` | extracts both cells with wire resistance through `signoff extract` and reduces the netlists into build/rc, on which the sign-off simulates |
 | `make rc-compare` | holds the reduced mixer netlist against the full extraction at tt and ss_hot (gain within 0.1 dB, IM3 within 0.5 dB), about 40 minutes, outside CI |
@@ -43,7 +44,7 @@ The table below lists where each part lives.
 
 | path | contents |
 |------|----------|
-| bin/finebias | command line (`finebias emit`, `finebias extract CORNER [--length L]`, `finebias size`, `finebias predict CORNER`, `finebias reduce NETLIST OUT`, `finebias balance NETLIST`) |
+| bin/finebias | command line (`finebias emit`, `finebias extract CORNER [--length L]`, `finebias size`, `finebias predict CORNER`, `finebias probe CORNER`, `finebias reduce NETLIST OUT`, `finebias balance NETLIST`) |
 | finebias/ | Tcl sources of the tool |
 | design/ | ranges.tcl (fixed choices and the sizer's grid) and mixer.tcl (the sizes that `finebias size` chose) |
 | cells/ | emitted SPICE netlists of mixer and mixer_bias |

@@ -23,26 +23,26 @@ Each pair device therefore runs at 20 x 0.75 x 10 uA = 0.15 mA with the LO off, 
 
 ## 3. Measured performance
 
-The table below gives the worst figure of each row over the 11 corners of the specification, before and after the cross-quad layout. The earlier figures come from `signoff run signoff/mixer.toml -j 5` at commit 752a732 (side-by-side layout, wiring capacitance only, with the mirror and offset rows from the run at 3320434). The later ones come from the whole sign-off of `.ci/run` on a clean clone of commit 9be12e8, on the reduced RC netlists of section 4.11.
+The table below gives the worst figure of each row over the 11 corners of the specification for the committed block, from `signoff run signoff/mixer.toml` at commit 49bb9d5 after `make build`, on the reduced RC netlists of section 4.11. The hand-sized block that it replaced is compared row by row in section 7 of doc/sizing.md.
 
-| row | limit | before | after | corner after |
-|-----|-------|--------|-------|--------------|
-| gain | >= 10 dB | 12.15 dB | 11.79 dB | ss_hot |
-| iip3 | >= -5 dBm | -1.92 dBm | -1.66 dBm | ff_cold |
-| if_slope | 0.9 to 1.1 | 0.975 to 0.986 | 0.981 to 0.989 | ff_cold, ss_hot |
-| im3_slope | 2.7 to 3.3 | 3.04 to 3.14 | 3.02 to 3.04 | ff_cold |
-| current | <= 0.8 mA | 0.636 mA | 0.626 mA | fs_cold |
-| bias_current | within +/- 10 % | -6.2 % | -6.2 % | ss_cold |
-| mirror | <= 1 % | 1.29 % (missed) | 1.55 % (missed) | tt at -40 C |
-| offset | within +/- 30 mV | -29.1 mV | -25.8 mV | tt at -40 C |
-| gain_prediction | within +/- 1.5 dB | -0.22 dB | +0.40 dB | sf_cold |
-| im3_prediction | within +/- 3 dB | -0.65 dB | -1.07 dB | fs_hot |
-| iref_compliance (project row) | >= 0.15 V | 0.200 V | 0.201 V | sf_cold |
-| rings_missing (project row) | 0 | not measured | 0 | |
-| wells_missing (project row) | 0 | not measured | 0 | |
-| centroid_um (project row) | < 0.5 um | not measured | 0 um | |
+| row | limit | worst | corner |
+|-----|-------|-------|--------|
+| gain | >= 10 dB | 12.41 dB | ss_hot |
+| iip3 | >= -5 dBm | -0.65 dBm | ff_cold |
+| if_slope | 0.9 to 1.1 | 0.988 to 0.995 | ff_cold, ss_hot |
+| im3_slope | 2.7 to 3.3 | 3.06 to 3.12 | ss_hot, sf_hot |
+| current | <= 0.8 mA | 0.505 mA | fs_cold |
+| bias_current | within +/- 10 % | -2.18 % | ss_cold |
+| mirror | <= 1 % | 0.52 % | tt at -40 C |
+| offset | within +/- 30 mV | 20.8 mV | tt at -40 C |
+| gain_prediction | within +/- 1.5 dB | -0.25 dB | sf_hot |
+| im3_prediction | within +/- 3 dB | -1.92 dB | ss_hot |
+| iref_compliance (project row) | >= 0.15 V | 0.219 V | sf_cold |
+| rings_missing (project row) | 0 | 0 | |
+| wells_missing (project row) | 0 | 0 | |
+| centroid_um (project row) | < 0.5 um | 0 um | |
 
-The gain lost 0.36 dB at ss_hot, of which 0.20 dB is the remaining wire resistance and the rest the larger wells and longer wiring of the quad (11.93 dB with wiring capacitance only). The mirror and offset rows draw 30 samples whose devices are now the merged fingers of the reduced netlist, so they are new draws of the same spread. The prediction errors grew because the engine still leaves out the well and source resistance (RV-4). In the same run the stretch rows at 0.6 V still miss (gain_0v6 from -3.03 dB at fs_cold to 8.67 dB at sf_hot, and the IREF pin down to -0.199 V at sf_cold).
+The binding figure is the IREF pin at sf_cold, as the sizer predicted. In the same run the stretch rows at 0.6 V miss: gain_0v6 reads from 0.21 dB at fs_cold to 10.05 dB at sf_hot (10 of 11 corners below 10 dB), and the IREF pin from -0.181 V at sf_cold to 0.310 V at fs_hot (8 of 11 below 0.15 V).
 
 ## 4. Design choices
 
@@ -130,17 +130,18 @@ The K1 terms are derivatives at the terminals, so they sit slightly below the in
 
 `finebias predict CORNER` and the twotone bench's post script predict the conversion gain, IM3 and IIP3 from the coefficient table with the direct calculation method of Section 4.2 of the thesis "Design of Broadband Si Carrier Flip-Chip Structure and Low-Power Bulk-Driven Mixer". The engine (finebias/volterra.tcl) builds the thesis's half circuit of one pair device, with the gate, drain and bulk as its nodes and the source grounded. Its admittance is derived from the nodal equations (4-5) to (4-7) rather than copied from the printed matrix, so the drain diagonal holds Cgd + Cdb, the gate sum holds Cgb, and the LO source drives the bulk with a positive sign. The drain and bulk rows also carry the non-reciprocal capacitances cx of section 4.6. Complex 3 x 3 systems are solved by Gaussian elimination with partial pivoting on tcllib's math::complexnumbers (finebias/complex.tcl), and a singular matrix, or one whose 1-norm condition number exceeds 1e12, fails with a message.
 
-The elements of the half circuit are listed below. The series resistance rB of the well path and that of the source return are zero. The gate's series resistance is fitted from the probe runs, as described below.
+The elements of the half circuit are listed below. The series resistance rB of the well path and that of the source return are zero. The gate network is modelled in its drawn order: the RF source and CIN reach the CIN end of the gate rail, where RG and the rail's own capacitance also sit, and a series resistance, fitted from the probe runs as described below, leads on to the device.
 
 | branch | value in the half circuit | taken from |
 |--------|---------------------------|------------|
-| RF source | twice the series of CIN, the gate's series resistance and the pin's Thevenin impedance (50 ohm and 100 pF, in parallel with 1 Gohm) | cin_farads of the table, the probe runs, the bench values of design/ranges.tcl |
-| gate bias | twice RG in series with the replica's 1/(gm + gds) | rg_ohms, the replica's row of the table |
+| RF source | twice the series of CIN and the pin's Thevenin impedance (50 ohm and 100 pF, in parallel with 1 Gohm), into the CIN end of the rail | cin_farads of the table, the bench values of design/ranges.tcl |
+| gate bias | twice RG in series with the replica's 1/(gm + gds), at the CIN end of the rail | rg_ohms, the replica's row of the table |
+| gate rail | the rail's capacitance at its CIN end, then twice the fitted series resistance to the device's gate; at odd LO mixes, half the rail between the two gates from the gate to ground | the probe runs, and the run's netlist |
 | load | RL in parallel with c_if | rl_ohms, the corner's c_if |
 | bulk | RW, the well junction to VDD, and the LO source (50 ohm and 100 pF) | rw_ohms, well_f_per_um2 and well_f_per_um with build/layout/wells.spice |
 | wiring | a 3 x 3 capacitance matrix | the twotone deck's .ac, below |
 
-The gate is one node for both halves. A product whose LO index is odd (the LO, the IF and both IM3 tones) is equal and opposite in the two halves, so the half circuit holds its gate at zero there and sees twice the gate's branches at even LO indices. The differential IF is twice the half circuit's drain. The gate voltage comes from the replica, which carries the mirror output (mirror_out_fingers / mirror_ref_fingers times IREF) at VDS = VGS and VBS = 0, the drain voltage from the load line, and the drain's DC shift of equation (4-19) is iterated into the bias in both modes.
+The gate is one node for both halves. A product whose LO index is odd (the LO, the IF and both IM3 tones) is equal and opposite in the two halves, so the half circuit holds its gate at zero there and sees twice the gate's branches at even LO indices. Where the two devices' gates are joined through wiring, the rail's midpoint is the node held at zero, and each gate sees half of the rail resistance between them to ground. The differential IF is twice the half circuit's drain. The gate voltage comes from the replica, which carries the mirror output (mirror_out_fingers / mirror_ref_fingers times IREF) at VDS = VGS and VBS = 0, the drain voltage from the load line, and the drain's DC shift of equation (4-19) is iterated into the bias in both modes. Beside a twotone run the gate voltage is instead the one at which the table carries the load's current at the static drain voltage that the run's operating point gives, so that wiring drops in the replica's and the pair's sources, which the table cannot see, move the prediction's bias as they move the block's.
 
 Phasors follow the thesis, v(t) = 1/2 sum V e^(j w t), so a product of two phasors carries 1/2 V1 V2 at the sum frequency (Table 4.1). One procedure, mix_pair, applies this rule everywhere, and the planted fault volterra_half removes its 1/2. Nonlinear currents of every order are built by summing, for each coefficient, the products of its node voltages over every ordered choice of lower-order responses, which reproduces Tables 4.1 to 4.5 (the 1/2 and 3/4 factors among them) and extends them to any mix.
 
@@ -153,23 +154,35 @@ The twotone deck measures the capacitance that the half circuit leaves out. Befo
 
 On the RC netlist the gate pin reaches the fingers through their poly, and a fit of capacitance alone turned that series resistance into a negative gate capacitance (-74 fF at tt), so the prediction ran 0.96 dB high in gain and 1.87 dB in IM3 (RV-4). The post script therefore first fits a series resistance between the gate pin and the half's device, with the source branches on the pin side, reducing the device's internal gate node out of the model. The resistance is the one that leaves no real part in the gate's residual admittance, searched between 0 and 200 ohm and below the gate's reactance, where the real part still rises with it. It is then taken into the RF branch, and the capacitance comes from what the residual leaves. The fit takes up every real part that the model misses at the gate, not only the poly, so it is an effective figure: 65.2 ohm at tt on the reduced RC netlist and 11.9 ohm on the netlist with wiring capacitance only. With it the errors at tt became +0.31 dB in gain and +0.04 dB in IM3 on the RC netlist, and -0.14 dB and -0.25 dB on the other (from `tclsh benches/fft.tcl` on the run folders of `signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0`, commit 233c865).
 
-`signoff run signoff/mixer.toml -j 5` at commit 752a732 gave the prediction errors below on the netlists with wiring capacitance only (prediction minus transient at the lower RF level). Section 3 gives the worst errors on the RC netlists.
+On the sized block the G label lies at the star of the gate rail, 46 ohm from CIN and RG and 55 ohm from each device, while the probe model put CIN at the probed node. The fit answered with -235 fF at the gate, and both rows read high at every corner, by 2.3 to 2.5 dB in gain and 4.2 to 6.6 dB in IM3 (DR-20). `make rc` therefore gives the net name g to the node at CIN's terminal (`finebias reduce --anchor g=sky130_fd_pr__cap_mim_m3_1`), so the gate probe reads the CIN end of the rail wherever the label is drawn, and the capacitance left in the gate's residual is placed there, ahead of the series resistance, with RG. The odd LO products at the gates flow from one gate to the other through the rail, whose resistance between the two gates the post script reads from the run's netlist (`::finebias::reduce::pair_gate_ohms`, 100.1 ohm on the committed layout). Last, the bias follows the run's static drain voltage, which the replica's and the pair's source wiring move by about 1 mV of VGS, worth about 0.5 dB of IM3 a millivolt. At tt the fit then gives 76.6 ohm and 74.1 fF. The table below gives the worst errors over the 11 corners as each step was added, all on the same reduced netlist with the CIN end probed (the post script rerun on the run folders of `signoff sim signoff/mixer.toml twotone --at vdd=1.0`), and the last line is the sign-off itself.
+
+| model | worst gain_error_db | worst im3_error_db |
+|-------|---------------------|--------------------|
+| label at the star, CIN at the probed node (`signoff run` at 76fea05) | +2.48 (sf_cold) | +6.57 (sf_cold) |
+| CIN end probed, its capacitance behind the series resistance (tt only) | -0.48 (tt) | -3.01 (tt) |
+| capacitance and RG ahead of the series resistance | -0.50 (fs_hot) | -3.99 (fs_hot) |
+| and half the rail between the gates at odd LO mixes | -0.31 (fs_hot) | -3.25 (fs_hot) |
+| and the bias from the run's static drain (`signoff run` at 49bb9d5) | -0.25 (sf_hot) | -1.92 (ss_hot) |
+
+`tests/gate_label.test` moves the label of the sign-off's full RC extraction to the star, to a gate finger of M1 and to RG's terminal, reduces each netlist as `make rc` does and predicts at tt with `finebias probe`, which runs the twotone deck's probes alone. All three give 14.177 dB, and without the anchor the star and the gate finger give 16.93 dB and 19.72 dB. volterra-11b holds the engine's first-order gate, drain and bulk voltages behind such a rail against an ngspice .ac of the two-device circuit at f_rf and f_lo, within 0.4 %.
+
+`signoff run signoff/mixer.toml` at commit 49bb9d5 gave the prediction errors below on the reduced RC netlist (prediction minus transient at the lower RF level).
 
 | corner | gain_error_db | im3_error_db |
 |--------|---------------|--------------|
-| tt | -0.15 | -0.34 |
-| tt_cold | -0.12 | -0.22 |
-| tt_hot | -0.18 | -0.29 |
-| ss_cold | -0.09 | +0.04 |
-| ss_hot | -0.15 | -0.04 |
-| ff_cold | -0.15 | -0.48 |
-| ff_hot | -0.21 | -0.47 |
-| sf_cold | -0.10 | +0.02 |
-| sf_hot | -0.16 | +0.05 |
-| fs_cold | -0.14 | -0.40 |
-| fs_hot | -0.22 | -0.65 |
+| tt | -0.18 | -1.74 |
+| tt_cold | -0.18 | -1.66 |
+| tt_hot | -0.19 | -1.91 |
+| ss_cold | -0.14 | -1.60 |
+| ss_hot | -0.16 | -1.92 |
+| ff_cold | -0.22 | -1.65 |
+| ff_hot | -0.23 | -1.83 |
+| sf_cold | -0.23 | -1.82 |
+| sf_hot | -0.25 | -1.68 |
+| fs_cold | -0.12 | -1.51 |
+| fs_hot | -0.14 | -1.81 |
 
-`finebias predict tt` (no wiring capacitance) gives 14.07 dB of gain, -75.94 dBm of IM3 and -0.40 dBm of IIP3 in pumped mode, and 13.79 dB, -76.66 dBm and -0.16 dBm in thesis mode. In thesis mode K2_gm_gmb carries 104 % of the IF, and K2_gm none, because the gate holds no LO. The IM3 comes mainly from K3_2gm_gds (30 %), K3_gm_gmb_gds (28 %), K4_3gm_gmb (22 %), K2_gds (11 %) and K3_2gm_gmb (9 %), the same terms that Section 4.3.3 of the thesis names for its sweet spot.
+`tclsh bin/finebias predict tt` on the committed design (no wiring, the replica's bias) gives 15.29 dB of gain, -78.53 dBm of IM3 and 1.35 dBm of IIP3 in pumped mode, and 15.11 dB, -85.86 dBm and 4.95 dBm in thesis mode. In thesis mode K2_gm_gmb carries 96 % of the IF and K4_gm_3gmb 11 %, and K2_gm none, because the gate holds no LO. The IM3 comes from terms that largely cancel: K3_2gm_gmb (84 %), K3_2gm_gds (64 %), K3_gm_gmb_gds (48 %) and K2_gds (16 %) against K4_3gm_gmb (-108 %), the same terms that Section 4.3.3 of the thesis names for its sweet spot. The cancellation is why thesis mode, which truncates the LO at order four, differs from the pumped mode by 7 dB in IM3 here.
 
 The engine is checked by the cases of `tclsh tests/volterra.test` listed below.
 
@@ -179,6 +192,7 @@ The engine is checked by the cases of `tclsh tests/volterra.test` listed below.
 | volterra-3, -4 | gate-to-IF gain of the exponential device of tests/cases against the closed form (4-17), and thesis mode's gain from the pin | 0.00 % and 0.003 dB |
 | volterra-5 | the IF with the 1/2 of Table 4.1 removed | exactly twice |
 | volterra-11 | first-order gate, drain and bulk voltages against an ngspice .ac of the two-device circuit (two kit fingers a device) at f_rf and f_lo, with the gate at zero at f_lo | within 0.4 % |
+| volterra-11b | the same behind a gate rail of 46 ohm to a star and 55 ohm to each device, with 75 fF at the CIN end | within 0.4 % |
 | volterra-12 | one kit finger with a 0.3 V bulk swing against a transient: pumped mode | -0.06 dB gain, -0.38 dB IM3 |
 | volterra-13 | a known wiring matrix, couplings included, from impedance columns made with it | within 1e-20 F |
 | volterra-13b, -13c | a gate series resistance of 16 ohm (and of 0) from columns made with it; 250 ohm past the 200 ohm limit fails | 16.0000 ohm |

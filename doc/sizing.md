@@ -128,7 +128,7 @@ The engine sees the schematic, so wiring resistance and capacitance are left to 
 
 This section is written from sign-off runs and is not produced by the sizer.
 
-The table below gives each row's worst figure over the 11 corners from two whole sign-off runs on the reduced RC netlists: the hand-sized block from `.ci/run` on a clean clone of commit f7869f9, and the sized block from `signoff run signoff/mixer.toml` at commit 76fea05 after `make build`.
+The table below gives each row's worst figure over the 11 corners from two whole sign-off runs on the reduced RC netlists: the hand-sized block from `.ci/run` on a clean clone of commit f7869f9, and the sized block from `signoff run signoff/mixer.toml` at commit 76fea05 after `make build`. The prediction rows of the sized block are those of the run at commit 49bb9d5, after the gate rail was mended.
 
 | row | limit | hand-sized | sized |
 |---|---|---|---|
@@ -140,13 +140,13 @@ The table below gives each row's worst figure over the 11 corners from two whole
 | bias_current | within +/- 10 % | -6.22 | -2.18 |
 | mirror | <= 1 % | 1.546 (missed) | 0.523 |
 | offset | within +/- 30 mV | -25.80 | 20.78 |
-| gain_prediction | within +/- 1.5 dB | +0.40 | +2.48 (missed, sf_cold) |
-| im3_prediction | within +/- 3 dB | -1.07 | +6.57 (missed, sf_cold) |
+| gain_prediction | within +/- 1.5 dB | +0.40 | -0.25 (sf_hot) |
+| im3_prediction | within +/- 3 dB | -1.07 | -1.92 (ss_hot) |
 | iref_compliance | >= 0.15 V | 0.201 | 0.219 |
 | rings_missing, wells_missing, centroid_um | 0, 0, < 0.5 um | 0, 0, 0 | 0, 0, 0 |
 
 The sized block gains 0.62 dB of worst gain, 1.0 dB of worst IIP3, 0.12 mA of current headroom and 5 mV of offset margin, and it meets the mirror row that the hand-sized block missed, because its mirror is 32 and 24 fingers at L = 6 um. Its binding figure is the IREF pin at sf_cold, as the sizer predicted (0.219 V).
 
-It loses both prediction rows. The schematic transient at ss_hot gives 13.25 dB against 13.27 dB predicted, so the engine holds on the schematic, and the loss comes with the RC netlist: the extracted block reads about 0.9 dB below the schematic, and the engine's fitted gate series resistance on the RC netlist predicts 2.3 to 2.5 dB above the transient at every corner. The cause (the longer 19 um load resistors and the 20-finger gate against the fit's 200 ohm search limit are the first suspects) has not been found yet, and both rows stay on signoff/pending with their figures. The fault volterra_half cannot be judged while gain_prediction misses without it.
+At commit 76fea05 it lost both prediction rows, +2.48 dB of gain error and +6.57 dB of IM3 error at sf_cold, while the schematic transient at ss_hot gave 13.25 dB against 13.27 dB predicted. The cause was the gate rail of the larger pair: the G label lies at the star of the rail, 46 ohm from CIN, and the probe model put CIN at the probed node (DR-20). With the probe at CIN's terminal, the rail's capacitance and RG ahead of the fitted resistance, the rail between the two gates at odd LO mixes and the bias from the run's static drain (doc/design.md, section 4.7), both rows are met at every corner, and the fault volterra_half is caught again (+5.59 to +5.78 dB of gain error).
 
 The half-width mirror fault is still caught on gain: under it the engine predicts 10.06 dB at ss_hot (size-29), and the sign-off's gain entry of the fault passed. `make size` in a fresh clone of commit 76fea05 (`make size JOBS=5`, 47.6 minutes with the tables) wrote design/mixer.tcl again byte for byte.
