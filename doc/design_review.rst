@@ -69,8 +69,8 @@ row of ``signoff/pending`` that stands for it.
      - Rows mirror and offset carry ``at = {temp = [-40, 27, 85]}`` in the
        locked limits.
      - Rows mirror and offset at -40, 27 and 85 C on benches/mismatch.sp;
-       ``make mc`` with 300 samples (doc/mismatch.md). The mirror misses at
-       every temperature: ``mixer:spec:mirror``.
+       ``make mc`` with 300 samples (doc/mismatch.md), where the sized
+       block meets both rows at every temperature.
    * - DR-5
      - Current per micron at VGS = 0.6 V is 0.25 uA/um at W = 1 um and
        0.66 uA/um at 10 um, so a 1 um table scaled to 200 um predicts 2.6

@@ -205,9 +205,9 @@ At a 0.6 V supply the drain voltage falls below the table's 0.1 V at most corner
 
 benches/mismatch.sp runs one mismatch sample a run. mixer_bias is simulated alone, with IREF at 10 uA and its output held at the block's own gate voltage from the first operating point, and prints mirror_pct, the output current's error against bias_ratio times IREF (section 4.3). The whole block then runs with the LO applied and the RF terminated, and offset_mv is the mean of V(IFP) - V(IFN) over 139 LO periods (100 ns) after the settling time of build/emit/params.spice, a whole number of periods so that the LO leaves no mean behind. A run took 11.1 s on the netlist with wiring capacitance only and takes 18.6 s on average on the reduced RC netlist before the fingers were merged (tt, 27 C, one core). The locked rows judge 30 samples at tt and -40, 27 and 85 C, 90 runs in CI.
 
-`make mc` runs 300 samples at each temperature and writes doc/mismatch.md, which gives mean, sigma and 3 sigma of both figures and compares them with the first 30 samples, which are those of CI. Its run at commit d9dd079 took 15.2 minutes on four cores, on the reduced RC netlists with merged fingers. The offset meets its row with 300 samples as with 30 (25.7 mV at -40 C against 26.8 mV). The mirror misses its row at every temperature (sigma 1.63 % at -40 C with 300 samples and 1.54 % with 30), because the mirror was sized for compliance and ratio, not for matching. The same 30 draws serve all three temperatures. The run at commit 6d3e263, on the per-finger netlists with wiring capacitance only, gave 1.54 % and 27.1 mV.
+`make mc` runs 300 samples at each temperature and writes doc/mismatch.md, which gives mean, sigma and 3 sigma of both figures and compares them with the first 30 samples, which are those of CI. Its run at commit 65369e3 on the sized block took 8.8 minutes on eight cores (`make mc JOBS=8`), on the reduced RC netlists with merged fingers. Both rows are met with 300 samples as with 30: the mirror sigma is 0.60 % at -40 C (0.52 % with 30), and the offset bounds reach 21.8 mV at -40 C (20.8 mV with 30). The same 30 draws serve all three temperatures. The hand-sized block, whose mirror of 8 and 12 fingers at L = 2 um was sized for compliance and ratio, missed the mirror row with 1.63 % at -40 C (`make mc` at commit d9dd079).
 
-finebias/mismatch.tcl estimates both sigmas from the kit's own matching cards, read from $PDK_ROOT at run time: the weight of the mismatch draw in each device's delvto (for nfet_01v8 it is scaled by three geometry factors, for pfet_01v8_lvt it is not), and the body and head cards of res_high_po. A device of N fingers averages N draws, whether each finger draws on its own or, as in the reduced RC netlist, the merged device draws once with the spread that the kit scales by its total width. The mirror's sigma is gm/I of one reference finger (mirror_gm_per_amp in the table's header) times the threshold spread between the reference and output devices. The offset combines the pair's threshold difference, through the mean gm and gds over the LO cycle of the pumped engine, with the difference of the two loads. Within the 25 % that tests mismatch-mc-tt_cold, -tt and -tt_hot hold, the offset estimate is 6 to 9 % and the mirror estimate 8 to 11 % above the 300-sample sigma. The mirror's excess is expected from gm/I, which the table takes at the diode's own VSD, while the output device runs at VDD minus the replica's gate voltage, 0.30 V at tt_cold (`finebias predict tt_cold`), where its gm/I is lower.
+finebias/mismatch.tcl estimates both sigmas from the kit's own matching cards, read from $PDK_ROOT at run time: the weight of the mismatch draw in each device's delvto (for nfet_01v8 it is scaled by three geometry factors, for pfet_01v8_lvt it is not), and the body and head cards of res_high_po. A device of N fingers averages N draws, whether each finger draws on its own or, as in the reduced RC netlist, the merged device draws once with the spread that the kit scales by its total width. The mirror's sigma is gm/I of one reference finger (mirror_gm_per_amp in the table's header) times the threshold spread between the reference and output devices. The offset combines the pair's threshold difference, through the mean gm and gds over the LO cycle of the pumped engine, with the difference of the two loads. Within the 25 % that tests mismatch-mc-tt_cold, -tt and -tt_hot hold, the offset estimate is 1 to 4 % and the mirror estimate 7 to 8 % above the 300-sample sigma of the sized block. The mirror's excess is expected from gm/I, which the table takes at the diode's own VSD, while the output device runs at VDD minus the replica's gate voltage, 0.30 V at tt_cold (`finebias predict tt_cold`), where its gm/I is lower.
 
 The bench is checked against hand values by tests second-7 and second-8 of `tclsh tests/second_sim.test`, which run the deck without mismatch on cells with one planted asymmetry. RL1 made 1 % longer gives -3.78 mV (IFP below IFN), against -3.77 mV from the load current, the step that ::finebias::emit::poly_ohms gives and the divider of the load with the pair's mean gds. The output device one finger short gives -10.51 % against -10.57 % from the finger ratio.
 

@@ -3,24 +3,24 @@
 
 ## 1. Monte Carlo
 
-`make mc` ran `signoff sim signoff/mixer.toml mismatch --samples 300` at commit d9dd079 on the extracted netlists, at tt and -40, 27 and 85 C, with the seeds 1 to 300 of the sign-off. The sign-off in CI runs the seeds 1 to 30, so its figures are the first 30 samples of this run. Each sample prints mirror_pct, the error of mixer_bias's output current against 1.5 times IREF, and offset_mv, the mean of V(IFP) - V(IFN) over 139 LO periods with the LO applied and the RF terminated (benches/mismatch.sp).
+`make mc` ran `signoff sim signoff/mixer.toml mismatch --samples 300` at commit 65369e3 on the extracted netlists, at tt and -40, 27 and 85 C, with the seeds 1 to 300 of the sign-off. The sign-off in CI runs the seeds 1 to 30, so its figures are the first 30 samples of this run. Each sample prints mirror_pct, the error of mixer_bias's output current against 0.75 times IREF, and offset_mv, the mean of V(IFP) - V(IFN) over 139 LO periods with the LO applied and the RF terminated (benches/mismatch.sp).
 
 The table below gives the mean, the standard deviation and the bounds of mean plus and minus three standard deviations, for all 300 samples and for the first 30.
 
 | temperature | figure | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |-------------|--------|---------|------|-------|----------------|----------------|
-| -40 C | mirror_pct (%) | 300 | -4.788 | 1.631 | -9.68 | 0.10 |
-| -40 C | mirror_pct (%) | 30 | -5.061 | 1.544 | -9.69 | -0.43 |
-| -40 C | offset_mv (mV) | 300 | 0.613 | 8.377 | -24.52 | 25.74 |
-| -40 C | offset_mv (mV) | 30 | 1.180 | 8.532 | -24.42 | 26.78 |
-| 27 C | mirror_pct (%) | 300 | -2.393 | 1.401 | -6.60 | 1.81 |
-| 27 C | mirror_pct (%) | 30 | -2.627 | 1.328 | -6.61 | 1.36 |
-| 27 C | offset_mv (mV) | 300 | 0.561 | 7.699 | -22.54 | 23.66 |
-| 27 C | offset_mv (mV) | 30 | 1.035 | 7.809 | -22.39 | 24.46 |
-| 85 C | mirror_pct (%) | 300 | -0.776 | 1.292 | -4.65 | 3.10 |
-| 85 C | mirror_pct (%) | 30 | -0.992 | 1.225 | -4.67 | 2.68 |
-| 85 C | offset_mv (mV) | 300 | 0.523 | 7.263 | -21.26 | 22.31 |
-| 85 C | offset_mv (mV) | 30 | 0.924 | 7.349 | -21.12 | 22.97 |
+| -40 C | mirror_pct (%) | 300 | -1.652 | 0.595 | -3.44 | 0.13 |
+| -40 C | mirror_pct (%) | 30 | -1.759 | 0.523 | -3.33 | -0.19 |
+| -40 C | offset_mv (mV) | 300 | 1.631 | 6.708 | -18.49 | 21.76 |
+| -40 C | offset_mv (mV) | 30 | 1.896 | 6.295 | -16.99 | 20.78 |
+| 27 C | mirror_pct (%) | 300 | -0.718 | 0.500 | -2.22 | 0.78 |
+| 27 C | mirror_pct (%) | 30 | -0.807 | 0.440 | -2.13 | 0.51 |
+| 27 C | offset_mv (mV) | 300 | 1.311 | 5.836 | -16.20 | 18.82 |
+| 27 C | offset_mv (mV) | 30 | 1.608 | 5.492 | -14.87 | 18.08 |
+| 85 C | mirror_pct (%) | 300 | -0.088 | 0.455 | -1.45 | 1.28 |
+| 85 C | mirror_pct (%) | 30 | -0.169 | 0.400 | -1.37 | 1.03 |
+| 85 C | offset_mv (mV) | 300 | 1.104 | 5.233 | -14.59 | 16.80 |
+| 85 C | offset_mv (mV) | 30 | 1.420 | 4.940 | -13.40 | 16.24 |
 
 ## 2. Rows
 
@@ -28,9 +28,9 @@ The locked rows are judged on 30 samples in CI. With all 300 samples they read a
 
 | temperature | mirror sigma, % | mirror | offset bounds, mV | offset |
 |-------------|-----------------|--------|-------------------|--------|
-| -40 C | 1.631 | missed | -24.52 to 25.74 | met |
-| 27 C | 1.401 | missed | -22.54 to 23.66 | met |
-| 85 C | 1.292 | missed | -21.26 to 22.31 | met |
+| -40 C | 0.595 | met | -18.49 to 21.76 | met |
+| 27 C | 0.500 | met | -16.20 to 18.82 | met |
+| 85 C | 0.455 | met | -14.59 to 16.80 | met |
 
 ## 3. Pelgrom estimates
 
@@ -38,9 +38,9 @@ finebias/mismatch.tcl estimates both standard deviations from the kit's matching
 
 | temperature | figure | estimate | 300-sample sigma | ratio | within 25 % |
 |-------------|--------|----------|----------------|-------|--------------|
-| -40 C | mirror_pct | 1.811 | 1.631 | 1.110 | yes |
-| -40 C | offset_mv | 9.142 | 8.377 | 1.091 | yes |
-| 27 C | mirror_pct | 1.532 | 1.401 | 1.094 | yes |
-| 27 C | offset_mv | 8.257 | 7.699 | 1.072 | yes |
-| 85 C | mirror_pct | 1.395 | 1.292 | 1.080 | yes |
-| 85 C | offset_mv | 7.684 | 7.263 | 1.058 | yes |
+| -40 C | mirror_pct | 0.643 | 0.595 | 1.080 | yes |
+| -40 C | offset_mv | 6.969 | 6.708 | 1.039 | yes |
+| 27 C | mirror_pct | 0.538 | 0.500 | 1.075 | yes |
+| 27 C | offset_mv | 5.972 | 5.836 | 1.023 | yes |
+| 85 C | mirror_pct | 0.487 | 0.455 | 1.070 | yes |
+| 85 C | offset_mv | 5.293 | 5.233 | 1.011 | yes |
