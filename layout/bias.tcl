@@ -130,11 +130,12 @@ proc ::layout::bias::build {sizes ranges} {
     lassign $guard gx1 gy1 gx2 gy2
     set vss [list [expr {$gx1 + 100}] $gy1 [expr {$gx1 + 300}] [expr {$gy1 + 58}]]
 
-    # Ports, in the order of the schematic
-    ::layout::pin VDD m2 $vdd 1
-    ::layout::pin VSS m1 $vss 2
-    ::layout::pin IREF m2 $iref 3
-    ::layout::pin IOUT m2 $iout 4
+    # Ports
+    ::layout::pin mixer_bias VDD m2 $vdd
+    ::layout::pin mixer_bias VSS m1 $vss
+    ::layout::pin mixer_bias IREF m2 $iref
+    ::layout::pin mixer_bias IOUT m2 $iout
+    ::layout::ports_drawn mixer_bias
 
     return [dict create bbox $guard nwell $nwell VDD $vdd VSS $vss IREF $iref IOUT $iout]
 }

@@ -14,6 +14,7 @@ namespace eval ::layout {
     variable extent ""     ;# rectangle round all that the edit cell holds
     variable generated {}  ;# device and parameters -> what generate returned
     variable mirror 0      ;# 1 draws everything mirrored about x = 0
+    variable drawn {}      ;# cell -> names of the ports drawn so far
 }
 
 # ----------------------------------------------------------------------------
@@ -146,14 +147,39 @@ proc ::layout::stack {from to x y {side 0}} {
 # Labels
 # ----------------------------------------------------------------------------
 
-# Label a net on a metal rectangle that this cell draws; with an index the
-# label is a port of the cell, in that order.
-proc ::layout::pin {name layer r {index ""}} {
+# Label a port of the cell on a metal rectangle that the cell draws.  Its
+# number, class and use follow the emitter's port table.
+proc ::layout::pin {cell name layer r} {
+    variable drawn
+    set names [::finebias::emit::port_names $cell]
+    set index [lsearch -exact $names $name]
+    if {$index < 0} {
+        error "$name is no port of $cell ([join $names {, }])"
+    }
+    if {[dict exists $drawn $cell] && $name in [dict get $drawn $cell]} {
+        error "port $name of $cell is drawn twice"
+    }
+    lassign [lindex [::finebias::emit::ports $cell] $index] - direction use
     rect $layer {*}$r
     setbox {*}$r
     magic::label $name c $layer
-    if {$index ne ""} {
-        magic::port make $index
+    magic::port make [expr {$index + 1}]
+    magic::port class $direction
+    magic::port use $use
+    dict lappend drawn $cell $name
+}
+
+# Fail when a port of the table has no pin in the cell.
+proc ::layout::ports_drawn {cell} {
+    variable drawn
+    set missing {}
+    foreach name [::finebias::emit::port_names $cell] {
+        if {![dict exists $drawn $cell] || $name ni [dict get $drawn $cell]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing]} {
+        error "$cell has no pin for [join $missing {, }]"
     }
 }
 

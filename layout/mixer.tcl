@@ -479,7 +479,7 @@ proc ::layout::mixer::build {sizes ranges bias} {
     set rw_y [expr {$low_edge - [lindex [dict get $rw_dev bbox] 3]}]
     set rw_x [expr {$lo_x + $lo_width / 2 + $space + $rw_half}]
     set rws {}
-    foreach sense {-1 1} name {XRW1 XRW2} net {LOP LON} index {4 5} {
+    foreach sense {-1 1} name {XRW1 XRW2} net {LOP LON} {
         set rw [::layout::place $rw_dev $name [expr {$sense * $rw_x}] $rw_y]
         lassign [::layout::heads $rw] low high
         set hy [::layout::cy $high]
@@ -487,8 +487,8 @@ proc ::layout::mixer::build {sizes ranges bias} {
         set lx [expr {$sense * $lo_x}]
         ::layout::rect m2 [expr {min($lx, [::layout::cx $high])}] [expr {$hy - 40}] \
             [expr {max($lx, [::layout::cx $high])}] [expr {$hy + 40}]
-        ::layout::pin $net m2 [list [expr {$lx - $lo_width / 2}] [expr {$hy - 40}] \
-            [expr {$lx + $lo_width / 2}] [expr {$hy + 160}]] $index
+        ::layout::pin mixer $net m2 [list [expr {$lx - $lo_width / 2}] [expr {$hy - 40}] \
+            [expr {$lx + $lo_width / 2}] [expr {$hy + 160}]]
         lappend rws $rw
     }
     set y_low [expr {[::layout::cy [lindex [::layout::heads [lindex $rws 0]] 1]] - 40}]
@@ -500,7 +500,7 @@ proc ::layout::mixer::build {sizes ranges bias} {
     set y_g [expr {[lindex [dict get $tl dbus] 3] + $space + $half}]
     set row_bottom [expr {$y_g + $half + $space}]
     set loads {}
-    foreach top [list $tl $tr] name {XRL1 XRL2} net {IFP IFN} index {6 7} {
+    foreach top [list $tl $tr] name {XRL1 XRL2} net {IFP IFN} {
         set ox [dict get $top centre]
         set rl [::layout::place $rl_dev $name $ox [expr {$row_bottom - [lindex [dict get $rl_dev bbox] 1]}]]
         lassign [::layout::heads $rl] low high
@@ -508,8 +508,8 @@ proc ::layout::mixer::build {sizes ranges bias} {
         ::layout::stack m1 m2 $ox $ly
         set dbus [dict get $top dbus]
         ::layout::rect m2 [expr {$ox - 50}] [lindex $dbus 1] [expr {$ox + 50}] $ly
-        ::layout::pin $net m2 [list [expr {$ox - 50}] [lindex $dbus 3] [expr {$ox + 50}] \
-            [expr {[lindex $dbus 3] + 100}]] $index
+        ::layout::pin mixer $net m2 [list [expr {$ox - 50}] [lindex $dbus 3] [expr {$ox + 50}] \
+            [expr {[lindex $dbus 3] + 100}]]
         lappend loads $rl
     }
     set row_top [expr {$row_bottom + [::layout::height [dict get $rl_dev bbox]]}]
@@ -558,9 +558,9 @@ proc ::layout::mixer::build {sizes ranges bias} {
     set vdd_rail [list [expr {[tcl::mathfunc::min {*}$vdd_x] - 40}] [expr {$y_vdd - $half}] \
         [expr {[tcl::mathfunc::max {*}$vdd_x] + 40}] [expr {$y_vdd + $half}]]
     ::layout::rect m3 {*}$vdd_rail
-    ::layout::pin VDD m3 [list [expr {[lindex $vdd_rail 0] + 20}] [lindex $vdd_rail 1] \
-        [expr {[lindex $vdd_rail 0] + 220}] [lindex $vdd_rail 3]] 1
-    ::layout::pin IREF m2 [dict get $placed IREF] 8
+    ::layout::pin mixer VDD m3 [list [expr {[lindex $vdd_rail 0] + 20}] [lindex $vdd_rail 1] \
+        [expr {[lindex $vdd_rail 0] + 220}] [lindex $vdd_rail 3]]
+    ::layout::pin mixer IREF m2 [dict get $placed IREF]
 
     # Replica beside the quad, level with its centre line
     set iout [dict get $placed IOUT]
@@ -615,8 +615,8 @@ proc ::layout::mixer::build {sizes ranges bias} {
     ::layout::stack m3 m4 [expr {$g_end - 40}] $y_g
     ::layout::rect m4 [expr {$g_end - 80}] [expr {$y_g - 60}] [expr {[lindex $top 0] + 200}] [expr {$y_g + 60}]
     set strip [dict get $parts strip]
-    ::layout::pin RF m4 [list [lindex $strip 0] [expr {[::layout::cy $strip] - 100}] \
-        [lindex $strip 2] [expr {[::layout::cy $strip] + 100}]] 3
+    ::layout::pin mixer RF m4 [list [lindex $strip 0] [expr {[::layout::cy $strip] - 100}] \
+        [lindex $strip 2] [expr {[::layout::cy $strip] + 100}]]
 
     set g_rail [list [expr {[tcl::mathfunc::min {*}$g_x] - 40}] [expr {$y_g - $half}] $g_end [expr {$y_g + $half}]]
     ::layout::rect m3 {*}$g_rail
@@ -643,7 +643,8 @@ proc ::layout::mixer::build {sizes ranges bias} {
         ::layout::via via1 [expr {$x - 26}] [expr {[lindex $ring 1] - 26}] [expr {$x + 26}] [expr {[lindex $ring 1] + 26}]
     }
     set sb [dict get $bl sbus]
-    ::layout::pin VSS m4 [list -150 [lindex $sb 1] 150 [lindex $sb 3]] 2
+    ::layout::pin mixer VSS m4 [list -150 [lindex $sb 1] 150 [lindex $sb 3]]
+    ::layout::ports_drawn mixer
 
     set wells [dict create lop {} lon {}]
     foreach b [list $tl $br] { dict lappend wells lop [well_hole [dict get $b dnwell]] }
