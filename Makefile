@@ -8,13 +8,13 @@ endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build emit layout rc rc-compare coeffs coeffs-all size test check signoff balance clean mc studies \
+.PHONY: all build emit layout lef rc rc-compare coeffs coeffs-all size test check signoff balance clean mc studies \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
         study-rc-groups
 
 all: build signoff
 
-build: emit layout rc coeffs
+build: emit layout lef rc coeffs
 
 # ----------------------------------------------------------------------------
 # Netlists and layouts
@@ -31,6 +31,15 @@ layout:
 	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl </dev/null
 	for file in $(LAYOUTS); do test -s $$file || { echo "layout: no $$file" >&2; exit 1; }; done
+
+# LEF abstracts of both cells, written by Magic from build/mag.
+LEFS := build/lef/mixer_bias.lef build/lef/mixer.lef
+
+lef: layout
+	mkdir -p build/lef
+	rm -f $(LEFS)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl </dev/null
+	for file in $(LEFS); do test -s $$file || { echo "lef: no $$file" >&2; exit 1; }; done
 
 # Both cells are signed off on reduced RC netlists: the sign-off's own full
 # resistance extraction (signoff extract), with nodes under RC_TAU removed,

@@ -8,7 +8,8 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---------|--------------|
-| `make` | emits the netlists from design/mixer.tcl, draws the layouts, writes the reduced RC netlists, extracts the coefficient tables and runs the sign-off |
+| `make` | emits the netlists from design/mixer.tcl, draws the layouts and their LEF views, writes the reduced RC netlists, extracts the coefficient tables and runs the sign-off |
+| `make lef` | draws the layouts and writes the LEF views of both cells into build/lef with Magic |
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
 | `make coeffs` | extracts the coefficient table of every corner at the committed pair length into build/coeffs/LENGTH, in parallel |
 | `make size` | extracts the tables of every pair length at every corner, then runs `finebias size`, which rewrites design/mixer.tcl and doc/sizing.md, outside CI (doc/sizing.md gives its measured time) |
@@ -48,7 +49,7 @@ The table below lists where each part lives.
 | finebias/ | Tcl sources of the tool |
 | design/ | ranges.tcl (fixed choices and the sizer's grid) and mixer.tcl (the sizes that `finebias size` chose) |
 | cells/ | emitted SPICE netlists of mixer and mixer_bias |
-| layout/ | Magic Tcl scripts that draw both cells, and the KLayout rule check check_rules.py |
+| layout/ | Magic Tcl scripts that draw both cells and write their LEF views, and the KLayout rule check check_rules.py |
 | benches/ | ngspice testbenches and their Tcl post-processing |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | studies/ | design variants and decks of the studies outside CI |

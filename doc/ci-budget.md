@@ -21,6 +21,7 @@ CI must end within 60 minutes on a 2-core machine. The times below were taken on
 | the same | reduced RC with fingers merged (18 devices), commit d2053c7 | 27 s |
 | `make rc`: layout, `signoff extract` of both cells and the reduction | | 12 s |
 | `$PYTHON_EXE layout/check_rules.py` on both cells | layout | 0.8 s |
+| `make lef`: layout and both LEF views (`taskset -c 0 make lef`) | layout | 2.5 s |
 | `signoff run signoff/mixer.toml -j 4` on a clean clone of commit d9dd079, `taskset -c 4-7` (spec 260 s, faults 256 s) | reduced RC | 518 s |
 
 The extracted two-tone time is the deck of `signoff run signoff/mixer.toml` rerun alone with `taskset -c 5 ngspice -b run.sp` from its run folder (build/signoff/mixer/spec/twotone/tt).

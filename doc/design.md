@@ -289,6 +289,34 @@ Wire resistance and capacitance say nothing of guard rings or deep n-wells, so l
 
 The check also counts the pair fingers on net G in $SIGNOFF_NETLIST, which the sign-off sets, and stops when they differ from the layout's, so that the layout read is the circuit signed off. On the committed layout it prints rings_missing = 0, wells_missing = 0, centroid_um = 0.0000 and well_area_error_pct = 0.000, with M1 and M2 each holding 49 um^2 of gate in 14 fingers (`$PYTHON_EXE layout/check_rules.py` at commit d2053c7). Its cases are written by tests/cases/rule_cases.py and checked by tests/check_rules.test.
 
+### 4.14 LEF view
+
+`make lef` draws both cells and then writes build/lef/mixer_bias.lef and build/lef/mixer.lef with Magic's `lef write -pinonly` (layout/lef.tcl), from the cells that the layout build saves in build/mag. `make build` includes it, so CI builds both views from source. Each cell is a CLASS BLOCK macro. A port's PIN is the rectangle that carries its label, on the label's metal, and the rest of the port's net lies under OBS with all other metal. The ports, their order, direction and use are held in one table in finebias/emit.tcl. The emitter writes the .subckt line and a comment table in each netlist's header from it, and the layout scripts take from it the number, class and use of each Magic port, which `lef write` turns into DIRECTION and USE. The ports of both cells are listed below.
+
+| cell | port | direction | use | pin layer |
+|------|------|-----------|-----|-----------|
+| mixer | VDD | inout | power | met3 |
+| mixer | VSS | inout | ground | met4 |
+| mixer | RF | input | signal | met4 |
+| mixer | LOP, LON | input | signal | met2 |
+| mixer | IFP, IFN | output | signal | met2 |
+| mixer | IREF | input | signal | met2 |
+| mixer_bias | VDD | inout | power | met2 |
+| mixer_bias | VSS | inout | ground | met1 |
+| mixer_bias | IREF | input | signal | met2 |
+| mixer_bias | IOUT | output | signal | met2 |
+
+IREF is an input although its 10 uA reference flows out of the pin into the external sink.
+
+Magic grows the implants round the p+ guard rings only when it writes GDS, so the GDS reaches up to 0.065 um past the cell's own bounding box. SIZE and ORIGIN are therefore set to the extent of the GDS, which layout/lef.tcl measures from Magic's own GDS output layers. Magic's FIXED_BBOX property takes 10 nm steps and cannot hold the extent's 5 nm edges, so the script rewrites the two lines after the write. The table below gives the outlines of the committed layout.
+
+| cell | SIZE | ORIGIN |
+|------|------|--------|
+| mixer | 409.760 by 99.915 um | 19.635, 30.810 um |
+| mixer_bias | 368.910 by 15.630 um | 184.455, 7.305 um |
+
+The sign-off's lef check judges both views (size, each pin on its own net's metal, all metal under a PIN or OBS). tests/lef.test holds SIZE and ORIGIN against the GDS bounding box that KLayout measures, to within 2.5 nm (half the grid), and each PIN's layer and place against the label of its port in the GDS, so a view of a stale or another layout fails.
+
 ## 5. Studies
 
 The figures of section 4 that no sign-off row gives come from the studies below, which run outside CI. Each prints its figures and keeps them in build/studies, and `make studies JOBS=4` ran them all in 108 s on four cores.
