@@ -8,7 +8,7 @@ endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build emit layout rc rc-compare coeffs coeffs-all size test check signoff balance clean mc studies \
+.PHONY: all build emit layout rc rc-compare coeffs coeffs-all size test check signoff datasheet balance clean mc studies \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
         study-rc-groups
 
@@ -122,6 +122,11 @@ check: build
 
 signoff:
 	signoff run signoff/mixer.toml
+
+# doc/datasheet.md and doc/figures from the run that build/signoff/mixer
+# holds; a run older than the checkout needs DATASHEET_FLAGS="--commit HASH".
+datasheet:
+	tclsh bin/finebias datasheet $(DATASHEET_FLAGS)
 
 # Ground capacitance of IFP against IFN and LOP against LON, outside CI,
 # on the sign-off's full RC extraction that make rc leaves in

@@ -20,6 +20,10 @@ On a fresh machine, from the repository root:
 | `make balance` | compares the extracted ground capacitance of IFP with IFN and of LOP with LON in the full RC netlist of mixer, which must be within 5 % of each other |
 | `make studies` | runs the studies that the design notes quote, outside CI |
 | `make mc` | runs 300 mismatch samples at each temperature and writes doc/mismatch.md, outside CI |
+| `tclsh bin/finebias datasheet` | writes doc/datasheet.md and doc/figures/*.svg from the sign-off run in build/signoff/mixer (`make datasheet`) |
+| `tclsh bin/finebias datasheet --check` | regenerates the datasheet in a temporary folder and lists every figure of the committed one that differs from the run, as CI does after `make check` |
+
+The datasheet is generated, never edited by hand. After a sign-off run that changes a figure, or after an edit of signoff/pending, run `tclsh bin/finebias datasheet` and commit doc/datasheet.md with doc/figures. The datasheet names the run's commit. Without `--commit HASH` the commit is taken from git, and the generator stops when a file that the run read differs from the checkout's copy. A run made at an older commit with the same inputs cannot be told apart, so such a run must be named with `--commit HASH`. In CI the check fails when a figure differs from the run by more than one unit in its last printed digit, or when any other text or the shape of a table has changed (the line that names the commit aside).
 
 The unit tests end with a line `N passed, N failed`. A case listed in tests/misses is a known miss: it stays in, is reported by name, and counts as neither, and each one is a row finebias:miss:NAME on the pending list. The sign-off is `signoff run signoff/mixer.toml`, and its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which states what is still unmet and why.
 
@@ -44,7 +48,7 @@ The table below lists where each part lives.
 
 | path | contents |
 |------|----------|
-| bin/finebias | command line (`finebias emit`, `finebias extract CORNER [--length L]`, `finebias size`, `finebias predict CORNER`, `finebias probe CORNER`, `finebias reduce NETLIST OUT`, `finebias balance NETLIST`) |
+| bin/finebias | command line (`finebias emit`, `finebias extract CORNER [--length L]`, `finebias size`, `finebias predict CORNER`, `finebias probe CORNER`, `finebias reduce NETLIST OUT`, `finebias balance NETLIST`, `finebias datasheet [--check] [--commit HASH]`) |
 | finebias/ | Tcl sources of the tool |
 | design/ | ranges.tcl (fixed choices and the sizer's grid) and mixer.tcl (the sizes that `finebias size` chose) |
 | cells/ | emitted SPICE netlists of mixer and mixer_bias |
@@ -52,5 +56,5 @@ The table below lists where each part lives.
 | benches/ | ngspice testbenches and their Tcl post-processing |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | studies/ | design variants and decks of the studies outside CI |
-| doc/ | design notes (design.md), sizing report (sizing.md), review table (design_review.rst) and CI budget (ci-budget.md) |
+| doc/ | design notes (design.md), sizing report (sizing.md), generated datasheet (datasheet.md with its plots in figures/), review table (design_review.rst) and CI budget (ci-budget.md) |
 | tests/ | tcltest files, cases, fixtures, planted faults and the list of known misses (misses) |
