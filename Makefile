@@ -8,13 +8,13 @@ endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build emit layout lef rc rc-compare coeffs coeffs-all size test check signoff datasheet balance clean mc studies \
+.PHONY: all build emit layout lef rc rc-compare coeffs coeffs-all size test check signoff datasheet balance clean mc studies views osdi \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
-        study-rc-groups
+        study-rc-groups study-model-speed
 
 all: build signoff
 
-build: emit layout lef rc coeffs
+build: emit layout lef rc coeffs views
 
 # ----------------------------------------------------------------------------
 # Netlists and layouts
@@ -117,6 +117,28 @@ build/coeffs/%.tsv: $(EXTRACT)
 	@tclsh bin/finebias extract $(*F) --length $(*D) --out $@
 
 # ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+# OpenVAF compiles views/mixer.va for ngspice, and each corner's parameters
+# come from the engine on the probes of the reduced RC netlist.  The model
+# card holds every corner and follows the deck's kit corner and temperature.
+VIEW_PARAMS := $(CORNERS:%=build/views/%.params)
+
+osdi:
+	mkdir -p build/views
+	rm -f build/views/mixer.osdi
+	openvaf views/mixer.va -o build/views/mixer.osdi
+	test -s build/views/mixer.osdi
+
+views: osdi
+	rm -f $(VIEW_PARAMS) build/views/mixer.spice
+	@$(MAKE) --no-print-directory -j $(JOBS) $(VIEW_PARAMS)
+	tclsh bin/finebias model-card
+
+build/views/%.params:
+	@tclsh bin/finebias model $* --out $@
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test:
@@ -174,7 +196,7 @@ rm $(2).part
 endef
 
 studies: study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
-         study-rc-groups
+         study-rc-groups study-model-speed
 
 study-pair-length: emit layout
 	$(VARIANT) committed
@@ -230,6 +252,13 @@ study-rc-groups: emit rc
 	done
 	test "$$(grep -c ': twotone tt' build/studies/rc_groups.txt)" -eq 4 || { echo "study: a group printed no twotone line" >&2; exit 1; }
 	cat build/studies/rc_groups.txt
+
+# The model's twotone time against the reduced RC block's, both cut out of
+# one twotone run at tt and run one after the other on one core.
+study-model-speed: emit rc views
+	rm -rf build/studies/model_speed
+	signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0 --out build/studies/model_speed > build/studies/model_speed.txt || true
+	tclsh studies/model_speed.tcl build/studies/model_speed/spec/twotone/tt_vdd_1.0 | tee -a build/studies/model_speed.txt
 
 clean:
 	rm -rf build

@@ -40,6 +40,32 @@ foreach name {gain_db iip3_dbm if_slope im3_slope} {
 }
 
 # ----------------------------------------------------------------------------
+# Behavioural model beside the block
+# ----------------------------------------------------------------------------
+# The model's windows come from the same run, so its errors against the
+# block need no second transient.  Figures that cannot be made print the
+# reason, and the model's rows fail as unmeasured.
+set model_paths [list [file join $folder model_window1.dat] [file join $folder model_window2.dat]]
+set model {}
+if {[catch {
+    set model [::fft::run $model_paths $f_lo $f_rf $f_step _v]
+    lassign [::fft::column_means [file join $folder supply_window2.dat] {vsupply#branch vsupply_v#branch}] block_amps model_amps
+    if {!($block_amps < 0.0) || !($model_amps < 0.0)} {
+        error "a supply delivers no current ([format %.3g $block_amps] A and [format %.3g $model_amps] A)"
+    }
+    dict set model current_pct [expr {100.0 * ($model_amps / $block_amps - 1.0)}]
+} message]} {
+    puts "model figures not made: [lindex [split $message \n] 0]"
+    set model {}
+} else {
+    puts [format "%-21s = %.6f" model_gain_db [dict get $model gain_db]]
+    puts [format "%-21s = %.6f" model_iip3_dbm [dict get $model iip3_dbm]]
+    puts [format "%-21s = %.6f" model_gain_run_db [expr {[dict get $model gain_db] - [dict get $figures gain_db]}]]
+    puts [format "%-21s = %.6f" model_iip3_run_db [expr {[dict get $model iip3_dbm] - [dict get $figures iip3_dbm]}]]
+    puts [format "%-21s = %.6f" model_current_run_pct [dict get $model current_pct]]
+}
+
+# ----------------------------------------------------------------------------
 # Volterra prediction
 # ----------------------------------------------------------------------------
 # A prediction that cannot be made prints its reason and no error figures,
@@ -53,6 +79,10 @@ foreach name {gain_error_db im3_error_db} {
     puts [format "%-13s = %.6f" $name [dict get $prediction $name]]
 }
 set predicted [dict get $prediction predicted]
+if {$model ne {}} {
+    puts [format "%-21s = %.6f" model_gain_engine_db [expr {[dict get $model gain_db] - [dict get $predicted gain_db]}]]
+    puts [format "%-21s = %.6f" model_iip3_engine_db [expr {[dict get $model iip3_dbm] - [dict get $predicted iip3_dbm]}]]
+}
 puts [format "predicted: gain %.3f dB, IM3 %.3f dBm, IIP3 %.3f dBm, vgs %.4f V, vds %.4f V" \
     [dict get $predicted gain_db] [dict get $predicted im3_dbm] [dict get $predicted iip3_dbm] \
     [dict get $predicted vgs] [dict get $predicted vds]]

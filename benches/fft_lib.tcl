@@ -15,8 +15,11 @@ namespace eval ::fft {
 # Read one window as written by wrdata with a single scale and vector names.
 # Every value must be in wrdata's exponent form, so a number cut short by a
 # truncated file is caught.  Returns a dict of lists keyed by column name.
-proc ::fft::read_window {path} {
+proc ::fft::read_window {path {suffix ""}} {
     variable columns
+    set expected [lmap name $columns {
+        expr {$name eq "time" ? $name : "[string range $name 0 end-1]$suffix)"}
+    }]
     if {![file isfile $path] || ![file readable $path]} {
         error "$path: no such window file"
     }
@@ -29,8 +32,8 @@ proc ::fft::read_window {path} {
         error "$path: empty window file"
     }
     set header [lindex $lines 0]
-    if {![string is list $header] || [string tolower [join $header " "]] ne $columns} {
-        error "$path: header is '[string trim $header]', not '$columns'"
+    if {![string is list $header] || [string tolower [join $header " "]] ne $expected} {
+        error "$path: header is '[string trim $header]', not '$expected'"
     }
 
     set window [dict create]
@@ -49,6 +52,39 @@ proc ::fft::read_window {path} {
         }
     }
     return $window
+}
+
+# Means of the columns of a file that wrdata wrote with a single scale, in
+# the order of names, which the header must hold after the scale.
+proc ::fft::column_means {path names} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [lindex $lines 0]
+    if {[llength $lines] < 2 || ![string is list $header] || [string tolower [lrange $header 1 end]] ne [string tolower $names]} {
+        error "$path: header is '[string trim $header]', not a scale and '$names'"
+    }
+    set sums [lrepeat [llength $names] 0.0]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {![string is list $line] || [llength $line] != [llength $names] + 1} {
+            error "$path: line $number has not [expr {[llength $names] + 1}] columns"
+        }
+        set column 0
+        foreach value [lrange $line 1 end] {
+            if {![finite $value]} {
+                error "$path: line $number holds '$value', not a finite number"
+            }
+            lset sums $column [expr {[lindex $sums $column] + $value}]
+            incr column
+        }
+    }
+    set count [expr {[llength $lines] - 1}]
+    return [lmap sum $sums {expr {$sum / $count}}]
 }
 
 proc ::fft::finite {value} {
@@ -221,13 +257,13 @@ proc ::fft::figures {first second} {
 }
 
 # Figures from the window files of one run.
-proc ::fft::run {paths f_lo f_rf f_step} {
+proc ::fft::run {paths f_lo f_rf f_step {suffix ""}} {
     if {[llength $paths] != 2} {
         error "two windows are needed, not [llength $paths]"
     }
     set measured {}
     foreach path $paths {
-        if {[catch {tones [read_window $path] $f_lo $f_rf $f_step} result]} {
+        if {[catch {tones [read_window $path $suffix] $f_lo $f_rf $f_step} result]} {
             error [expr {[string match "$path:*" $result] ? $result : "$path: $result"}]
         }
         lappend measured $result

@@ -20,9 +20,9 @@ mixer two-tone testbench
 .param stop_time     = {window2_start + window}
 
 .param f_second       = {f_rf + f_step}
-.param lo_volts       = {sqrt(8*50*1e-3*pow(10, lo_dbm/10))}
-.param rf_upper_volts = {sqrt(8*50*1e-3*pow(10, rf_dbm/10))}
-.param rf_lower_volts = {sqrt(8*50*1e-3*pow(10, (rf_dbm-6)/10))}
+.param lo_volts       = {sqrt(8*50*1e-3*pow(10,lo_dbm/10))}
+.param rf_upper_volts = {sqrt(8*50*1e-3*pow(10,rf_dbm/10))}
+.param rf_lower_volts = {sqrt(8*50*1e-3*pow(10,(rf_dbm-6)/10))}
 
 .csparam window1_start = {window1_start}
 .csparam window2_start = {window2_start}
@@ -67,6 +67,31 @@ BRF    rf_source 0 V = v(rf_level) * (sin(2*pi*{f_rf}*(time - {level_step})) + s
 RRF    rf_source rf_couple 50
 CRF    rf_couple RF 100p
 RRFDC  RF 0 1G
+
+* ----------------------------------------------------------------------------
+* Behavioural model, with its own copies of the sources
+* ----------------------------------------------------------------------------
+.include $ROOT/build/views/mixer.spice
+NVIEW VDD_V VSS_V RF_V LOP_V LON_V IFP_V IFN_V IREF_V mixer_view
+
+VSUPPLY_V VDD_V 0 {vdd}
+VGROUND_V VSS_V 0 0
+IREF_V    IREF_V 0 {iref}
+
+CIFP_V IFP_V 0 {c_if}
+CIFN_V IFN_V 0 {c_if}
+
+VLOP_V lop_source_v 0 SIN(0 {lo_volts} {f_lo})
+VLON_V lon_source_v 0 SIN(0 {-lo_volts} {f_lo})
+RLOP_V lop_source_v lop_couple_v 50
+RLON_V lon_source_v lon_couple_v 50
+CLOP_V lop_couple_v LOP_V 100p
+CLON_V lon_couple_v LON_V 100p
+
+BRF_V    rf_source_v 0 V = v(rf_level) * (sin(2*pi*{f_rf}*(time - {level_step})) + sin(2*pi*{f_second}*(time - {level_step})))
+RRF_V    rf_source_v rf_couple_v 50
+CRF_V    rf_couple_v RF_V 100p
+RRFDC_V  RF_V 0 1G
 
 * ----------------------------------------------------------------------------
 * Admittance probes
@@ -118,14 +143,17 @@ set tran_plot = $curplot
 let lin-tstart = window1_start
 let lin-tstop  = window1_start + 32767 * grid_step
 let lin-tstep  = grid_step
-linearize v(ifp) v(ifn) v(rf)
+linearize v(ifp) v(ifn) v(rf) v(ifp_v) v(ifn_v) v(rf_v)
 wrdata window1.dat v(ifp) v(ifn) v(rf)
+wrdata model_window1.dat v(ifp_v) v(ifn_v) v(rf_v)
 
 setplot $tran_plot
 let lin-tstart = window2_start
 let lin-tstop  = window2_start + 32767 * grid_step
-linearize v(ifp) v(ifn) v(rf)
+linearize v(ifp) v(ifn) v(rf) v(ifp_v) v(ifn_v) v(rf_v) vsupply#branch vsupply_v#branch
 wrdata window2.dat v(ifp) v(ifn) v(rf)
+wrdata model_window2.dat v(ifp_v) v(ifn_v) v(rf_v)
+wrdata supply_window2.dat vsupply#branch vsupply_v#branch
 .endc
 
 .end

@@ -97,9 +97,12 @@ proc ::finebias::probe::fitted {table circuit found} {
 }
 
 # The committed design's half circuit at one corner, before any probe.
-proc ::finebias::probe::design_circuit {root corner conditions} {
+proc ::finebias::probe::design_circuit {root corner conditions {table_path ""}} {
     set sizes [::finebias::design::sizes [file join $root design mixer.tcl]]
-    set table [::finebias::table::read [::finebias::table::path $root [dict get $sizes pair_length] $corner]]
+    if {$table_path eq ""} {
+        set table_path [::finebias::table::path $root [dict get $sizes pair_length] $corner]
+    }
+    set table [::finebias::table::read $table_path]
     set ranges [::finebias::design::ranges [file join $root design ranges.tcl]]
     set wells [::finebias::volterra::wells [file join $root build layout wells.spice]]
     return [list $table [::finebias::volterra::circuit $sizes $ranges $table $conditions $wells]]

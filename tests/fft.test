@@ -254,5 +254,74 @@ test fft-17 {a tone frequency that is not a number fails} -body {
     list $status $output [string match "*f_step*" $message]
 } -result {1 {} 1}
 
+# ----------------------------------------------------------------------------
+# Model windows beside the block's
+# ----------------------------------------------------------------------------
+# The model's windows carry the block's waveforms under the model's column
+# names, so every difference is 0, and the supply file gives the block
+# -0.5 mA and the model -0.52 mA, 4 % more.
+
+proc model_folder {name {supply {-0.5e-3 -0.52e-3}}} {
+    set target [copy_windows $name]
+    foreach index {1 2} {
+        set lines [file_lines [file join $target window$index.dat]]
+        lset lines 0 [string map {v(ifp) v(ifp_v) v(ifn) v(ifn_v) v(rf) v(rf_v)} [lindex $lines 0]]
+        rewrite [file join $target model_window$index.dat] $lines
+    }
+    set lines [list " time                vsupply#branch      vsupply_v#branch"]
+    foreach time {2.3e-6 2.4e-6 2.5e-6} {
+        lappend lines [format " %.12e  %.12e  %.12e" $time {*}$supply]
+    }
+    rewrite [file join $target supply_window2.dat] $lines
+    return $target
+}
+
+test fft-16 {model windows equal to the block's give zero errors and the supply ratio} -body {
+    lassign [run_post [model_folder model_same]] status output message
+    set found {}
+    foreach name {model_gain_run_db model_iip3_run_db model_current_run_pct} {
+        regexp -line "^$name += (\\S+)$" $output -> value
+        lappend found [format %.4f $value]
+    }
+    list $status $found
+} -result {0 {0.0000 0.0000 4.0000}}
+
+test fft-17 {a missing model window or a supply file without current leaves the model figures out with the reason} -body {
+    set missing [model_folder model_missing]
+    file delete [file join $missing model_window2.dat]
+    set idle [model_folder model_idle {0.0 -0.52e-3}]
+    set results {}
+    foreach folder [list $missing $idle] {
+        lassign [run_post $folder] status output message
+        lappend results $status [regexp -all -line {^model_\w+ +=} $output] \
+            [string map [list $folder FOLDER] [lindex [regexp -inline -line {^model figures not made: .*$} $output] 0]]
+    }
+    join $results \n
+} -result [join {
+    0 0 {model figures not made: FOLDER/model_window2.dat: no such window file}
+    0 0 {model figures not made: a supply delivers no current (0 A and -0.00052 A)}
+} \n]
+
+test fft-18 {column means: a wrong header, a short row or a nan fails} -body {
+    set results {}
+    foreach {name lines} [list \
+            header [list " time a b" " 0.0 1.0 2.0"] \
+            short [list " time vsupply#branch vsupply_v#branch" " 0.0 1.0"] \
+            nan [list " time vsupply#branch vsupply_v#branch" " 0.0 1.0 nan"]] {
+        set path [file join $folder means_$name.dat]
+        rewrite $path $lines
+        lappend results [catch {::fft::column_means $path {vsupply#branch vsupply_v#branch}} message] [string map [list $path PATH] $message]
+    }
+    set path [file join $folder means_good.dat]
+    rewrite $path [list " time vsupply#branch vsupply_v#branch" " 0.0 1.0 2.0" " 1.0 3.0 6.0"]
+    lappend results [::fft::column_means $path {vsupply#branch vsupply_v#branch}]
+    join $results \n
+} -result [join {
+    1 {PATH: header is 'time a b', not a scale and 'vsupply#branch vsupply_v#branch'}
+    1 {PATH: line 2 has not 3 columns}
+    1 {PATH: line 2 holds 'nan', not a finite number}
+    {2.0 4.0}
+} \n]
+
 file delete -force $folder
 cleanupTests

@@ -39,6 +39,9 @@ proc plain_deck {bench cells includes conditions {control {}}} {
     set lines [list "* [file tail $bench] outside the sign-off command"]
     lappend lines ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $conditions process]"
     lappend lines ".temp [dict get $conditions temp]"
+    if {[dict exists $includes build/views/mixer.spice]} {
+        lappend lines ".control" "pre_osdi [file join $::project build views mixer.osdi]" ".endc"
+    }
     foreach cell $cells { lappend lines ".include $cell" }
 
     set body [lrange [split [read_text $bench] \n] 1 end]
@@ -92,7 +95,8 @@ set cells [list [file join $::project cells mixer_bias.spice] [file join $::proj
 set includes [dict create \
     build/emit/params.spice  $bench_params \
     build/layout/wells.spice [file join $::cases wells.spice] \
-    benches/pw2dn.spice      [file join $::project benches pw2dn.spice]]
+    benches/pw2dn.spice      [file join $::project benches pw2dn.spice] \
+    build/views/mixer.spice  [file join $::project build views mixer.spice]]
 
 # ----------------------------------------------------------------------------
 # Two-tone figures against ngspice's own FFT

@@ -1,0 +1,432 @@
+# ============================================================================
+# model.tcl    parameters of the behavioural mixer model
+# ============================================================================
+
+namespace eval ::finebias::model {
+    variable samples 256          ;# points of the LO cycle in the model's figures
+    variable names {
+        cin cgate rg rw cwell cbulk rl cdrain
+        iref0 vsg0 nvt_ref vgs0 nvt_bias ratio
+        i0 centre0 width0 a1 centre1 width1 a2 centre2 width2 a3 centre3 width3
+    }
+    variable pi [expr {acos(-1.0)}]
+    variable lo_levels {-6.0 -3.0}  ;# LO steps below the corner's, dB, whose engine figures shape the model
+    namespace path ::finebias::complex
+}
+
+# ----------------------------------------------------------------------------
+# Switching functions
+# ----------------------------------------------------------------------------
+# As views/mixer.va evaluates it: a logistic step in the well voltage.
+
+proc ::finebias::model::switched {v centre width} {
+    set x [expr {($v - $centre) / $width}]
+    set x [expr {max(-40.0, min(40.0, $x))}]
+    return [expr {1.0 / (1.0 + exp(-$x))}]
+}
+
+# Least-squares fit of amplitude * shape((v - centre) / width) to points
+# {v value}, weighted by each value's size so that the small end of an
+# exponential counts as much as the large one.  A coarse grid over centre
+# and width, then two finer ones round the best; the amplitude is linear.
+proc ::finebias::model::fit_curve {points shape what} {
+    if {[llength $points] < 4} {
+        error "$what: [llength $points] points are too few for a fit"
+    }
+    set largest 0.0
+    foreach point $points {
+        lassign $point v value
+        if {![string is double -strict $value] || $value != $value} {
+            error "$what: '$value' at $v V is not a number"
+        }
+        set largest [expr {max($largest, abs($value))}]
+    }
+    if {$largest == 0.0} {
+        return [list 0.0 0.0 0.1 0.0]
+    }
+    set best {}
+    set centre_range {-0.8 1.0 0.02}
+    set width_range {0.01 0.5 0.01}
+    foreach round {0 1 2} {
+        lassign $centre_range c_low c_high c_step
+        lassign $width_range w_low w_high w_step
+        for {set c $c_low} {$c <= $c_high + 1e-12} {set c [expr {$c + $c_step}]} {
+            for {set w $w_low} {$w <= $w_high + 1e-12} {set w [expr {$w + $w_step}]} {
+                if {$w <= 0.0} { continue }
+                set cross 0.0
+                set square 0.0
+                foreach point $points {
+                    lassign $point v value
+                    set weight [expr {1.0 / max(abs($value), 0.05 * $largest) ** 2}]
+                    set basis [$shape $v $c $w]
+                    set cross [expr {$cross + $weight * $basis * $value}]
+                    set square [expr {$square + $weight * $basis * $basis}]
+                }
+                if {$square == 0.0} { continue }
+                set amplitude [expr {$cross / $square}]
+                set residual 0.0
+                foreach point $points {
+                    lassign $point v value
+                    set weight [expr {1.0 / max(abs($value), 0.05 * $largest) ** 2}]
+                    set residual [expr {$residual + $weight * ($value - $amplitude * [$shape $v $c $w]) ** 2}]
+                }
+                if {$best eq {} || $residual < [lindex $best 3]} {
+                    set best [list $amplitude $c $w $residual]
+                }
+            }
+        }
+        lassign $best amplitude c w
+        set c_step [expr {$c_step / 10.0}]
+        set w_step [expr {$w_step / 10.0}]
+        set centre_range [list [expr {$c - 10 * $c_step}] [expr {$c + 10 * $c_step}] $c_step]
+        set width_range [list [expr {max($w_step, $w - 10 * $w_step)}] [expr {$w + 10 * $w_step}] $w_step]
+    }
+    lassign $best amplitude c w residual
+    return [list $amplitude $c $w [expr {sqrt($residual / [llength $points])}]]
+}
+
+# ----------------------------------------------------------------------------
+# The model's own figures
+# ----------------------------------------------------------------------------
+
+# Complex amplitude of harmonic h of samples over one cycle, such that
+# f = sum over h of c_h e^(j h theta).
+proc ::finebias::model::harmonic {values h} {
+    variable pi
+    set count [llength $values]
+    set real 0.0
+    set imaginary 0.0
+    set n 0
+    foreach value $values {
+        set theta [expr {2 * $pi * $n / $count}]
+        set real [expr {$real + $value * cos($h * $theta)}]
+        set imaginary [expr {$imaginary - $value * sin($h * $theta)}]
+        incr n
+    }
+    return [list [expr {$real / $count}] [expr {$imaginary / $count}]]
+}
+
+# LO amplitude at each well from the bench's 50 ohm source through 100 pF
+# into RW and the well's capacitance.
+proc ::finebias::model::well_volts {params lo_dbm f_lo} {
+    variable pi
+    set source_ohms 50.0
+    set lo_volts [expr {sqrt(8 * $source_ohms * 1e-3 * pow(10, $lo_dbm / 10.0))}]
+    set w [expr {2 * $pi * $f_lo}]
+    set source [list $source_ohms [expr {-1.0 / ($w * 100e-12)}]]
+    set well [list [expr {1.0 / [dict get $params rw]}] [expr {$w * ([dict get $params cwell] + [dict get $params cbulk])}]]
+    return [expr {$lo_volts * [abs [inverse [add {1.0 0.0} [mul $source $well]]]]}]
+}
+
+# Size of the first LO harmonic of a logistic of the well voltage.
+proc ::finebias::model::lo_harmonic {well_volts centre width} {
+    variable pi
+    set count 64
+    set sum 0.0
+    for {set n 0} {$n < $count} {incr n} {
+        set theta [expr {2 * $pi * $n / $count}]
+        set sum [expr {$sum + [switched [expr {$well_volts * cos($theta)}] $centre $width] * cos($theta)}]
+    }
+    return [expr {abs($sum) / $count}]
+}
+
+# Centre and width of a logistic whose first LO harmonic grows with the well
+# amplitude as wanted: wanted holds dB against the harmonic at the
+# reference amplitude, one for each other amplitude.  A coarse grid and two
+# finer ones round the best.
+proc ::finebias::model::fit_shape {reference amplitudes wanted what} {
+    set best {}
+    set centre_range {-0.4 1.2 0.04}
+    set width_range {0.02 0.5 0.02}
+    foreach round {0 1 2} {
+        lassign $centre_range c_low c_high c_step
+        lassign $width_range w_low w_high w_step
+        for {set c $c_low} {$c <= $c_high + 1e-12} {set c [expr {$c + $c_step}]} {
+            for {set w $w_low} {$w <= $w_high + 1e-12} {set w [expr {$w + $w_step}]} {
+                if {$w <= 0.0} { continue }
+                set base [lo_harmonic $reference $c $w]
+                if {!($base > 0.0)} { continue }
+                set error 0.0
+                foreach amplitude $amplitudes target $wanted {
+                    set one [lo_harmonic $amplitude $c $w]
+                    if {!($one > 0.0)} { set error Inf; break }
+                    set error [expr {$error + (20.0 * log10($one / $base) - $target) ** 2}]
+                }
+                if {$best eq {} || $error < [lindex $best 2]} {
+                    set best [list $c $w $error]
+                }
+            }
+        }
+        lassign $best c w
+        set c_step [expr {$c_step / 5.0}]
+        set w_step [expr {$w_step / 5.0}]
+        set centre_range [list [expr {$c - 5 * $c_step}] [expr {$c + 5 * $c_step}] $c_step]
+        set width_range [list [expr {max($w_step, $w - 5 * $w_step)}] [expr {$w + 5 * $w_step}] $w_step]
+    }
+    if {$best eq {} || [lindex $best 2] == Inf} {
+        error "$what: no logistic follows the engine over the LO levels"
+    }
+    lassign $best c w error
+    return [list $c $w [expr {sqrt($error / [llength $amplitudes])}]]
+}
+
+# Well amplitude, gate transfer, load impedance and the coefficients over
+# the LO cycle as the model's own network gives them, then gain, IIP3 and
+# the mean drain current of one device.  IF and IM3 leave each device with
+# opposite signs, so the differential output is twice one device's.
+proc ::finebias::model::figures {params conditions} {
+    variable samples
+    variable pi
+    dict with params {}
+    set p [dict get $conditions params]
+    set f_lo [dict get $p f_lo]
+    set f_rf [dict get $p f_rf]
+    set f_step [dict get $p f_step]
+    set c_if [dict get $p c_if]
+    set well_volts [well_volts $params [dict get $p lo_dbm] $f_lo]
+
+    # RF pin to gate
+    set w [expr {2 * $pi * $f_rf}]
+    set below [inverse [list [expr {1.0 / $rg}] [expr {$w * $cgate}]]]
+    set above [list 0.0 [expr {-1.0 / ($w * $cin)}]]
+    set gate [abs [div $below [add $below $above]]]
+
+    # coefficients over the LO cycle
+    set first {}
+    set third {}
+    set current {}
+    for {set n 0} {$n < $samples} {incr n} {
+        set v [expr {$well_volts * cos(2 * $pi * $n / $samples)}]
+        lappend first [expr {$a1 * [switched $v $centre1 $width1]}]
+        lappend third [expr {$a3 * [switched $v $centre3 $width3]}]
+        lappend current [expr {$i0 * [switched $v $centre0 $width0]}]
+    }
+    set first_lo [abs [harmonic $first 1]]
+    set third_lo [abs [harmonic $third 1]]
+    set mean_amps [lindex [harmonic $current 0] 0]
+
+    # outputs for 1 V at the RF pin
+    set load {}
+    foreach f [list [expr {$f_rf - $f_lo}] [expr {$f_rf - 2 * $f_step - $f_lo}] [expr {$f_rf + 2 * $f_step - $f_lo}]] {
+        lappend load [abs [inverse [list [expr {1.0 / $rl}] [expr {2 * $pi * $f * ($cdrain + $c_if)}]]]]
+    }
+    set if_volts [expr {2.0 * $first_lo * $gate * [lindex $load 0]}]
+    set low [expr {2.0 * $third_lo * 0.75 * $gate ** 3 * [lindex $load 1]}]
+    set high [expr {2.0 * $third_lo * 0.75 * $gate ** 3 * [lindex $load 2]}]
+    set im3_volts [expr {sqrt(($low * $low + $high * $high) / 2.0)}]
+    if {!($if_volts > 0.0) || !($im3_volts > 0.0)} {
+        error "the model gives no IF or no IM3 at its LO"
+    }
+    set gain_db [expr {20.0 * log10($if_volts)}]
+    set iip3_dbm [expr {10.0 + (20.0 * log10($if_volts) - 20.0 * log10($im3_volts)) / 2.0}]
+    return [dict create gain_db $gain_db iip3_dbm $iip3_dbm pair_amps $mean_amps well_volts $well_volts \
+        gate_transfer $gate first_lo $first_lo third_lo $third_lo]
+}
+
+# ----------------------------------------------------------------------------
+# Parameters of one corner
+# ----------------------------------------------------------------------------
+
+proc ::finebias::model::curve {table circuit vgs vds name} {
+    lassign [dict get $table grid] gates bodies drains
+    set points {}
+    foreach vbs $bodies {
+        set values [::finebias::volterra::device_at $table $circuit $vgs $vbs $vds]
+        lappend points [list $vbs [dict get $values $name]]
+    }
+    return $points
+}
+
+# Parameters from the engine on the probed wiring of a netlist: the network
+# from the table's passives, the device's capacitances at the bias and the
+# probes' residual capacitance; the coefficients' shapes along the table's
+# VBS axis at the bias; and their sizes scaled so that the model's own
+# gain, IIP3 and mean current equal the engine's at the corner's LO and RF.
+proc ::finebias::model::fit {root corner netlist folder {table_path ""}} {
+    variable names
+    set conditions [dict merge [dict create corner $corner] [::finebias::limits::corner $corner]]
+    lassign [::finebias::probe::design_circuit $root $corner $conditions $table_path] table circuit
+    set sizes [::finebias::design::sizes [file join $root design mixer.tcl]]
+    set length [::finebias::table::header $table l]
+    if {abs($length - [dict get $sizes pair_length]) > 1e-9} {
+        error "[dict get $table path]: the table is of L = $length um, not the design's pair_length [dict get $sizes pair_length] um"
+    }
+    if {[::finebias::table::header $table corner] ne $corner} {
+        error "[dict get $table path]: the table is of corner [::finebias::table::header $table corner], not $corner"
+    }
+    set circuit [::finebias::probe::fitted $table $circuit [::finebias::probe::run $root $corner $netlist $folder]]
+    set engine [::finebias::volterra::pumped $table $circuit]
+    set circuit [::finebias::volterra::bias $table $circuit]
+    set vgs [dict get $circuit vgs]
+    set vds [dict get $engine vds]
+
+    # network
+    set device [::finebias::volterra::device_at $table $circuit $vgs 0.0 $vds]
+    set wiring [dict get $circuit probed_wiring]
+    set params [dict create \
+        cin     [dict get $circuit c_cin] \
+        cgate   [expr {2.0 * ([dict get $device cgs] + [dict get $device cgd] + [dict get $device cgb] + [dict get $circuit gate_farads])}] \
+        rg      [dict get $circuit rg] \
+        rw      [dict get $circuit rw] \
+        cwell   [dict get $circuit c_well] \
+        cbulk   [expr {max(0.0, [dict get $device cgb] + [dict get $device cdb] + [dict get $device csb] + [lindex $wiring 2 2])}] \
+        rl      [dict get $circuit rl] \
+        cdrain  [expr {max(0.0, [dict get $device cgd] + [dict get $device cdb] + [dict get $device cxdd] + [lindex $wiring 1 1])}]]
+
+    # reference pin and bias
+    set replica [::finebias::table::at $table $vgs 0.0 $vgs]
+    dict set params iref0 [dict get $conditions params iref]
+    dict set params vsg0 [::finebias::table::header $table mirror_vsg]
+    dict set params nvt_ref [expr {1.0 / [::finebias::table::header $table mirror_gm_per_amp]}]
+    dict set params vgs0 $vgs
+    dict set params nvt_bias [expr {[dict get $replica id] / [dict get $replica K1_gm]}]
+    dict set params ratio [dict get $sizes bias_ratio]
+
+    # DC current and second order along the table's VBS axis at the bias
+    foreach {index name} {0 id 2 K2_gm} {
+        lassign [fit_curve [curve $table $circuit $vgs $vds $name] ::finebias::model::switched "$corner $name"] amplitude centre width
+        dict set params [expr {$index == 0 ? "i0" : "a$index"}] $amplitude
+        dict set params centre$index $centre
+        dict set params width$index $width
+    }
+
+    # First and third order follow the engine over the LO levels: the
+    # gain's growth sets the first-order shape, and the IIP3's fall the
+    # third-order one, since IIP3 goes as the ratio of their harmonics.
+    variable lo_levels
+    set lo_dbm [dict get $conditions params lo_dbm]
+    set reference [well_volts $params $lo_dbm [dict get $circuit f_lo]]
+    set amplitudes {}
+    set gains {}
+    set intercepts {}
+    foreach level $lo_levels {
+        set other $circuit
+        dict set other lo_volts [expr {sqrt(8 * [dict get $circuit source_ohms] * 1e-3 * pow(10, ($lo_dbm + $level) / 10.0))}]
+        set figures [::finebias::volterra::pumped $table $other]
+        lappend amplitudes [well_volts $params [expr {$lo_dbm + $level}] [dict get $circuit f_lo]]
+        lappend gains [expr {[dict get $figures gain_db] - [dict get $engine gain_db]}]
+        lappend intercepts [expr {[dict get $figures iip3_dbm] - [dict get $engine iip3_dbm]}]
+    }
+    lassign [fit_shape $reference $amplitudes $gains "$corner first order"] centre width
+    dict set params a1 1.0
+    dict set params centre1 $centre
+    dict set params width1 $width
+    set wanted {}
+    foreach amplitude $amplitudes intercept $intercepts {
+        set first [expr {20.0 * log10([lo_harmonic $amplitude $centre $width] / [lo_harmonic $reference $centre $width])}]
+        lappend wanted [expr {$first - 2.0 * $intercept}]
+    }
+    lassign [fit_shape $reference $amplitudes $wanted "$corner third order"] centre width
+    dict set params a3 1.0
+    dict set params centre3 $centre
+    dict set params width3 $width
+
+    # sizes to the engine at the corner's own LO
+    set raw [figures $params $conditions]
+    dict set params a1 [expr {[dict get $params a1] * pow(10, ([dict get $engine gain_db] - [dict get $raw gain_db]) / 20.0)}]
+    set scaled [figures $params $conditions]
+    dict set params a3 [expr {[dict get $params a3] * pow(10, ([dict get $scaled iip3_dbm] - [dict get $engine iip3_dbm]) / 10.0)}]
+    set engine_amps [dict get $engine cycle_means id]
+    dict set params i0 [expr {[dict get $params i0] * $engine_amps / [dict get $raw pair_amps]}]
+    set final [figures $params $conditions]
+
+    foreach name $names {
+        if {![dict exists $params $name] || ![string is double -strict [dict get $params $name]]} {
+            error "model parameter $name was not found"
+        }
+    }
+    return [dict create params $params engine $engine model $final]
+}
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+proc ::finebias::model::write_params {path corner params words} {
+    variable names
+    set lines [list "* generated by $words" "* corner $corner"]
+    foreach name $names {
+        lappend lines [format "%-9s %.10g" $name [dict get $params $name]]
+    }
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc ::finebias::model::read_params {path} {
+    variable names
+    if {![file readable $path]} {
+        error "$path: no such parameter file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set params [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields name value
+        if {[llength $fields] != 2 || $name ni $names || ![string is double -strict $value] || $value != $value
+                || abs($value) == Inf || [dict exists $params $name]} {
+            error "$path line $number: cannot read '$line'"
+        }
+        dict set params $name $value
+    }
+    foreach name $names {
+        if {![dict exists $params $name]} {
+            error "$path: no $name"
+        }
+    }
+    return $params
+}
+
+# The model card of every corner in one file.  ngspice evaluates each
+# parameter from the simulation temperature and the kit's threshold switch
+# of nfet_01v8, whose value names the process corner that the kit was
+# loaded at, so one card follows the deck's corner.  A process and
+# temperature that no corner covers gets a width of -1, which the model's
+# parameter range refuses.
+proc ::finebias::model::card_text {root limits words} {
+    variable names
+    set corners [::finebias::limits::corners $limits]
+    set sets [dict create]
+    foreach corner $corners {
+        set conditions [::finebias::limits::corner $corner $limits]
+        set process [dict get $conditions process]
+        set temp [dict get $conditions temp]
+        set band [expr {$temp < 0 ? "cold" : $temp > 50 ? "hot" : "typical"}]
+        if {[dict exists $sets $process $band]} {
+            error "corners of process $process at $temp C and another temperature of the same band"
+        }
+        dict set sets $process $band [read_params [file join $root build views $corner.params]]
+    }
+    set key sw_vth0_sky130_fd_pr__nfet_01v8
+    set shifts {sf -0.027 ff -0.015 tt 0.0 ss 0.015 fs 0.027}
+    set lines [list "* generated by $words" ".param mixer_view_shift = \{$key\}"]
+    set card ".model mixer_view mixer"
+    foreach name $names {
+        set bands {}
+        foreach band {cold typical hot} {
+            set value -1
+            set choice ""
+            foreach {process shift} $shifts {
+                set one [expr {[dict exists $sets $process $band] ? [format %.10g [dict get $sets $process $band $name]] : -1}]
+                if {$choice eq ""} {
+                    set choice $one
+                } else {
+                    set choice "mixer_view_shift > [format %.4f [expr {$shift - 0.006}]] ? $one : $choice"
+                }
+            }
+            dict set bands $band $choice
+        }
+        lappend lines ".param mixer_view_$name = \{temper < 0 ? ([dict get $bands cold]) : temper > 50 ? ([dict get $bands hot]) : ([dict get $bands typical])\}"
+        append card " $name=\{mixer_view_$name\}"
+    }
+    lappend lines $card
+    return [join $lines \n]\n
+}

@@ -1,0 +1,97 @@
+// ============================================================================
+// mixer.va    behavioural model of the bulk-driven mixer
+// ============================================================================
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
+    inout VDD, VSS, RF, LOP, LON, IFP, IFN, IREF;
+    electrical VDD, VSS, RF, LOP, LON, IFP, IFN, IREF;
+    electrical g, b;
+
+    // input network
+    parameter real cin       = 1.8e-12  from (0:inf);
+    parameter real cgate     = 1e-12    from (0:inf);
+    parameter real rg        = 2e4      from (0:inf);
+
+    // wells
+    parameter real rw        = 1e3      from (0:inf);
+    parameter real cwell     = 1e-13    from [0:inf);
+    parameter real cbulk     = 1e-13    from [0:inf);
+
+    // loads
+    parameter real rl        = 2.3e3    from (0:inf);
+    parameter real cdrain    = 1e-13    from [0:inf);
+
+    // reference pin and bias
+    parameter real iref0     = 1e-5     from (0:inf);
+    parameter real vsg0      = 0.5      from (0:inf);
+    parameter real nvt_ref   = 0.035    from (0:inf);
+    parameter real vgs0      = 0.6      from (0:inf);
+    parameter real nvt_bias  = 0.035    from (0:inf);
+    parameter real ratio     = 0.75     from (0:inf);
+
+    // drain current of one device against its well voltage
+    parameter real i0        = 1e-4     from [0:inf);
+    parameter real centre0   = 0.0;
+    parameter real width0    = 0.1      from (0:inf);
+    parameter real a1        = 1e-3;
+    parameter real centre1   = 0.0;
+    parameter real width1    = 0.1      from (0:inf);
+    parameter real a2        = 0.0;
+    parameter real centre2   = 0.0;
+    parameter real width2    = 0.1      from (0:inf);
+    parameter real a3        = 0.0;
+    parameter real centre3   = 0.0;
+    parameter real width3    = 0.1      from (0:inf);
+
+    real vg, wp, wn, reference, sp, sn;
+
+    // Logistic switching of a coefficient against the well voltage; the
+    // exponent is clamped so that a far LO excursion cannot overflow.
+    analog function real switched;
+        input v, centre, width;
+        real v, centre, width, x;
+        begin
+            x = (v - centre) / width;
+            if (x > 40.0) x = 40.0;
+            if (x < -40.0) x = -40.0;
+            switched = 1.0 / (1.0 + exp(-x));
+        end
+    endfunction
+
+    analog begin
+        // input network
+        I(RF, g) <+ cin * ddt(V(RF, g));
+        I(g, VSS) <+ cgate * ddt(V(g, VSS));
+        I(g, b) <+ V(g, b) / rg;
+
+        // reference diode and the replica's gate voltage
+        reference = iref0 * exp(min((V(VDD, IREF) - vsg0) / nvt_ref, 40.0));
+        I(VDD, IREF) <+ reference;
+        V(b, VSS) <+ vgs0 + nvt_bias * ln(max(reference, 1e-15) / iref0);
+        I(VDD, VSS) <+ ratio * reference;
+
+        // wells
+        I(LOP, VSS) <+ V(LOP, VSS) / rw + cbulk * ddt(V(LOP, VSS));
+        I(LON, VSS) <+ V(LON, VSS) / rw + cbulk * ddt(V(LON, VSS));
+        I(LOP, VDD) <+ cwell * ddt(V(LOP, VDD));
+        I(LON, VDD) <+ cwell * ddt(V(LON, VDD));
+
+        // loads
+        I(VDD, IFP) <+ V(VDD, IFP) / rl;
+        I(VDD, IFN) <+ V(VDD, IFN) / rl;
+        I(IFP, VSS) <+ cdrain * ddt(V(IFP, VSS));
+        I(IFN, VSS) <+ cdrain * ddt(V(IFN, VSS));
+
+        // pair
+        vg = V(g, b);
+        wp = V(LOP, VSS);
+        wn = V(LON, VSS);
+        I(IFP, VSS) <+ i0 * switched(wp, centre0, width0) + a1 * switched(wp, centre1, width1) * vg
+            + a2 * switched(wp, centre2, width2) * vg * vg + a3 * switched(wp, centre3, width3) * vg * vg * vg;
+        I(IFN, VSS) <+ i0 * switched(wn, centre0, width0) + a1 * switched(wn, centre1, width1) * vg
+            + a2 * switched(wn, centre2, width2) * vg * vg + a3 * switched(wn, centre3, width3) * vg * vg * vg;
+    end
+endmodule

@@ -8,7 +8,7 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---------|--------------|
-| `make` | emits the netlists from design/mixer.tcl, draws the layouts and their LEF views, writes the reduced RC netlists, extracts the coefficient tables and runs the sign-off |
+| `make` | emits the netlists from design/mixer.tcl, draws the layouts and their LEF views, writes the reduced RC netlists, extracts the coefficient tables, builds the behavioural model and runs the sign-off |
 | `make lef` | draws the layouts and writes the LEF views of both cells into build/lef with Magic |
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
 | `make coeffs` | extracts the coefficient table of every corner at the committed pair length into build/coeffs/LENGTH, in parallel |
@@ -16,6 +16,8 @@ On a fresh machine, from the repository root:
 | `tclsh bin/finebias predict tt` | predicts gain, IM3 and IIP3 of the committed design at a corner from its table, with each coefficient's share |
 | `tclsh bin/finebias probe tt` | runs the small-signal probes of the twotone deck on build/rc/mixer.spice in build/probe/tt and predicts gain, IM3 and IIP3 with the wiring they find |
 | `$PYTHON_EXE layout/check_rules.py` | checks the guard rings, deep n-wells, pair centroids and p-well figures of the built cells, which RC extraction cannot see. The sign-off runs it as the bench rules |
+| `make views` | compiles the behavioural model views/mixer.va with OpenVAF into build/views/mixer.osdi and writes each corner's parameters (build/views/CORNER.params) and the model card of every corner (build/views/mixer.spice) |
+| `make study-model-speed` | times the model's twotone run against the reduced RC block's at tt, outside CI |
 | `make rc` | extracts both cells with wire resistance through `signoff extract` and reduces the netlists into build/rc, on which the sign-off simulates |
 | `make rc-compare` | holds the reduced mixer netlist against the full extraction at tt and ss_hot (gain within 0.1 dB, IM3 within 0.5 dB), about 40 minutes, outside CI |
 | `make balance` | compares the extracted ground capacitance of IFP with IFN and of LOP with LON in the full RC netlist of mixer, which must be within 5 % of each other |
@@ -36,6 +38,7 @@ The flow needs the tools below on PATH. The PDK is found through $PDK_ROOT (sky1
 |------|----------|
 | tclsh 8.6 with tcllib | the finebias tool, bench post-processing and unit tests |
 | ngspice 45 | every simulation, one thread per run |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Magic 8.3 | layout scripts, extraction and DRC |
 | netgen | LVS, run by the sign-off |
 | KLayout | the PDK's DRC deck, run by the sign-off |
@@ -49,7 +52,7 @@ The table below lists where each part lives.
 
 | path | contents |
 |------|----------|
-| bin/finebias | command line (`finebias emit`, `finebias extract CORNER [--length L]`, `finebias size`, `finebias predict CORNER`, `finebias probe CORNER`, `finebias reduce NETLIST OUT`, `finebias balance NETLIST`, `finebias datasheet [--check] [--commit HASH]`) |
+| bin/finebias | command line (`finebias emit`, `finebias extract CORNER [--length L]`, `finebias size`, `finebias predict CORNER`, `finebias probe CORNER`, `finebias model CORNER`, `finebias model-card`, `finebias reduce NETLIST OUT`, `finebias balance NETLIST`, `finebias datasheet [--check] [--commit HASH]`) |
 | finebias/ | Tcl sources of the tool |
 | design/ | ranges.tcl (fixed choices and the sizer's grid) and mixer.tcl (the sizes that `finebias size` chose) |
 | cells/ | emitted SPICE netlists of mixer and mixer_bias |
@@ -58,4 +61,5 @@ The table below lists where each part lives.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | studies/ | design variants and decks of the studies outside CI |
 | doc/ | design notes (design.md), sizing report (sizing.md), generated datasheet (datasheet.md with its plots in figures/), review table (design_review.rst) and CI budget (ci-budget.md) |
+| views/ | Verilog-A source of the behavioural model |
 | tests/ | tcltest files, cases, fixtures, planted faults and the list of known misses (misses) |
