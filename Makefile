@@ -257,6 +257,7 @@ study-rc-groups: emit rc
 # one twotone run at tt and run one after the other on one core.
 study-model-speed: emit rc views
 	rm -rf build/studies/model_speed
+	mkdir -p build/studies
 	signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0 --out build/studies/model_speed > build/studies/model_speed.txt || true
 	tclsh studies/model_speed.tcl build/studies/model_speed/spec/twotone/tt_vdd_1.0 | tee -a build/studies/model_speed.txt
 

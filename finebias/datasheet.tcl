@@ -853,8 +853,11 @@ proc ::finebias::datasheet::conditions_text {row corners} {
             }
         }
         default {
-            set count [expr {[llength [dict get $row corners]] ? [llength [dict get $row corners]] : [dict size $corners]}]
-            set text "$count corners"
+            if {[llength [dict get $row corners]]} {
+                set text [join [dict get $row corners] ", "]
+            } else {
+                set text "[dict size $corners] corners"
+            }
         }
     }
     dict for {key values} [dict get $row at] {

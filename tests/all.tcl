@@ -23,11 +23,60 @@ if {[catch {
 }
 
 # Each file runs in a child process, so that one that exits or crashes is
-# counted as a failure rather than ending the run.
-foreach path [lsort [glob -nocomplain -directory $here *.test]] {
+# counted as a failure rather than ending the run.  FINEBIAS_TEST_JOBS files
+# run at once (2 unless set), and their reports are printed in name order.
+set jobs 2
+if {[info exists ::env(FINEBIAS_TEST_JOBS)]} {
+    set jobs $::env(FINEBIAS_TEST_JOBS)
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts "FINEBIAS_TEST_JOBS is '$jobs', not a whole number of 1 or more"
+        exit 1
+    }
+}
+set paths [lsort [glob -nocomplain -directory $here *.test]]
+set waiting $paths
+set running 0
+array set reports {}
+
+proc start_next {} {
+    global waiting running jobs argv
+    while {$running < $jobs && [llength $waiting]} {
+        set path [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+        set channel [open "|[list [info nameofexecutable] $path {*}$argv 2>@1]" r]
+        fconfigure $channel -blocking 0
+        set ::buffers($channel) ""
+        fileevent $channel readable [list read_report $channel $path]
+        incr running
+    }
+}
+
+proc read_report {channel path} {
+    global running
+    append ::buffers($channel) [read $channel]
+    if {![eof $channel]} { return }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    set ::reports($path) [list $status [string trimright $::buffers($channel) \n]]
+    unset ::buffers($channel)
+    incr running -1
+    start_next
+    if {!$running && ![llength $::waiting]} { set ::finished 1 }
+}
+
+if {[llength $paths]} {
+    start_next
+    vwait ::finished
+}
+
+foreach path $paths {
     set name [file tail $path]
     puts "==== $name"
-    set status [catch {exec [info nameofexecutable] $path {*}$argv 2>@1} output]
+    lassign $reports($path) status output
     puts $output
     if {[regexp -line {^[^\n]*:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total good skipped bad]} {
         set failures {}

@@ -73,6 +73,17 @@ The rows of the specification are listed below. Locked rows come from signoff/mi
 | gain_0v6 | locked | twotone.gain_db | 11 corners, 0.6 V | conversion gain at a 0.6 V supply |
 | iref_compliance | project | supply.v_iref | 11 corners | IREF pin voltage above the reference sink's compliance |
 | iref_compliance_0v6 | project | supply.v_iref | 11 corners, 0.6 V | IREF pin voltage above the reference sink's compliance at a 0.6 V supply |
+| model_gain_engine | project | twotone.model_gain_engine_db | 11 corners | model minus engine conversion gain |
+| model_iip3_engine | project | twotone.model_iip3_engine_db | 11 corners | model minus engine IIP3 |
+| model_gain_run | project | twotone.model_gain_run_db | 11 corners | model minus extracted block conversion gain |
+| model_iip3_run | project | twotone.model_iip3_run_db | 11 corners | model minus extracted block IIP3 |
+| model_current_run | project | twotone.model_current_run_pct | 11 corners | model against extracted block supply current in the twotone run |
+| model_gain_run_weak_lo | project | twotone.model_gain_run_db | tt, lo_dbm = -9 | model minus extracted block conversion gain, LO 3 dB weaker |
+| model_iip3_run_weak_lo | project | twotone.model_iip3_run_db | tt, lo_dbm = -9 | model minus extracted block IIP3, LO 3 dB weaker |
+| model_current_run_weak_lo | project | twotone.model_current_run_pct | tt, lo_dbm = -9 | model against extracted block supply current, LO 3 dB weaker |
+| model_gain_run_strong_rf | project | twotone.model_gain_run_db | tt, rf_dbm = -20 | model minus extracted block conversion gain, RF 10 dB stronger |
+| model_iip3_run_strong_rf | project | twotone.model_iip3_run_db | tt, rf_dbm = -20 | model minus extracted block IIP3, RF 10 dB stronger |
+| model_current_run_strong_rf | project | twotone.model_current_run_pct | tt, rf_dbm = -20 | model against extracted block supply current, RF 10 dB stronger |
 | rings_missing | project | rules.rings_missing | drawn layout, once | p+ guard rings not found closed and contacted round each deep n-well and each cell |
 | wells_missing | project | rules.wells_missing | drawn layout, once | deep n-wells without an n-well ring joined to VDD, with other than one bulk net, or with p-well figures off wells.spice |
 | centroid_um | project | rules.centroid_um | drawn layout, once | distance between the gate-area centroids of M1 and M2 |
@@ -82,16 +93,27 @@ The table below gives the least, typical and greatest figure of each binding row
 | row | unit | minimum | typical | maximum | limit | margin | worst at | verdict |
 |-----|------|---------|---------|---------|-------|--------|----------|---------|
 | gain | dB | 12.41 | 14.36 | 16.58 | >= 10 | +2.41 | ss_hot | met |
-| iip3 | dBm | -0.65 | 1.35 | 3.38 | >= -5 | +4.35 | ff_cold | met |
-| if_slope | dB/dB | 0.988 | 0.993 | 0.995 | 0.9 to 1.1 | +0.088 | ff_cold | met |
-| im3_slope | dB/dB | 3.061 | 3.069 | 3.124 | 2.7 to 3.3 | +0.176 | sf_hot | met |
+| iip3 | dBm | -0.65 | 1.33 | 3.27 | >= -5 | +4.35 | ff_cold | met |
+| if_slope | dB/dB | 0.986 | 0.992 | 0.995 | 0.9 to 1.1 | +0.086 | ff_cold | met |
+| im3_slope | dB/dB | 3.059 | 3.059 | 3.096 | 2.7 to 3.3 | +0.204 | ff_cold | met |
 | current | mA | 0.425 | 0.457 | 0.505 | <= 0.8 | +0.295 | fs_cold | met |
 | bias_current | % | -2.18 | -0.69 | 0.61 | -10 to 10 | +7.82 | ss_cold | met |
 | mirror | % | 0.40 | 0.44 | 0.52 | sigma <= 1 | +0.48 | tt, -40 C | met |
-| offset | mV | -16.99 | -14.86 to 18.09 | 20.78 | mean +/- 3 sigma, -30 to 30 | +9.22 | tt, -40 C | met |
+| offset | mV | -16.99 | -14.87 to 18.08 | 20.78 | mean +/- 3 sigma, -30 to 30 | +9.22 | tt, -40 C | met |
 | gain_prediction | dB | -0.25 | -0.18 | -0.12 | -1.5 to 1.5 | +1.25 | sf_hot | met |
-| im3_prediction | dB | -1.92 | -1.74 | -1.51 | -3 to 3 | +1.08 | ss_hot | met |
+| im3_prediction | dB | -1.92 | -1.78 | -1.51 | -3 to 3 | +1.08 | tt_hot | met |
 | iref_compliance | V | 0.219 | 0.473 | 0.710 | >= 0.15 | +0.069 | sf_cold | met |
+| model_gain_engine | dB | 0.09 | 0.09 | 0.10 | -0.3 to 0.3 | +0.20 | ff_cold | met |
+| model_iip3_engine | dB | -0.10 | -0.03 | -0.01 | -0.5 to 0.5 | +0.40 | ff_hot | met |
+| model_gain_run | dB | -0.16 | -0.09 | -0.02 | -1 to 1 | +0.84 | sf_hot | met |
+| model_iip3_run | dB | 0.64 | 0.77 | 0.81 | -1.5 to 1.5 | +0.69 | ss_hot | met |
+| model_current_run | % | 2.70 | 3.55 | 4.76 | -5 to 5 | +0.24 | fs_cold | met |
+| model_gain_run_weak_lo | dB | -0.14 | -0.14 | -0.14 | -1 to 1 | +0.86 | tt, lo_dbm = -9 | met |
+| model_iip3_run_weak_lo | dB | 0.95 | 0.95 | 0.95 | -1.5 to 1.5 | +0.55 | tt, lo_dbm = -9 | met |
+| model_current_run_weak_lo | % | 0.71 | 0.71 | 0.71 | -5 to 5 | +4.29 | tt, lo_dbm = -9 | met |
+| model_gain_run_strong_rf | dB | 0.17 | 0.17 | 0.17 | -1 to 1 | +0.83 | tt, rf_dbm = -20 | met |
+| model_iip3_run_strong_rf | dB | 1.30 | 1.30 | 1.30 | -1.5 to 1.5 | +0.20 | tt, rf_dbm = -20 | met |
+| model_current_run_strong_rf | % | 4.96 | 4.96 | 4.96 | -5 to 5 | +0.04 | tt, rf_dbm = -20 | met |
 | rings_missing |  |  | 0 |  | <= 0 | +0 | layout | met |
 | wells_missing |  |  | 0 |  | <= 0 | +0 | layout | met |
 | centroid_um | um |  | 0.00 |  | <= 0.5 | +0.50 | layout | met |
@@ -104,19 +126,19 @@ The rows read from the drawn layout are measured once and at no corner, so only 
 
 The figures of the rows that are judged at every corner are listed below.
 
-| corner | gain (dB) | iip3 (dBm) | if_slope (dB/dB) | im3_slope (dB/dB) | current (mA) | bias_current (%) | gain_prediction (dB) | im3_prediction (dB) | iref_compliance (V) |
-|--------|-----------|------------|------------------|-------------------|--------------|------------------|----------------------|---------------------|---------------------|
-| tt | 14.36 | 1.35 | 0.993 | 3.069 | 0.457 | -0.69 | -0.18 | -1.74 | 0.473 |
-| tt_cold | 16.43 | -0.50 | 0.988 | 3.078 | 0.500 | -1.62 | -0.18 | -1.66 | 0.351 |
-| tt_hot | 12.58 | 3.05 | 0.995 | 3.066 | 0.429 | -0.07 | -0.19 | -1.91 | 0.574 |
-| ss_cold | 16.27 | -0.31 | 0.989 | 3.074 | 0.496 | -2.18 | -0.14 | -1.60 | 0.271 |
-| ss_hot | 12.41 | 3.16 | 0.995 | 3.061 | 0.427 | -0.48 | -0.16 | -1.92 | 0.495 |
-| ff_cold | 16.58 | -0.65 | 0.988 | 3.099 | 0.503 | -1.11 | -0.22 | -1.65 | 0.431 |
-| ff_hot | 12.76 | 2.96 | 0.995 | 3.089 | 0.432 | 0.41 | -0.23 | -1.83 | 0.654 |
-| sf_cold | 16.45 | -0.36 | 0.989 | 3.080 | 0.494 | -2.17 | -0.23 | -1.82 | 0.219 |
-| sf_hot | 12.60 | 3.38 | 0.995 | 3.124 | 0.425 | -0.47 | -0.25 | -1.68 | 0.443 |
-| fs_cold | 16.41 | -0.63 | 0.988 | 3.078 | 0.505 | -1.17 | -0.12 | -1.51 | 0.487 |
-| fs_hot | 12.56 | 2.86 | 0.995 | 3.065 | 0.434 | 0.61 | -0.14 | -1.81 | 0.710 |
+| corner | gain (dB) | iip3 (dBm) | if_slope (dB/dB) | im3_slope (dB/dB) | current (mA) | bias_current (%) | gain_prediction (dB) | im3_prediction (dB) | iref_compliance (V) | model_gain_engine (dB) | model_iip3_engine (dB) | model_gain_run (dB) | model_iip3_run (dB) | model_current_run (%) |
+|--------|-----------|------------|------------------|-------------------|--------------|------------------|----------------------|---------------------|---------------------|------------------------|------------------------|---------------------|---------------------|-----------------------|
+| tt | 14.36 | 1.33 | 0.992 | 3.059 | 0.457 | -0.69 | -0.18 | -1.78 | 0.473 | 0.09 | -0.03 | -0.09 | 0.77 | 3.55 |
+| tt_cold | 16.43 | -0.49 | 0.987 | 3.077 | 0.500 | -1.62 | -0.18 | -1.65 | 0.351 | 0.10 | -0.06 | -0.08 | 0.67 | 4.35 |
+| tt_hot | 12.58 | 3.05 | 0.994 | 3.064 | 0.429 | -0.07 | -0.19 | -1.92 | 0.574 | 0.09 | -0.06 | -0.11 | 0.81 | 2.99 |
+| ss_cold | 16.27 | -0.31 | 0.988 | 3.072 | 0.496 | -2.18 | -0.14 | -1.60 | 0.271 | 0.10 | -0.06 | -0.04 | 0.67 | 4.56 |
+| ss_hot | 12.41 | 3.16 | 0.995 | 3.059 | 0.427 | -0.48 | -0.16 | -1.92 | 0.495 | 0.09 | -0.07 | -0.07 | 0.81 | 3.13 |
+| ff_cold | 16.58 | -0.65 | 0.986 | 3.096 | 0.503 | -1.11 | -0.22 | -1.63 | 0.431 | 0.10 | -0.06 | -0.12 | 0.65 | 4.10 |
+| ff_hot | 12.76 | 2.96 | 0.994 | 3.088 | 0.432 | 0.41 | -0.23 | -1.84 | 0.654 | 0.09 | -0.10 | -0.14 | 0.70 | 2.82 |
+| sf_cold | 16.45 | -0.36 | 0.987 | 3.072 | 0.494 | -2.17 | -0.23 | -1.82 | 0.219 | 0.10 | -0.07 | -0.14 | 0.72 | 3.91 |
+| sf_hot | 12.60 | 3.27 | 0.993 | 3.091 | 0.425 | -0.47 | -0.25 | -1.89 | 0.443 | 0.09 | -0.01 | -0.16 | 0.81 | 2.70 |
+| fs_cold | 16.41 | -0.63 | 0.988 | 3.076 | 0.505 | -1.17 | -0.12 | -1.51 | 0.487 | 0.10 | -0.06 | -0.02 | 0.64 | 4.76 |
+| fs_hot | 12.56 | 2.86 | 0.995 | 3.064 | 0.434 | 0.61 | -0.14 | -1.81 | 0.710 | 0.09 | -0.07 | -0.05 | 0.77 | 3.24 |
 
 ### 4.2 Two-tone intercept
 
@@ -124,10 +146,10 @@ The tone levels of the two windows of the twotone run at tt are listed below, as
 
 | window | level | RF pin (dBm) | IF (dBm) | IM3 (dBm) |
 |--------|-------|--------------|----------|-----------|
-| window2.dat | lower | -30.99 | -16.63 | -81.31 |
-| window1.dat | upper | -24.99 | -10.67 | -62.89 |
+| window2.dat | lower | -30.99 | -16.63 | -81.27 |
+| window1.dat | upper | -24.98 | -10.67 | -62.89 |
 
-The 1:1 line through the lower IF point and the 3:1 line through the lower IM3 point meet at an input of 1.35 dBm and an output of 15.71 dBm (Figure 1). Between the two levels the IF grows by 0.993 dB/dB and IM3 by 3.069 dB/dB.
+The 1:1 line through the lower IF point and the 3:1 line through the lower IM3 point meet at an input of 1.33 dBm and an output of 15.69 dBm (Figure 1). Between the two levels the IF grows by 0.992 dB/dB and IM3 by 3.059 dB/dB.
 
 ![Figure 1. Two-tone intercept at tt](figures/intercept_tt.svg)
 
@@ -145,7 +167,7 @@ The mismatch testbench prints one figure a sample, and the table below gives the
 | mirror | tt, 27 C | 30 | -0.81 % | 0.44 % | -2.13 % | 0.51 % |
 | mirror | tt, 85 C | 30 | -0.17 % | 0.40 % | -1.37 % | 1.03 % |
 | offset | tt, -40 C | 30 | 1.90 mV | 6.30 mV | -16.99 mV | 20.78 mV |
-| offset | tt, 27 C | 30 | 1.61 mV | 5.49 mV | -14.86 mV | 18.09 mV |
+| offset | tt, 27 C | 30 | 1.61 mV | 5.49 mV | -14.87 mV | 18.08 mV |
 | offset | tt, 85 C | 30 | 1.42 mV | 4.94 mV | -13.40 mV | 16.24 mV |
 
 Figure 3 plots every sample with its mean and spread.
@@ -194,8 +216,6 @@ Every row of signoff/pending is printed below as it stands. Each names an item t
 | item | reason |
 |------|--------|
 | finebias:miss:size_wells | size-24 misses: the sizer's estimate of the isolated p-wells takes the finger pitch as L + 0.45 um with 1.87 um beside the fingers, and at the committed 20 fingers (L = 0.35 um) it gives 315.2 um^2 and 100.8 um against the drawn 302.0 um^2 and 98.9 um (+4.4 % and +1.9 %); the drawn wells fit a pitch of max(L + 0.29, 0.48) um with 3.31 um beside the fingers at 14 and 20 fingers and L = 0.15, 0.35 and 0.5 um. The engine's gain moves by about 0.07 dB for twice the well area, so the error costs about 0.003 dB; mending the estimate needs a new make size run |
-| finebias:view:lef | the LEF view is not written yet |
-| finebias:view:verilog_a | the Verilog-A model is not written yet |
 | finebias:study:crossings | the crossing runs outside CI are not done yet, so resistor and capacitor corners are never simulated (RV-1) |
 | finebias:study:iip3_vs_vgs | the IIP3 against gate bias study over corners is not done yet |
 | finebias:study:voltage_vs_mirror | the voltage bias against mirror bias study is not done yet |
@@ -203,15 +223,12 @@ Every row of signoff/pending is printed below as it stands. Each names an item t
 | finebias:stretch:gain_0v6 | missed at 10 of 11 corners at 0.6 V: best 10.05 dB at sf_hot, worst 0.21 dB at fs_cold, limit 10 dB (signoff run signoff/mixer.toml at 49bb9d5, reduced RC netlists) |
 | finebias:stretch:iref_compliance_0v6 | missed at 8 of 11 corners at 0.6 V: best 0.310 V at fs_hot, worst -0.181 V at sf_cold, limit 0.15 V (signoff run signoff/mixer.toml at 49bb9d5, reduced RC netlists) |
 | finebias:cell:stacked_pair | the stacked switching pair for double downconversion is not built yet |
-| finebias:miss:mc_cold | mismatch-mc-tt_cold misses: doc/mismatch.md holds the 300-sample Monte Carlo of the hand-sized block (make mc at d9dd079), and the re-sized block's estimates are held against it; make mc has not been run on the sized block yet (about 35 minutes on 8 cores) |
-| finebias:miss:mc_typical | mismatch-mc-tt misses for the same reason as finebias:miss:mc_cold: the 300-sample Monte Carlo of doc/mismatch.md is the hand-sized block's |
-| finebias:miss:mc_hot | mismatch-mc-tt_hot misses for the same reason as finebias:miss:mc_cold: the 300-sample Monte Carlo of doc/mismatch.md is the hand-sized block's |
 
 ## 8. Sign-off run
 
-Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit 49bb9d5 (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
+Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit 7ac053d-dirty (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
 
-The run ended SIGNOFF FAIL. Its checks are listed below.
+The run ended SIGNOFF PASS. Its checks are listed below.
 
 | check | status | items passed |
 |-------|--------|--------------|
@@ -219,29 +236,22 @@ The run ended SIGNOFF FAIL. Its checks are listed below.
 | drc | pass | 2 of 2 |
 | lvs | pass | 2 of 2 |
 | pex | pass | 2 of 2 |
-| lef | n/a | 0 of 0 |
-| spec | fail | 15 of 17 |
+| lef | pass | 6 of 6 |
+| spec | pass | 26 of 26 |
 | rebuilt | n/a | 0 of 0 |
 | goals | n/a | 0 of 0 |
-| faults | fail | 8 of 9 |
-
-The items below did not pass.
-
-| check | item | status | text |
-|-------|------|--------|------|
-| spec | pending/gain_prediction | fail | nothing fails under the pending row mixer:spec:gain_prediction: remove the row |
-| spec | pending/im3_prediction | fail | nothing fails under the pending row mixer:spec:im3_prediction: remove the row |
-| faults | pending/volterra_half | fail | nothing fails under the pending row mixer:faults:volterra_half: remove the row |
+| faults | pass | 9 of 9 |
 
 Each planted fault of the configuration must fail a check, and the run found them as below.
 
 | fault | result |
 |-------|--------|
-| dnw_floating | caught by spec:wells_missing |
 | guard_ring_removed | caught by spec:rings_missing |
 | well_spacing | caught by drc:mixer/dnwell.2 |
 | lo_bulk_open_lvs | caught by lvs:mixer |
 | mirror_half_width_bias | caught by spec:bias_current |
+| dnw_floating | caught by spec:wells_missing |
+| model_third_half | caught by spec:model_iip3_engine |
 | volterra_half | caught by spec:gain_prediction |
 | mirror_half_width_gain | caught by spec:gain |
 | lo_bulk_open_gain | caught by spec:gain |
@@ -250,11 +260,15 @@ The run noted the following.
 
 - drc: density rules run only on cells with density = true
 - drc: antenna rules are not run
-- lef: no block is handed over with a LEF
+- spec: model_gain_run_weak_lo is measured only at tt: one condition away from the corners' LO shows that the model is not a fit to one LO drive
+- spec: model_iip3_run_weak_lo is measured only at tt: one condition away from the corners' LO shows that the model is not a fit to one LO drive
+- spec: model_current_run_weak_lo is measured only at tt: one condition away from the corners' LO shows that the model is not a fit to one LO drive
+- spec: model_gain_run_strong_rf is measured only at tt: one condition away from the corners' RF level shows that the model is not a fit to one drive
+- spec: model_iip3_run_strong_rf is measured only at tt: one condition away from the corners' RF level shows that the model is not a fit to one drive
+- spec: model_current_run_strong_rf is measured only at tt: one condition away from the corners' RF level shows that the model is not a fit to one drive
 - spec: commands that simulate no corner: rules (guard rings, deep n-wells and centroids are read from the drawn layout)
 - spec: the project's own commands, whose figures are taken as printed: rules
 - spec: resistors were typical in every run: no corner sets res
 - spec: capacitors were typical in every run: no corner sets cap
 - rebuilt: no [[rebuilt]] view is listed
 - goals: no [[goal]] has a bound
-- faults: nothing fails under the pending row mixer:faults:lo_bulk_open_gain in signoff 1.6c: remove the row if its fault is mended

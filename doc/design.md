@@ -317,6 +317,43 @@ Magic grows the implants round the p+ guard rings only when it writes GDS, so th
 
 The sign-off's lef check judges both views (size, each pin on its own net's metal, all metal under a PIN or OBS). tests/lef.test holds SIZE and ORIGIN against the GDS bounding box that KLayout measures, to within 2.5 nm (half the grid), and each PIN's layer and place against the label of its port in the GDS, so a view of a stale or another layout fails.
 
+### 4.15 Behavioural model
+
+views/mixer.va describes the block at its pins for system-level decks. OpenVAF compiles it into build/views/mixer.osdi (`make views`), and ngspice loads it through the sign-off's [spice] osdi list. Its ports are those of the `mixer` subcircuit in their order, and its elements are listed below.
+
+| part | element |
+|------|---------|
+| RF | CIN to the gate node, the gate capacitance to VSS, RG from the gate to the bias node |
+| bias | a source at the replica's VGS, which follows the reference current with the replica's n Vt |
+| IREF | a diode from VDD at the mirror's VSG for 10 uA, with its n Vt; VDD also supplies bias_ratio times that current to VSS |
+| LOP, LON | RW and the device's bulk capacitance to VSS, the well junction capacitance to VDD |
+| IFP, IFN | RL to VDD and the drain capacitance to VSS |
+| drain currents | i0 s0(w) + a1 s1(w) vg + a2 s2(w) vg^2 + a3 s3(w) vg^3, where w is the device's well voltage, vg the gate's signal and sk a logistic step of its own centre and width |
+
+`finebias model CORNER` writes build/views/CORNER.params. It runs the twotone deck's probes on build/rc/mixer.spice (`finebias probe`), takes the engine's circuit with the probed wiring, and reads the network from the table's passives, the device's capacitances at the bias and the probes' residual capacitance. The shapes of i0 and a2 are fitted to the table's drain current and K2_gm along the VBS axis at the bias. The shapes of a1 and a3 follow the engine instead, because the engine's IM3 comes from several coefficients acting along the LO cycle: a1's shape is fitted to the growth of the engine's gain from an LO 6 dB and 3 dB below the corner's up to it, and a3's to the fall of the engine's IIP3 over the same levels. a1, a3 and i0 are then scaled so that the model's own gain, IIP3 and mean drain current equal the engine's at the corner's LO and RF. No figure of a transient enters. `finebias model-card` writes build/views/mixer.spice, one model card whose parameters ngspice selects from the deck's temperature and the kit's process switch sw_vth0_sky130_fd_pr__nfet_01v8, so the same card follows the corner of the kit loaded beside it. A process and temperature that no corner covers get a width of -1, which the model's parameter range refuses.
+
+The twotone deck runs the model as a second instance with its own supply, reference, loads and copies of the LO and RF networks, from the same source voltages. The post script takes its two windows and the mean of both supply currents over the lower-level window, so the model's errors against the engine and the block come from the run that measures the block. The project's rows model_gain_engine (within 0.3 dB) and model_iip3_engine (within 0.5 dB) hold the model to the engine's prediction at every corner, and model_gain_run (1 dB), model_iip3_run (1.5 dB) and model_current_run (5 %) hold it to the extracted block at every corner and, at tt, with the LO 3 dB weaker and the RF 10 dB stronger. `signoff run signoff/mixer.toml` at commit 7ac053d gave the worst figures below.
+
+| row | limit | worst | corner |
+|-----|-------|-------|--------|
+| model_gain_engine | +/- 0.3 dB | +0.100 dB | ff_cold |
+| model_iip3_engine | +/- 0.5 dB | -0.104 dB | ff_hot |
+| model_gain_run | +/- 1 dB | -0.163 dB | sf_hot |
+| model_iip3_run | +/- 1.5 dB | +0.815 dB | ss_hot |
+| model_current_run | +/- 5 % | +4.76 % | fs_cold |
+| model_gain_run_weak_lo | +/- 1 dB | -0.135 dB | tt, LO at -9 dBm |
+| model_iip3_run_weak_lo | +/- 1.5 dB | +0.947 dB | tt, LO at -9 dBm |
+| model_current_run_weak_lo | +/- 5 % | +0.71 % | tt, LO at -9 dBm |
+| model_gain_run_strong_rf | +/- 1 dB | +0.175 dB | tt, RF at -20 dBm |
+| model_iip3_run_strong_rf | +/- 1.5 dB | +1.298 dB | tt, RF at -20 dBm |
+| model_current_run_strong_rf | +/- 5 % | +4.96 % | tt, RF at -20 dBm |
+
+The current rows have the least margin. The engine's mean drain current over the LO cycle, to which i0 is scaled, lies 2.7 to 4.8 % above the block's at the corners' LO, and the model's second-order term draws a little more rectified current at the stronger RF than the block does. The IIP3 against the block carries the engine's own IM3 error (section 4.7). Before a1 and a3 were shaped by the engine, with a3 shaped by the table's K3_gm alone, the model's IIP3 rose as the LO weakened while the engine's and the block's fell, and model_iip3_run_weak_lo read -2.44 dB.
+
+Both views take the same 30.5 ps step, which the RF and LO set. `make study-model-speed` cuts two decks out of one twotone run at tt, one with the extracted block alone and one with the model alone, and runs them one after the other on one core. At commit 7ac053d they took 19.8 s and 1.6 s, so the model's two-tone run is 12.1 times faster than the reduced RC block's (other jobs shared the machine's other cores during the run).
+
+The fault model_third_half halves a3 in both devices of views/mixer.va, which lowers the model's IM3 by 6 dB and raises its IIP3 by 3 dB against the engine, and the row model_iip3_engine catches it.
+
 ## 5. Studies
 
 The figures of section 4 that no sign-off row gives come from the studies below, which run outside CI. Each prints its figures and keeps them in build/studies, and `make studies JOBS=4` ran them all in 108 s on four cores.
