@@ -25,10 +25,66 @@ proc ::finebias::model::switched {v centre width} {
     return [expr {1.0 / (1.0 + exp(-$x))}]
 }
 
+# Least score over a grid of centre and width, then two finer grids, each
+# one step of the last wide round the best so far.  score is a command
+# prefix taking a centre and a width and returning {error extra}, or {} for
+# a point that cannot be scored.  Returns {centre width error extra}.
+proc ::finebias::model::grid_search {centre_range width_range divisor score} {
+    set best {}
+    foreach round {0 1 2} {
+        lassign $centre_range c_low c_high c_step
+        lassign $width_range w_low w_high w_step
+        for {set c $c_low} {$c <= $c_high + 1e-12} {set c [expr {$c + $c_step}]} {
+            for {set w $w_low} {$w <= $w_high + 1e-12} {set w [expr {$w + $w_step}]} {
+                if {$w <= 0.0} { continue }
+                set scored [{*}$score $c $w]
+                if {$scored eq {}} { continue }
+                lassign $scored error extra
+                if {$best eq {} || $error < [lindex $best 2]} {
+                    set best [list $c $w $error $extra]
+                }
+            }
+        }
+        if {$best eq {}} {
+            return {}
+        }
+        lassign $best c w
+        set c_step [expr {$c_step / $divisor}]
+        set w_step [expr {$w_step / $divisor}]
+        set centre_range [list [expr {$c - $divisor * $c_step}] [expr {$c + $divisor * $c_step}] $c_step]
+        set width_range [list [expr {max($w_step, $w - $divisor * $w_step)}] [expr {$w + $divisor * $w_step}] $w_step]
+    }
+    return $best
+}
+
+# Weighted residual of the best amplitude for one centre and width, the
+# amplitude being linear.
+proc ::finebias::model::curve_score {points shape largest c w} {
+    set cross 0.0
+    set square 0.0
+    foreach point $points {
+        lassign $point v value
+        set weight [expr {1.0 / max(abs($value), 0.05 * $largest) ** 2}]
+        set basis [$shape $v $c $w]
+        set cross [expr {$cross + $weight * $basis * $value}]
+        set square [expr {$square + $weight * $basis * $basis}]
+    }
+    if {$square == 0.0} {
+        return {}
+    }
+    set amplitude [expr {$cross / $square}]
+    set residual 0.0
+    foreach point $points {
+        lassign $point v value
+        set weight [expr {1.0 / max(abs($value), 0.05 * $largest) ** 2}]
+        set residual [expr {$residual + $weight * ($value - $amplitude * [$shape $v $c $w]) ** 2}]
+    }
+    return [list $residual $amplitude]
+}
+
 # Least-squares fit of amplitude * shape((v - centre) / width) to points
 # {v value}, weighted by each value's size so that the small end of an
-# exponential counts as much as the large one.  A coarse grid over centre
-# and width, then two finer ones round the best; the amplitude is linear.
+# exponential counts as much as the large one.
 proc ::finebias::model::fit_curve {points shape what} {
     if {[llength $points] < 4} {
         error "$what: [llength $points] points are too few for a fit"
@@ -44,44 +100,12 @@ proc ::finebias::model::fit_curve {points shape what} {
     if {$largest == 0.0} {
         return [list 0.0 0.0 0.1 0.0]
     }
-    set best {}
-    set centre_range {-0.8 1.0 0.02}
-    set width_range {0.01 0.5 0.01}
-    foreach round {0 1 2} {
-        lassign $centre_range c_low c_high c_step
-        lassign $width_range w_low w_high w_step
-        for {set c $c_low} {$c <= $c_high + 1e-12} {set c [expr {$c + $c_step}]} {
-            for {set w $w_low} {$w <= $w_high + 1e-12} {set w [expr {$w + $w_step}]} {
-                if {$w <= 0.0} { continue }
-                set cross 0.0
-                set square 0.0
-                foreach point $points {
-                    lassign $point v value
-                    set weight [expr {1.0 / max(abs($value), 0.05 * $largest) ** 2}]
-                    set basis [$shape $v $c $w]
-                    set cross [expr {$cross + $weight * $basis * $value}]
-                    set square [expr {$square + $weight * $basis * $basis}]
-                }
-                if {$square == 0.0} { continue }
-                set amplitude [expr {$cross / $square}]
-                set residual 0.0
-                foreach point $points {
-                    lassign $point v value
-                    set weight [expr {1.0 / max(abs($value), 0.05 * $largest) ** 2}]
-                    set residual [expr {$residual + $weight * ($value - $amplitude * [$shape $v $c $w]) ** 2}]
-                }
-                if {$best eq {} || $residual < [lindex $best 3]} {
-                    set best [list $amplitude $c $w $residual]
-                }
-            }
-        }
-        lassign $best amplitude c w
-        set c_step [expr {$c_step / 10.0}]
-        set w_step [expr {$w_step / 10.0}]
-        set centre_range [list [expr {$c - 10 * $c_step}] [expr {$c + 10 * $c_step}] $c_step]
-        set width_range [list [expr {max($w_step, $w - 10 * $w_step)}] [expr {$w + 10 * $w_step}] $w_step]
+    set best [grid_search {-0.8 1.0 0.02} {0.01 0.5 0.01} 10.0 \
+        [list ::finebias::model::curve_score $points $shape $largest]]
+    if {$best eq {}} {
+        error "$what: no centre and width give a fit"
     }
-    lassign $best amplitude c w residual
+    lassign $best c w residual amplitude
     return [list $amplitude $c $w [expr {sqrt($residual / [llength $points])}]]
 }
 
@@ -132,38 +156,27 @@ proc ::finebias::model::lo_harmonic {well_volts centre width} {
 
 # Centre and width of a logistic whose first LO harmonic grows with the well
 # amplitude as wanted: wanted holds dB against the harmonic at the
-# reference amplitude, one for each other amplitude.  A coarse grid and two
-# finer ones round the best.
-proc ::finebias::model::fit_shape {reference amplitudes wanted what} {
-    set best {}
-    set centre_range {-0.4 1.2 0.04}
-    set width_range {0.02 0.5 0.02}
-    foreach round {0 1 2} {
-        lassign $centre_range c_low c_high c_step
-        lassign $width_range w_low w_high w_step
-        for {set c $c_low} {$c <= $c_high + 1e-12} {set c [expr {$c + $c_step}]} {
-            for {set w $w_low} {$w <= $w_high + 1e-12} {set w [expr {$w + $w_step}]} {
-                if {$w <= 0.0} { continue }
-                set base [lo_harmonic $reference $c $w]
-                if {!($base > 0.0)} { continue }
-                set error 0.0
-                foreach amplitude $amplitudes target $wanted {
-                    set one [lo_harmonic $amplitude $c $w]
-                    if {!($one > 0.0)} { set error Inf; break }
-                    set error [expr {$error + (20.0 * log10($one / $base) - $target) ** 2}]
-                }
-                if {$best eq {} || $error < [lindex $best 2]} {
-                    set best [list $c $w $error]
-                }
-            }
-        }
-        lassign $best c w
-        set c_step [expr {$c_step / 5.0}]
-        set w_step [expr {$w_step / 5.0}]
-        set centre_range [list [expr {$c - 5 * $c_step}] [expr {$c + 5 * $c_step}] $c_step]
-        set width_range [list [expr {max($w_step, $w - 5 * $w_step)}] [expr {$w + 5 * $w_step}] $w_step]
+# reference amplitude, one for each other amplitude.
+proc ::finebias::model::shape_score {reference amplitudes wanted c w} {
+    set base [lo_harmonic $reference $c $w]
+    if {!($base > 0.0)} {
+        return {}
     }
-    if {$best eq {} || [lindex $best 2] == Inf} {
+    set error 0.0
+    foreach amplitude $amplitudes target $wanted {
+        set one [lo_harmonic $amplitude $c $w]
+        if {!($one > 0.0)} {
+            return {}
+        }
+        set error [expr {$error + (20.0 * log10($one / $base) - $target) ** 2}]
+    }
+    return [list $error {}]
+}
+
+proc ::finebias::model::fit_shape {reference amplitudes wanted what} {
+    set best [grid_search {-0.4 1.2 0.04} {0.02 0.5 0.02} 5.0 \
+        [list ::finebias::model::shape_score $reference $amplitudes $wanted]]
+    if {$best eq {}} {
         error "$what: no logistic follows the engine over the LO levels"
     }
     lassign $best c w error
