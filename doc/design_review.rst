@@ -284,10 +284,15 @@ row of ``signoff/pending`` that stands for it.
        6.63 dB at ss_hot.
      - H
      - The gain entry applies tests/faults/lo_bulk_open_gain.patch, which
-       also takes the mixer's ``extracted`` entry away and sets parasitics
-       "c" in the copy. The 'tool:' row is gone. The other entries were
-       read for the same pattern: only the gain entry simulates a layout
-       that does not match.
+       also puts M1's wells on a net of their own in the copy's schematic,
+       as the cut layout wires them, so the copy's layout matches and is
+       reduced and simulated with wire resistance as the committed block
+       is. The sign-off's own extraction with parasitics "c", which the
+       review proposed, kept all 109 fingers apart and took 178 s a run
+       against about 30 s, 1954 s for the eleven runs of one entry, which
+       two cores in CI cannot afford. The 'tool:' row is gone. The other
+       entries were read for the same pattern: only the gain entry
+       simulates a layout that does not match.
      - Fault lo_bulk_open_gain in ``signoff run``; lo_bulk_open-3 of
        ``tests/lo_bulk_open.test`` on a report of that run.
    * - DR-22
