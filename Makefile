@@ -9,12 +9,13 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
 .PHONY: all build emit layout lef rc rc-compare coeffs coeffs-all size test check signoff datasheet balance clean mc studies views osdi \
+        noise characterise \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
         study-rc-groups study-model-speed
 
 all: build signoff
 
-build: emit layout lef rc coeffs views
+build: emit layout lef rc coeffs views noise
 
 # ----------------------------------------------------------------------------
 # Netlists and layouts
@@ -137,6 +138,22 @@ views: osdi
 
 build/views/%.params:
 	@tclsh bin/finebias model $* --out $@
+
+# ----------------------------------------------------------------------------
+# Noise sources
+# ----------------------------------------------------------------------------
+# Each corner's densities come from .noise of every element of the reduced
+# RC netlist alone, at the engine's bias on its probes.  One include places
+# a source beside every noisy element and follows the deck's corner.
+NOISE_PARAMS := $(CORNERS:%=build/noise/%.params)
+
+noise:
+	rm -f $(NOISE_PARAMS) build/noise/sources.spice
+	@$(MAKE) --no-print-directory -j $(JOBS) $(NOISE_PARAMS)
+	tclsh bin/finebias noise-sources
+
+build/noise/%.params:
+	@tclsh bin/finebias noise $* --out $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

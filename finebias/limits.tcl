@@ -113,3 +113,62 @@ proc ::finebias::limits::shown {path} {
     }
     return $path
 }
+
+# ----------------------------------------------------------------------------
+# Values that follow the deck's corner
+# ----------------------------------------------------------------------------
+# A deck cannot know the name of its corner.  ngspice evaluates each value
+# from the simulation temperature and the kit's threshold switch of
+# nfet_01v8, whose value names the process corner that the kit was loaded
+# at, so one file of parameters follows the deck's corner.
+
+namespace eval ::finebias::limits {
+    variable switch sw_vth0_sky130_fd_pr__nfet_01v8
+    variable shifts {sf -0.027 ff -0.015 tt 0.0 ss 0.015 fs 0.027}
+}
+
+proc ::finebias::limits::band {temp} {
+    return [expr {$temp < 0 ? "cold" : $temp > 50 ? "hot" : "typical"}]
+}
+
+# The values of every corner, each read by the command prefix reader from
+# the corner's name, as a dict process -> band -> values.
+proc ::finebias::limits::corner_sets {reader {path ""}} {
+    set sets [dict create]
+    foreach corner [corners $path] {
+        set conditions [corner $corner $path]
+        set process [dict get $conditions process]
+        set temp [dict get $conditions temp]
+        set band [band $temp]
+        if {[dict exists $sets $process $band]} {
+            error "corners of process $process at $temp C and another temperature of the same band"
+        }
+        dict set sets $process $band [{*}$reader $corner]
+    }
+    return $sets
+}
+
+# .param lines that give PREFIX_NAME the value of NAME at the deck's
+# corner.  A process and temperature that no corner covers gets missing.
+proc ::finebias::limits::corner_params {sets names prefix missing} {
+    variable switch
+    variable shifts
+    set lines [list ".param ${prefix}_shift = \{$switch\}"]
+    foreach name $names {
+        set bands {}
+        foreach band {cold typical hot} {
+            set choice ""
+            foreach {process shift} $shifts {
+                set one [expr {[dict exists $sets $process $band] ? [format %.10g [dict get $sets $process $band $name]] : $missing}]
+                if {$choice eq ""} {
+                    set choice $one
+                } else {
+                    set choice "${prefix}_shift > [format %.4f [expr {$shift - 0.006}]] ? $one : $choice"
+                }
+            }
+            dict set bands $band $choice
+        }
+        lappend lines ".param ${prefix}_$name = \{temper < 0 ? ([dict get $bands cold]) : temper > 50 ? ([dict get $bands hot]) : ([dict get $bands typical])\}"
+    }
+    return $lines
+}

@@ -1,0 +1,46 @@
+# ============================================================================
+# noise.tcl    DSB noise figure of one noise run
+# ============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here noise_lib.tcl]
+foreach part {design limits reduce noise} {
+    source [file join [file dirname $here] finebias $part.tcl]
+}
+
+proc fail {message} {
+    puts stderr "noise.tcl: $message"
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Run folder and frequencies
+# ----------------------------------------------------------------------------
+set settings [dict create]
+foreach {key name} {folder SIGNOFF_DIR f_lo SIGNOFF_F_LO f_rf SIGNOFF_F_RF} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    dict set settings $key $::env($name)
+}
+foreach key {f_lo f_rf} {
+    if {![::noise::finite [dict get $settings $key]] || !([dict get $settings $key] > 0)} {
+        fail "$key is '[dict get $settings $key]', not a frequency in Hz"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+dict with settings {}
+if {[catch {
+    set record [::noise::read_record [file join $folder noise_record.dat] {v(ifp) v(ifn) v(rf_source)}]
+    ::noise::figure $record [::finebias::noise::plan] $f_lo $f_rf
+} figures]} {
+    fail $figures
+}
+puts [format "nf_dsb_db    = %.6f" [dict get $figures nf_dsb_db]]
+puts [format "nf_spread_db = %.6f" [dict get $figures nf_spread_db]]
+puts [format "output density %.4g V^2/Hz differential, source part %.1f %%, gain %.3f dB (RF) and %.3f dB (image) from the source EMF, %d bins of %d segments" \
+    [dict get $figures output_density] [expr {100.0 * [dict get $figures source_share]}] \
+    [dict get $figures gain_rf_db] [dict get $figures gain_image_db] [dict get $figures bins] [dict get $figures segments]]
