@@ -72,7 +72,7 @@ proc ::noise::read_spectra {path count {runs 1}} {
         incr number
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 2 || ![finite [lindex $fields 0]] || ![finite [lindex $fields 1]]} {
-            error "$path line $number: cannot read '$line'"
+            error "$path line $number: cannot read '[string trim $line]'"
         }
         lappend run [lindex $fields 1]
         if {[llength $run] == $count} {

@@ -606,13 +606,13 @@ proc ::finebias::noise::sources_text {root netlist limits words} {
     # from files of samples, which the control block below writes into the
     # run folder from ngspice's own generator, so they repeat under the
     # deck's seed.  Each sample is held for its interval, so every time
-    # step sees one sample, as it sees the tones of a testbench, and the
-    # first starts one interval after time zero, so that no sample enters
-    # an operating point.  Unit 0 is left for the testbench's own source.
+    # step sees one sample, as it sees the tones of a testbench.  The row
+    # at time zero is zero, because a file source gives the operating point
+    # a value from its rows.  Unit 0 is left for the testbench's own source.
     lappend lines "* unit sources"
     set control [list ".control" "* samples of the unit sources, before the run" "setplot new" \
-        "let noise_fast = (vector(floor(noise_stop/noise_step) + 2) + 1) * noise_step" \
-        "let noise_slow = (vector(floor(noise_stop/noise_slow_step) + 2) + 1) * noise_slow_step" \
+        "let noise_fast = vector(floor(noise_stop/noise_step) + 2) * noise_step" \
+        "let noise_slow = vector(floor(noise_stop/noise_slow_step) + 2) * noise_slow_step" \
         "set wr_singlescale" "unset wr_vecnames" "set numdgt = 7"]
     set group 0
     foreach {kind members} [list fast [concat 0 $units] slow $slow] {
@@ -626,7 +626,7 @@ proc ::finebias::noise::sources_text {root netlist limits words} {
             lappend control "setscale noise_$kind"
             foreach unit $chunk {
                 set sigma [expr {$unit == 0 ? "noise_source_sigma" : $kind eq "slow" ? "noise_slow_sigma" : "noise_unit_sigma"}]
-                lappend control "let noise_sample$unit = $sigma * sgauss(noise_$kind)"
+                lappend control "let noise_sample$unit = (noise_$kind gt 0) * $sigma * sgauss(noise_$kind)"
             }
             lappend control "wrdata noise_units$group.txt [lmap unit $chunk {format noise_sample%d $unit}]"
         }

@@ -27,10 +27,10 @@ noise stand-in mixer
 * samples of two unit sources of 1 /Hz
 .control
 setplot new
-let times = (vector(floor(noise_stop/noise_step) + 2) + 1) * noise_step
+let times = vector(floor(noise_stop/noise_step) + 2) * noise_step
 setscale times
-let source = sample_sigma * sgauss(times)
-let block = sample_sigma * sgauss(times)
+let source = (times gt 0) * sample_sigma * sgauss(times)
+let block = (times gt 0) * sample_sigma * sgauss(times)
 set wr_singlescale
 unset wr_vecnames
 wrdata units.txt source block
