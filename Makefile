@@ -195,6 +195,25 @@ mc: build
 	tclsh studies/mismatch_report.tcl build/mc doc/mismatch.md
 
 # ----------------------------------------------------------------------------
+# Characterisation outside CI
+# ----------------------------------------------------------------------------
+# The noise bench at every corner with the CI's record, then five records
+# (20 us) at tt and at the corner of the highest noise figure.
+characterise: build
+	rm -rf build/characterise
+	mkdir -p build/characterise
+	signoff sim signoff/mixer.toml noise --at vdd=1.0 -j $(JOBS) --out build/characterise/short > build/characterise/short.txt || true
+	worst=$$(awk 'match($$0, /^noise [a-z_]+ vdd=1.0: nf_dsb_db=[-0-9.e]+/) { split(substr($$0, 1, RLENGTH), f, /[ =]/); \
+	    if (best == "" || f[6] + 0 > value) { best = f[2]; value = f[6] + 0 } } END { print best }' build/characterise/short.txt); \
+	test -n "$$worst" || { cat build/characterise/short.txt; echo "characterise: no corner printed a noise figure" >&2; exit 1; }; \
+	for corner in $$(echo tt $$worst | tr ' ' '\n' | sort -u); do \
+	    signoff sim signoff/mixer.toml noise --corner $$corner --at vdd=1.0 --at noise_records=5 \
+	        --out build/characterise/long_$$corner >> build/characterise/long.txt || true; \
+	done
+	test "$$(grep -c '^noise [a-z_]* noise_records=5.0 vdd=1.0: nf_dsb_db=' build/characterise/long.txt)" -ge 1 || { cat build/characterise/long.txt; exit 1; }
+	cat build/characterise/short.txt build/characterise/long.txt
+
+# ----------------------------------------------------------------------------
 # Studies outside CI
 # ----------------------------------------------------------------------------
 # Each study simulates schematic variants of the committed design, written

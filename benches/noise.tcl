@@ -4,9 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here noise_lib.tcl]
-foreach part {design limits reduce noise} {
-    source [file join [file dirname $here] finebias $part.tcl]
-}
+source [file join [file dirname $here] finebias noise.tcl]
 
 proc fail {message} {
     puts stderr "noise.tcl: $message"

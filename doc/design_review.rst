@@ -124,8 +124,10 @@ row of ``signoff/pending`` that stands for it.
      - A 19 us noise record at 11 corners is about 3.9 CPU-hours, and saving
        every vector is about 15 GB a run.
      - M
-     - One 4 us record in CI with pooled bins, saving IFP and IFN only.
-     - ``finebias:bench:noise``.
+     - One 4 us record in CI with pooled bins, saving IFP, IFN and the RF
+       source only; the 20 us record runs with ``make characterise``.
+     - Bench noise in ``signoff run``; the run times in the CI budget
+       (section 1).
    * - DR-11
      - Coefficients were extracted 33 times in one CI pass.
      - M
@@ -294,24 +296,30 @@ row of ``signoff/pending`` that stands for it.
      - trnoise draws new samples at every run under a fixed seed, so a
        regenerated datasheet and a 1 dB noise check would differ at random.
      - H
-     - The noise bench uses TRRANDOM Gaussian sources sized as trnoise
-       would be.
-     - Not built yet: ``finebias:bench:noise`` (issue 20).
+     - The noise bench's sources are read from files that the deck writes
+       with ngspice's seeded Gaussian generator, sized as trnoise would be.
+       TRRANDOM was measured and dropped (design notes, section 4.15.1).
+     - noise-4 of ``tests/noise.test`` (two runs, equal samples and
+       record).
    * - DR-23
      - Three 4.5 us noise transients at 11 corners come to about 49
        minutes on two cores before the rest of CI.
      - H
-     - One record a corner, the source's part from the conversion gains or
-       a short record, the .noise check as its own bench at tt.
-     - Not built yet: ``finebias:bench:noise`` (issue 20).
+     - One record a corner, the source's part from a tone comb in the same
+       record, the .noise check as its own bench at tt, a 61 ps grid.
+     - The timed runs of the CI budget (section 1); noise-15 and noise-16
+       of ``tests/noise.test`` for the comb.
    * - DR-24
      - With the LO applied the operating current rises from 0.320 to
        0.457 mA at tt, so channel sources sized with the LO off are 1.6 to
        2.1 dB low, and a share threshold drops every source at the gate.
      - H
-     - A source for every noisy element, the pair's channel sources
-       following the well voltage from .noise at frozen phases.
-     - Not built yet: ``finebias:bench:noise`` (issue 20).
+     - A source for every noisy element, the wiring included, the pair's
+       channel sources following the well voltage from .noise at frozen
+       phases.
+     - Rows noise_check_lo_off and noise_check_lo_on at tt in
+       ``signoff run``; noise-1, noise-2 and noise-11 of
+       ``tests/noise.test``.
    * - DR-25
      - Parameters from the engine carry the engine's RC error into a 1 dB
        row, a halved third-order coefficient moved the worst IIP3 error only

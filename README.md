@@ -8,7 +8,7 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---------|--------------|
-| `make` | emits the netlists from design/mixer.tcl, draws the layouts and their LEF views, writes the reduced RC netlists, extracts the coefficient tables, builds the behavioural model and runs the sign-off |
+| `make` | emits the netlists from design/mixer.tcl, draws the layouts and their LEF views, writes the reduced RC netlists, extracts the coefficient tables, builds the behavioural model and the noise sources and runs the sign-off |
 | `make lef` | draws the layouts and writes the LEF views of both cells into build/lef with Magic |
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
 | `make coeffs` | extracts the coefficient table of every corner at the committed pair length into build/coeffs/LENGTH, in parallel |
@@ -17,6 +17,8 @@ On a fresh machine, from the repository root:
 | `tclsh bin/finebias probe tt` | runs the small-signal probes of the twotone deck on build/rc/mixer.spice in build/probe/tt and predicts gain, IM3 and IIP3 with the wiring they find |
 | `$PYTHON_EXE layout/check_rules.py` | checks the guard rings, deep n-wells, pair centroids and p-well figures of the built cells, which RC extraction cannot see. The sign-off runs it as the bench rules |
 | `make views` | compiles the behavioural model views/mixer.va with OpenVAF into build/views/mixer.osdi and writes each corner's parameters (build/views/CORNER.params) and the model card of every corner (build/views/mixer.spice) |
+| `make noise` | takes each element's noise density at every corner from .noise at the engine's bias on the reduced RC netlist (build/noise/CORNER.params) and writes the include that places a noise source beside every noisy element (build/noise/sources.spice), part of `make build` |
+| `make characterise` | runs the noise bench at every corner, then with a 20 us record at tt and at the corner of the highest noise figure, outside CI |
 | `make study-model-speed` | times the model's twotone run against the reduced RC block's at tt, outside CI |
 | `make rc` | extracts both cells with wire resistance through `signoff extract` and reduces the netlists into build/rc, on which the sign-off simulates |
 | `make rc-compare` | holds the reduced mixer netlist against the full extraction at tt and ss_hot (gain within 0.1 dB, IM3 within 0.5 dB), about 40 minutes, outside CI |
@@ -52,7 +54,7 @@ The table below lists where each part lives.
 
 | path | contents |
 |------|----------|
-| bin/finebias | command line (`finebias emit`, `finebias extract CORNER [--length L]`, `finebias size`, `finebias predict CORNER`, `finebias probe CORNER`, `finebias model CORNER`, `finebias model-card`, `finebias reduce NETLIST OUT`, `finebias balance NETLIST`, `finebias datasheet [--check] [--commit HASH]`) |
+| bin/finebias | command line (`finebias emit`, `finebias extract CORNER [--length L]`, `finebias size`, `finebias predict CORNER`, `finebias probe CORNER`, `finebias model CORNER`, `finebias model-card`, `finebias noise CORNER`, `finebias noise-sources`, `finebias reduce NETLIST OUT`, `finebias balance NETLIST`, `finebias datasheet [--check] [--commit HASH]`) |
 | finebias/ | Tcl sources of the tool |
 | design/ | ranges.tcl (fixed choices and the sizer's grid) and mixer.tcl (the sizes that `finebias size` chose) |
 | cells/ | emitted SPICE netlists of mixer and mixer_bias |

@@ -23,6 +23,13 @@ CI must end within 60 minutes on a 2-core machine. The times below were taken on
 | `$PYTHON_EXE layout/check_rules.py` on both cells | layout | 0.8 s |
 | `make lef`: layout and both LEF views (`taskset -c 0 make lef`) | layout | 2.5 s |
 | `signoff run signoff/mixer.toml -j 4` on a clean clone of commit d9dd079, `taskset -c 4-7` (spec 260 s, faults 256 s) | reduced RC | 518 s |
+| noise at 11 corners, 4.5 us of transient each with a 4 us record (`signoff sim signoff/mixer.toml noise --at vdd=1.0 -j 2`, commit 22c3aee) | reduced RC | 196 s wall, 356 s of CPU, 32 s a corner with the post script |
+| noise_check at tt, two 4.5 us records and 17 .noise runs (`signoff sim signoff/mixer.toml noise_check --corner tt --at vdd=1.0`, commit 22c3aee) | reduced RC | 74 s |
+| the noise deck cut to 0.75 us at tt with TRRANDOM current sources, against the same sources read from files (`ngspice -b run.sp` in a copy of its run folder) | reduced RC | 22.8 s (54785 time points) against 6.0 s (12265) |
+| noise with a 20 us record at tt, one thread (`signoff sim signoff/mixer.toml noise --corner tt --at vdd=1.0 --at noise_records=5`) | reduced RC | 147 s |
+| `finebias noise tt` (probe, engine, densities) | one kit element at a time | 15.5 s |
+| `make noise JOBS=2` (11 corners and the include) | | 91 s |
+| `tclsh tests/noise.test`, 18 cases | | 13 s |
 
 The extracted two-tone time is the deck of `signoff run signoff/mixer.toml` rerun alone with `taskset -c 5 ngspice -b run.sp` from its run folder (build/signoff/mixer/spec/twotone/tt).
 
@@ -37,7 +44,8 @@ The table below counts the simulations of one CI pass as the plan lays them out,
 | supply, 11 corners | 11 | built |
 | iref_compliance_0v6, 11 corners (supply at 0.6 V) | 11 | built |
 | mismatch, 30 samples at 3 temperatures, 0.6 us transient | 90 | built |
-| noise, 4 us record, 11 corners | 11 | not built |
+| noise, 4 us record, 11 corners | 11 | built |
+| noise_check at tt, two 4 us records | 1 | built |
 | fault mirror_half_width: gain (twotone) and bias_current (supply) | 22 | built |
 | fault lo_bulk_open: gain (twotone, refused by the sign-off, a 'tool:' row) and lvs | 11 and 1 | built |
 | faults well_spacing (drc), guard_ring_removed and dnw_floating (rules), each with a layout build | 3 builds, 1 drc, 22 rules runs | built |
@@ -50,4 +58,4 @@ The table below counts the simulations of one CI pass as the plan lays them out,
 
 At commit 7147342, with both cells on the reduced RC netlists, the rule check and its three rows, the four layout faults and 267 unit test cases, it passed in 995 s (16.6 minutes), with 441 s in the spec check and 296 s in the faults check. The merged fingers (section 1) took each two-tone run well under the time of the wiring-capacitance netlists, which paid for the RC extraction and the new faults. At commit 9be12e8, with the replica moved beside the quad, it passed in 1028 s (17.1 minutes), with 458 s in the spec check and 308 s in the faults check.
 
-The items still to come are the sizer's re-sized block, which changes no run count, and 11 noise records of 4 us, which leave about 40 minutes for the noise bench.
+The noise bench and its check add about 430 s of CPU (356 s for the 11 corners and 74 s for the check), which is about 3.6 minutes on two cores, and `make noise` adds 91 s to the build. No `.ci/run` has been timed with them yet.

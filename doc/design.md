@@ -42,7 +42,7 @@ The table below gives the worst figure of each row over the 11 corners of the sp
 | wells_missing (project row) | 0 | 0 | |
 | centroid_um (project row) | < 0.5 um | 0 um | |
 
-The binding figure is the IREF pin at sf_cold, as the sizer predicted. In the same run the stretch rows at 0.6 V miss: gain_0v6 reads from 0.21 dB at fs_cold to 10.05 dB at sf_hot (10 of 11 corners below 10 dB), and the IREF pin from -0.181 V at sf_cold to 0.310 V at fs_hot (8 of 11 below 0.15 V).
+The stretch row noise_figure was measured after that run by the noise bench alone (section 4.15.4), worst at ss_hot with 19.08 dB against 20 dB. The binding figure is the IREF pin at sf_cold, as the sizer predicted. In the same run the stretch rows at 0.6 V miss: gain_0v6 reads from 0.21 dB at fs_cold to 10.05 dB at sf_hot (10 of 11 corners below 10 dB), and the IREF pin from -0.181 V at sf_cold to 0.310 V at fs_hot (8 of 11 below 0.15 V).
 
 ## 4. Design choices
 
@@ -316,6 +316,73 @@ Magic grows the implants round the p+ guard rings only when it writes GDS, so th
 | mixer_bias | 368.910 by 15.630 um | 184.455, 7.305 um |
 
 The sign-off's lef check judges both views (size, each pin on its own net's metal, all metal under a PIN or OBS). tests/lef.test holds SIZE and ORIGIN against the GDS bounding box that KLayout measures, to within 2.5 nm (half the grid), and each PIN's layer and place against the label of its port in the GDS, so a view of a stale or another layout fails.
+
+### 4.15 Noise bench
+
+ngspice has no periodic noise analysis, so the noise of the switching pair is simulated in the time domain. The include build/noise/sources.spice places a current source beside every noisy element of the reduced RC netlist, each sized from the density that .noise gives for that element alone, and benches/noise.sp runs the block with the LO applied and takes the DSB noise figure from the record. `make noise` (part of `make build`) writes the densities of each corner into build/noise/CORNER.params with `finebias noise CORNER` (finebias/noise.tcl) and then the include with `finebias noise-sources`. The include picks the deck's corner from the simulation temperature and the kit's threshold switch of nfet_01v8, through the same selection as the behavioural model's card (::finebias::limits::corner_params).
+
+The sources of the netlist at commit 22c3aee are listed below. Each kit element is simulated alone with its terminals held at the DC voltage of their nets, with the gate and replica at the engine's vgs, the drains at the engine's mean drain voltage under the LO and the reference pin one mirror VSG below the supply, as for `finebias model`. The source carries the element's short-circuit noise current.
+
+| element | source | density |
+|---------|--------|---------|
+| M1, M2 | between drain and source, a white part and an excess part, both following the well voltage through a table of 11 well voltages (the 9 distinct voltages of 16 LO phases and a guard at 1.25 times the well's LO amplitude on each side) | .noise at each frozen well voltage: the white part is the mean over f_lo + 6 to 14 MHz, the excess is what the 6 to 14 MHz band holds above it |
+| MB, XMR, XMO | between drain and source, a white part and an excess part | the same two bands at the device's DC bias |
+| RL (two), RG, RW (two) | across the resistor | .noise of the resistor alone, mean over 6 to 14 MHz |
+| 287 wiring resistors | currents at the nodes of each of the 10 wiring networks, correlated through the lower Cholesky factor of the network's conductance matrix with a port as reference, 58 units in all | 4kT/R at the deck's temperature, from the netlist |
+| RF source | in series with the 50 ohm source | 4kT0R at T0 = 290 K |
+
+The MIM capacitor, the well junctions that the testbenches add, the bench's 1 Gohm resistor at the RF pin and the 50 ohm resistors of the LO are noiseless, so the figure is that of an ideal LO. The five dummy devices carry no source, because each has its gate, drain and source on one net, so its channel is either shorted or held off.
+
+The wiring cannot be left out. In the reduced netlist the effective resistance from a device terminal to its net's labelled node reaches 87 ohm on the gate rail, 169 ohm on LON and 957 ohm at the replica's gate. With the LO off, .noise of the block at tt gives the wiring 6.2 % of the differential IF density (the gate rail 5.8 %, the pair's channels 88.6 %). At the pair's gates in the RF band the wiring gives 58 % of the common-mode noise against 41 % from the RF source, and that part is converted to the IF once the devices switch.
+
+The excess of the IF band over the white level is flicker noise. At tt it is 49 % of the pair's white density with the well at 0 V and 110 % at the LO's positive peak. Folded as white noise from the LO harmonics it would raise the pair's part of the output by 0.72 dB. Its source is therefore held for 12 sample intervals (732 ps, the whole number nearest one LO period), which puts a null of its spectrum on every LO harmonic, so only the white part folds down. A node noise_fold at 1 V folds the excess as white noise instead, as a frozen-phase average of .noise does.
+
+#### 4.15.1 Repeatable sources
+
+The issue asked for TRRANDOM sources, because trnoise does not repeat: two runs of one deck with `.options seed=7`, and again with `set rndseed=7` in .spiceinit, gave different trnoise samples and equal TRRANDOM samples. ngspice fills the pool of its trnoise generator when it starts, before a seed can be set. TRRANDOM was measured in the bench and dropped for three reasons.
+
+1. Every TRRANDOM source sets a breakpoint at every sample, and ngspice restarts after each breakpoint at a tenth of the step. On the noise deck cut to 0.75 us at tt, TRRANDOM current sources took 54785 time points and 22.8 s of ngspice, against 12265 time points and 6.0 s for the same sources read from files. A 4.5 us corner would take about 150 s, and 11 corners do not fit the CI budget.
+2. A TRRANDOM current source with a delay never starts.
+3. Once a TRRANDOM voltage source stands in the same deck, TRRANDOM current sources stop updating after their first samples.
+
+The sources are therefore XSPICE file sources. The include's control block writes the samples into the run folder before the run, from ngspice's own Gaussian generator (sgauss), so they repeat under the deck's seed, which the sign-off fixes (test noise-4). Each sample is held for one interval of the record's grid, so every time step sees exactly one sample, as it sees the tones of the comb, and a unit source has a one-sided density of 1 /Hz when its samples have a variance of 1 / (2 dt). The row at time zero is zero, because a file source gives the operating point a value from its rows.
+
+#### 4.15.2 Record and noise figure
+
+A record is 40 IF periods (4 us) after the settling time, on a grid of 65536 points (61.035 ps, noise up to 8.2 GHz), and the transient's maximum step equals that interval. The deck raises the charge tolerance to 1e-12, because the held samples otherwise cut about half of the steps, and the maximum step already bounds the accuracy. At tt the same samples run with half the maximum step gave 0.04 dB more output density, 0.19 dB less conversion gain and 0.22 dB more noise figure (17.17 against 16.95 dB). The bench's figure is therefore about 0.2 dB low. With the default charge tolerance, steps of irregular length within a sample raised the output density by 0.74 dB, and that setting is not used.
+
+The RF source carries a comb of four tones at -50 dBm, two in the RF band (f_lo + 7.5 and 11.5 MHz) and two in the image band (f_lo - 8.5 and 12.5 MHz), which gives both conversion gains from the source EMF in the same record. Every tone and LO harmonic falls on a bin of the record, and no second-order product of the comb falls in the band. benches/noise.tcl takes the periodogram of the differential IF over the bins from 6 to 14 MHz without the four tone bins (29 bins), fails when a bin stands 20 times above the others as a tone would, and divides the total by the source's part: 4kT0R times the sum of the RF and image gains, each interpolated in frequency between its two tones. The spread of one record is 4.34 / sqrt(29) = 0.81 dB (one sigma), 1.14 dB between two records. On the block at tt with only the RF source noisy (`--at noise_block=0`) the figure read -0.43 dB, so the comb accounts for the source's whole part.
+
+#### 4.15.3 Check against .noise
+
+benches/noise_check.sp runs at tt only, and its rows hold each figure within three times the 0.756 dB spread of one 33-bin record (2.27 dB).
+
+| row | record | .noise | figure |
+|-----|--------|--------|--------|
+| noise_check_lo_off | differential IF, LO off, wells at their DC level through RW | differential IF, same bias | +0.02 dB |
+| noise_check_lo_on | IFP with the LO applied, excess folded as white noise | IFP, mean over 16 frozen phases of the wells, the drains held at their mean under the LO (0.488 V) through 1 H | +1.03 dB |
+
+Without the drain hold the frozen phases move the drains to their own DC level, which puts the device into triode at the LO peak and read 4.0 dB under the record.
+
+#### 4.15.4 Measured noise figure
+
+The table below is from `signoff sim signoff/mixer.toml noise --at vdd=1.0 -j 2` at commit 22c3aee, and the checks from `signoff sim signoff/mixer.toml noise_check --corner tt --at vdd=1.0` at the same commit. Every corner meets the stretch row's 20 dB, the worst (ss_hot) by 0.9 dB, about one spread.
+
+| corner | DSB noise figure | gain from the source EMF, RF and image | source's part |
+|--------|------------------|----------------------------------------|---------------|
+| tt | 16.95 dB | 13.66, 13.64 dB | 2.0 % |
+| tt_cold | 14.63 dB | 15.70, 15.69 dB | 3.4 % |
+| tt_hot | 18.92 dB | 11.90, 11.88 dB | 1.3 % |
+| ss_cold | 14.78 dB | 15.54, 15.53 dB | 3.3 % |
+| ss_hot | 19.08 dB | 11.73, 11.71 dB | 1.2 % |
+| ff_cold | 14.48 dB | 15.84, 15.83 dB | 3.6 % |
+| ff_hot | 18.75 dB | 12.07, 12.05 dB | 1.3 % |
+| sf_cold | 14.49 dB | 15.71, 15.70 dB | 3.6 % |
+| sf_hot | 18.79 dB | 11.92, 11.90 dB | 1.3 % |
+| fs_cold | 14.78 dB | 15.67, 15.66 dB | 3.3 % |
+| fs_hot | 19.05 dB | 11.88, 11.85 dB | 1.2 % |
+
+The 20 us records of `make characterise` pool 145 bins (spread 0.36 dB). Run directly with `signoff sim signoff/mixer.toml noise --corner CORNER --at vdd=1.0 --at noise_records=5` at commit 22c3aee, as the target runs them, they read 16.68 dB at tt and 18.63 dB at ss_hot, the worst corner of the table above. They lie 0.27 and 0.46 dB below the 4 us records, inside the short record's spread.
 
 ## 5. Studies
 
