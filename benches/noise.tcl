@@ -12,24 +12,11 @@ proc fail {message} {
 }
 
 # ----------------------------------------------------------------------------
-# Run folder and frequencies
-# ----------------------------------------------------------------------------
-set settings [dict create]
-foreach {key name} {folder SIGNOFF_DIR f_lo SIGNOFF_F_LO f_rf SIGNOFF_F_RF} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    dict set settings $key $::env($name)
-}
-foreach key {f_lo f_rf} {
-    if {![::noise::finite [dict get $settings $key]] || !([dict get $settings $key] > 0)} {
-        fail "$key is '[dict get $settings $key]', not a frequency in Hz"
-    }
-}
-
-# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+if {[catch {::noise::settings} settings]} {
+    fail $settings
+}
 dict with settings {}
 if {[catch {
     set record [::noise::read_record [file join $folder noise_record.dat] {v(ifp) v(ifn) v(rf_source)}]

@@ -13,6 +13,24 @@ namespace eval ::noise {
 # Files
 # ----------------------------------------------------------------------------
 
+# Run folder and frequencies of a post script, from the sign-off's
+# environment.
+proc ::noise::settings {} {
+    set settings [dict create]
+    foreach {key name} {folder SIGNOFF_DIR f_lo SIGNOFF_F_LO f_rf SIGNOFF_F_RF} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+        dict set settings $key $::env($name)
+    }
+    foreach key {f_lo f_rf} {
+        if {![finite [dict get $settings $key]] || !([dict get $settings $key] > 0)} {
+            error "$key is '[dict get $settings $key]', not a frequency in Hz"
+        }
+    }
+    return $settings
+}
+
 proc ::noise::finite {value} {
     return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
 }

@@ -28,7 +28,7 @@ CI must end within 60 minutes on a 2-core machine. The times below were taken on
 | the noise deck cut to 0.75 us at tt with TRRANDOM current sources, against the same sources read from files (`ngspice -b run.sp` in a copy of its run folder) | reduced RC | 22.8 s (54785 time points) against 6.0 s (12265) |
 | noise with a 20 us record at tt, one thread (`signoff sim signoff/mixer.toml noise --corner tt --at vdd=1.0 --at noise_records=5`) | reduced RC | 147 s |
 | `finebias noise tt` (probe, engine, densities) | one kit element at a time | 15.5 s |
-| `make noise JOBS=2` (11 corners and the include) | | 91 s |
+| `make noise JOBS=2` (11 corners and the include) | | 67 s to 91 s (two runs) |
 | `tclsh tests/noise.test`, 18 cases | | 13 s |
 
 The extracted two-tone time is the deck of `signoff run signoff/mixer.toml` rerun alone with `taskset -c 5 ngspice -b run.sp` from its run folder (build/signoff/mixer/spec/twotone/tt).
@@ -58,4 +58,4 @@ The table below counts the simulations of one CI pass as the plan lays them out,
 
 At commit 7147342, with both cells on the reduced RC netlists, the rule check and its three rows, the four layout faults and 267 unit test cases, it passed in 995 s (16.6 minutes), with 441 s in the spec check and 296 s in the faults check. The merged fingers (section 1) took each two-tone run well under the time of the wiring-capacitance netlists, which paid for the RC extraction and the new faults. At commit 9be12e8, with the replica moved beside the quad, it passed in 1028 s (17.1 minutes), with 458 s in the spec check and 308 s in the faults check.
 
-The noise bench and its check add about 430 s of CPU (356 s for the 11 corners and 74 s for the check), which is about 3.6 minutes on two cores, and `make noise` adds 91 s to the build. No `.ci/run` has been timed with them yet.
+The noise bench and its check add about 430 s of CPU (356 s for the 11 corners and 74 s for the check), which is about 3.6 minutes on two cores, and `make noise` adds 67 to 91 s to the build. No `.ci/run` has been timed with them yet.
