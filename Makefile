@@ -9,12 +9,13 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
 .PHONY: all build emit layout lef rc rc-compare coeffs coeffs-all size test check signoff datasheet balance clean mc studies views osdi \
+        noise characterise \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
         study-rc-groups study-model-speed
 
 all: build signoff
 
-build: emit layout lef rc coeffs views
+build: emit layout lef rc coeffs views noise
 
 # ----------------------------------------------------------------------------
 # Netlists and layouts
@@ -139,6 +140,22 @@ build/views/%.params:
 	@tclsh bin/finebias model $* --out $@
 
 # ----------------------------------------------------------------------------
+# Noise sources
+# ----------------------------------------------------------------------------
+# Each corner's densities come from .noise of every element of the reduced
+# RC netlist alone, at the engine's bias on its probes.  One include places
+# a source beside every noisy element and follows the deck's corner.
+NOISE_PARAMS := $(CORNERS:%=build/noise/%.params)
+
+noise:
+	rm -f $(NOISE_PARAMS) build/noise/sources.spice
+	@$(MAKE) --no-print-directory -j $(JOBS) $(NOISE_PARAMS)
+	tclsh bin/finebias noise-sources
+
+build/noise/%.params:
+	@tclsh bin/finebias noise $* --out $@
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test:
@@ -176,6 +193,25 @@ mc: build
 	signoff sim signoff/mixer.toml mismatch --samples 300 -j $(JOBS) --out build/mc > build/mc.txt || true
 	mv build/mc.commit build/mc/commit
 	tclsh studies/mismatch_report.tcl build/mc doc/mismatch.md
+
+# ----------------------------------------------------------------------------
+# Characterisation outside CI
+# ----------------------------------------------------------------------------
+# The noise bench at every corner with the CI's record, then five records
+# (20 us) at tt and at the corner of the highest noise figure.
+characterise: build
+	rm -rf build/characterise
+	mkdir -p build/characterise
+	signoff sim signoff/mixer.toml noise --at vdd=1.0 -j $(JOBS) --out build/characterise/short > build/characterise/short.txt || true
+	worst=$$(awk 'match($$0, /^noise [a-z_]+ vdd=1.0: nf_dsb_db=[-0-9.e]+/) { split(substr($$0, 1, RLENGTH), f, /[ =]/); \
+	    if (best == "" || f[6] + 0 > value) { best = f[2]; value = f[6] + 0 } } END { print best }' build/characterise/short.txt); \
+	test -n "$$worst" || { cat build/characterise/short.txt; echo "characterise: no corner printed a noise figure" >&2; exit 1; }; \
+	for corner in $$(echo tt $$worst | tr ' ' '\n' | sort -u); do \
+	    signoff sim signoff/mixer.toml noise --corner $$corner --at vdd=1.0 --at noise_records=5 \
+	        --out build/characterise/long_$$corner >> build/characterise/long.txt || true; \
+	done
+	test "$$(grep -c '^noise [a-z_]* noise_records=5.0 vdd=1.0: nf_dsb_db=' build/characterise/long.txt)" -ge 1 || { cat build/characterise/long.txt; exit 1; }
+	cat build/characterise/short.txt build/characterise/long.txt
 
 # ----------------------------------------------------------------------------
 # Studies outside CI
