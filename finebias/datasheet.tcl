@@ -1184,6 +1184,8 @@ proc ::finebias::datasheet::markdown {model} {
             }
             lappend fault_rows [list [dict get $item name] $result]
         }
+        # The sign-off lists its faults as they finish, so they are sorted.
+        set fault_rows [lsort -index 0 $fault_rows]
         if {[llength $fault_rows]} {
             lappend lines "Each planted fault of the configuration must fail a check, and the run found them as below."
             lappend lines ""

@@ -316,5 +316,26 @@ test datasheet-13 {--check fails when the committed datasheet is missing} -body 
     list $status [string match "finebias: *nothing/datasheet.md: no such committed datasheet" $output]
 } -result {1 1}
 
+# The sign-off lists its faults in the order that they finish, which
+# changes with the cores that the run had.
+test datasheet-14 {two faults listed in either order give the same datasheet} -body {
+    set first {{"name": "guard_ring_removed", "status": "pass", "text": "caught by spec:rings_missing: 1 (at most 0) at tt; 2 values from 1 to 1, 2 outside"}}
+    set second {{"name": "dnw_floating", "status": "pass", "text": "caught by spec:wells_missing: 1 (at most 0) at tt; 2 values from 1 to 1, 2 outside"}}
+    set texts {}
+    foreach {name order} [list forward "$first,\n    $second" backward "$second,\n    $first"] {
+        set copy [case_copy faults_$name]
+        set path [file join $copy run report.json]
+        set report [read_file $path]
+        if {![regsub {\{"name": "guard_ring_removed"[^\n]*\}} $report $order report]} {
+            error "the case's report has no fault to reorder"
+        }
+        write_text $path $report
+        lassign [run_program tclsh $tool datasheet {*}[program_options $copy [file join $copy out]]] status output
+        if {$status} { error "datasheet failed: $output" }
+        lappend texts [string map [list $copy COPY] [read_file [file join $copy out datasheet.md]]]
+    }
+    list [expr {[lindex $texts 0] eq [lindex $texts 1]}] [regexp {\| dnw_floating \|[^\n]*\n\| guard_ring_removed \|} [lindex $texts 0]]
+} -result {1 1}
+
 file delete -force $folder
 cleanupTests

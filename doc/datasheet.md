@@ -84,6 +84,8 @@ The rows of the specification are listed below. Locked rows come from signoff/mi
 | model_gain_run_strong_rf | project | twotone.model_gain_run_db | tt, rf_dbm = -20 | model minus extracted block conversion gain, RF 10 dB stronger |
 | model_iip3_run_strong_rf | project | twotone.model_iip3_run_db | tt, rf_dbm = -20 | model minus extracted block IIP3, RF 10 dB stronger |
 | model_current_run_strong_rf | project | twotone.model_current_run_pct | tt, rf_dbm = -20 | model against extracted block supply current, RF 10 dB stronger |
+| noise_check_lo_off | project | noise_check.lo_off_db | tt | differential IF density of the record minus that of .noise, LO off |
+| noise_check_lo_on | project | noise_check.lo_on_db | tt | IFP density of the record with the LO on minus the mean of .noise over 16 frozen phases |
 | rings_missing | project | rules.rings_missing | drawn layout, once | p+ guard rings not found closed and contacted round each deep n-well and each cell |
 | wells_missing | project | rules.wells_missing | drawn layout, once | deep n-wells without an n-well ring joined to VDD, with other than one bulk net, or with p-well figures off wells.spice |
 | centroid_um | project | rules.centroid_um | drawn layout, once | distance between the gate-area centroids of M1 and M2 |
@@ -114,6 +116,8 @@ The table below gives the least, typical and greatest figure of each binding row
 | model_gain_run_strong_rf | dB | 0.17 | 0.17 | 0.17 | -1 to 1 | +0.83 | tt, rf_dbm = -20 | met |
 | model_iip3_run_strong_rf | dB | 1.30 | 1.30 | 1.30 | -1.5 to 1.5 | +0.20 | tt, rf_dbm = -20 | met |
 | model_current_run_strong_rf | % | 4.96 | 4.96 | 4.96 | -5 to 5 | +0.04 | tt, rf_dbm = -20 | met |
+| noise_check_lo_off | dB | 0.02 | 0.02 | 0.02 | -2.27 to 2.27 | +2.25 | tt | met |
+| noise_check_lo_on | dB | 1.03 | 1.03 | 1.03 | -2.27 to 2.27 | +1.24 | tt | met |
 | rings_missing |  |  | 0 |  | <= 0 | +0 | layout | met |
 | wells_missing |  |  | 0 |  | <= 0 | +0 | layout | met |
 | centroid_um | um |  | 0.00 |  | <= 0.5 | +0.50 | layout | met |
@@ -126,19 +130,19 @@ The rows read from the drawn layout are measured once and at no corner, so only 
 
 The figures of the rows that are judged at every corner are listed below.
 
-| corner | gain (dB) | iip3 (dBm) | if_slope (dB/dB) | im3_slope (dB/dB) | current (mA) | bias_current (%) | gain_prediction (dB) | im3_prediction (dB) | iref_compliance (V) | model_gain_engine (dB) | model_iip3_engine (dB) | model_gain_run (dB) | model_iip3_run (dB) | model_current_run (%) |
-|--------|-----------|------------|------------------|-------------------|--------------|------------------|----------------------|---------------------|---------------------|------------------------|------------------------|---------------------|---------------------|-----------------------|
-| tt | 14.36 | 1.33 | 0.992 | 3.059 | 0.457 | -0.69 | -0.18 | -1.78 | 0.473 | 0.09 | -0.03 | -0.09 | 0.77 | 3.55 |
-| tt_cold | 16.43 | -0.49 | 0.987 | 3.077 | 0.500 | -1.62 | -0.18 | -1.65 | 0.351 | 0.10 | -0.06 | -0.08 | 0.67 | 4.35 |
-| tt_hot | 12.58 | 3.05 | 0.994 | 3.064 | 0.429 | -0.07 | -0.19 | -1.92 | 0.574 | 0.09 | -0.06 | -0.11 | 0.81 | 2.99 |
-| ss_cold | 16.27 | -0.31 | 0.988 | 3.072 | 0.496 | -2.18 | -0.14 | -1.60 | 0.271 | 0.10 | -0.06 | -0.04 | 0.67 | 4.56 |
-| ss_hot | 12.41 | 3.16 | 0.995 | 3.059 | 0.427 | -0.48 | -0.16 | -1.92 | 0.495 | 0.09 | -0.07 | -0.07 | 0.81 | 3.13 |
-| ff_cold | 16.58 | -0.65 | 0.986 | 3.096 | 0.503 | -1.11 | -0.22 | -1.63 | 0.431 | 0.10 | -0.06 | -0.12 | 0.65 | 4.10 |
-| ff_hot | 12.76 | 2.96 | 0.994 | 3.088 | 0.432 | 0.41 | -0.23 | -1.84 | 0.654 | 0.09 | -0.10 | -0.14 | 0.70 | 2.82 |
-| sf_cold | 16.45 | -0.36 | 0.987 | 3.072 | 0.494 | -2.17 | -0.23 | -1.82 | 0.219 | 0.10 | -0.07 | -0.14 | 0.72 | 3.91 |
-| sf_hot | 12.60 | 3.27 | 0.993 | 3.091 | 0.425 | -0.47 | -0.25 | -1.89 | 0.443 | 0.09 | -0.01 | -0.16 | 0.81 | 2.70 |
-| fs_cold | 16.41 | -0.63 | 0.988 | 3.076 | 0.505 | -1.17 | -0.12 | -1.51 | 0.487 | 0.10 | -0.06 | -0.02 | 0.64 | 4.76 |
-| fs_hot | 12.56 | 2.86 | 0.995 | 3.064 | 0.434 | 0.61 | -0.14 | -1.81 | 0.710 | 0.09 | -0.07 | -0.05 | 0.77 | 3.24 |
+| corner | gain (dB) | iip3 (dBm) | if_slope (dB/dB) | im3_slope (dB/dB) | current (mA) | bias_current (%) | gain_prediction (dB) | im3_prediction (dB) | iref_compliance (V) | model_gain_engine (dB) | model_iip3_engine (dB) | model_gain_run (dB) | model_iip3_run (dB) | model_current_run (%) | noise_check_lo_off (dB) | noise_check_lo_on (dB) |
+|--------|-----------|------------|------------------|-------------------|--------------|------------------|----------------------|---------------------|---------------------|------------------------|------------------------|---------------------|---------------------|-----------------------|-------------------------|------------------------|
+| tt | 14.36 | 1.33 | 0.992 | 3.059 | 0.457 | -0.69 | -0.18 | -1.78 | 0.473 | 0.09 | -0.03 | -0.09 | 0.77 | 3.55 | 0.02 | 1.03 |
+| tt_cold | 16.43 | -0.49 | 0.987 | 3.077 | 0.500 | -1.62 | -0.18 | -1.65 | 0.351 | 0.10 | -0.06 | -0.08 | 0.67 | 4.35 |  |  |
+| tt_hot | 12.58 | 3.05 | 0.994 | 3.064 | 0.429 | -0.07 | -0.19 | -1.92 | 0.574 | 0.09 | -0.06 | -0.11 | 0.81 | 2.99 |  |  |
+| ss_cold | 16.27 | -0.31 | 0.988 | 3.072 | 0.496 | -2.18 | -0.14 | -1.60 | 0.271 | 0.10 | -0.06 | -0.04 | 0.67 | 4.56 |  |  |
+| ss_hot | 12.41 | 3.16 | 0.995 | 3.059 | 0.427 | -0.48 | -0.16 | -1.92 | 0.495 | 0.09 | -0.07 | -0.07 | 0.81 | 3.13 |  |  |
+| ff_cold | 16.58 | -0.65 | 0.986 | 3.096 | 0.503 | -1.11 | -0.22 | -1.63 | 0.431 | 0.10 | -0.06 | -0.12 | 0.65 | 4.10 |  |  |
+| ff_hot | 12.76 | 2.96 | 0.994 | 3.088 | 0.432 | 0.41 | -0.23 | -1.84 | 0.654 | 0.09 | -0.10 | -0.14 | 0.70 | 2.82 |  |  |
+| sf_cold | 16.45 | -0.36 | 0.987 | 3.072 | 0.494 | -2.17 | -0.23 | -1.82 | 0.219 | 0.10 | -0.07 | -0.14 | 0.72 | 3.91 |  |  |
+| sf_hot | 12.60 | 3.27 | 0.993 | 3.091 | 0.425 | -0.47 | -0.25 | -1.89 | 0.443 | 0.09 | -0.01 | -0.16 | 0.81 | 2.70 |  |  |
+| fs_cold | 16.41 | -0.63 | 0.988 | 3.076 | 0.505 | -1.17 | -0.12 | -1.51 | 0.487 | 0.10 | -0.06 | -0.02 | 0.64 | 4.76 |  |  |
+| fs_hot | 12.56 | 2.86 | 0.995 | 3.064 | 0.434 | 0.61 | -0.14 | -1.81 | 0.710 | 0.09 | -0.07 | -0.05 | 0.77 | 3.24 |  |  |
 
 ### 4.2 Two-tone intercept
 
@@ -180,25 +184,25 @@ Stretch rows are measured and printed but gate nothing. Each is listed below wit
 
 | row | unit | conditions | minimum | typical | maximum | limit | margin | worst at | outside | result |
 |-----|------|------------|---------|---------|---------|-------|--------|----------|---------|--------|
-| noise_figure | dB | 11 corners |  |  |  | <= 20 |  |  |  | not measured: there is no [[bench]] named noise yet |
+| noise_figure | dB | 11 corners | 14.48 | 16.95 | 19.08 | <= 20 | +0.92 | ss_hot | 0 of 11 | met |
 | gain_0v6 | dB | 11 corners, 0.6 V | 0.21 | 8.82 | 10.05 | >= 10 | -9.79 | fs_cold, 0.6 V | 10 of 11 | missed |
 | iref_compliance_0v6 | V | 11 corners, 0.6 V | -0.181 | 0.073 | 0.310 | >= 0.15 | -0.331 | sf_cold, 0.6 V | 8 of 11 | missed |
 
 The figures of the measured stretch rows at each corner are listed below.
 
-| corner | gain_0v6 (dB) | iref_compliance_0v6 (V) |
-|--------|---------------|-------------------------|
-| tt | 8.82 | 0.073 |
-| tt_cold | 5.50 | -0.049 |
-| tt_hot | 9.00 | 0.174 |
-| ss_cold | 2.70 | -0.128 |
-| ss_hot | 8.09 | 0.095 |
-| ff_cold | 7.90 | 0.031 |
-| ff_hot | 9.69 | 0.254 |
-| sf_cold | 9.64 | -0.181 |
-| sf_hot | 10.05 | 0.043 |
-| fs_cold | 0.21 | 0.087 |
-| fs_hot | 7.22 | 0.310 |
+| corner | noise_figure (dB) | gain_0v6 (dB) | iref_compliance_0v6 (V) |
+|--------|-------------------|---------------|-------------------------|
+| tt | 16.95 | 8.82 | 0.073 |
+| tt_cold | 14.63 | 5.50 | -0.049 |
+| tt_hot | 18.92 | 9.00 | 0.174 |
+| ss_cold | 14.78 | 2.70 | -0.128 |
+| ss_hot | 19.08 | 8.09 | 0.095 |
+| ff_cold | 14.48 | 7.90 | 0.031 |
+| ff_hot | 18.75 | 9.69 | 0.254 |
+| sf_cold | 14.49 | 9.64 | -0.181 |
+| sf_hot | 18.79 | 10.05 | 0.043 |
+| fs_cold | 14.78 | 0.21 | 0.087 |
+| fs_hot | 19.05 | 7.22 | 0.310 |
 
 ## 6. Layout
 
@@ -219,14 +223,13 @@ Every row of signoff/pending is printed below as it stands. Each names an item t
 | finebias:study:crossings | the crossing runs outside CI are not done yet, so resistor and capacitor corners are never simulated (RV-1) |
 | finebias:study:iip3_vs_vgs | the IIP3 against gate bias study over corners is not done yet |
 | finebias:study:voltage_vs_mirror | the voltage bias against mirror bias study is not done yet |
-| finebias:bench:noise | the noise bench is not built yet, so the stretch row noise_figure is not measured |
-| finebias:stretch:gain_0v6 | missed at 10 of 11 corners at 0.6 V: best 10.05 dB at sf_hot, worst 0.21 dB at fs_cold, limit 10 dB (signoff run signoff/mixer.toml at 49bb9d5, reduced RC netlists) |
-| finebias:stretch:iref_compliance_0v6 | missed at 8 of 11 corners at 0.6 V: best 0.310 V at fs_hot, worst -0.181 V at sf_cold, limit 0.15 V (signoff run signoff/mixer.toml at 49bb9d5, reduced RC netlists) |
+| finebias:stretch:gain_0v6 | missed at 10 of 11 corners at 0.6 V: best 10.05 dB at sf_hot, worst 0.21 dB at fs_cold, limit 10 dB (.ci/run on a clean clone of 90e91b9, reduced RC netlists) |
+| finebias:stretch:iref_compliance_0v6 | missed at 8 of 11 corners at 0.6 V: best 0.310 V at fs_hot, worst -0.181 V at sf_cold, limit 0.15 V (.ci/run on a clean clone of 90e91b9, reduced RC netlists) |
 | finebias:cell:stacked_pair | the stacked switching pair for double downconversion is not built yet |
 
 ## 8. Sign-off run
 
-Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit 7ac053d-dirty (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
+Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit 90e91b9 (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
 
 The run ended SIGNOFF PASS. Its checks are listed below.
 
@@ -237,7 +240,7 @@ The run ended SIGNOFF PASS. Its checks are listed below.
 | lvs | pass | 2 of 2 |
 | pex | pass | 2 of 2 |
 | lef | pass | 6 of 6 |
-| spec | pass | 26 of 26 |
+| spec | pass | 28 of 28 |
 | rebuilt | n/a | 0 of 0 |
 | goals | n/a | 0 of 0 |
 | faults | pass | 9 of 9 |
@@ -246,15 +249,15 @@ Each planted fault of the configuration must fail a check, and the run found the
 
 | fault | result |
 |-------|--------|
+| dnw_floating | caught by spec:wells_missing |
 | guard_ring_removed | caught by spec:rings_missing |
-| well_spacing | caught by drc:mixer/dnwell.2 |
+| lo_bulk_open_gain | caught by spec:gain |
 | lo_bulk_open_lvs | caught by lvs:mixer |
 | mirror_half_width_bias | caught by spec:bias_current |
-| dnw_floating | caught by spec:wells_missing |
+| mirror_half_width_gain | caught by spec:gain |
 | model_third_half | caught by spec:model_iip3_engine |
 | volterra_half | caught by spec:gain_prediction |
-| mirror_half_width_gain | caught by spec:gain |
-| lo_bulk_open_gain | caught by spec:gain |
+| well_spacing | caught by drc:mixer/dnwell.2 |
 
 The run noted the following.
 
@@ -266,6 +269,8 @@ The run noted the following.
 - spec: model_gain_run_strong_rf is measured only at tt: one condition away from the corners' RF level shows that the model is not a fit to one drive
 - spec: model_iip3_run_strong_rf is measured only at tt: one condition away from the corners' RF level shows that the model is not a fit to one drive
 - spec: model_current_run_strong_rf is measured only at tt: one condition away from the corners' RF level shows that the model is not a fit to one drive
+- spec: noise_check_lo_off is measured only at tt: the sources are sized by one mechanism at every corner, and the check costs two records
+- spec: noise_check_lo_on is measured only at tt: the sources are sized by one mechanism at every corner, and the check costs two records
 - spec: commands that simulate no corner: rules (guard rings, deep n-wells and centroids are read from the drawn layout)
 - spec: the project's own commands, whose figures are taken as printed: rules
 - spec: resistors were typical in every run: no corner sets res

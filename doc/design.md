@@ -375,7 +375,7 @@ The excess of the IF band over the white level is flicker noise. At tt it is 49 
 
 #### 4.16.1 Repeatable sources
 
-The plan called for TRRANDOM sources (DR-22), because trnoise does not repeat: two runs of one deck with `.options seed=7`, and again with `set rndseed=7` in .spiceinit, gave different trnoise samples and equal TRRANDOM samples. ngspice fills the pool of its trnoise generator when it starts, before a seed can be set. TRRANDOM was measured in the bench and dropped for three reasons.
+DR-22 of the design review calls for TRRANDOM sources, because trnoise does not repeat: two runs of one deck with `.options seed=7`, and again with `set rndseed=7` in .spiceinit, gave different trnoise samples and equal TRRANDOM samples. ngspice fills the pool of its trnoise generator when it starts, before a seed can be set. TRRANDOM was measured in the bench and dropped for three reasons.
 
 1. Every TRRANDOM source sets a breakpoint at every sample, and ngspice restarts after each breakpoint at a tenth of the step. On the noise deck cut to 0.75 us at tt, TRRANDOM current sources took 54785 time points and 22.8 s of ngspice, against 12265 time points and 6.0 s for the same sources read from files. A 4.5 us corner would take about 150 s, and 11 corners do not fit the CI budget.
 2. A TRRANDOM current source with a delay never starts.
