@@ -35,27 +35,39 @@ The extracted two-tone time is the deck of `signoff run signoff/mixer.toml` reru
 
 ## 2. Runs per CI pass
 
-The table below counts the simulations of one CI pass as the plan lays them out, with the items that exist now and those still to come.
+The table below counts the simulations of one CI pass, with the CPU time of each item in the sign-off of `.ci/run` on a clean clone of commit 4772e10 on two cores (section 3), summed from the times of the run folders' files.
 
-| item | runs per CI pass | state |
-|------|------------------|-------|
-| twotone, both levels in one run, 11 corners | 11 | built |
-| gain_0v6, 11 corners (twotone at 0.6 V) | 11 | built |
-| supply, 11 corners | 11 | built |
-| iref_compliance_0v6, 11 corners (supply at 0.6 V) | 11 | built |
-| mismatch, 30 samples at 3 temperatures, 0.6 us transient | 90 | built |
-| noise, 4 us record, 11 corners | 11 | built |
-| noise_check at tt, two 4 us records | 1 | built |
-| fault mirror_half_width: gain (twotone) and bias_current (supply) | 22 | built |
-| fault lo_bulk_open: gain (twotone, refused by the sign-off, a 'tool:' row) and lvs | 11 and 1 | built |
-| faults well_spacing (drc), guard_ring_removed and dnw_floating (rules), each with a layout build | 3 builds, 1 drc, 22 rules runs | built |
-| rules, 11 corners | 11 | built |
-| fault dropped 1/2: gain_prediction (twotone) | 11 | built |
+| item | runs per CI pass | CPU time |
+|------|------------------|----------|
+| twotone with the behavioural model beside the block, both levels in one run, 11 corners | 11 | 659 s for the 24 twotone runs of the spec check |
+| gain_0v6, 11 corners (twotone at 0.6 V) | 11 | (in the 24) |
+| model rows at tt with the LO 3 dB weaker and the RF 10 dB stronger | 2 | (in the 24) |
+| supply, 11 corners, and iref_compliance_0v6 at 0.6 V | 22 | 94 s |
+| mismatch, 30 samples at 3 temperatures, 0.6 us transient | 90 | 420 s |
+| noise, 4 us record, 11 corners | 11 | 351 s |
+| noise_check at tt, two 4 us records and the .noise runs | 1 | 73 s |
+| rules, once | 1 | 1 s |
+| fault mirror_half_width: gain (twotone) and bias_current (supply), each with an emit and `make rc` | 22 | 554 s and 91 s, builds 38 s each |
+| fault lo_bulk_open: gain (twotone on the cut layout's reduced RC netlist) and lvs, each with a build | 11 and 1 | 566 s, builds 58 s and 64 s |
+| fault volterra_half: gain_prediction (twotone) | 11 | 555 s |
+| fault model_third_half: model_iip3_engine (twotone), with an OpenVAF build | 11 | 568 s |
+| faults well_spacing (drc), guard_ring_removed and dnw_floating (rules), each with a layout build | 3 builds, 1 drc, 2 rules runs | builds 50, 49 and 58 s |
 
 ## 3. Whole run
 
-`.ci/run` on a clean clone with an empty HOME, limited to two cores with `taskset -c 0,1`, passed in 1152 s (19.2 minutes). The sign-off's spec check took 646 s and its faults check 432 s, and the build, unit tests, drc, lvs and pex took the rest. The coefficient tables were added to the build after that run. At commit abd18fa, with the tables in the build, the same run passed in 1307 s (21.8 minutes), of which the spec check took 632 s and the faults check 466 s. At commit 1758e21 it passed in 1394 s (23.2 minutes), with 682 s in the spec check and 442 s in the faults check. At commit dc4cb79, with 109 unit test cases and one listed miss, it passed in 829 s (13.8 minutes), with 402 s in the spec check and 276 s in the faults check. At commit 7680db2, with the Volterra prediction in every twotone run and the fault volterra_half, it passed in 1241 s (20.7 minutes), with 517 s in the spec check and 461 s in the faults check. At commit 3a48e01, with the 90 mismatch runs and 196 unit test cases, it passed in 1524 s (25.4 minutes), with 838 s in the spec check and 464 s in the faults check.
+`.ci/run` on a clean clone of commit 4772e10 with an empty HOME, limited to two cores with `taskset -c 0,1` and with nothing else running on the machine, took 2211 s (36.8 minutes) of the 60 minutes allowed. The sign-off's spec check took 844 s and its faults check 837 s, drc, lvs, pex and lef 40 s, and the build (netlists, layouts and LEF, RC netlists, 11 coefficient tables, the behavioural model and the noise densities of 11 corners) the unit tests (372 cases, two files at a time) and the datasheet check about 490 s. Its only failure was the datasheet check, because the committed datasheet then came from another run (section 4), and the commit after it changes only the datasheet, the pending list's run names, a test fixture and this file.
 
-At commit 7147342, with both cells on the reduced RC netlists, the rule check and its three rows, the four layout faults and 267 unit test cases, it passed in 995 s (16.6 minutes), with 441 s in the spec check and 296 s in the faults check. The merged fingers (section 1) took each two-tone run well under the time of the wiring-capacitance netlists, which paid for the RC extraction and the new faults. At commit 9be12e8, with the replica moved beside the quad, it passed in 1028 s (17.1 minutes), with 458 s in the spec check and 308 s in the faults check.
+The earlier whole runs on two cores are listed below.
 
-The noise bench and its check add about 430 s of CPU (356 s for the 11 corners and 74 s for the check), which is about 3.6 minutes on two cores, and `make noise` adds 67 to 91 s to the build. No `.ci/run` has been timed with them yet.
+| commit | what it added | total | spec check | faults check |
+|--------|---------------|-------|------------|--------------|
+| 9be12e8 | replica beside the quad | 1028 s | 458 s | 308 s |
+| 9ad6b8f | the sized block, 20 pair fingers (the run of the review, with other work on the machine) | 2409 s | 950 s | 833 s |
+| 8568527 | prediction mended, LEF, datasheet, behavioural model with its rows and fault; the LO bulk gain entry on the sign-off's own extraction (`taskset -c 6,7`, with the noise bench being built on other cores) | 2848 s | 728 s | 1599 s |
+| 4772e10 | noise bench and its check, LO bulk gain entry on the reduced netlist, unit tests two files at a time | 2211 s | 844 s | 837 s |
+
+The growth since 9be12e8 has five causes. The sized pair has 20 fingers a device against 14, so every run of the block is slower (a twotone run takes about 28 s of CPU). The behavioural model runs beside the block in every twotone run and adds about 1.5 s to each, with two more runs at tt for its rows. The fault entries model_third_half and volterra_half each take 11 twotone runs (about 560 s of CPU each). The noise bench adds 11 records and its check (424 s of CPU), and the build adds the model (`make views`, about 90 s on two cores) and the noise densities (`make noise`, about 80 s). The LO bulk fault's gain entry first ran on the sign-off's own extraction of the cut layout with wiring capacitance only, whose 109 separate fingers took 178 s a run, 1954 s for the entry. On the reduced RC netlist of the cut layout it takes 566 s, which brought the faults check from 1599 s down to 837 s. The unit tests now run two files at a time, which about halves their time (3.7 minutes for 353 cases with `tclsh tests/all.tcl` on this machine).
+
+## 4. Repeatability
+
+The datasheet check compares the committed figures with the run's to one unit in the last printed digit, so the sign-off must give the same figures on every clean clone. `signoff run --only spec` twice on eight cores and `.ci/run` on two cores, all at commit 4772e10, gave identical values.csv files, and two `make rc` in one clone and a fresh `make build` gave identical netlists, tables, model parameters and noise densities. One `.ci/run` on eight cores, on a clean clone of commit 90e91b9, which differs from 4772e10 only in documents and tests, gave figures apart from these by 2e-6 relative in the supply current, 0.005 in im3_slope at tt and 0.37 dB in model_iip3_run_weak_lo, whose IM3 lies close to the transient's numerical floor. Its build logs show the same reduction and model figures, and the cause was not found, because that clone was removed before the difference was seen.

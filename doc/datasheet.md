@@ -95,29 +95,29 @@ The table below gives the least, typical and greatest figure of each binding row
 | row | unit | minimum | typical | maximum | limit | margin | worst at | verdict |
 |-----|------|---------|---------|---------|-------|--------|----------|---------|
 | gain | dB | 12.41 | 14.36 | 16.58 | >= 10 | +2.41 | ss_hot | met |
-| iip3 | dBm | -0.65 | 1.33 | 3.27 | >= -5 | +4.35 | ff_cold | met |
+| iip3 | dBm | -0.65 | 1.34 | 3.27 | >= -5 | +4.35 | ff_cold | met |
 | if_slope | dB/dB | 0.986 | 0.992 | 0.995 | 0.9 to 1.1 | +0.086 | ff_cold | met |
-| im3_slope | dB/dB | 3.059 | 3.059 | 3.096 | 2.7 to 3.3 | +0.204 | ff_cold | met |
+| im3_slope | dB/dB | 3.059 | 3.064 | 3.096 | 2.7 to 3.3 | +0.204 | ff_cold | met |
 | current | mA | 0.425 | 0.457 | 0.505 | <= 0.8 | +0.295 | fs_cold | met |
 | bias_current | % | -2.18 | -0.69 | 0.61 | -10 to 10 | +7.82 | ss_cold | met |
 | mirror | % | 0.40 | 0.44 | 0.52 | sigma <= 1 | +0.48 | tt, -40 C | met |
-| offset | mV | -16.99 | -14.87 to 18.08 | 20.78 | mean +/- 3 sigma, -30 to 30 | +9.22 | tt, -40 C | met |
+| offset | mV | -16.99 | -14.86 to 18.09 | 20.78 | mean +/- 3 sigma, -30 to 30 | +9.22 | tt, -40 C | met |
 | gain_prediction | dB | -0.25 | -0.18 | -0.12 | -1.5 to 1.5 | +1.25 | sf_hot | met |
-| im3_prediction | dB | -1.92 | -1.78 | -1.51 | -3 to 3 | +1.08 | tt_hot | met |
+| im3_prediction | dB | -1.93 | -1.76 | -1.51 | -3 to 3 | +1.07 | tt_hot | met |
 | iref_compliance | V | 0.219 | 0.473 | 0.710 | >= 0.15 | +0.069 | sf_cold | met |
 | model_gain_engine | dB | 0.09 | 0.09 | 0.10 | -0.3 to 0.3 | +0.20 | ff_cold | met |
-| model_iip3_engine | dB | -0.10 | -0.03 | -0.01 | -0.5 to 0.5 | +0.40 | ff_hot | met |
+| model_iip3_engine | dB | -0.10 | -0.07 | -0.01 | -0.5 to 0.5 | +0.40 | ff_hot | met |
 | model_gain_run | dB | -0.16 | -0.09 | -0.02 | -1 to 1 | +0.84 | sf_hot | met |
-| model_iip3_run | dB | 0.64 | 0.77 | 0.81 | -1.5 to 1.5 | +0.69 | ss_hot | met |
-| model_current_run | % | 2.70 | 3.55 | 4.76 | -5 to 5 | +0.24 | fs_cold | met |
+| model_iip3_run | dB | 0.64 | 0.72 | 0.81 | -1.5 to 1.5 | +0.69 | ss_hot | met |
+| model_current_run | % | 2.70 | 3.54 | 4.76 | -5 to 5 | +0.24 | fs_cold | met |
 | model_gain_run_weak_lo | dB | -0.14 | -0.14 | -0.14 | -1 to 1 | +0.86 | tt, lo_dbm = -9 | met |
-| model_iip3_run_weak_lo | dB | 0.95 | 0.95 | 0.95 | -1.5 to 1.5 | +0.55 | tt, lo_dbm = -9 | met |
-| model_current_run_weak_lo | % | 0.71 | 0.71 | 0.71 | -5 to 5 | +4.29 | tt, lo_dbm = -9 | met |
+| model_iip3_run_weak_lo | dB | 0.58 | 0.58 | 0.58 | -1.5 to 1.5 | +0.92 | tt, lo_dbm = -9 | met |
+| model_current_run_weak_lo | % | 0.70 | 0.70 | 0.70 | -5 to 5 | +4.30 | tt, lo_dbm = -9 | met |
 | model_gain_run_strong_rf | dB | 0.17 | 0.17 | 0.17 | -1 to 1 | +0.83 | tt, rf_dbm = -20 | met |
 | model_iip3_run_strong_rf | dB | 1.30 | 1.30 | 1.30 | -1.5 to 1.5 | +0.20 | tt, rf_dbm = -20 | met |
 | model_current_run_strong_rf | % | 4.96 | 4.96 | 4.96 | -5 to 5 | +0.04 | tt, rf_dbm = -20 | met |
-| noise_check_lo_off | dB | 0.02 | 0.02 | 0.02 | -2.27 to 2.27 | +2.25 | tt | met |
-| noise_check_lo_on | dB | 1.03 | 1.03 | 1.03 | -2.27 to 2.27 | +1.24 | tt | met |
+| noise_check_lo_off | dB | 0.04 | 0.04 | 0.04 | -2.27 to 2.27 | +2.23 | tt | met |
+| noise_check_lo_on | dB | 1.04 | 1.04 | 1.04 | -2.27 to 2.27 | +1.23 | tt | met |
 | rings_missing |  |  | 0 |  | <= 0 | +0 | layout | met |
 | wells_missing |  |  | 0 |  | <= 0 | +0 | layout | met |
 | centroid_um | um |  | 0.00 |  | <= 0.5 | +0.50 | layout | met |
@@ -132,14 +132,14 @@ The figures of the rows that are judged at every corner are listed below.
 
 | corner | gain (dB) | iip3 (dBm) | if_slope (dB/dB) | im3_slope (dB/dB) | current (mA) | bias_current (%) | gain_prediction (dB) | im3_prediction (dB) | iref_compliance (V) | model_gain_engine (dB) | model_iip3_engine (dB) | model_gain_run (dB) | model_iip3_run (dB) | model_current_run (%) | noise_check_lo_off (dB) | noise_check_lo_on (dB) |
 |--------|-----------|------------|------------------|-------------------|--------------|------------------|----------------------|---------------------|---------------------|------------------------|------------------------|---------------------|---------------------|-----------------------|-------------------------|------------------------|
-| tt | 14.36 | 1.33 | 0.992 | 3.059 | 0.457 | -0.69 | -0.18 | -1.78 | 0.473 | 0.09 | -0.03 | -0.09 | 0.77 | 3.55 | 0.02 | 1.03 |
-| tt_cold | 16.43 | -0.49 | 0.987 | 3.077 | 0.500 | -1.62 | -0.18 | -1.65 | 0.351 | 0.10 | -0.06 | -0.08 | 0.67 | 4.35 |  |  |
-| tt_hot | 12.58 | 3.05 | 0.994 | 3.064 | 0.429 | -0.07 | -0.19 | -1.92 | 0.574 | 0.09 | -0.06 | -0.11 | 0.81 | 2.99 |  |  |
-| ss_cold | 16.27 | -0.31 | 0.988 | 3.072 | 0.496 | -2.18 | -0.14 | -1.60 | 0.271 | 0.10 | -0.06 | -0.04 | 0.67 | 4.56 |  |  |
+| tt | 14.36 | 1.34 | 0.992 | 3.064 | 0.457 | -0.69 | -0.18 | -1.76 | 0.473 | 0.09 | -0.07 | -0.09 | 0.72 | 3.54 | 0.04 | 1.04 |
+| tt_cold | 16.43 | -0.49 | 0.987 | 3.077 | 0.500 | -1.62 | -0.18 | -1.65 | 0.351 | 0.10 | -0.06 | -0.08 | 0.67 | 4.34 |  |  |
+| tt_hot | 12.58 | 3.04 | 0.994 | 3.062 | 0.429 | -0.07 | -0.19 | -1.93 | 0.574 | 0.09 | -0.06 | -0.11 | 0.81 | 2.99 |  |  |
+| ss_cold | 16.27 | -0.31 | 0.988 | 3.073 | 0.496 | -2.18 | -0.14 | -1.60 | 0.271 | 0.10 | -0.06 | -0.04 | 0.67 | 4.56 |  |  |
 | ss_hot | 12.41 | 3.16 | 0.995 | 3.059 | 0.427 | -0.48 | -0.16 | -1.92 | 0.495 | 0.09 | -0.07 | -0.07 | 0.81 | 3.13 |  |  |
 | ff_cold | 16.58 | -0.65 | 0.986 | 3.096 | 0.503 | -1.11 | -0.22 | -1.63 | 0.431 | 0.10 | -0.06 | -0.12 | 0.65 | 4.10 |  |  |
 | ff_hot | 12.76 | 2.96 | 0.994 | 3.088 | 0.432 | 0.41 | -0.23 | -1.84 | 0.654 | 0.09 | -0.10 | -0.14 | 0.70 | 2.82 |  |  |
-| sf_cold | 16.45 | -0.36 | 0.987 | 3.072 | 0.494 | -2.17 | -0.23 | -1.82 | 0.219 | 0.10 | -0.07 | -0.14 | 0.72 | 3.91 |  |  |
+| sf_cold | 16.45 | -0.37 | 0.987 | 3.069 | 0.494 | -2.17 | -0.23 | -1.83 | 0.219 | 0.10 | -0.07 | -0.14 | 0.73 | 3.91 |  |  |
 | sf_hot | 12.60 | 3.27 | 0.993 | 3.091 | 0.425 | -0.47 | -0.25 | -1.89 | 0.443 | 0.09 | -0.01 | -0.16 | 0.81 | 2.70 |  |  |
 | fs_cold | 16.41 | -0.63 | 0.988 | 3.076 | 0.505 | -1.17 | -0.12 | -1.51 | 0.487 | 0.10 | -0.06 | -0.02 | 0.64 | 4.76 |  |  |
 | fs_hot | 12.56 | 2.86 | 0.995 | 3.064 | 0.434 | 0.61 | -0.14 | -1.81 | 0.710 | 0.09 | -0.07 | -0.05 | 0.77 | 3.24 |  |  |
@@ -150,10 +150,10 @@ The tone levels of the two windows of the twotone run at tt are listed below, as
 
 | window | level | RF pin (dBm) | IF (dBm) | IM3 (dBm) |
 |--------|-------|--------------|----------|-----------|
-| window2.dat | lower | -30.99 | -16.63 | -81.27 |
+| window2.dat | lower | -30.99 | -16.63 | -81.29 |
 | window1.dat | upper | -24.98 | -10.67 | -62.89 |
 
-The 1:1 line through the lower IF point and the 3:1 line through the lower IM3 point meet at an input of 1.33 dBm and an output of 15.69 dBm (Figure 1). Between the two levels the IF grows by 0.992 dB/dB and IM3 by 3.059 dB/dB.
+The 1:1 line through the lower IF point and the 3:1 line through the lower IM3 point meet at an input of 1.34 dBm and an output of 15.70 dBm (Figure 1). Between the two levels the IF grows by 0.992 dB/dB and IM3 by 3.064 dB/dB.
 
 ![Figure 1. Two-tone intercept at tt](figures/intercept_tt.svg)
 
@@ -171,7 +171,7 @@ The mismatch testbench prints one figure a sample, and the table below gives the
 | mirror | tt, 27 C | 30 | -0.81 % | 0.44 % | -2.13 % | 0.51 % |
 | mirror | tt, 85 C | 30 | -0.17 % | 0.40 % | -1.37 % | 1.03 % |
 | offset | tt, -40 C | 30 | 1.90 mV | 6.30 mV | -16.99 mV | 20.78 mV |
-| offset | tt, 27 C | 30 | 1.61 mV | 5.49 mV | -14.87 mV | 18.08 mV |
+| offset | tt, 27 C | 30 | 1.61 mV | 5.49 mV | -14.86 mV | 18.09 mV |
 | offset | tt, 85 C | 30 | 1.42 mV | 4.94 mV | -13.40 mV | 16.24 mV |
 
 Figure 3 plots every sample with its mean and spread.
@@ -184,7 +184,7 @@ Stretch rows are measured and printed but gate nothing. Each is listed below wit
 
 | row | unit | conditions | minimum | typical | maximum | limit | margin | worst at | outside | result |
 |-----|------|------------|---------|---------|---------|-------|--------|----------|---------|--------|
-| noise_figure | dB | 11 corners | 14.48 | 16.95 | 19.08 | <= 20 | +0.92 | ss_hot | 0 of 11 | met |
+| noise_figure | dB | 11 corners | 14.49 | 16.96 | 19.10 | <= 20 | +0.90 | ss_hot | 0 of 11 | met |
 | gain_0v6 | dB | 11 corners, 0.6 V | 0.21 | 8.82 | 10.05 | >= 10 | -9.79 | fs_cold, 0.6 V | 10 of 11 | missed |
 | iref_compliance_0v6 | V | 11 corners, 0.6 V | -0.181 | 0.073 | 0.310 | >= 0.15 | -0.331 | sf_cold, 0.6 V | 8 of 11 | missed |
 
@@ -192,17 +192,17 @@ The figures of the measured stretch rows at each corner are listed below.
 
 | corner | noise_figure (dB) | gain_0v6 (dB) | iref_compliance_0v6 (V) |
 |--------|-------------------|---------------|-------------------------|
-| tt | 16.95 | 8.82 | 0.073 |
-| tt_cold | 14.63 | 5.50 | -0.049 |
-| tt_hot | 18.92 | 9.00 | 0.174 |
-| ss_cold | 14.78 | 2.70 | -0.128 |
-| ss_hot | 19.08 | 8.09 | 0.095 |
-| ff_cold | 14.48 | 7.90 | 0.031 |
-| ff_hot | 18.75 | 9.69 | 0.254 |
-| sf_cold | 14.49 | 9.64 | -0.181 |
+| tt | 16.96 | 8.82 | 0.073 |
+| tt_cold | 14.64 | 5.50 | -0.049 |
+| tt_hot | 18.93 | 9.00 | 0.174 |
+| ss_cold | 14.79 | 2.70 | -0.128 |
+| ss_hot | 19.10 | 8.09 | 0.095 |
+| ff_cold | 14.49 | 7.90 | 0.031 |
+| ff_hot | 18.76 | 9.69 | 0.254 |
+| sf_cold | 14.50 | 9.64 | -0.181 |
 | sf_hot | 18.79 | 10.05 | 0.043 |
-| fs_cold | 14.78 | 0.21 | 0.087 |
-| fs_hot | 19.05 | 7.22 | 0.310 |
+| fs_cold | 14.79 | 0.21 | 0.087 |
+| fs_hot | 19.07 | 7.22 | 0.310 |
 
 ## 6. Layout
 
@@ -223,13 +223,13 @@ Every row of signoff/pending is printed below as it stands. Each names an item t
 | finebias:study:crossings | the crossing runs outside CI are not done yet, so resistor and capacitor corners are never simulated (RV-1) |
 | finebias:study:iip3_vs_vgs | the IIP3 against gate bias study over corners is not done yet |
 | finebias:study:voltage_vs_mirror | the voltage bias against mirror bias study is not done yet |
-| finebias:stretch:gain_0v6 | missed at 10 of 11 corners at 0.6 V: best 10.05 dB at sf_hot, worst 0.21 dB at fs_cold, limit 10 dB (.ci/run on a clean clone of 90e91b9, reduced RC netlists) |
-| finebias:stretch:iref_compliance_0v6 | missed at 8 of 11 corners at 0.6 V: best 0.310 V at fs_hot, worst -0.181 V at sf_cold, limit 0.15 V (.ci/run on a clean clone of 90e91b9, reduced RC netlists) |
+| finebias:stretch:gain_0v6 | missed at 10 of 11 corners at 0.6 V: best 10.05 dB at sf_hot, worst 0.21 dB at fs_cold, limit 10 dB (.ci/run on a clean clone of 4772e10, reduced RC netlists) |
+| finebias:stretch:iref_compliance_0v6 | missed at 8 of 11 corners at 0.6 V: best 0.310 V at fs_hot, worst -0.181 V at sf_cold, limit 0.15 V (.ci/run on a clean clone of 4772e10, reduced RC netlists) |
 | finebias:cell:stacked_pair | the stacked switching pair for double downconversion is not built yet |
 
 ## 8. Sign-off run
 
-Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit 90e91b9 (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
+Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit 4772e10 (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
 
 The run ended SIGNOFF PASS. Its checks are listed below.
 
