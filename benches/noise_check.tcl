@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here noise_lib.tcl]
+source [file join [file dirname $here] finebias params.tcl]
 source [file join [file dirname $here] finebias noise.tcl]
 
 proc fail {message} {

@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach part {design limits fit emit complex table volterra reduce extract probe model} {
+foreach part {design limits fit emit complex table volterra reduce extract probe params model} {
     source [file join $::project finebias $part.tcl]
 }
 

@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach part {design limits reduce noise} {
+foreach part {design limits reduce params noise} {
     source [file join $::project finebias $part.tcl]
 }
 source [file join $::project benches noise_lib.tcl]
