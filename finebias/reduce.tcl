@@ -33,8 +33,7 @@ proc ::finebias::reduce::read_netlist {path} {
 
     set header ""
     set devices {}
-    set conductance [dict create]
-    set capacitance [dict create]
+    set elements {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -53,14 +52,14 @@ proc ::finebias::reduce::read_netlist {path} {
                 lassign $fields name a b ohms
                 set ohms [value $ohms $where]
                 if {$ohms <= 0} { error "$where: resistor $name is $ohms ohm" }
-                if {$a ne $b} { add conductance $a $b [expr {1.0 / $ohms}] }
+                if {$a ne $b} { lappend elements [list g $a $b [expr {1.0 / $ohms}]] }
             }
             {^c} {
                 if {[llength $fields] != 4} { error "$where: a capacitor has [llength $fields] fields, not 4" }
                 lassign $fields name a b farads
                 set farads [value $farads $where]
                 if {$farads < 0} { error "$where: capacitor $name is $farads F" }
-                if {$a ne $b} { add capacitance $a $b $farads }
+                if {$a ne $b} { lappend elements [list c $a $b $farads] }
             }
             {^x} { lappend devices $line }
             default { error "$where: cannot read '[lindex $fields 0]'" }
@@ -69,7 +68,164 @@ proc ::finebias::reduce::read_netlist {path} {
     if {$header eq ""} {
         error "$path: no .subckt"
     }
-    return [dict create header $header devices $devices conductance $conductance capacitance $capacitance]
+    return [tables [dict create header $header devices $devices elements $elements]]
+}
+
+# The tables of node pair -> total conductance and capacitance from the
+# netlist's elements, each a list {kind a b value} of kind g or c.  They are
+# taken in rising value, so that the sums and the order of the nodes follow
+# the values rather than the order of the lines.
+proc ::finebias::reduce::tables {netlist} {
+    set conductance [dict create]
+    set capacitance [dict create]
+    foreach element [lsort -real -index 3 [dict get $netlist elements]] {
+        lassign $element kind a b value
+        if {$kind eq "g"} {
+            add conductance $a $b $value
+        } else {
+            add capacitance $a $b $value
+        }
+    }
+    dict set netlist conductance $conductance
+    dict set netlist capacitance $capacitance
+    return $netlist
+}
+
+# The elements of a netlist's tables, each node pair once.
+proc ::finebias::reduce::elements_of {netlist} {
+    set elements {}
+    foreach {kind table} {g conductance c capacitance} {
+        foreach {a b value} [pairs [dict get $netlist $table]] {
+            lappend elements [list $kind $a $b $value]
+        }
+    }
+    dict set netlist elements $elements
+    return $netlist
+}
+
+# ----------------------------------------------------------------------------
+# Names that do not depend on the extraction run
+# ----------------------------------------------------------------------------
+# The extraction numbers the nodes inside a net afresh at each run and
+# writes its resistors and capacitors in another order, so two runs on one
+# layout give one network under different names.  ngspice follows the
+# order of the lines and the names, and the block's figures moved by a few
+# hundredths of a dB from one clean clone to another.  The reduction takes
+# the elements in rising value and lumps in rising time constant, and the
+# reduced netlist is then named and ordered here: each node other than a
+# port, a net's own name or a name that the anchor gave starts from its
+# net and the device terminals that it carries (the devices keep the
+# extraction's order, which follows the layout), and is refined by the
+# kinds, values and classes of its neighbours until no class splits.  A
+# class that stays shared is split by taking out its first member and
+# refining again.  The elements are then summed and kept in the order of
+# the new names.
+proc ::finebias::reduce::canonical {netlist} {
+    set ports [lrange [dict get $netlist header] 2 end]
+    set touch [dict create]
+    set index 0
+    foreach line [dict get $netlist devices] {
+        incr index
+        set terminal 0
+        foreach node [lindex [device $line] 1] {
+            dict lappend touch $node $index.[incr terminal]
+        }
+    }
+    set adjacent [dict create]
+    foreach node [dict keys $touch] { dict set adjacent $node {} }
+    foreach element [dict get $netlist elements] {
+        lassign $element kind a b value
+        set text $kind[format %.6e $value]
+        dict lappend adjacent $a [list $text $b]
+        dict lappend adjacent $b [list $text $a]
+    }
+    set nodes [dict keys $adjacent]
+    set fixed [dict create]
+    set named [expr {[dict exists $netlist named] ? [dict get $netlist named] : {}}]
+    foreach node $nodes {
+        if {$node in $ports || $node in $named || [net_of $node] eq $node} { dict set fixed $node 1 }
+    }
+
+    set start [dict create]
+    foreach node $nodes {
+        if {[dict exists $fixed $node]} {
+            dict set start $node [list = $node]
+        } else {
+            set places [expr {[dict exists $touch $node] ? [lsort [dict get $touch $node]] : {}}]
+            dict set start $node [list [net_of $node] $places]
+        }
+    }
+    set colour [classes $start]
+    while 1 {
+        set colour [refine $adjacent $colour]
+        set members [dict create]
+        dict for {node class} $colour { dict lappend members $class $node }
+        set shared ""
+        foreach class [lsort -integer [dict keys $members]] {
+            if {[llength [dict get $members $class]] > 1} { set shared $class; break }
+        }
+        if {$shared eq ""} { break }
+        set start [dict create]
+        dict for {node class} $colour { dict set start $node [list $class] }
+        dict set start [lindex [dict get $members $shared] 0] [list $shared apart]
+        set colour [classes $start]
+    }
+
+    set names [dict create]
+    foreach node $nodes {
+        if {[dict exists $fixed $node]} {
+            dict set names $node $node
+        } else {
+            dict set names $node [net_of $node]__n[dict get $colour $node]
+        }
+    }
+    set renamed {}
+    foreach element [dict get $netlist elements] {
+        lassign $element kind a b value
+        set a [dict get $names $a]
+        set b [dict get $names $b]
+        if {[string compare $a $b] > 0} { lassign [list $a $b] b a }
+        lappend renamed [list $kind $a $b $value]
+    }
+    dict set netlist elements [lsort -index 0 [lsort -index 2 [lsort -index 1 [lsort -real -index 3 $renamed]]]]
+    set devices {}
+    foreach line [dict get $netlist devices] {
+        lassign [device $line] name terminals model params
+        set terminals [lmap node $terminals { dict get $names $node }]
+        lappend devices [join [concat [list $name] $terminals [list $model] $params] " "]
+    }
+    dict set netlist devices $devices
+    return [tables $netlist]
+}
+
+# Numbers for the distinct labels of a dict node -> label, in the labels'
+# sorted order, so that equal labels share a number.
+proc ::finebias::reduce::classes {labels} {
+    set number [dict create]
+    foreach label [lsort -unique [dict values $labels]] {
+        dict set number $label [dict size $number]
+    }
+    set colour [dict create]
+    dict for {node label} $labels { dict set colour $node [dict get $number $label] }
+    return $colour
+}
+
+# Split classes by the kinds, values and classes of each node's neighbours
+# until the count of classes stops growing.
+proc ::finebias::reduce::refine {adjacent colour} {
+    set count [llength [lsort -unique [dict values $colour]]]
+    while 1 {
+        set labels [dict create]
+        dict for {node around} $adjacent {
+            set seen [lsort [lmap pair $around { list [lindex $pair 0] [dict get $colour [lindex $pair 1]] }]]
+            dict set labels $node [list [dict get $colour $node] $seen]
+        }
+        set next [classes $labels]
+        set grown [llength [lsort -unique [dict values $next]]]
+        set colour $next
+        if {$grown == $count} { return $colour }
+        set count $grown
+    }
 }
 
 # Add to a symmetric table of node -> node -> value.
@@ -267,14 +423,26 @@ proc ::finebias::reduce::join_fingers {netlist} {
 # A node that must stay but whose time constant is under tau hands its
 # capacitors to the neighbour it is most strongly joined to, so that
 # femtosecond nodes do not set the transient's time step.  Ports keep
-# theirs, since the testbench drives them.
+# theirs, since the testbench drives them.  Nodes are taken in rising time
+# constant, not in the order of their names, which the extraction gives
+# afresh at each run.
 proc ::finebias::reduce::lump {netlist tau} {
     set ports [lrange [dict get $netlist header] 2 end]
     set g [dict get $netlist conductance]
     set c [dict get $netlist capacitance]
     set lumped 0
-    foreach node [lsort [dict keys $g]] {
+    set order {}
+    dict for {node branches} $g {
         if {![dict exists $c $node] || $node in $ports} { continue }
+        set total 0.0
+        foreach value [lsort -real [dict values $branches]] { set total [expr {$total + $value}] }
+        set farads 0.0
+        foreach value [lsort -real [dict values [dict get $c $node]]] { set farads [expr {$farads + $value}] }
+        lappend order [list $node [expr {$farads / $total}]]
+    }
+    foreach item [lsort -real -index 1 [lsort -index 0 $order]] {
+        set node [lindex $item 0]
+        if {![dict exists $c $node]} { continue }
         set total 0.0
         set strongest ""
         set best 0.0
@@ -440,6 +608,7 @@ proc ::finebias::reduce::anchor {netlist net model} {
         set spare ${net}__label[incr suffix]
     }
     set names [dict create $target $net]
+    dict lappend netlist named $spare
     foreach node [dict keys $everything] {
         if {$node eq [string tolower $net]} {
             foreach table {conductance capacitance} {
@@ -488,6 +657,7 @@ proc ::finebias::reduce::run {input output tau {name ""} {merge 0} {anchors {}}}
     if {$merge} {
         set reduced [merge_fingers $reduced]
     }
+    set reduced [canonical [elements_of $reduced]]
     set left [expr {[llength [pairs [dict get $reduced conductance]]] / 3}]
     set kept [total [dict get $reduced capacitance]]
     file mkdir [file dirname $output]

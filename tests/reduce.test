@@ -43,17 +43,17 @@ test reduce-1 {a 1 fF star node goes to the star-mesh of a hand calculation, dot
     set out [file join $folder star.spice]
     lassign [reduce $star $out --tau 1e-12] status output
     list $status [elements $out]
-} -result {0 {{C A VSS 0.5714} {C B VSS 0.2857} {C C VSS 0.1429} {C VSS W__n2 1e+06} {R A B 3.5} {R A C 7} {R B C 14} {R C W__n2 1} {R VSS W__n2 1}}}
+} -result {0 {{C A VSS 0.5714} {C B VSS 0.2857} {C C VSS 0.1429} {C VSS W__n4 1e+06} {R A B 3.5} {R A C 7} {R B C 14} {R C W__n4 1} {R VSS W__n4 1}}}
 
 test reduce-2 {a time constant just above tau keeps the node, just below removes it} -body {
     set results {}
     foreach tau {5.7e-16 5.72e-16} {
         set out [file join $folder tau-$tau.spice]
         reduce $star $out --tau $tau
-        lappend results [expr {[lsearch -glob [elements $out] "* W__n1 *"] >= 0}]
+        lappend results [llength [lsort -unique [regexp -all -inline {W__n\d+} [elements $out]]]]
     }
     set results
-} -result {1 0}
+} -result {2 1}
 
 test reduce-3 {ports and device terminals stay whatever their time constant} -body {
     set out [file join $folder ports.spice]
@@ -93,7 +93,7 @@ test reduce-5b {parallel fingers have their terminals joined, and a finger of an
     set netlist [read $channel]
     close $channel
     list $status [regexp -all -inline -line {^X\d .*nfet_01v8} $netlist] [elements $out]
-} -result {0 {{X1 D__t1 G__t1 S__t1 B sky130_fd_pr__nfet_01v8} {X2 S__t1 G__t1 D__t1 B sky130_fd_pr__nfet_01v8} {X3 D__t3 G__t3 S__t3 B sky130_fd_pr__nfet_01v8}} {{R D D__t1 1} {R D D__t3 2} {R G G__t1 5} {R G G__t3 10} {R S S__t1 2} {R S S__t3 4}}}
+} -result {0 {{X1 D__n5 G__n7 S__n9 B sky130_fd_pr__nfet_01v8} {X2 S__n9 G__n7 D__n5 B sky130_fd_pr__nfet_01v8} {X3 D__n4 G__n6 S__n8 B sky130_fd_pr__nfet_01v8}} {{R D D__n4 2} {R D D__n5 1} {R G G__n6 10} {R G G__n7 5} {R S S__n8 4} {R S S__n9 2}}}
 
 test reduce-5c {a device terminal 2 ohm from its port with 1 fF hands the 1 fF to the port} -body {
     set text [join [list "* lump" ".subckt l A VSS" \
@@ -102,7 +102,7 @@ test reduce-5c {a device terminal 2 ohm from its port with 1 fF hands the 1 fF t
     set out [file join $folder lump-out.spice]
     reduce [write_text lump.spice $text] $out
     elements $out
-} -result {{C A VSS 3} {R A A__t1 2}}
+} -result {{C A VSS 3} {R A A__n2 2}}
 
 test reduce-5d {joined fingers merge into one device of summed width, swapped drain and source too} -body {
     set text [join [list "* merge" ".subckt m D G S B" \
@@ -117,7 +117,53 @@ test reduce-5d {joined fingers merge into one device of summed width, swapped dr
     set netlist [read $channel]
     close $channel
     list $status [lsort [regexp -all -inline -line {^X\d .*$} $netlist]]
-} -result {0 {{X1 D__t1 G__t1 S__t1 B sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=2 ad=4.35 as=2.9 pd=30.87 ps=20.58} {X3 D__t3 G__t3 S__t3 B sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29}}}
+} -result {0 {{X1 D__n4 G__n6 S__n8 B sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=2 ad=4.35 as=2.9 pd=30.87 ps=20.58} {X3 D__n5 G__n7 S__n9 B sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29}}}
+
+# ----------------------------------------------------------------------------
+# Names
+# ----------------------------------------------------------------------------
+# Two extraction runs of one layout name the nodes inside a net afresh and
+# write the resistors and capacitors in another order; the devices keep
+# their order, which follows the layout.  The second netlist below is the
+# first with its inner nodes renamed, its resistor and capacitor lines
+# reversed and one resistor's ends swapped.  It holds two alike paths from A to B (W.n3 and W.n4), which
+# only the tie-break tells apart, and three resistors in parallel, whose sum
+# depends on its order in the last digit.
+
+proc names_case {renames reverse} {
+    set devices [list \
+        "X1 A.t1 G.t1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15" \
+        "X2 B.t2 G.t2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15"]
+    set lines [list \
+        "R1 A A.t1 1.1" "R2 B B.t2 1.3" "R3 G G.t1 7" "R4 G.t1 G.t2 3" \
+        "R5 A W.n3 1" "R6 W.n3 B 1" "C1 W.n3 VSS 1n" \
+        "R7 A W.n4 1" "R8 W.n4 B 1" "C2 W.n4 VSS 1n" \
+        "R9 A W.n5 0.3" "R10 A W.n5 0.7" "R11 W.n5 A 0.11" "R12 W.n5 VSS 5" "C3 W.n5 VSS 2f" \
+        "C4 A.t1 VSS 0.4f" "C5 B.t2 VSS 0.6f"]
+    set lines [lmap line [concat $devices $lines] { string map $renames $line }]
+    if {$reverse} {
+        set lines [concat [lrange $lines 0 1] [lreverse [lrange $lines 2 end]]]
+    }
+    return [join [concat [list "* names" ".subckt n A B G VSS"] $lines [list ".ends" ""]] \n]
+}
+
+test reduce-names-1 {renamed inner nodes and reordered lines reduce to the same netlist} -body {
+    set texts {}
+    foreach {variant renames reverse} {
+        first {} 0
+        second {A.t1 A.t9 B.t2 B.t0 G.t1 G.t5 G.t2 G.t3 W.n3 W.n8 W.n4 W.n1 W.n5 W.n2 "R11 W.n2 A" "R11 A W.n2"} 1
+    } {
+        file mkdir [file join $folder names-$variant]
+        set in [write_text names-$variant/names.spice [names_case $renames $reverse]]
+        set out [file join $folder names-$variant reduced.spice]
+        lassign [reduce $in $out --tau 1e-12 --merge 1] status output
+        set channel [open $out r]
+        lappend texts $status [read $channel]
+        close $channel
+    }
+    list [lindex $texts 0] [lindex $texts 2] [expr {[lindex $texts 1] eq [lindex $texts 3]}] \
+        [regexp -all -line {^R} [lindex $texts 1]]
+} -result {0 0 1 9}
 
 # ----------------------------------------------------------------------------
 # Bad input
@@ -167,7 +213,7 @@ test reduce-anchor-1 {the anchor gives g to CIN's terminal and g__label to the l
     lassign [reduce $rail $out --tau 1e-18 --anchor g=sky130_fd_pr__cap_mim_m3_1] status
     list $status [device_nodes $out X1] [device_nodes $out X2] \
         [lsearch -inline -all -regexp [elements $out] {g__label}]
-} -result {0 {g RF} {vb g__rg VSS} {{C VSS g__label 5} {R g g__label 40} {R g__label g__m1a 60} {R g__label g__m2 60}}}
+} -result {0 {g RF} {vb g__n11 VSS} {{C VSS g__label 5} {R g g__label 40} {R g__label g__n2 60} {R g__label g__n3 60}}}
 
 test reduce-anchor-2 {a port, a model on no node of the net, one on two nodes, or a garbled anchor fails} -body {
     set two [write_text two_caps.spice [string map {"R6 " "X7 g__m2 RF sky130_fd_pr__cap_mim_m3_1 l=30 w=30\nR6 "} \
