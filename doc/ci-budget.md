@@ -65,9 +65,16 @@ The earlier whole runs on two cores are listed below.
 | 9ad6b8f | the sized block, 20 pair fingers (the run of the review, with other work on the machine) | 2409 s | 950 s | 833 s |
 | 8568527 | prediction mended, LEF, datasheet, behavioural model with its rows and fault; the LO bulk gain entry on the sign-off's own extraction (`taskset -c 6,7`, with the noise bench being built on other cores) | 2848 s | 728 s | 1599 s |
 | 4772e10 | noise bench and its check, LO bulk gain entry on the reduced netlist, unit tests two files at a time | 2211 s | 844 s | 837 s |
+| d315582 | reduced netlists named after their network (section 4); two runs at once, `taskset -c 0,1` and `taskset -c 2,3`, each on its own clean clone | 1938 s, 1937 s | 764 s, 765 s | 723 s, 726 s |
 
 The growth since 9be12e8 has five causes. The sized pair has 20 fingers a device against 14, so every run of the block is slower (a twotone run takes about 28 s of CPU). The behavioural model runs beside the block in every twotone run and adds about 1.5 s to each, with two more runs at tt for its rows. The fault entries model_third_half and volterra_half each take 11 twotone runs (about 560 s of CPU each). The noise bench adds 11 records and its check (424 s of CPU), and the build adds the model (`make views`, about 90 s on two cores) and the noise densities (`make noise`, about 80 s). The LO bulk fault's gain entry first ran on the sign-off's own extraction of the cut layout with wiring capacitance only, whose 109 separate fingers took 178 s a run, 1954 s for the entry. On the reduced RC netlist of the cut layout it takes 566 s, which brought the faults check from 1599 s down to 837 s. The unit tests now run two files at a time, which about halves their time (3.7 minutes for 353 cases with `tclsh tests/all.tcl` on this machine).
 
 ## 4. Repeatability
 
-The datasheet check compares the committed figures with the run's to one unit in the last printed digit, so the sign-off must give the same figures on every clean clone. `signoff run --only spec` twice on eight cores and `.ci/run` on two cores, all at commit 4772e10, gave identical values.csv files, and two `make rc` in one clone and a fresh `make build` gave identical netlists, tables, model parameters and noise densities. One `.ci/run` on eight cores, on a clean clone of commit 90e91b9, which differs from 4772e10 only in documents and tests, gave figures apart from these by 2e-6 relative in the supply current, 0.005 in im3_slope at tt and 0.37 dB in model_iip3_run_weak_lo, whose IM3 lies close to the transient's numerical floor. Its build logs show the same reduction and model figures, and the cause was not found, because that clone was removed before the difference was seen.
+The datasheet check compares the committed figures with the run's to one unit in the last printed digit, so the sign-off must give the same figures on every clean clone. It did not at first. `.ci/run` on clean clones of commits 4772e10 and f117e91, which differ only in documents and test fixtures, gave different figures at ff_hot and sf_cold (IIP3 2.958 against 2.942 dBm at ff_hot, model_iip3_engine -0.104 against -0.065 dB) and in the last digits of every noise figure, and an earlier run on eight cores at 90e91b9 had differed at tt, tt_cold, tt_hot and ss_cold.
+
+The cause is the extraction. Magic numbers the subnodes of a net afresh at each run and writes the resistors and capacitors in another order: `make build` in a fresh clone of 2fff37a and the build of the f117e91 run gave extracted netlists (build/extracted/mixer.spice) whose diff runs to 1394 lines, with the same devices in the same order and the same elements once each node is named by its net, and two runs of layout/extract_rc.tcl in one clone differed in the same way. The reducer kept the names and the order, and ngspice follows both. ngspice itself repeats: the ff_hot twotone deck of the f117e91 run, run twice more with the sign-off's start-up file, wrote byte-identical windows.
+
+Since d315582 the reducer names every inner node of the reduced netlist after its place in the network and writes the lines in that order, takes the elements in rising value and lumps in rising time constant (Mixer block design notes, section 4.11, step 6). The two differing extractions of the sign-off, and the two of Magic's direct extraction, now reduce to byte-identical netlists; so does the sign-off's extraction with its resistor and capacitor lines shuffled and the subnodes of each net renamed at random (seed 7). The same shuffle of Magic's direct extraction, which only a planted layout fault uses, still reduces to another network (274 resistors against 278), so that path depends on the order of its lines, though not on the differences that Magic made between two runs. Two `.ci/run` at d315582 on their own clean clones at the same time (section 3) gave identical report.json files apart from the times.
+
+The new order moved the figures once. Against the run at 4772e10, IIP3 at sf_hot reads 3.37 against 3.27 dBm and im3_slope 3.125 against 3.091, because lumping in another order leaves femtofarads on other nodes. Every noise figure reads about 0.47 dB higher (19.55 dB at ss_hot), because each noise source now sits beside another element of the same kind and draws another sequence; that is inside the 0.81 dB spread of one record (Mixer block design notes, section 4.16.4).

@@ -95,9 +95,9 @@ The table below gives the least, typical and greatest figure of each binding row
 | row | unit | minimum | typical | maximum | limit | margin | worst at | verdict |
 |-----|------|---------|---------|---------|-------|--------|----------|---------|
 | gain | dB | 12.41 | 14.36 | 16.58 | >= 10 | +2.41 | ss_hot | met |
-| iip3 | dBm | -0.65 | 1.34 | 3.27 | >= -5 | +4.35 | ff_cold | met |
+| iip3 | dBm | -0.69 | 1.34 | 3.37 | >= -5 | +4.31 | ff_cold | met |
 | if_slope | dB/dB | 0.986 | 0.992 | 0.995 | 0.9 to 1.1 | +0.086 | ff_cold | met |
-| im3_slope | dB/dB | 3.059 | 3.064 | 3.096 | 2.7 to 3.3 | +0.204 | ff_cold | met |
+| im3_slope | dB/dB | 3.059 | 3.064 | 3.125 | 2.7 to 3.3 | +0.175 | sf_hot | met |
 | current | mA | 0.425 | 0.457 | 0.505 | <= 0.8 | +0.295 | fs_cold | met |
 | bias_current | % | -2.18 | -0.69 | 0.61 | -10 to 10 | +7.82 | ss_cold | met |
 | mirror | % | 0.40 | 0.44 | 0.52 | sigma <= 1 | +0.48 | tt, -40 C | met |
@@ -106,18 +106,18 @@ The table below gives the least, typical and greatest figure of each binding row
 | im3_prediction | dB | -1.93 | -1.76 | -1.51 | -3 to 3 | +1.07 | tt_hot | met |
 | iref_compliance | V | 0.219 | 0.473 | 0.710 | >= 0.15 | +0.069 | sf_cold | met |
 | model_gain_engine | dB | 0.09 | 0.09 | 0.10 | -0.3 to 0.3 | +0.20 | ff_cold | met |
-| model_iip3_engine | dB | -0.10 | -0.07 | -0.01 | -0.5 to 0.5 | +0.40 | ff_hot | met |
+| model_iip3_engine | dB | -0.10 | -0.07 | -0.05 | -0.5 to 0.5 | +0.40 | ff_hot | met |
 | model_gain_run | dB | -0.16 | -0.09 | -0.02 | -1 to 1 | +0.84 | sf_hot | met |
 | model_iip3_run | dB | 0.64 | 0.72 | 0.81 | -1.5 to 1.5 | +0.69 | ss_hot | met |
-| model_current_run | % | 2.70 | 3.54 | 4.76 | -5 to 5 | +0.24 | fs_cold | met |
+| model_current_run | % | 2.69 | 3.54 | 4.76 | -5 to 5 | +0.24 | fs_cold | met |
 | model_gain_run_weak_lo | dB | -0.14 | -0.14 | -0.14 | -1 to 1 | +0.86 | tt, lo_dbm = -9 | met |
 | model_iip3_run_weak_lo | dB | 0.58 | 0.58 | 0.58 | -1.5 to 1.5 | +0.92 | tt, lo_dbm = -9 | met |
 | model_current_run_weak_lo | % | 0.70 | 0.70 | 0.70 | -5 to 5 | +4.30 | tt, lo_dbm = -9 | met |
 | model_gain_run_strong_rf | dB | 0.17 | 0.17 | 0.17 | -1 to 1 | +0.83 | tt, rf_dbm = -20 | met |
 | model_iip3_run_strong_rf | dB | 1.30 | 1.30 | 1.30 | -1.5 to 1.5 | +0.20 | tt, rf_dbm = -20 | met |
 | model_current_run_strong_rf | % | 4.96 | 4.96 | 4.96 | -5 to 5 | +0.04 | tt, rf_dbm = -20 | met |
-| noise_check_lo_off | dB | 0.04 | 0.04 | 0.04 | -2.27 to 2.27 | +2.23 | tt | met |
-| noise_check_lo_on | dB | 1.04 | 1.04 | 1.04 | -2.27 to 2.27 | +1.23 | tt | met |
+| noise_check_lo_off | dB | 0.46 | 0.46 | 0.46 | -2.27 to 2.27 | +1.81 | tt | met |
+| noise_check_lo_on | dB | 0.97 | 0.97 | 0.97 | -2.27 to 2.27 | +1.30 | tt | met |
 | rings_missing |  |  | 0 |  | <= 0 | +0 | layout | met |
 | wells_missing |  |  | 0 |  | <= 0 | +0 | layout | met |
 | centroid_um | um |  | 0.00 |  | <= 0.5 | +0.50 | layout | met |
@@ -132,15 +132,15 @@ The figures of the rows that are judged at every corner are listed below.
 
 | corner | gain (dB) | iip3 (dBm) | if_slope (dB/dB) | im3_slope (dB/dB) | current (mA) | bias_current (%) | gain_prediction (dB) | im3_prediction (dB) | iref_compliance (V) | model_gain_engine (dB) | model_iip3_engine (dB) | model_gain_run (dB) | model_iip3_run (dB) | model_current_run (%) | noise_check_lo_off (dB) | noise_check_lo_on (dB) |
 |--------|-----------|------------|------------------|-------------------|--------------|------------------|----------------------|---------------------|---------------------|------------------------|------------------------|---------------------|---------------------|-----------------------|-------------------------|------------------------|
-| tt | 14.36 | 1.34 | 0.992 | 3.064 | 0.457 | -0.69 | -0.18 | -1.76 | 0.473 | 0.09 | -0.07 | -0.09 | 0.72 | 3.54 | 0.04 | 1.04 |
-| tt_cold | 16.43 | -0.49 | 0.987 | 3.077 | 0.500 | -1.62 | -0.18 | -1.65 | 0.351 | 0.10 | -0.06 | -0.08 | 0.67 | 4.34 |  |  |
+| tt | 14.36 | 1.34 | 0.992 | 3.064 | 0.457 | -0.69 | -0.18 | -1.76 | 0.473 | 0.09 | -0.07 | -0.09 | 0.72 | 3.54 | 0.46 | 0.97 |
+| tt_cold | 16.43 | -0.50 | 0.987 | 3.075 | 0.500 | -1.62 | -0.18 | -1.66 | 0.351 | 0.10 | -0.05 | -0.08 | 0.69 | 4.35 |  |  |
 | tt_hot | 12.58 | 3.04 | 0.994 | 3.062 | 0.429 | -0.07 | -0.19 | -1.93 | 0.574 | 0.09 | -0.06 | -0.11 | 0.81 | 2.99 |  |  |
 | ss_cold | 16.27 | -0.31 | 0.988 | 3.073 | 0.496 | -2.18 | -0.14 | -1.60 | 0.271 | 0.10 | -0.06 | -0.04 | 0.67 | 4.56 |  |  |
 | ss_hot | 12.41 | 3.16 | 0.995 | 3.059 | 0.427 | -0.48 | -0.16 | -1.92 | 0.495 | 0.09 | -0.07 | -0.07 | 0.81 | 3.13 |  |  |
-| ff_cold | 16.58 | -0.65 | 0.986 | 3.096 | 0.503 | -1.11 | -0.22 | -1.63 | 0.431 | 0.10 | -0.06 | -0.12 | 0.65 | 4.10 |  |  |
+| ff_cold | 16.58 | -0.69 | 0.986 | 3.081 | 0.503 | -1.11 | -0.22 | -1.72 | 0.431 | 0.10 | -0.09 | -0.12 | 0.67 | 4.10 |  |  |
 | ff_hot | 12.76 | 2.96 | 0.994 | 3.088 | 0.432 | 0.41 | -0.23 | -1.84 | 0.654 | 0.09 | -0.10 | -0.14 | 0.70 | 2.82 |  |  |
-| sf_cold | 16.45 | -0.37 | 0.987 | 3.069 | 0.494 | -2.17 | -0.23 | -1.83 | 0.219 | 0.10 | -0.07 | -0.14 | 0.73 | 3.91 |  |  |
-| sf_hot | 12.60 | 3.27 | 0.993 | 3.091 | 0.425 | -0.47 | -0.25 | -1.89 | 0.443 | 0.09 | -0.01 | -0.16 | 0.81 | 2.70 |  |  |
+| sf_cold | 16.45 | -0.36 | 0.987 | 3.072 | 0.494 | -2.17 | -0.23 | -1.82 | 0.219 | 0.10 | -0.07 | -0.14 | 0.72 | 3.91 |  |  |
+| sf_hot | 12.60 | 3.37 | 0.993 | 3.125 | 0.425 | -0.47 | -0.25 | -1.71 | 0.443 | 0.09 | -0.06 | -0.16 | 0.67 | 2.69 |  |  |
 | fs_cold | 16.41 | -0.63 | 0.988 | 3.076 | 0.505 | -1.17 | -0.12 | -1.51 | 0.487 | 0.10 | -0.06 | -0.02 | 0.64 | 4.76 |  |  |
 | fs_hot | 12.56 | 2.86 | 0.995 | 3.064 | 0.434 | 0.61 | -0.14 | -1.81 | 0.710 | 0.09 | -0.07 | -0.05 | 0.77 | 3.24 |  |  |
 
@@ -184,7 +184,7 @@ Stretch rows are measured and printed but gate nothing. Each is listed below wit
 
 | row | unit | conditions | minimum | typical | maximum | limit | margin | worst at | outside | result |
 |-----|------|------------|---------|---------|---------|-------|--------|----------|---------|--------|
-| noise_figure | dB | 11 corners | 14.49 | 16.96 | 19.10 | <= 20 | +0.90 | ss_hot | 0 of 11 | met |
+| noise_figure | dB | 11 corners | 14.97 | 17.44 | 19.55 | <= 20 | +0.45 | ss_hot | 0 of 11 | met |
 | gain_0v6 | dB | 11 corners, 0.6 V | 0.21 | 8.82 | 10.05 | >= 10 | -9.79 | fs_cold, 0.6 V | 10 of 11 | missed |
 | iref_compliance_0v6 | V | 11 corners, 0.6 V | -0.181 | 0.073 | 0.310 | >= 0.15 | -0.331 | sf_cold, 0.6 V | 8 of 11 | missed |
 
@@ -192,17 +192,17 @@ The figures of the measured stretch rows at each corner are listed below.
 
 | corner | noise_figure (dB) | gain_0v6 (dB) | iref_compliance_0v6 (V) |
 |--------|-------------------|---------------|-------------------------|
-| tt | 16.96 | 8.82 | 0.073 |
-| tt_cold | 14.64 | 5.50 | -0.049 |
-| tt_hot | 18.93 | 9.00 | 0.174 |
-| ss_cold | 14.79 | 2.70 | -0.128 |
-| ss_hot | 19.10 | 8.09 | 0.095 |
-| ff_cold | 14.49 | 7.90 | 0.031 |
-| ff_hot | 18.76 | 9.69 | 0.254 |
-| sf_cold | 14.50 | 9.64 | -0.181 |
-| sf_hot | 18.79 | 10.05 | 0.043 |
-| fs_cold | 14.79 | 0.21 | 0.087 |
-| fs_hot | 19.07 | 7.22 | 0.310 |
+| tt | 17.44 | 8.82 | 0.073 |
+| tt_cold | 15.11 | 5.50 | -0.049 |
+| tt_hot | 19.39 | 9.00 | 0.174 |
+| ss_cold | 15.27 | 2.70 | -0.128 |
+| ss_hot | 19.55 | 8.09 | 0.095 |
+| ff_cold | 14.97 | 7.90 | 0.031 |
+| ff_hot | 19.23 | 9.69 | 0.254 |
+| sf_cold | 14.98 | 9.64 | -0.181 |
+| sf_hot | 19.27 | 10.05 | 0.043 |
+| fs_cold | 15.26 | 0.21 | 0.087 |
+| fs_hot | 19.52 | 7.22 | 0.310 |
 
 ## 6. Layout
 
@@ -223,13 +223,13 @@ Every row of signoff/pending is printed below as it stands. Each names an item t
 | finebias:study:crossings | the crossing runs outside CI are not done yet, so resistor and capacitor corners are never simulated (RV-1) |
 | finebias:study:iip3_vs_vgs | the IIP3 against gate bias study over corners is not done yet |
 | finebias:study:voltage_vs_mirror | the voltage bias against mirror bias study is not done yet |
-| finebias:stretch:gain_0v6 | missed at 10 of 11 corners at 0.6 V: best 10.05 dB at sf_hot, worst 0.21 dB at fs_cold, limit 10 dB (.ci/run on a clean clone of 4772e10, reduced RC netlists) |
-| finebias:stretch:iref_compliance_0v6 | missed at 8 of 11 corners at 0.6 V: best 0.310 V at fs_hot, worst -0.181 V at sf_cold, limit 0.15 V (.ci/run on a clean clone of 4772e10, reduced RC netlists) |
+| finebias:stretch:gain_0v6 | missed at 10 of 11 corners at 0.6 V: best 10.05 dB at sf_hot, worst 0.21 dB at fs_cold, limit 10 dB (.ci/run on a clean clone of d315582, reduced RC netlists) |
+| finebias:stretch:iref_compliance_0v6 | missed at 8 of 11 corners at 0.6 V: best 0.310 V at fs_hot, worst -0.181 V at sf_cold, limit 0.15 V (.ci/run on a clean clone of d315582, reduced RC netlists) |
 | finebias:cell:stacked_pair | the stacked switching pair for double downconversion is not built yet |
 
 ## 8. Sign-off run
 
-Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit 4772e10 (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
+Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit d315582 (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
 
 The run ended SIGNOFF PASS. Its checks are listed below.
 

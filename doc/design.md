@@ -240,6 +240,7 @@ Both cells are signed off with wire resistance (parasitics "rc"). The sign-off's
 3. Every node that is neither a port, a device terminal nor a net's own named node is removed when its capacitance over its conductance is under 1 ps (RC_TAU). Its resistors become the star-mesh equivalent among its neighbours, which is exact at DC, and its capacitors are shared among the same neighbours in proportion to their conductance.
 4. A remaining node other than a port whose time constant is under 1 ps hands its capacitors to the neighbour it is most strongly joined to, so that femtosecond nodes do not set the transient's time step.
 5. The fingers that now share all four nodes are merged into one device of their summed width, finger count and diffusion, as the schematic draws a multi-finger device. The kit scales each device's mismatch draw with its total width, so a merged device of N fingers has the spread of N separate draws averaged, though not the same draws.
+6. Every node other than a port, a net's own named node or the node that the gate anchor names is renamed NET__nK after its place in the network, and the lines are written in the order of the new names. Magic numbers the subnodes of a net afresh at each run and writes the elements in another order, and ngspice follows the names and the order of the lines, so without this step the figures of two clean clones differed by up to 0.04 dB (CI budget, section 4). Steps 1 to 4 take the elements in rising value and step 4 takes the nodes in rising time constant, for the same reason.
 
 The reduced mixer netlist has 309 resistors, 18 devices and all 628.3 fF of the extraction's capacitance, and the two-tone run at tt takes 27 s of ngspice, against 71 s before steps 4 and 5 were added and 18.5 minutes on the full extraction. `make rc-compare` holds it against the full extraction at tt and at ss_hot, the corner of the lowest gain, with studies/rc_compare.tcl. The table below is its output at commit 1d6e532, with the full runs taken by `signoff sim signoff/mixer.toml twotone -D mixer_netlist= -D bias_netlist= --corner CORNER --at vdd=1.0`. The IM3 output level at one input level moves by the gain change less twice the IIP3 change.
 
@@ -419,6 +420,8 @@ The table below is from `signoff sim signoff/mixer.toml noise --at vdd=1.0 -j 2`
 | fs_hot | 19.05 dB | 11.88, 11.85 dB | 1.2 % |
 
 The 20 us records of `make characterise` pool 145 bins (spread 0.36 dB). Run directly with `signoff sim signoff/mixer.toml noise --corner CORNER --at vdd=1.0 --at noise_records=5` at commit 22c3aee, as the target runs them, they read 16.68 dB at tt and 18.63 dB at ss_hot, the worst corner of the table above. They lie 0.27 and 0.46 dB below the 4 us records, inside the short record's spread.
+
+Since commit d315582 the reduced netlist names its inner nodes after their place in the network (section 4.11, step 6), so each source draws another sequence than in the table above. `.ci/run` on a clean clone of d315582 read from 14.97 dB (ff_cold) to 19.55 dB (ss_hot), about 0.47 dB above the table at every corner and 0.45 dB inside the stretch row, and the checks +0.46 dB with the LO off and +0.97 dB with it on, all inside one record's spread of the figures above.
 
 ## 5. Studies
 
