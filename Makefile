@@ -13,6 +13,9 @@ export OMP_NUM_THREADS := 1
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
         study-rc-groups study-model-speed
 
+# Each target names every target whose files it reads, so that it works
+# from a clean checkout.  The names are phony, so one make run makes each
+# of them once, and every run makes them again.
 all: build signoff
 
 build: emit layout lef rc coeffs views noise
@@ -49,7 +52,8 @@ lef: layout
 # such a layout (a planted layout fault) is extracted by Magic directly with
 # layout/extract_rc.tcl; the sign-off's pex and lvs checks fail it anyway.
 # rc-compare holds the mixer's netlist against the full one at tt and at the
-# lowest gain corner.
+# lowest gain corner.  Every twotone run includes the model card of
+# build/views and predicts from the coefficient tables.
 RC_TAU := 1e-12
 
 # The gate probe of the twotone deck reads v(xdut.g), and the engine takes
@@ -73,7 +77,7 @@ rc: layout
 
 RC_CORNERS := tt ss_hot
 
-rc-compare: emit rc
+rc-compare: emit rc coeffs views
 	rm -rf build/rc/full build/rc/reduced build/rc/full.txt build/rc/reduced.txt
 	for corner in $(RC_CORNERS); do \
 	    signoff sim signoff/mixer.toml twotone --corner $$corner --at vdd=1.0 --out build/rc/reduced/$$corner >> build/rc/reduced.txt; \
@@ -123,6 +127,8 @@ build/coeffs/%.tsv: $(EXTRACT)
 # OpenVAF compiles views/mixer.va for ngspice, and each corner's parameters
 # come from the engine on the probes of the reduced RC netlist.  The model
 # card holds every corner and follows the deck's kit corner and temperature.
+# The probe deck includes build/emit/params.spice and build/layout/wells.spice
+# beside the netlist, and the engine reads the corner's coefficient table.
 VIEW_PARAMS := $(CORNERS:%=build/views/%.params)
 
 osdi:
@@ -131,7 +137,7 @@ osdi:
 	openvaf views/mixer.va -o build/views/mixer.osdi
 	test -s build/views/mixer.osdi
 
-views: osdi
+views: osdi emit rc coeffs
 	rm -f $(VIEW_PARAMS) build/views/mixer.spice
 	@$(MAKE) --no-print-directory -j $(JOBS) $(VIEW_PARAMS)
 	tclsh bin/finebias model-card
@@ -144,10 +150,11 @@ build/views/%.params:
 # ----------------------------------------------------------------------------
 # Each corner's densities come from .noise of every element of the reduced
 # RC netlist alone, at the engine's bias on its probes.  One include places
-# a source beside every noisy element and follows the deck's corner.
+# a source beside every noisy element and follows the deck's corner.  The
+# bias comes from the same probes and tables as the model's.
 NOISE_PARAMS := $(CORNERS:%=build/noise/%.params)
 
-noise:
+noise: emit rc coeffs
 	rm -f $(NOISE_PARAMS) build/noise/sources.spice
 	@$(MAKE) --no-print-directory -j $(JOBS) $(NOISE_PARAMS)
 	tclsh bin/finebias noise-sources
@@ -168,13 +175,19 @@ check: build
 	signoff run signoff/mixer.toml || status=1; \
 	exit $$status
 
-signoff:
+signoff: build
 	signoff run signoff/mixer.toml
 
 # doc/datasheet.md and doc/figures from the run that build/signoff/mixer
 # holds; a run older than the checkout needs DATASHEET_FLAGS="--commit HASH".
-datasheet:
+# Without a run, the build and the sign-off are made first.
+SIGNOFF_REPORT := build/signoff/mixer/report.json
+
+datasheet: $(SIGNOFF_REPORT)
 	tclsh bin/finebias datasheet $(DATASHEET_FLAGS)
+
+$(SIGNOFF_REPORT):
+	$(MAKE) --no-print-directory signoff
 
 # Ground capacitance of IFP against IFN and LOP against LON, outside CI,
 # on the sign-off's full RC extraction that make rc leaves in
@@ -218,6 +231,8 @@ characterise: build
 # ----------------------------------------------------------------------------
 # Each study simulates schematic variants of the committed design, written
 # by studies/variant.tcl, and keeps what it printed in build/studies/NAME.txt.
+# The twotone deck includes the model card, so its studies need views and
+# the coefficient tables as well as the layout's wells.
 # signoff sim exits 1 while any row of the bench is unmeasured, so a run
 # counts as good when every corner printed its bench line.
 VARIANT   := tclsh studies/variant.tcl
@@ -234,7 +249,7 @@ endef
 studies: study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
          study-rc-groups study-model-speed
 
-study-pair-length: emit layout
+study-pair-length: emit layout coeffs views
 	$(VARIANT) committed
 	$(VARIANT) pair_0p15 pair_length 0.15
 	rm -f build/studies/pair_length.txt
@@ -258,7 +273,7 @@ study-iref-diode: emit
 
 # The kit's junction card replaces benches/pw2dn.spice in a copy of the
 # twotone deck.
-study-well-junction: emit layout
+study-well-junction: emit layout coeffs views
 	$(VARIANT) committed
 	sed 's|$$ROOT/benches/pw2dn.spice|$$ROOT/studies/kit_junction.spice|' benches/twotone.sp > build/studies/twotone_kit_junction.sp
 	grep -q kit_junction.spice build/studies/twotone_kit_junction.sp
@@ -274,7 +289,7 @@ study-window-steps:
 # twotone at tt.
 RC_GROUPS := vss_vdd:VSS,VDD lo:LOP,LON gate:g
 
-study-rc-groups: emit rc
+study-rc-groups: emit rc coeffs views
 	rm -rf build/studies/rc_groups build/studies/rc_groups.txt
 	mkdir -p build/studies/rc_groups
 	signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0 --out build/studies/rc_groups/none \
@@ -291,7 +306,7 @@ study-rc-groups: emit rc
 
 # The model's twotone time against the reduced RC block's, both cut out of
 # one twotone run at tt and run one after the other on one core.
-study-model-speed: emit rc views
+study-model-speed: emit rc coeffs views
 	rm -rf build/studies/model_speed
 	mkdir -p build/studies
 	signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0 --out build/studies/model_speed > build/studies/model_speed.txt || true

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] fft_lib.tcl]
 source [file join [file dirname [file normalize [info script]]] prediction.tcl]
 
 proc fail {message} {
-    puts stderr "fft.tcl: $message"
+    puts -nonewline stderr "fft.tcl: $message\n"
     exit 1
 }
 

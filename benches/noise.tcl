@@ -8,7 +8,7 @@ source [file join [file dirname $here] finebias params.tcl]
 source [file join [file dirname $here] finebias noise.tcl]
 
 proc fail {message} {
-    puts stderr "noise.tcl: $message"
+    puts -nonewline stderr "noise.tcl: $message\n"
     exit 1
 }
 

@@ -7,7 +7,7 @@
 set ::layout_root [file dirname [file dirname [file normalize [info script]]]]
 
 proc ::layout_fail {message} {
-    puts stderr "layout: $message"
+    puts -nonewline stderr "layout: $message\n"
     exit 1
 }
 

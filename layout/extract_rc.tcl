@@ -45,7 +45,7 @@ if {[catch {
         puts "wrote [file join $out_dir $cell.spice]"
     }
 } message]} {
-    puts stderr "extract_rc: $message"
+    puts -nonewline stderr "extract_rc: $message\n"
     exit 1
 }
 quit -noprompt

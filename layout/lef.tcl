@@ -134,7 +134,7 @@ if {[catch {
         puts "wrote $lef"
     }
 } message]} {
-    puts stderr "lef: $message"
+    puts -nonewline stderr "lef: $message\n"
     exit 1
 }
 quit -noprompt

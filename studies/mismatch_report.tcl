@@ -183,11 +183,11 @@ proc ::report::run {folder output} {
 
 if {[info script] eq $::argv0} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: mismatch_report.tcl RUN_FOLDER OUTPUT"
+        puts -nonewline stderr "usage: mismatch_report.tcl RUN_FOLDER OUTPUT\n"
         exit 1
     }
     if {[catch {::report::run {*}$argv} message]} {
-        puts stderr "mismatch_report: $message"
+        puts -nonewline stderr "mismatch_report: $message\n"
         exit 1
     }
 }

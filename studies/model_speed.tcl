@@ -9,7 +9,7 @@
 # their ratio.
 
 proc fail {message} {
-    puts stderr "model_speed: $message"
+    puts -nonewline stderr "model_speed: $message\n"
     exit 1
 }
 

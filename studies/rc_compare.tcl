@@ -94,7 +94,7 @@ proc ::rc_compare::main {arguments} {
 
 if {[info script] eq $::argv0} {
     if {[catch {::rc_compare::main $argv} status]} {
-        puts stderr "rc_compare: $status"
+        puts -nonewline stderr "rc_compare: $status\n"
         exit 1
     }
     exit $status

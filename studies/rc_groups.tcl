@@ -41,7 +41,7 @@ proc ::rc_groups {input output nets} {
 
 if {[info script] eq $::argv0} {
     if {[llength $argv] < 3 || [catch {::rc_groups [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end]} message]} {
-        puts stderr "rc_groups: [expr {[llength $argv] < 3 ? "usage: rc_groups.tcl IN OUT NET ..." : $message}]"
+        puts -nonewline stderr "rc_groups: [expr {[llength $argv] < 3 ? "usage: rc_groups.tcl IN OUT NET ..." : $message}]\n"
         exit 1
     }
 }

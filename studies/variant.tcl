@@ -12,7 +12,7 @@ source [file join $root finebias design.tcl]
 source [file join $root finebias emit.tcl]
 
 proc fail {message} {
-    puts stderr "variant: $message"
+    puts -nonewline stderr "variant: $message\n"
     exit 1
 }
 

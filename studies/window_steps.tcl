@@ -341,7 +341,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     try {
         ::window_steps::study
     } on error {message} {
-        puts stderr "window_steps: [lindex [split $message \n] 0]"
+        puts -nonewline stderr "window_steps: [lindex [split $message \n] 0]\n"
         exit 1
     }
 }
