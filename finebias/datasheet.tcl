@@ -52,6 +52,7 @@ namespace eval ::finebias::datasheet {
 }
 
 source [file join $::finebias::datasheet::root benches fft_lib.tcl]
+source [file join $::finebias::datasheet::root benches ports_lib.tcl]
 
 # ----------------------------------------------------------------------------
 # Files
@@ -769,14 +770,172 @@ proc ::finebias::datasheet::collect {options} {
         }
     }
 
+    # what a user must repeat, the ports and the noise records of the same run
+    set conditions [bench_conditions $configuration [dict get $corners $typical params] \
+        [file normalize [dict get $options wells]]]
+    set impedances [port_impedances $configuration $run $corners]
+    set noise [dict create]
+    if {[dict exists $by_name noise_figure]} {
+        set noise [noise_records $run [dict get $by_name noise_figure]]
+    }
+
     set commit [dict get $options commit]
     if {$commit eq ""} {
         set commit [checkout_commit $report $report_path]
     }
     return [dict create configuration $configuration rows $judged corners $corners notes $notes \
-        typical $typical ports $ports netlist [file normalize [dict get $options netlist]] report $report pending $pending intercept $intercept \
+        typical $typical ports $ports conditions $conditions impedances $impedances noise $noise netlist [file normalize [dict get $options netlist]] report $report pending $pending intercept $intercept \
         commit $commit run $run command [dict get $options command] \
         pending_path [file normalize [dict get $options pending]]]
+}
+
+# ----------------------------------------------------------------------------
+# Testbench conditions, port impedances and noise records
+# ----------------------------------------------------------------------------
+
+# The keys of one bench of the configuration.
+proc ::finebias::datasheet::bench_keys {configuration name} {
+    foreach entry [dict get $configuration files] {
+        set path [lindex $entry 0]
+        foreach block [::finebias::limits::blocks $path bench] {
+            set keys [keys $block]
+            if {[dict exists $keys name] && [dict get $keys name] eq $name} {
+                return $keys
+            }
+        }
+    }
+    error "[shown [dict get $configuration path]]: no bench named $name"
+}
+
+# A SPICE value such as 100p, 1G or 50, in base units.
+proc ::finebias::datasheet::spice_value {text} {
+    variable number_pattern
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set lower [string tolower $text]
+    if {[regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $lower -> mantissa suffix]
+            && [regexp $number_pattern $mantissa]} {
+        set value [expr {double($mantissa)}]
+        if {$suffix ne ""} { set value [expr {$value * [dict get $scales $suffix]}] }
+        return $value
+    }
+    error "'$text' is not a SPICE value"
+}
+
+# The value of one two-terminal element of a deck, as its line gives it.
+proc ::finebias::datasheet::element_value {text path name} {
+    if {![regexp -line -nocase "^$name\\s+\\S+\\s+\\S+\\s+(\\S+)\\s*\$" $text -> value]} {
+        error "[shown $path]: no element $name with a value"
+    }
+    if {[catch {spice_value $value} found]} {
+        error "[shown $path]: $name has $found"
+    }
+    return $found
+}
+
+# What a user must repeat of the two-tone testbench: sources, coupling and
+# DC path, the junctions beside the netlist and the transient's step.
+proc ::finebias::datasheet::bench_conditions {configuration params wells_path} {
+    set deck [dict get [bench_keys $configuration twotone] deck]
+    # The sign-off runs from the project's folder, so a deck is named from it.
+    set path [file normalize [file join $::finebias::datasheet::root $deck]]
+    set text [read_text $path "twotone testbench"]
+    set found [dict create deck $deck]
+    foreach name {RRF RLOP RLON CRF CLOP CLON RRFDC} {
+        dict set found $name [element_value $text $path $name]
+    }
+    foreach {name pin} {XWELLP LOP XWELLN LON} {
+        set pattern "^$name\\s+$pin\\s+VDD\\s+pw2dn_junction\\s+area=\\{(\\w+)\\}\\s+perim=\\{(\\w+)\\}\\s*\$"
+        if {![regexp -line $pattern $text -> area perim]} {
+            error "[shown $path]: no junction $name from $pin to VDD"
+        }
+        dict set found $name [list $area $perim]
+    }
+    if {![regexp -line {^\.include\s+\$ROOT/(\S+pw2dn\S*\.spice)\s*$} $text -> junction]} {
+        error "[shown $path]: no include of the well junction card"
+    }
+    dict set found junction $junction
+    if {![regexp -line {^\.param\s+window\s*=\s*\{1/f_step\}\s*$} $text]
+            || ![regexp -line {^\.param\s+grid_step\s*=\s*\{window/(\d+)\}\s*$} $text -> points]} {
+        error "[shown $path]: no window of 1/f_step or grid_step of window/N"
+    }
+    if {![regexp -line {^\.tran\s+\{grid_step\}\s+\S+\s+0\s+\{grid_step\}\s*$} $text]} {
+        error "[shown $path]: the .tran line does not take grid_step as its step and maximum step"
+    }
+    set options [regexp -all -inline -line -nocase {^\.options?\s.*$} $text]
+    if {[llength $options]} {
+        error "[shown $path]: it sets [join $options {; }], which the datasheet does not describe"
+    }
+    if {![dict exists $params f_step] || ![dict exists $params c_if]} {
+        error "the typical corner gives no f_step or c_if"
+    }
+    dict set found points $points
+    dict set found step [expr {1.0 / [dict get $params f_step] / $points}]
+    dict set found c_if [dict get $params c_if]
+
+    # areas and perimeters that the layout wrote
+    set wells [read_text $wells_path "well file"]
+    foreach name {XWELLP XWELLN} {
+        set values {}
+        foreach parameter [dict get $found $name] {
+            if {![regexp "(?:^|\\s)$parameter=(\\S+)" $wells -> value] || ![finite $value]} {
+                error "[shown $wells_path]: no $parameter"
+            }
+            lappend values $value
+        }
+        dict set found $name $values
+    }
+    dict set found wells $wells_path
+    return $found
+}
+
+# Port impedances of every corner's ports run, as ::ports::read_run gives
+# them.  A configuration without the ports bench fails.
+proc ::finebias::datasheet::port_impedances {configuration run corners} {
+    bench_keys $configuration ports
+    set found [dict create]
+    dict for {corner conditions} $corners {
+        set params [dict get $conditions params]
+        foreach key {f_rf f_lo} {
+            if {![dict exists $params $key]} {
+                error "corner $corner gives no $key"
+            }
+        }
+        set frequencies [dict create f_rf [dict get $params f_rf] f_lo [dict get $params f_lo] \
+            f_if [expr {[dict get $params f_rf] - [dict get $params f_lo]}]]
+        set folder [file join $run spec ports $corner]
+        if {[catch {::ports::read_run $folder $frequencies} impedances]} {
+            error "[shown $folder]: [string map [list "$folder/" ""] $impedances]"
+        }
+        dict set found $corner $impedances
+    }
+    return $found
+}
+
+# The noise figure of each corner with the spread of one record, from the
+# noise post script's lines, held against the row's figures.
+proc ::finebias::datasheet::noise_records {run row} {
+    set found [dict create]
+    if {![dict get $row measured]} { return $found }
+    foreach point [dict get $row points] {
+        set corner [dict get $point corner]
+        set folder [folder_name $corner [dict get $point conditions]]
+        set path [file join $run spec noise $folder post.log]
+        set text [read_text $path "noise post log"]
+        set figures [dict create]
+        foreach key {nf_dsb_db nf_spread_db} {
+            set lines [regexp -all -inline -line "^$key\\s*=\\s*(\\S+)\\s*\$" $text]
+            if {[llength $lines] != 2 || ![finite [lindex $lines 1]]} {
+                error "[shown $path]: no single line '$key = NUMBER'"
+            }
+            dict set figures $key [lindex $lines 1]
+        }
+        set stated [lindex [dict get $point values] 0]
+        if {abs([dict get $figures nf_dsb_db] - $stated) > 1e-5 * max(1.0, abs($stated))} {
+            error "[shown $path]: nf_dsb_db is [dict get $figures nf_dsb_db], but values.csv has $stated at $corner"
+        }
+        dict set found [label $corner [dict get $point conditions]] $figures
+    }
+    return $found
 }
 
 # ----------------------------------------------------------------------------
@@ -813,6 +972,13 @@ proc ::finebias::datasheet::engineering {value unit} {
         if {abs($value) >= $scale * 0.9999999} { break }
     }
     return "[format %.4g [expr {$value / $scale}]] $prefix$unit"
+}
+
+# An impedance as "R - jX".
+proc ::finebias::datasheet::impedance_text {impedance} {
+    lassign $impedance real imaginary
+    set sign [expr {$imaginary < 0 ? "-" : "+"}]
+    return "[format %.4g $real] $sign j[format %.4g [expr {abs($imaginary)}]]"
 }
 
 proc ::finebias::datasheet::bound {value} {
@@ -1019,6 +1185,18 @@ proc ::finebias::datasheet::markdown {model} {
     lappend lines {*}[table {parameter value meaning} $parameter_rows] ""
     lappend lines "The twotone testbench applies both RF tones at rf_dbm and again at a lower level in one run, and the IIP3 is extrapolated from the lower level. Gain and IIP3 are referred to the single-tone voltage at the RF pin, with IIP3 given as the power that this voltage delivers into 50 ohm."
     lappend lines ""
+    # testbench conditions
+    set bench [dict get $model conditions]
+    lappend lines "### 3.1 Testbench conditions to repeat" ""
+    lappend lines "A deck that is to give the figures of this datasheet must repeat the conditions below, which [dict get $bench deck] sets and the other testbenches share."
+    lappend lines ""
+    lappend lines "- RF and LO come from [engineering [dict get $bench RRF] ohm] sources (RRF, RLOP and RLON), each through a [engineering [dict get $bench CRF] F] coupling capacitor (CRF, CLOP and CLON) on the pin. The IF pins carry [engineering [dict get $bench c_if] F] each to ground and no resistive load."
+    lappend lines "- The RF pin has its only DC path through RRFDC, [engineering [dict get $bench RRFDC] ohm] to ground. The on-chip CIN keeps the gate's bias off the pin."
+    lassign [dict get $bench XWELLP] lop_area lop_perim
+    lassign [dict get $bench XWELLN] lon_area lon_perim
+    lappend lines "- Magic does not extract the isolated p-well to deep n-well junctions, so every testbench adds them beside the extracted netlist: XWELLP from LOP to VDD with an area of [format %.4f $lop_area] um^2 and a perimeter of [format %.3f $lop_perim] um, and XWELLN from LON to VDD with [format %.4f $lon_area] um^2 and [format %.3f $lon_perim] um, as [shown [dict get $bench wells]] gives them. Each is the subcircuit pw2dn_junction of [dict get $bench junction], the kit's diode card sky130_fd_pr__model__parasitic__diode_pw2dn without its series resistance, whose corner parameters come from the kit's library."
+    lappend lines "- The transient takes [format %.2f [expr {[dict get $bench step] * 1e12}]] ps, one [dict get $bench points]th of the tone grid's period 1/f_step, as both its step and its maximum step, with ngspice's default tolerances (the deck sets no .options). Each window is one period, linearised onto [dict get $bench points] points of that step for the FFT. The IIP3 figures of this datasheet were taken with this step and these tolerances only."
+    lappend lines ""
 
     # specification
     lappend lines "## 4. Electrical characteristics" ""
@@ -1127,6 +1305,18 @@ proc ::finebias::datasheet::markdown {model} {
         lappend lines {*}[corner_table $measured $corners] ""
     }
 
+    # noise records
+    set noise [dict get $model noise]
+    if {[dict size $noise]} {
+        lappend lines "The noise figure comes from one seeded transient record at each corner. The spread is the standard deviation of the figure that one such record gives, from the number of averaged bins and segments, as the noise post script prints it."
+        lappend lines ""
+        set noise_rows {}
+        dict for {place figures} $noise {
+            lappend noise_rows [list $place [number [dict get $figures nf_dsb_db] dB] [number [dict get $figures nf_spread_db] dB]]
+        }
+        lappend lines {*}[table {corner "noise figure (dB)" "spread of one record (dB)"} $noise_rows] ""
+    }
+
     # layout
     lappend lines "## 6. Layout" ""
     lappend lines "The cell areas are the sign-off's LVS figures, and the wiring capacitance is that of its RC extraction."
@@ -1144,14 +1334,62 @@ proc ::finebias::datasheet::markdown {model} {
     }
     lappend lines {*}[table {cell "area (um^2)" "wiring (fF)" DRC LVS} $cell_rows] ""
 
+    # views
+    lappend lines "## 7. Views" ""
+    lappend lines "A chip team takes the files below; README.md says how each is made and used."
+    lappend lines ""
+    lappend lines {*}[table {view file use} [list \
+        [list GDS build/gds/mixer.gds "layout of the cell $name, with mixer_bias placed inside it"] \
+        [list LEF build/lef/mixer.lef "abstract of $name for place and route; build/lef/mixer_bias.lef is the bias cell alone"] \
+        [list netlist build/rc/mixer.spice "reduced RC netlist of the extracted block, subcircuit $name, without the well junctions of section 3.1"] \
+        [list model "build/views/mixer.osdi, build/views/mixer.spice" "Verilog-A model compiled by OpenVAF, and the card mixer_view that picks its parameters by the kit's corner"]]] ""
+    set by_name [dict create]
+    foreach row $rows { dict set by_name [dict get $row name] $row }
+    set compared {}
+    foreach name {gain model_gain_run iip3 model_iip3_run current model_current_run} {
+        if {[dict exists $by_name $name] && [dict get $by_name $name measured]
+                && [dict get $by_name $name kind] eq "corner" && ![dict size [dict get $by_name $name at]]} {
+            lappend compared [dict get $by_name $name]
+        }
+    }
+    lappend lines "### 7.1 Model against the block" ""
+    if {[llength [lmap row $compared { expr {[string match model_* [dict get $row name]] ? 1 : [continue]} }]]} {
+        lappend lines "Each twotone run of this sign-off simulates the model beside the extracted block, with its own copies of the same sources, so both come from one run. The block's figures and the model's differences from them at each corner are below; section 4 gives their limits."
+        lappend lines ""
+        lappend lines {*}[corner_table $compared $corners] ""
+    } else {
+        lappend lines "The configuration holds no model row measured at every corner, so this run does not compare the model's gain, IIP3 or current with the block."
+        lappend lines ""
+    }
+    set impedances [dict get $model impedances]
+    set typical_ports [dict get $impedances $typical]
+    set frequencies [dict create rf [dict get $params f_rf] lo [dict get $params f_lo] \
+        if [expr {[dict get $params f_rf] - [dict get $params f_lo]}]]
+    lappend lines "### 7.2 Port impedances" ""
+    lappend lines "The ports testbench drives each port of the block and of the model with an AC current, LO and RF off, with each pin at its bias only (the supply, the reference current, RRFDC at the RF pin and the well junctions of the block). LO and IF are differential. The table gives the block at $typical, its least and greatest real and imaginary parts over the [dict size $impedances] corners, the model at $typical, and the model's error at $typical in percent of the block's magnitude."
+    lappend lines ""
+    set port_rows {}
+    foreach {port title} {rf RF lo "LO, differential" if "IF, differential"} {
+        set reals [lsort -real [lmap {corner entry} $impedances { lindex [dict get $entry $port block] 0 }]]
+        set imaginaries [lsort -real [lmap {corner entry} $impedances { lindex [dict get $entry $port block] 1 }]]
+        lassign [::ports::errors_pct [dict get $typical_ports $port block] [dict get $typical_ports $port model]] real_error imaginary_error
+        lappend port_rows [list $title [engineering [dict get $frequencies $port] Hz] \
+            [impedance_text [dict get $typical_ports $port block]] \
+            "[format %.4g [lindex $reals 0]] to [format %.4g [lindex $reals end]]" \
+            "[format %.4g [lindex $imaginaries 0]] to [format %.4g [lindex $imaginaries end]]" \
+            [impedance_text [dict get $typical_ports $port model]] \
+            "[signed $real_error %] %, [signed $imaginary_error %] %"]
+    }
+    lappend lines {*}[table [list port frequency "block at $typical (ohm)" "block real (ohm)" "block imaginary (ohm)" "model at $typical (ohm)" "model error (real, imaginary)"] $port_rows] ""
+
     # pending
-    lappend lines "## 7. Open items" ""
+    lappend lines "## 8. Open items" ""
     lappend lines "Every row of [shown [dict get $model pending_path]] is printed below as it stands. Each names an item that is not met yet and the reason."
     lappend lines ""
     lappend lines {*}[table {item reason} [dict get $model pending]] ""
 
     # run
-    lappend lines "## 8. Sign-off run" ""
+    lappend lines "## 9. Sign-off run" ""
     lappend lines [run_line $model]
     lappend lines ""
     lappend lines "The run ended SIGNOFF [dict get $report verdict]. Its checks are listed below."

@@ -65,7 +65,7 @@ proc case_copy {name {swapped 0}} {
     set copy [file join $::folder $name]
     file delete -force $copy
     file mkdir $copy
-    foreach item {run pending mixer.limits.toml} {
+    foreach item {run pending mixer.limits.toml wells.spice} {
         file copy [file join $::case $item] $copy
     }
     set config [read_file [file join $::case mixer.toml]]
@@ -82,12 +82,13 @@ proc case_copy {name {swapped 0}} {
 proc options {copy {out ""}} {
     return [dict create run [file join $copy run] config [file join $copy mixer.toml] \
         pending [file join $copy pending] netlist [file join $::project cells mixer.spice] \
+        wells [file join $copy wells.spice] \
         out [expr {$out eq "" ? [file join $copy out] : $out}] commit abc1234 command "tclsh bin/finebias datasheet"]
 }
 
 proc program_options {copy out} {
     return [list --run [file join $copy run] --config [file join $copy mixer.toml] \
-        --pending [file join $copy pending] --out $out --commit abc1234]
+        --pending [file join $copy pending] --wells [file join $copy wells.spice] --out $out --commit abc1234]
 }
 
 # The line of a row in the table of figures or of stretch rows, the only
@@ -173,8 +174,23 @@ test datasheet-3b {rows measured once and statistics over samples fill their col
     "| rings_missing |  |  | 0 |  | <= 0 | +0 | layout | met |" \
     "| mirror | % | 0.20 | 0.20 | 0.50 | sigma <= 1 | +0.50 | tt, -40 C | met |" \
     "| offset | mV | -20.65 | -12.75 to 14.75 | 24.65 | mean +/- 3 sigma, -30 to 30 | +5.35 | tt, -40 C | met |" \
-    "| noise_figure | dB | 2 corners |  |  |  | <= 20 |  |  |  | not measured: there is no \[\[bench\]\] named noise yet |" \
+    "| noise_figure | dB | 2 corners | 12.50 | 12.50 | 14.25 | <= 20 | +5.75 | ss_hot | 0 of 2 | met |" \
     "| gain_0v6 | dB | 2 corners, 0.6 V | 9.50 | 9.50 | 10.50 | >= 10 | -0.50 | tt, 0.6 V | 1 of 2 | missed |"]
+
+test datasheet-3c {a stretch row that the run could not measure is printed with the run's reason} -body {
+    set copy [case_copy unmeasured]
+    set path [file join $copy run report.json]
+    set text [string map {{,
+  "spec.noise_figure": 14.25} {}} [read_file $path]]
+    regsub {"stretch row noise_figure, met: [^"]*"} $text {"stretch row noise_figure, not measured: there is no [[bench]] named noise yet"} text
+    write_text $path $text
+    set path [file join $copy run spec values.csv]
+    write_text $path [regsub -all -line {^noise_figure,.*\n} [read_file $path] ""]
+    lassign [run_program tclsh $tool datasheet {*}[program_options $copy [file join $copy out]]] status output
+    if {$status} { error "datasheet failed: $output" }
+    set text [read_file [file join $copy out datasheet.md]]
+    list [table_line $text noise_figure] [string match "*spread of one record*" $text]
+} -result [list "| noise_figure | dB | 2 corners |  |  |  | <= 20 |  |  |  | not measured: there is no \[\[bench\]\] named noise yet |" 0]
 
 # ----------------------------------------------------------------------------
 # Intercept plot

@@ -14,20 +14,21 @@ kit  = "sky130"
 #   f_rf     first RF tone in Hz
 #   f_step   tone spacing in Hz
 #   iref     reference current in A, drawn out of the IREF pin
+#   c_if     load capacitance in F from each IF pin to VSS
 
 [[corner]]
 name    = "tt"
 process = "tt"
 vdd     = 1.0
 temp    = 27
-params  = {lo_dbm = -6.0, rf_dbm = -30.0, f_lo = 1.39e9, f_rf = 1.4e9, f_step = 1.0e6, iref = 10.0e-6}
+params  = {lo_dbm = -6.0, rf_dbm = -30.0, f_lo = 1.39e9, f_rf = 1.4e9, f_step = 1.0e6, iref = 10.0e-6, c_if = 1.0e-12}
 
 [[corner]]
 name    = "ss_hot"
 process = "ss"
 vdd     = 1.0
 temp    = 85
-params  = {lo_dbm = -6.0, rf_dbm = -30.0, f_lo = 1.39e9, f_rf = 1.4e9, f_step = 1.0e6, iref = 10.0e-6}
+params  = {lo_dbm = -6.0, rf_dbm = -30.0, f_lo = 1.39e9, f_rf = 1.4e9, f_step = 1.0e6, iref = 10.0e-6, c_if = 1.0e-12}
 
 # ----------------------------------------------------------------------------
 # Rows

@@ -21,6 +21,16 @@ name = "mismatch"
 deck = "benches/mismatch.sp"
 
 [[bench]]
+name = "noise"
+deck = "benches/noise.sp"
+post = "tclsh benches/noise.tcl"
+
+[[bench]]
+name = "ports"
+deck = "benches/ports.sp"
+post = "tclsh benches/ports.tcl"
+
+[[bench]]
 name       = "rules"
 cell       = "mixer"
 command    = "true"
@@ -31,3 +41,11 @@ name   = "rings_missing"
 figure = "rules.rings_missing"
 max    = 0
 about  = "guard rings not found"
+
+[[spec]]
+name   = "model_gain_run"
+figure = "twotone.model_gain_run_db"
+min    = -1.0
+max    = 1.0
+unit   = "dB"
+about  = "model minus extracted block conversion gain"

@@ -9,6 +9,7 @@ On a fresh machine, from the repository root:
 | command | what it does |
 |---------|--------------|
 | `make` | emits the netlists from design/mixer.tcl, draws the layouts and their LEF views, writes the reduced RC netlists, extracts the coefficient tables, builds the behavioural model and the noise sources and runs the sign-off |
+| `make build` | makes every view without the sign-off: netlists, layouts, LEF, reduced RC netlists, coefficient tables, model and noise sources (section 4 gives its time) |
 | `make lef` | draws the layouts and writes the LEF views of both cells into build/lef with Magic |
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
 | `make coeffs` | extracts the coefficient table of every corner at the committed pair length into build/coeffs/LENGTH, in parallel |
@@ -65,3 +66,42 @@ The table below lists where each part lives.
 | doc/ | design notes (design.md), sizing report (sizing.md), generated datasheet (datasheet.md with its plots in figures/), review table (design_review.rst) and CI budget (ci-budget.md) |
 | views/ | Verilog-A source of the behavioural model |
 | tests/ | tcltest files, cases, fixtures, planted faults and the list of known misses (misses) |
+
+## 4. Hand-over
+
+A chip team takes the files below after `make build`, which makes every view without the sign-off. From an empty build folder it took 2 min 26 s on an 8-core machine with `make build JOBS=6` (9 min 46 s of CPU time). `JOBS` sets how many corners are extracted and modelled at once, and defaults to the machine's core count; each ngspice run takes one thread. doc/datasheet.md gives the figures of the same views from the last sign-off run, with the testbench conditions (its section 3.1), the port impedances and the model against the block (its section 7).
+
+| view | file | use |
+|------|------|-----|
+| GDS | build/gds/mixer.gds | the layout of the cell mixer; mixer_bias is placed inside it, so a P&R user takes the cell mixer alone |
+| LEF | build/lef/mixer.lef | the abstract of mixer for place and route. build/lef/mixer_bias.lef describes the bias cell alone and is not needed with mixer |
+| extracted netlist | build/rc/mixer.spice | the reduced RC netlist of the whole block, bias included, as `.subckt mixer VDD VSS RF LOP LON IFP IFN IREF`; it calls the kit's devices, so the deck needs the kit's library |
+| model | build/views/mixer.osdi and build/views/mixer.spice | the behavioural model compiled by OpenVAF from views/mixer.va, and its model card mixer_view |
+
+### 4.1 The extracted netlist in a user's deck
+
+Magic does not extract the junctions between the isolated p-wells and the deep n-wells, so build/rc/mixer.spice lacks them. Every sign-off testbench adds them beside the block, and a user's deck must do the same to repeat the sign-off's figures:
+
+    .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .include build/rc/mixer.spice
+    .include build/layout/wells.spice
+    .include benches/pw2dn.spice
+    xdut VDD VSS RF LOP LON IFP IFN IREF mixer
+    XWELLP LOP VDD pw2dn_junction area={lop_well_area} perim={lop_well_perim}
+    XWELLN LON VDD pw2dn_junction area={lon_well_area} perim={lon_well_perim}
+
+build/layout/wells.spice gives the drawn area (um^2) and perimeter (um) of each net's p-wells (302.0052 um^2 and 98.920 um for each of LOP and LON in the committed design). benches/pw2dn.spice holds pw2dn_junction, the kit's pw2dn diode card without its series resistance (its header says why); its parameters follow the kit's corner. The sign-off's testbenches also couple RF and LO through 100 pF from 50 ohm sources, hold the RF pin at DC through 1 Gohm, load each IF pin with 1 pF, and take a transient step and maximum step of 30.52 ps with ngspice's default tolerances; the datasheet's section 3.1 lists these from the testbench itself.
+
+### 4.2 The model
+
+The model is a compiled Verilog-A module and a model card. ngspice loads the module before it reads the netlist, either from a `.control` block with `pre_osdi` or from a line `osdi build/views/mixer.osdi` in .spiceinit, which is how the sign-off loads it:
+
+    .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .include build/views/mixer.spice
+    NVIEW VDD VSS RF LOP LON IFP IFN IREF mixer_view
+    .control
+    pre_osdi build/views/mixer.osdi
+    .endc
+
+The pins are in the order of the block's subcircuit: VDD, VSS, RF, LOP, LON, IFP, IFN, IREF. The card needs the parameter sw_vth0_sky130_fd_pr__nfet_01v8, which the kit's combined library (libs.tech/combined/sky130.lib.spice) sets for each process corner; the library of libs.tech/ngspice does not set it. The card picks its parameters by that threshold shift (tt, ss, ff, sf or fs) and by the temperature: below 0 C it takes the -40 C figures, above 50 C the 85 C figures, and between them only the tt process has figures, so any other process there gets parameters of -1 and ngspice stops. The model holds the block only at the sign-off's eleven corners (tt at 27 C, and the five processes at -40 C and at 85 C); the datasheet's section 7 gives its gain, IIP3, current and port impedances against the block. Its RF and LO input impedances differ from the block's (signoff/pending lists both), and its IREF pin has no DC path of its own, so ngspice warns of a singular matrix at IREF unless the deck gives it one.
+
