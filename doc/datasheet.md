@@ -53,6 +53,15 @@ The testbenches read the parameters below from each corner and set none of their
 
 The twotone testbench applies both RF tones at rf_dbm and again at a lower level in one run, and the IIP3 is extrapolated from the lower level. Gain and IIP3 are referred to the single-tone voltage at the RF pin, with IIP3 given as the power that this voltage delivers into 50 ohm.
 
+### 3.1 Testbench conditions to repeat
+
+A deck that is to give the figures of this datasheet must repeat the conditions below, which benches/twotone.sp sets and the other testbenches share.
+
+- RF and LO come from 50 ohm sources (RRF, RLOP and RLON), each through a 100 pF coupling capacitor (CRF, CLOP and CLON) on the pin. The IF pins carry 1 pF each to ground and no resistive load.
+- The RF pin has its only DC path through RRFDC, 1 Gohm to ground. The on-chip CIN keeps the gate's bias off the pin.
+- Magic does not extract the isolated p-well to deep n-well junctions, so every testbench adds them beside the extracted netlist: XWELLP from LOP to VDD with an area of 302.0052 um^2 and a perimeter of 98.920 um, and XWELLN from LON to VDD with 302.0052 um^2 and 98.920 um, as build/layout/wells.spice gives them. Each is the subcircuit pw2dn_junction of benches/pw2dn.spice, the kit's diode card sky130_fd_pr__model__parasitic__diode_pw2dn without its series resistance, whose corner parameters come from the kit's library.
+- The transient takes 30.52 ps, one 32768th of the tone grid's period 1/f_step, as both its step and its maximum step, with ngspice's default tolerances (the deck sets no .options). Each window is one period, linearised onto 32768 points of that step for the FFT. The IIP3 figures of this datasheet were taken with this step and these tolerances only.
+
 ## 4. Electrical characteristics
 
 The rows of the specification are listed below. Locked rows come from signoff/mixer.limits.toml and project rows from signoff/mixer.toml. Every row other than a stretch row must hold at each of its conditions on the extracted netlists.
@@ -69,7 +78,7 @@ The rows of the specification are listed below. Locked rows come from signoff/mi
 | offset | locked | mismatch.offset_mv | 30 samples at tt, -40, 27 and 85 C | differential IF DC offset with the LO applied, mean plus and minus three sigma |
 | gain_prediction | locked | twotone.gain_error_db | 11 corners | predicted minus transient conversion gain |
 | im3_prediction | locked | twotone.im3_error_db | 11 corners | predicted minus transient IM3 output level at the lower RF level |
-| noise_figure | locked | noise.nf_dsb_db | 11 corners | DSB noise figure at 10 MHz IF from sized trnoise sources, checked against .noise |
+| noise_figure | locked | noise.nf_dsb_db | 11 corners | DSB noise figure at 10 MHz IF from sized, seeded transient noise sources, checked against .noise |
 | gain_0v6 | locked | twotone.gain_db | 11 corners, 0.6 V | conversion gain at a 0.6 V supply |
 | iref_compliance | project | supply.v_iref | 11 corners | IREF pin voltage above the reference sink's compliance |
 | iref_compliance_0v6 | project | supply.v_iref | 11 corners, 0.6 V | IREF pin voltage above the reference sink's compliance at a 0.6 V supply |
@@ -84,6 +93,12 @@ The rows of the specification are listed below. Locked rows come from signoff/mi
 | model_gain_run_strong_rf | project | twotone.model_gain_run_db | tt, rf_dbm = -20 | model minus extracted block conversion gain, RF 10 dB stronger |
 | model_iip3_run_strong_rf | project | twotone.model_iip3_run_db | tt, rf_dbm = -20 | model minus extracted block IIP3, RF 10 dB stronger |
 | model_current_run_strong_rf | project | twotone.model_current_run_pct | tt, rf_dbm = -20 | model against extracted block supply current, RF 10 dB stronger |
+| model_rf_re_pct | project | ports.model_rf_re_pct | 11 corners | model minus extracted block RF input impedance at 1.4 GHz, real part, in percent of the block's magnitude |
+| model_rf_im_pct | project | ports.model_rf_im_pct | 11 corners | model minus extracted block RF input impedance at 1.4 GHz, imaginary part, in percent of the block's magnitude |
+| model_lo_re_pct | project | ports.model_lo_re_pct | 11 corners | model minus extracted block LO differential impedance at 1.39 GHz, real part, in percent of the block's magnitude |
+| model_lo_im_pct | project | ports.model_lo_im_pct | 11 corners | model minus extracted block LO differential impedance at 1.39 GHz, imaginary part, in percent of the block's magnitude |
+| model_if_re_pct | project | ports.model_if_re_pct | 11 corners | model minus extracted block IF differential impedance at 10 MHz, real part, in percent of the block's magnitude |
+| model_if_im_pct | project | ports.model_if_im_pct | 11 corners | model minus extracted block IF differential impedance at 10 MHz, imaginary part, in percent of the block's magnitude |
 | noise_check_lo_off | project | noise_check.lo_off_db | tt | differential IF density of the record minus that of .noise, LO off |
 | noise_check_lo_on | project | noise_check.lo_on_db | tt | IFP density of the record with the LO on minus the mean of .noise over 16 frozen phases |
 | rings_missing | project | rules.rings_missing | drawn layout, once | p+ guard rings not found closed and contacted round each deep n-well and each cell |
@@ -116,6 +131,12 @@ The table below gives the least, typical and greatest figure of each binding row
 | model_gain_run_strong_rf | dB | 0.17 | 0.17 | 0.17 | -1 to 1 | +0.83 | tt, rf_dbm = -20 | met |
 | model_iip3_run_strong_rf | dB | 1.30 | 1.30 | 1.30 | -1.5 to 1.5 | +0.20 | tt, rf_dbm = -20 | met |
 | model_current_run_strong_rf | % | 4.96 | 4.96 | 4.96 | -5 to 5 | +0.04 | tt, rf_dbm = -20 | met |
+| model_rf_re_pct | % | -46.89 | -44.28 | -41.85 | -10 to 10 | -36.89 | ff_cold | missed |
+| model_rf_im_pct | % | -6.17 | -3.58 | -1.38 | -10 to 10 | +3.83 | ff_cold | met |
+| model_lo_re_pct | % | -15.60 | -13.76 | -11.78 | -10 to 10 | -5.60 | fs_cold | missed |
+| model_lo_im_pct | % | -6.13 | -3.84 | -1.79 | -10 to 10 | +3.87 | sf_cold | met |
+| model_if_re_pct | % | 7.16 | 7.72 | 8.70 | -10 to 10 | +1.30 | ff_cold | met |
+| model_if_im_pct | % | 0.23 | 0.36 | 0.49 | -10 to 10 | +9.51 | fs_cold | met |
 | noise_check_lo_off | dB | 0.46 | 0.46 | 0.46 | -2.27 to 2.27 | +1.81 | tt | met |
 | noise_check_lo_on | dB | 0.97 | 0.97 | 0.97 | -2.27 to 2.27 | +1.30 | tt | met |
 | rings_missing |  |  | 0 |  | <= 0 | +0 | layout | met |
@@ -130,19 +151,19 @@ The rows read from the drawn layout are measured once and at no corner, so only 
 
 The figures of the rows that are judged at every corner are listed below.
 
-| corner | gain (dB) | iip3 (dBm) | if_slope (dB/dB) | im3_slope (dB/dB) | current (mA) | bias_current (%) | gain_prediction (dB) | im3_prediction (dB) | iref_compliance (V) | model_gain_engine (dB) | model_iip3_engine (dB) | model_gain_run (dB) | model_iip3_run (dB) | model_current_run (%) | noise_check_lo_off (dB) | noise_check_lo_on (dB) |
-|--------|-----------|------------|------------------|-------------------|--------------|------------------|----------------------|---------------------|---------------------|------------------------|------------------------|---------------------|---------------------|-----------------------|-------------------------|------------------------|
-| tt | 14.36 | 1.34 | 0.992 | 3.064 | 0.457 | -0.69 | -0.18 | -1.76 | 0.473 | 0.09 | -0.07 | -0.09 | 0.72 | 3.54 | 0.46 | 0.97 |
-| tt_cold | 16.43 | -0.50 | 0.987 | 3.075 | 0.500 | -1.62 | -0.18 | -1.66 | 0.351 | 0.10 | -0.05 | -0.08 | 0.69 | 4.35 |  |  |
-| tt_hot | 12.58 | 3.04 | 0.994 | 3.062 | 0.429 | -0.07 | -0.19 | -1.93 | 0.574 | 0.09 | -0.06 | -0.11 | 0.81 | 2.99 |  |  |
-| ss_cold | 16.27 | -0.31 | 0.988 | 3.073 | 0.496 | -2.18 | -0.14 | -1.60 | 0.271 | 0.10 | -0.06 | -0.04 | 0.67 | 4.56 |  |  |
-| ss_hot | 12.41 | 3.16 | 0.995 | 3.059 | 0.427 | -0.48 | -0.16 | -1.92 | 0.495 | 0.09 | -0.07 | -0.07 | 0.81 | 3.13 |  |  |
-| ff_cold | 16.58 | -0.69 | 0.986 | 3.081 | 0.503 | -1.11 | -0.22 | -1.72 | 0.431 | 0.10 | -0.09 | -0.12 | 0.67 | 4.10 |  |  |
-| ff_hot | 12.76 | 2.96 | 0.994 | 3.088 | 0.432 | 0.41 | -0.23 | -1.84 | 0.654 | 0.09 | -0.10 | -0.14 | 0.70 | 2.82 |  |  |
-| sf_cold | 16.45 | -0.36 | 0.987 | 3.072 | 0.494 | -2.17 | -0.23 | -1.82 | 0.219 | 0.10 | -0.07 | -0.14 | 0.72 | 3.91 |  |  |
-| sf_hot | 12.60 | 3.37 | 0.993 | 3.125 | 0.425 | -0.47 | -0.25 | -1.71 | 0.443 | 0.09 | -0.06 | -0.16 | 0.67 | 2.69 |  |  |
-| fs_cold | 16.41 | -0.63 | 0.988 | 3.076 | 0.505 | -1.17 | -0.12 | -1.51 | 0.487 | 0.10 | -0.06 | -0.02 | 0.64 | 4.76 |  |  |
-| fs_hot | 12.56 | 2.86 | 0.995 | 3.064 | 0.434 | 0.61 | -0.14 | -1.81 | 0.710 | 0.09 | -0.07 | -0.05 | 0.77 | 3.24 |  |  |
+| corner | gain (dB) | iip3 (dBm) | if_slope (dB/dB) | im3_slope (dB/dB) | current (mA) | bias_current (%) | gain_prediction (dB) | im3_prediction (dB) | iref_compliance (V) | model_gain_engine (dB) | model_iip3_engine (dB) | model_gain_run (dB) | model_iip3_run (dB) | model_current_run (%) | model_rf_re_pct (%) | model_rf_im_pct (%) | model_lo_re_pct (%) | model_lo_im_pct (%) | model_if_re_pct (%) | model_if_im_pct (%) | noise_check_lo_off (dB) | noise_check_lo_on (dB) |
+|--------|-----------|------------|------------------|-------------------|--------------|------------------|----------------------|---------------------|---------------------|------------------------|------------------------|---------------------|---------------------|-----------------------|---------------------|---------------------|---------------------|---------------------|---------------------|---------------------|-------------------------|------------------------|
+| tt | 14.36 | 1.34 | 0.992 | 3.064 | 0.457 | -0.69 | -0.18 | -1.76 | 0.473 | 0.09 | -0.07 | -0.09 | 0.72 | 3.54 | -44.28 | -3.58 | -13.76 | -3.84 | 7.72 | 0.36 | 0.46 | 0.97 |
+| tt_cold | 16.43 | -0.50 | 0.987 | 3.075 | 0.500 | -1.62 | -0.18 | -1.66 | 0.351 | 0.10 | -0.05 | -0.08 | 0.69 | 4.35 | -45.87 | -5.53 | -14.23 | -4.63 | 8.40 | 0.38 |  |  |
+| tt_hot | 12.58 | 3.04 | 0.994 | 3.062 | 0.429 | -0.07 | -0.19 | -1.93 | 0.574 | 0.09 | -0.06 | -0.11 | 0.81 | 2.99 | -42.82 | -1.81 | -13.49 | -3.18 | 7.40 | 0.33 |  |  |
+| ss_cold | 16.27 | -0.31 | 0.988 | 3.073 | 0.496 | -2.18 | -0.14 | -1.60 | 0.271 | 0.10 | -0.06 | -0.04 | 0.67 | 4.56 | -44.94 | -4.98 | -15.08 | -3.65 | 8.12 | 0.46 |  |  |
+| ss_hot | 12.41 | 3.16 | 0.995 | 3.059 | 0.427 | -0.48 | -0.16 | -1.92 | 0.495 | 0.09 | -0.07 | -0.07 | 0.81 | 3.13 | -41.85 | -1.44 | -14.20 | -2.20 | 7.16 | 0.39 |  |  |
+| ff_cold | 16.58 | -0.69 | 0.986 | 3.081 | 0.503 | -1.11 | -0.22 | -1.72 | 0.431 | 0.10 | -0.09 | -0.12 | 0.67 | 4.10 | -46.89 | -6.17 | -13.03 | -5.69 | 8.70 | 0.31 |  |  |
+| ff_hot | 12.76 | 2.96 | 0.994 | 3.088 | 0.432 | 0.41 | -0.23 | -1.84 | 0.654 | 0.09 | -0.10 | -0.14 | 0.70 | 2.82 | -43.89 | -2.27 | -12.47 | -4.28 | 7.68 | 0.25 |  |  |
+| sf_cold | 16.45 | -0.36 | 0.987 | 3.072 | 0.494 | -2.17 | -0.23 | -1.82 | 0.219 | 0.10 | -0.07 | -0.14 | 0.72 | 3.91 | -46.56 | -6.17 | -12.22 | -6.13 | 8.13 | 0.28 |  |  |
+| sf_hot | 12.60 | 3.37 | 0.993 | 3.125 | 0.425 | -0.47 | -0.25 | -1.71 | 0.443 | 0.09 | -0.06 | -0.16 | 0.67 | 2.69 | -43.67 | -2.39 | -11.78 | -4.74 | 7.21 | 0.23 |  |  |
+| fs_cold | 16.41 | -0.63 | 0.988 | 3.076 | 0.505 | -1.17 | -0.12 | -1.51 | 0.487 | 0.10 | -0.06 | -0.02 | 0.64 | 4.76 | -45.27 | -4.99 | -15.60 | -3.22 | 8.67 | 0.49 |  |  |
+| fs_hot | 12.56 | 2.86 | 0.995 | 3.064 | 0.434 | 0.61 | -0.14 | -1.81 | 0.710 | 0.09 | -0.07 | -0.05 | 0.77 | 3.24 | -42.11 | -1.38 | -14.65 | -1.79 | 7.63 | 0.42 |  |  |
 
 ### 4.2 Two-tone intercept
 
@@ -204,6 +225,22 @@ The figures of the measured stretch rows at each corner are listed below.
 | fs_cold | 15.26 | 0.21 | 0.087 |
 | fs_hot | 19.52 | 7.22 | 0.310 |
 
+The noise figure comes from one seeded transient record at each corner. The spread is the standard deviation of the figure that one such record gives, from the number of averaged bins and segments, as the noise post script prints it.
+
+| corner | noise figure (dB) | spread of one record (dB) |
+|--------|-------------------|---------------------------|
+| tt | 17.44 | 0.81 |
+| tt_cold | 15.11 | 0.81 |
+| tt_hot | 19.39 | 0.81 |
+| ss_cold | 15.27 | 0.81 |
+| ss_hot | 19.55 | 0.81 |
+| ff_cold | 14.97 | 0.81 |
+| ff_hot | 19.23 | 0.81 |
+| sf_cold | 14.98 | 0.81 |
+| sf_hot | 19.27 | 0.81 |
+| fs_cold | 15.26 | 0.81 |
+| fs_hot | 19.52 | 0.81 |
+
 ## 6. Layout
 
 The cell areas are the sign-off's LVS figures, and the wiring capacitance is that of its RC extraction.
@@ -213,7 +250,46 @@ The cell areas are the sign-off's LVS figures, and the wiring capacitance is tha
 | mixer_bias | 5766.1 | 964.5 | pass: no violation | pass: 2 devices and 4 ports match |
 | mixer | 40941.2 | 1597.5 | pass: no violation | pass: 23 devices and 8 ports match |
 
-## 7. Open items
+## 7. Views
+
+A chip team takes the files below; README.md says how each is made and used.
+
+| view | file | use |
+|------|------|-----|
+| GDS | build/gds/mixer.gds | layout of the cell mixer, with mixer_bias placed inside it |
+| LEF | build/lef/mixer.lef | abstract of mixer for place and route; build/lef/mixer_bias.lef is the bias cell alone |
+| netlist | build/rc/mixer.spice | reduced RC netlist of the extracted block, subcircuit mixer, without the well junctions of section 3.1 |
+| model | build/views/mixer.osdi, build/views/mixer.spice | Verilog-A model compiled by OpenVAF, and the card mixer_view that picks its parameters by the kit's corner |
+
+### 7.1 Model against the block
+
+Each twotone run of this sign-off simulates the model beside the extracted block, with its own copies of the same sources, so both come from one run. The block's figures and the model's differences from them at each corner are below; section 4 gives their limits.
+
+| corner | gain (dB) | model_gain_run (dB) | iip3 (dBm) | model_iip3_run (dB) | current (mA) | model_current_run (%) |
+|--------|-----------|---------------------|------------|---------------------|--------------|-----------------------|
+| tt | 14.36 | -0.09 | 1.34 | 0.72 | 0.457 | 3.54 |
+| tt_cold | 16.43 | -0.08 | -0.50 | 0.69 | 0.500 | 4.35 |
+| tt_hot | 12.58 | -0.11 | 3.04 | 0.81 | 0.429 | 2.99 |
+| ss_cold | 16.27 | -0.04 | -0.31 | 0.67 | 0.496 | 4.56 |
+| ss_hot | 12.41 | -0.07 | 3.16 | 0.81 | 0.427 | 3.13 |
+| ff_cold | 16.58 | -0.12 | -0.69 | 0.67 | 0.503 | 4.10 |
+| ff_hot | 12.76 | -0.14 | 2.96 | 0.70 | 0.432 | 2.82 |
+| sf_cold | 16.45 | -0.14 | -0.36 | 0.72 | 0.494 | 3.91 |
+| sf_hot | 12.60 | -0.16 | 3.37 | 0.67 | 0.425 | 2.69 |
+| fs_cold | 16.41 | -0.02 | -0.63 | 0.64 | 0.505 | 4.76 |
+| fs_hot | 12.56 | -0.05 | 2.86 | 0.77 | 0.434 | 3.24 |
+
+### 7.2 Port impedances
+
+The ports testbench drives each port of the block and of the model with an AC current, LO and RF off, with each pin at its bias only (the supply, the reference current, RRFDC at the RF pin and the well junctions of the block). LO and IF are differential. The table gives the block at tt, its least and greatest real and imaginary parts over the 11 corners, the model at tt, and the model's error at tt in percent of the block's magnitude.
+
+| port | frequency | block at tt (ohm) | block real (ohm) | block imaginary (ohm) | model at tt (ohm) | model error (real, imaginary) |
+|------|-----------|-------------------|------------------|-----------------------|-------------------|-------------------------------|
+| RF | 1.4 GHz | 84.95 - j170.5 | 82.37 to 86.73 | -177 to -162 | 0.6311 - j177.3 | -44.28 %, -3.58 % |
+| LO, differential | 1.39 GHz | 153.1 - j404.8 | 126.4 to 191.1 | -458.1 to -363.8 | 93.49 - j421.4 | -13.76 %, -3.84 % |
+| IF, differential | 10 MHz | 4281 - j134.2 | 4128 to 4439 | -155.7 to -114.3 | 4612 - j118.9 | +7.72 %, +0.36 % |
+
+## 8. Open items
 
 Every row of signoff/pending is printed below as it stands. Each names an item that is not met yet and the reason.
 
@@ -226,12 +302,14 @@ Every row of signoff/pending is printed below as it stands. Each names an item t
 | finebias:stretch:gain_0v6 | missed at 10 of 11 corners at 0.6 V: best 10.05 dB at sf_hot, worst 0.21 dB at fs_cold, limit 10 dB (.ci/run on a clean clone of d315582, reduced RC netlists) |
 | finebias:stretch:iref_compliance_0v6 | missed at 8 of 11 corners at 0.6 V: best 0.310 V at fs_hot, worst -0.181 V at sf_cold, limit 0.15 V (.ci/run on a clean clone of d315582, reduced RC netlists) |
 | finebias:cell:stacked_pair | the stacked switching pair for double downconversion is not built yet |
+| mixer:spec:model_rf_re_pct | missed at every corner: the model's RF input reads 0.631 - j177.3 ohm at tt against the block's 84.95 - j170.45 ohm, -44.3 % of the block's magnitude in the real part, worst -46.9 % at ff_cold, because the model lacks the input network's loss (signoff sim signoff/mixer.toml ports at each corner, vdd=1.0, commit 3ab661d) |
+| mixer:spec:model_lo_re_pct | missed at every corner: the model's LO differential input reads 93.49 - j421.4 ohm at tt against the block's 153.05 - j404.8 ohm, -13.8 % in the real part, worst -15.6 % at fs_cold, because the model lacks the well's loss (signoff sim signoff/mixer.toml ports at each corner, vdd=1.0, commit 3ab661d) |
 
-## 8. Sign-off run
+## 9. Sign-off run
 
-Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit d315582 (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
+Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit 3ab661d (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
 
-The run ended SIGNOFF PASS. Its checks are listed below.
+The run ended SIGNOFF OPEN. Its checks are listed below.
 
 | check | status | items passed |
 |-------|--------|--------------|
@@ -240,10 +318,17 @@ The run ended SIGNOFF PASS. Its checks are listed below.
 | lvs | pass | 2 of 2 |
 | pex | pass | 2 of 2 |
 | lef | pass | 6 of 6 |
-| spec | pass | 28 of 28 |
+| spec | open | 32 of 34 |
 | rebuilt | n/a | 0 of 0 |
 | goals | n/a | 0 of 0 |
 | faults | pass | 9 of 9 |
+
+The items below did not pass.
+
+| check | item | status | text |
+|-------|------|--------|------|
+| spec | model_rf_re_pct | fail | -46.8871 % (at least -10, at most 10) at ff_cold; 11 values from -46.887 to -41.849, 11 outside |
+| spec | model_lo_re_pct | fail | -15.6049 % (at least -10, at most 10) at fs_cold; 11 values from -15.605 to -11.781, 11 outside |
 
 Each planted fault of the configuration must fail a check, and the run found them as below.
 
