@@ -8,7 +8,7 @@ endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build emit layout lef rc rc-compare coeffs coeffs-all size test check signoff datasheet balance clean mc studies views osdi \
+.PHONY: all build emit layout lef lef-route rc rc-compare coeffs coeffs-all size test check signoff datasheet balance clean mc studies views osdi \
         noise characterise \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
         study-rc-groups study-model-speed
@@ -44,6 +44,14 @@ lef: layout
 	rm -f $(LEFS)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl </dev/null
 	for file in $(LEFS); do test -s $$file || { echo "lef: no $$file" >&2; exit 1; }; done
+
+# OpenROAD places the mixer's view in a small floorplan and routes a net
+# from the die edge to each signal pin, round the block; the script fails on
+# a router violation or a routed shape inside the block's outline.  It
+# writes build/lef_route.
+lef-route: lef
+	rm -rf build/lef_route
+	openroad -no_init -exit layout/lef_route.tcl
 
 # Both cells are signed off on reduced RC netlists: the sign-off's own full
 # resistance extraction (signoff extract), with nodes under RC_TAU removed,

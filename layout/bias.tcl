@@ -21,7 +21,9 @@ namespace eval ::layout::bias {
 
 # Draw the cell from the sizes (dict of design/mixer.tcl) and the ranges
 # (dict of design/ranges.tcl).  Returns the cell's pins and extent, in the
-# cell's coordinates: dict with keys bbox VDD IREF IOUT VSS nwell.
+# cell's coordinates: dict with keys bbox VDD IREF IOUT VSS nwell, and
+# iref_tap, the stretch of the IREF bus over which the mixer's IREF wire
+# rises.
 proc ::layout::bias::build {sizes ranges} {
     variable guard_margin
     variable bus_height
@@ -87,6 +89,9 @@ proc ::layout::bias::build {sizes ranges} {
         set vx2 [expr {$x + 26}]
         ::layout::rect m1 $vx1 [expr {$y1 - 12}] $vx2 [expr {$y2 + 12}]
         ::layout::rect via1 $vx1 $y1 $vx2 $y2
+        if {$j == 0} {
+            set tap_x $x
+        }
         if {$j == 0 || $j == $fingers || $j % 2} {
             ::layout::rect m2 $vx1 [lindex $vdd_y 0] $vx2 [expr {$y2 + 10}]
             set sources [::layout::union $sources [list $vx1 [lindex $vdd_y 0] $vx2 [lindex $vdd_y 1]]]
@@ -137,5 +142,10 @@ proc ::layout::bias::build {sizes ranges} {
     ::layout::pin mixer_bias IOUT m2 $iout
     ::layout::ports_drawn mixer_bias
 
-    return [dict create bbox $guard nwell $nwell VDD $vdd VSS $vss IREF $iref IOUT $iout]
+    # Where the mixer may leave the IREF bus upwards: over the first source
+    # strip, which stops below the bus, four strips from any metal3 (the
+    # mixer's VB rail runs over the right half of the IOUT bus).
+    set iref_tap [list [expr {$tap_x - 40}] [lindex $iref_y 0] [expr {$tap_x + 40}] [lindex $iref_y 1]]
+
+    return [dict create bbox $guard nwell $nwell VDD $vdd VSS $vss IREF $iref IOUT $iout iref_tap $iref_tap]
 }

@@ -109,8 +109,9 @@ namespace eval ::layout {
         via1 {type via1 low m1  high m2 side 52 lowgrow 10 highgrow 10}
         via2 {type via2 low m2  high m3 side 56 lowgrow 10 highgrow 10}
         via3 {type via3 low m3  high m4 side 64 lowgrow 10 highgrow 10}
+        via4 {type via4 low m4  high m5 side 236 lowgrow 0 highgrow 42}
     }
-    variable stack {li mcon m1 via1 m2 via2 m3 via3 m4}
+    variable stack {li mcon m1 via1 m2 via2 m3 via3 m4 via4 m5}
 }
 
 # Fill a rectangle with one kind of via and grow both metals round it.
@@ -147,9 +148,10 @@ proc ::layout::stack {from to x y {side 0}} {
 # Labels
 # ----------------------------------------------------------------------------
 
-# Label a port of the cell on a metal rectangle that the cell draws.  Its
-# number, class and use follow the emitter's port table.
-proc ::layout::pin {cell name layer r} {
+# Label a port of the cell on metal rectangles that the cell draws, one
+# label a rectangle.  Its number, class and use follow the emitter's port
+# table.
+proc ::layout::pin {cell name layer r args} {
     variable drawn
     set names [::finebias::emit::port_names $cell]
     set index [lsearch -exact $names $name]
@@ -160,12 +162,14 @@ proc ::layout::pin {cell name layer r} {
         error "port $name of $cell is drawn twice"
     }
     lassign [lindex [::finebias::emit::ports $cell] $index] - direction use
-    rect $layer {*}$r
-    setbox {*}$r
-    magic::label $name c $layer
-    magic::port make [expr {$index + 1}]
-    magic::port class $direction
-    magic::port use $use
+    foreach each [list $r {*}$args] {
+        rect $layer {*}$each
+        setbox {*}$each
+        magic::label $name c $layer
+        magic::port make [expr {$index + 1}]
+        magic::port class $direction
+        magic::port use $use
+    }
     dict lappend drawn $cell $name
 }
 
@@ -419,4 +423,22 @@ proc ::layout::mos_wires {dev opts} {
     set gate [list $gx1 $gy1 $gx2 $gy2]
     rect m1 {*}$gate
     return [dict create sbus $sources dbus $drains gate $gate top_bar $top bottom_bar $bottom]
+}
+
+# ----------------------------------------------------------------------------
+# Outline
+# ----------------------------------------------------------------------------
+
+# Draw the prBoundary of the edit cell on r, which must lie on the 10 nm
+# grid.  Magic holds it as the cell's FIXED_BBOX property, in its own units
+# of 10 nm, writes it to GDS as the kit's prBoundary layer (235/4), and takes
+# SIZE and ORIGIN of a LEF view from it.
+proc ::layout::boundary {r} {
+    foreach value $r {
+        if {$value % 2} {
+            error "the outline ($r) is off the 10 nm grid"
+        }
+    }
+    magic::property FIXED_BBOX [join [lmap value $r {expr {$value / 2}}] " "]
+    covers $r
 }

@@ -423,6 +423,96 @@ proc ::layout::mixer::diode_row {real dummy name x y reach} {
     return [list [dict get $w dbus] [dict get $w sbus] $pr]
 }
 
+# ----------------------------------------------------------------------------
+# Supply band, pins on the outline, prBoundary
+# ----------------------------------------------------------------------------
+# The block is a hard macro: its LEF view blocks the whole outline on every
+# layer, so each pin must lie on the outline.  A band of metal5, the one
+# layer above the cell's own wiring, runs round the outline over the guard
+# ring, split in two at half height: VDD along the top and down the upper
+# half of both sides, VSS along the bottom and up the lower half, so that a
+# power grid can land on either from three sides.  Metal5 is used rather
+# than metal4 so that the signal leads can leave under the band on metal4,
+# metal3 and metal2.  The leads take the shortest way out that crosses no
+# other net on its layer:
+#   LOP, LON   metal2 straight down from the well resistors' heads
+#   IFP, IFN   metal4 straight up from the load risers, over mixer_bias
+#   IREF       metal4 straight up from the left end of mixer_bias's IREF bus
+#   RF         metal3 from CIN's bottom plate to the right side
+
+namespace eval ::layout::mixer {
+    variable band_width [::layout::u 2.0]   ;# the supply band
+    variable band_gap   [::layout::u 1.6]   ;# between its VDD and VSS parts (met5.2)
+    variable pin_depth  [::layout::u 1.0]   ;# a signal pin, from the outline inwards
+}
+
+# guard: the block's guard ring centre lines; leads: net -> the rectangle
+# where its lead starts; vdd_rail: the metal3 VDD rail; spine_bottom: the
+# lower end of the metal4 VSS spine on the centre line.
+proc ::layout::mixer::edge {guard leads vdd_rail spine_bottom} {
+    variable band_width
+    variable band_gap
+    variable pin_depth
+    set w $band_width
+
+    # The outline on the 10 nm grid of Magic's FIXED_BBOX, half a band
+    # outside the guard ring's centre line.
+    lassign [::layout::grow $guard [expr {$w / 2}]] x1 y1 x2 y2
+    set outline [list [expr {$x1 - ($x1 % 2)}] [expr {$y1 - ($y1 % 2)}] \
+        [expr {$x2 + ($x2 % 2)}] [expr {$y2 + ($y2 % 2)}]]
+    lassign $outline bx1 by1 bx2 by2
+    set mid [expr {($by1 + $by2) / 2}]
+    set low [expr {$mid - $band_gap / 2}]
+    set high [expr {$low + $band_gap}]
+
+    ::layout::pin mixer VSS m5 \
+        [list $bx1 $by1 $bx2 [expr {$by1 + $w}]] \
+        [list $bx1 [expr {$by1 + $w}] [expr {$bx1 + $w}] $low] \
+        [list [expr {$bx2 - $w}] [expr {$by1 + $w}] $bx2 $low]
+    ::layout::pin mixer VDD m5 \
+        [list $bx1 [expr {$by2 - $w}] $bx2 $by2] \
+        [list $bx1 $high [expr {$bx1 + $w}] [expr {$by2 - $w}]] \
+        [list [expr {$bx2 - $w}] $high $bx2 [expr {$by2 - $w}]]
+
+    # VSS: the guard ring's lower corners and the spine of source buses
+    lassign $guard gx1 gy1 gx2 gy2
+    foreach x [list $gx1 $gx2] {
+        ::layout::stack m1 m5 $x $gy1
+        ::layout::rect m3 [expr {$x - 50}] [expr {$gy1 - 50}] [expr {$x + 50}] [expr {$gy1 + 50}]
+    }
+    ::layout::rect m4 -150 [expr {$gy1 - 118}] 150 $spine_bottom
+    ::layout::stack m4 m5 0 $gy1
+
+    # VDD: the left end of the VDD rail, carried out to the band
+    set vy [::layout::cy $vdd_rail]
+    if {$vy - 160 < $high} {
+        error "the VDD rail at [::layout::um $vy] um lies below the VDD part of the band"
+    }
+    ::layout::rect m3 $gx1 [lindex $vdd_rail 1] [lindex $vdd_rail 0] [lindex $vdd_rail 3]
+    ::layout::stack m3 m5 $gx1 $vy
+
+    # Signal leads
+    foreach net {LOP LON} {
+        lassign [dict get $leads $net] x1 - x2 y2
+        ::layout::rect m2 $x1 $by1 $x2 $y2
+        ::layout::pin mixer $net m2 [list $x1 $by1 $x2 [expr {$by1 + $pin_depth}]]
+    }
+    foreach net {IFP IFN IREF} {
+        set lead [dict get $leads $net]
+        set x [::layout::cx $lead]
+        set y [::layout::cy $lead]
+        ::layout::stack m2 m4 $x $y
+        ::layout::rect m3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+        ::layout::rect m4 [expr {$x - 40}] [expr {$y - 42}] [expr {$x + 40}] $by2
+        ::layout::pin mixer $net m4 [list [expr {$x - 40}] [expr {$by2 - $pin_depth}] [expr {$x + 40}] $by2]
+    }
+    lassign [dict get $leads RF] x1 y1 - y2
+    ::layout::rect m3 $x1 $y1 $bx2 $y2
+    ::layout::pin mixer RF m3 [list [expr {$bx2 - $pin_depth}] $y1 $bx2 $y2]
+
+    ::layout::boundary $outline
+}
+
 # Draw the mixer cell; bias is what ::layout::bias::build returned.  Returns
 # the isolated p-wells as a dict: lop, lon -> list of rectangles.
 proc ::layout::mixer::build {sizes ranges bias} {
@@ -479,6 +569,7 @@ proc ::layout::mixer::build {sizes ranges bias} {
     set rw_y [expr {$low_edge - [lindex [dict get $rw_dev bbox] 3]}]
     set rw_x [expr {$lo_x + $lo_width / 2 + $space + $rw_half}]
     set rws {}
+    set leads [dict create]
     foreach sense {-1 1} name {XRW1 XRW2} net {LOP LON} {
         set rw [::layout::place $rw_dev $name [expr {$sense * $rw_x}] $rw_y]
         lassign [::layout::heads $rw] low high
@@ -487,8 +578,9 @@ proc ::layout::mixer::build {sizes ranges bias} {
         set lx [expr {$sense * $lo_x}]
         ::layout::rect m2 [expr {min($lx, [::layout::cx $high])}] [expr {$hy - 40}] \
             [expr {max($lx, [::layout::cx $high])}] [expr {$hy + 40}]
-        ::layout::pin mixer $net m2 [list [expr {$lx - $lo_width / 2}] [expr {$hy - 40}] \
-            [expr {$lx + $lo_width / 2}] [expr {$hy + 160}]]
+        set lead [list [expr {$lx - $lo_width / 2}] [expr {$hy - 40}] [expr {$lx + $lo_width / 2}] [expr {$hy + 160}]]
+        ::layout::rect m2 {*}$lead
+        dict set leads $net $lead
         lappend rws $rw
     }
     set y_low [expr {[::layout::cy [lindex [::layout::heads [lindex $rws 0]] 1]] - 40}]
@@ -508,8 +600,9 @@ proc ::layout::mixer::build {sizes ranges bias} {
         ::layout::stack m1 m2 $ox $ly
         set dbus [dict get $top dbus]
         ::layout::rect m2 [expr {$ox - 50}] [lindex $dbus 1] [expr {$ox + 50}] $ly
-        ::layout::pin mixer $net m2 [list [expr {$ox - 50}] [lindex $dbus 3] [expr {$ox + 50}] \
-            [expr {[lindex $dbus 3] + 100}]]
+        set lead [list [expr {$ox - 50}] [lindex $dbus 3] [expr {$ox + 50}] [expr {[lindex $dbus 3] + 100}]]
+        ::layout::rect m2 {*}$lead
+        dict set leads $net $lead
         lappend loads $rl
     }
     set row_top [expr {$row_bottom + [::layout::height [dict get $rl_dev bbox]]}]
@@ -558,9 +651,7 @@ proc ::layout::mixer::build {sizes ranges bias} {
     set vdd_rail [list [expr {[tcl::mathfunc::min {*}$vdd_x] - 40}] [expr {$y_vdd - $half}] \
         [expr {[tcl::mathfunc::max {*}$vdd_x] + 40}] [expr {$y_vdd + $half}]]
     ::layout::rect m3 {*}$vdd_rail
-    ::layout::pin mixer VDD m3 [list [expr {[lindex $vdd_rail 0] + 20}] [lindex $vdd_rail 1] \
-        [expr {[lindex $vdd_rail 0] + 220}] [lindex $vdd_rail 3]]
-    ::layout::pin mixer IREF m2 [dict get $placed IREF]
+    dict set leads IREF [dict get $placed iref_tap]
 
     # Replica beside the quad, level with its centre line
     set iout [dict get $placed IOUT]
@@ -615,8 +706,9 @@ proc ::layout::mixer::build {sizes ranges bias} {
     ::layout::stack m3 m4 [expr {$g_end - 40}] $y_g
     ::layout::rect m4 [expr {$g_end - 80}] [expr {$y_g - 60}] [expr {[lindex $top 0] + 200}] [expr {$y_g + 60}]
     set strip [dict get $parts strip]
-    ::layout::pin mixer RF m4 [list [lindex $strip 0] [expr {[::layout::cy $strip] - 100}] \
-        [lindex $strip 2] [expr {[::layout::cy $strip] + 100}]]
+    set plate [dict get $parts plate]
+    dict set leads RF [list [expr {[lindex $plate 2] - 100}] [expr {[::layout::cy $strip] - 50}] \
+        [lindex $plate 2] [expr {[::layout::cy $strip] + 50}]]
 
     set g_rail [list [expr {[tcl::mathfunc::min {*}$g_x] - 40}] [expr {$y_g - $half}] $g_end [expr {$y_g + $half}]]
     ::layout::rect m3 {*}$g_rail
@@ -642,8 +734,7 @@ proc ::layout::mixer::build {sizes ranges bias} {
         ::layout::rect m2 [expr {$x - 40}] [expr {[lindex $ring 1] - 36}] [expr {$x + 40}] [::layout::cy $low]
         ::layout::via via1 [expr {$x - 26}] [expr {[lindex $ring 1] - 26}] [expr {$x + 26}] [expr {[lindex $ring 1] + 26}]
     }
-    set sb [dict get $bl sbus]
-    ::layout::pin mixer VSS m4 [list -150 [lindex $sb 1] 150 [lindex $sb 3]]
+    edge $ring $leads $vdd_rail [lindex [dict get $bl sbus] 1]
     ::layout::ports_drawn mixer
 
     set wells [dict create lop {} lon {}]

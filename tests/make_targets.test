@@ -27,6 +27,8 @@ set steps [dict create \
         {magic * layout/build.tcl *}}] \
     lef           [list {layout} {
         {magic * layout/lef.tcl *}}] \
+    lef_route     [list {lef} {
+        {openroad -no_init -exit layout/lef_route.tcl}}] \
     rc            [list {layout} {
         {if signoff extract signoff/mixer.toml *}
         {tclsh bin/finebias reduce * build/rc/mixer_bias.spice *}
@@ -92,6 +94,7 @@ set targets [dict create \
     make                    {signoff} \
     {make build}            $built \
     {make lef}              {lef} \
+    {make lef-route}        {lef_route} \
     {make check}            {tests signoff} \
     {make coeffs}           {coeffs} \
     {make size}             {size} \

@@ -1,5 +1,5 @@
 # ============================================================================
-# gds_outline.py    bounding box and own labels of a GDS cell
+# gds_outline.py    bounding box, own labels and routing layers of a GDS cell
 # ============================================================================
 
 import sys
@@ -28,3 +28,10 @@ for index in layout.layer_indexes():
             text = shape.dtext
             layer = ROUTING.get(info.layer, f"{info.layer}/{info.datatype}")
             print(f"label {text.string} {layer} {text.x:.4f} {text.y:.4f}")
+
+# Routing layers that the cell or any of its subcells draws on (drawing
+# purpose 20).
+for number, name in sorted(ROUTING.items()):
+    index = layout.find_layer(number, 20)
+    if index is not None and not cell.begin_shapes_rec(index).at_end():
+        print(f"layer {name}")

@@ -229,7 +229,7 @@ Each pair device is drawn as two halves of pair_fingers / 2 fingers, so pair_fin
 
 Every half stands in its own deep n-well with its n-well ring at VDD and a p+ guard ring at VSS, so each deep n-well holds exactly one bulk net. The row of a half is the kit generator's nfet_01v8 with nf = pair_fingers / 2 between two one-finger dummies that share its outer strips. Each dummy has its gate and its other strip tied to the strip it shares, so the left dummy lies on VSS and, for an odd half, the right one on the drain net. The dummies are drawn with their gate contact on top only, which lets the lower gate bar of the real fingers pass under them and leave the row. The upper contacts of the real fingers are strapped together. The p+ tap ring of the isolated p-well is strapped with metal1 all round except where the lower gate bar crosses it. The replica MB stands to the right of the quad, level with its centre line, drawn in the same way with a dummy at each end of its row and its own p+ tap ring at VSS. Its drain rises on metal2 to just below mixer_bias and meets the VB rail's jog on metal3 in the gap over the VDD rail, because the buses of mixer_bias are metal2.
 
-The LO wires run down the centre channel on metal2, reach the near well at its inner side on metal3 and cross to the far well on metal3, the two crossings 0.75 um apart in height. The drain buses of the lower halves climb to metal3, cross the centre line and drop onto metal2 risers that meet the upper halves' drain buses, again with the two crossings 0.75 um apart. The source bus of each half carries metal2, metal3 and metal4 over its guard ring, and the four buses are joined on metal4 along each row and down the centre line, where the VSS pin is placed. The emitter writes the four halves (XM1A, XM1B, XM2A, XM2B) and the ten dummies into cells/mixer.spice. The sign-off drops the dummies on both sides before it compares, because their gate, source and drain share a net.
+The LO wires run down the centre channel on metal2, reach the near well at its inner side on metal3 and cross to the far well on metal3, the two crossings 0.75 um apart in height. The drain buses of the lower halves climb to metal3, cross the centre line and drop onto metal2 risers that meet the upper halves' drain buses, again with the two crossings 0.75 um apart. The source bus of each half carries metal2, metal3 and metal4 over its guard ring, and the four buses are joined on metal4 along each row and down the centre line, which carries VSS on down to the supply band (section 4.14.1). The emitter writes the four halves (XM1A, XM1B, XM2A, XM2B) and the ten dummies into cells/mixer.spice. The sign-off drops the dummies on both sides before it compares, because their gate, source and drain share a net.
 
 ### 4.11 Wire resistance
 
@@ -292,16 +292,16 @@ The check also counts the pair fingers on net G in $SIGNOFF_NETLIST, which the s
 
 ### 4.14 LEF view
 
-`make lef` draws both cells and then writes build/lef/mixer_bias.lef and build/lef/mixer.lef with Magic's `lef write -pinonly` (layout/lef.tcl), from the cells that the layout build saves in build/mag. `make build` includes it, so CI builds both views from source. Each cell is a CLASS BLOCK macro. A port's PIN is the rectangle that carries its label, on the label's metal, and the rest of the port's net lies under OBS with all other metal. The ports, their order, direction and use are held in one table in finebias/emit.tcl. The emitter writes the .subckt line and a comment table in each netlist's header from it, and the layout scripts take from it the number, class and use of each Magic port, which `lef write` turns into DIRECTION and USE. The ports of both cells are listed below.
+`make lef` draws both cells and then writes build/lef/mixer_bias.lef and build/lef/mixer.lef with Magic (layout/lef.tcl), from the cells that the layout build saves in build/mag. `make build` includes it, so CI builds both views from source. Each cell is a CLASS BLOCK macro. A port's PIN is the rectangles that carry its labels, on the label's metal. mixer_bias is written with `lef write -pinonly`, and the rest of each port's net lies under OBS with all other metal. mixer is a hard macro whose OBS covers its whole outline (section 4.14.1). The ports, their order, direction and use are held in one table in finebias/emit.tcl. The emitter writes the .subckt line and a comment table in each netlist's header from it, and the layout scripts take from it the number, class and use of each Magic port, which `lef write` turns into DIRECTION and USE. The ports of both cells are listed below.
 
 | cell | port | direction | use | pin layer |
 |------|------|-----------|-----|-----------|
-| mixer | VDD | inout | power | met3 |
-| mixer | VSS | inout | ground | met4 |
-| mixer | RF | input | signal | met4 |
+| mixer | VDD | inout | power | met5 |
+| mixer | VSS | inout | ground | met5 |
+| mixer | RF | input | signal | met3 |
 | mixer | LOP, LON | input | signal | met2 |
-| mixer | IFP, IFN | output | signal | met2 |
-| mixer | IREF | input | signal | met2 |
+| mixer | IFP, IFN | output | signal | met4 |
+| mixer | IREF | input | signal | met4 |
 | mixer_bias | VDD | inout | power | met2 |
 | mixer_bias | VSS | inout | ground | met1 |
 | mixer_bias | IREF | input | signal | met2 |
@@ -309,14 +309,24 @@ The check also counts the pair fingers on net G in $SIGNOFF_NETLIST, which the s
 
 IREF is an input although its 10 uA reference flows out of the pin into the external sink.
 
-Magic grows the implants round the p+ guard rings only when it writes GDS, so the GDS reaches up to 0.065 um past the cell's own bounding box. SIZE and ORIGIN are therefore set to the extent of the GDS, which layout/lef.tcl measures from Magic's own GDS output layers. Magic's FIXED_BBOX property takes 10 nm steps and cannot hold the extent's 5 nm edges, so the script rewrites the two lines after the write. The table below gives the outlines of the committed layout.
+Magic grows the implants round the p+ guard rings only when it writes GDS, so the GDS reaches up to 0.065 um past the cell's own bounding box. SIZE and ORIGIN of mixer_bias are therefore set to the extent of the GDS, which layout/lef.tcl measures from Magic's own GDS output layers. Magic's FIXED_BBOX property takes 10 nm steps and cannot hold the extent's 5 nm edges, so the script rewrites the two lines after the write. mixer has its outline drawn as a prBoundary on the 10 nm grid, and layout/lef.tcl stops when its GDS reaches past it. The table below gives the outlines of the committed layout.
 
 | cell | SIZE | ORIGIN |
 |------|------|--------|
-| mixer | 409.760 by 99.915 um | 19.635, 30.810 um |
+| mixer | 411.350 by 101.500 um | 20.430, 31.600 um |
 | mixer_bias | 368.910 by 15.630 um | 184.455, 7.305 um |
 
 The sign-off's lef check judges both views (size, each pin on its own net's metal, all metal under a PIN or OBS). tests/lef.test holds SIZE and ORIGIN against the GDS bounding box that KLayout measures, to within 2.5 nm (half the grid), and each PIN's layer and place against the label of its port in the GDS, so a view of a stale or another layout fails.
+
+#### 4.14.1 Hard macro: blockage, supply band and routing test
+
+An earlier view of mixer put under OBS only the metal that the cell draws. OpenROAD routed to every pin of it with no violation, but through the gaps: in a routed test design IFN ran about 30 um along met3 inside the block and IREF crossed its top on met3 and met4, over the RF wiring. VDD and VSS were one small rectangle each, inside the block. The view is now a hard macro:
+
+1. Outline. The top cell of mixer carries a prBoundary (Magic's FIXED_BBOX property, written to GDS as 235/4), 1.0 um outside the centre line of the block's guard ring and on the 10 nm grid, so the outline is explicit rather than the extent of the implants.
+2. Blockage. layout/lef.tcl writes the view with `lef write -hide`, which gives each PIN's direction, use and antenna figures, and then writes each PIN as the labelled rectangles of its port and the OBS as the whole outline on every routing layer that the cell draws (li1 and met1 to met5), less each pin grown by its layer's spacing to a wide shape (li1 0.17 um, met1 and met2 0.28 um, met3 and met4 0.4 um, met5 1.6 um). A clearance of the plain spacing (0.3 um on met4) left the router 6 violations between the block's own OBS and pins, since the tech LEF's spacing table applies the wide rule to the OBS. Magic's own `-hide` blockage is each layer's extent and its pins are the whole wire on the pin's layer, so neither is kept.
+3. Pins on the edge. Each signal leaves on the shortest way that crosses no other net on its layer, and its PIN is the last 1 um of that lead at the outline: LOP and LON on met2 straight down from the well resistors' heads (6.9 um added to each), IFP and IFN on met4 straight up from the load risers over the loads and mixer_bias (48.0 um each, the two mirror images of each other), IREF on met4 up from the left end of mixer_bias's IREF bus, where no metal3 lies (the VB rail runs over the right half of the IOUT bus), and RF on met3 from the bottom plate of CIN to the right side. The pins' names and order are unchanged.
+4. Supply band. A 2 um band of met5, the layer above the cell's own top metal, runs round the outline over the guard ring, split at half height with a 1.6 um gap: VDD along the top and down the upper half of both sides, VSS along the bottom and up the lower half. Each is a PIN of three rectangles on the outline, so a grid can land on either from three sides. Two concentric rings were tried first; the inner one could not be reached through the outer, since a wire on met5 would cross it and every lower layer is blocked. Met5 rather than met4 lets the IF and IREF leads leave on met4 under the band. VSS is tied by via stacks to the guard ring's two lower corners and to the met4 spine of source buses on the centre line, which is carried down to the band. VDD is tied by a stack at the left end of the VDD rail, carried out on met3 to the band. drc and lvs pass on both cells with the band (`signoff run signoff/mixer.toml --only drc,lvs,pex,lef`), and layout/check_rules.py finds the rings, wells and centroids as before.
+5. Routing test. `make lef-route` runs layout/lef_route.tcl in OpenROAD on one thread: it reads the kit's technology LEF (sky130_fd_sc_hd__nom.tlef) and build/lef/mixer.lef, places the block in the middle of a die 60 um larger on every side, puts each signal's IO pin on the die edge across the block from the macro's pin (LOP and LON at the top, IFP, IFN and IREF at the bottom, RF at the left), so that every route must go round the block, and runs global_route and detailed_route. It fails when the router reports a violation, when a net is left unrouted, or when any routed wire or via box of those nets lies inside the outline other than on its own pin grown by one wire width. On the committed view it passes with 0 violations and the route takes 1.3 s (about 3 s for the whole script, `taskset -c 0 make lef-route`). On the earlier view (commit 3ab661d) the same script fails with 76 shapes inside the outline, LOP running 92 um up the block's left side on met4 among them. The test is fast enough for CI but is not yet run there. tests/lef.test checks the view itself: the OBS covers the outline on every routing layer that the GDS draws except the pins and their clearance, no OBS covers a pin, and every pin touches the outline; a view with a gap in its OBS (tests/cases/obs_gap.lef, and the built view with one met3 rectangle left out), an OBS over a pin, a pin moved inside, and a missing or cut-off view all fail.
 
 ### 4.15 Behavioural model
 
