@@ -11,7 +11,7 @@ On a fresh machine, from the repository root:
 | `make` | emits the netlists from design/mixer.tcl, draws the layouts and their LEF views, writes the reduced RC netlists, extracts the coefficient tables, builds the behavioural model and the noise sources and runs the sign-off |
 | `make build` | makes every view without the sign-off: netlists, layouts, LEF, reduced RC netlists, coefficient tables, model and noise sources (section 4 gives its time) |
 | `make lef` | draws the layouts and writes the LEF views of both cells into build/lef with Magic |
-| `make lef-route` | places build/lef/mixer.lef in a small floorplan in OpenROAD, routes a net from the die edge to each signal pin round the block, and fails on a router violation or a routed shape inside the block's outline (about 3 s, outside CI) |
+| `make lef-route` | places build/lef/mixer.lef in a small floorplan in OpenROAD, routes a net from the die edge to each signal pin round the block, and fails on a router violation or a routed shape inside the block's outline (about 5 s with the layout and LEF; .ci/run runs it) |
 | `make check` | builds the same, runs the unit tests (tests/all.tcl) and then the sign-off |
 | `make coeffs` | extracts the coefficient table of every corner at the committed pair length into build/coeffs/LENGTH, in parallel |
 | `make size` | extracts the tables of every pair length at every corner, then runs `finebias size`, which rewrites design/mixer.tcl and doc/sizing.md, outside CI (doc/sizing.md gives its measured time) |
@@ -76,7 +76,7 @@ A chip team takes the files below after `make build`, which makes every view wit
 | view | file | use |
 |------|------|-----|
 | GDS | build/gds/mixer.gds | the layout of the cell mixer; mixer_bias is placed inside it, so a P&R user takes the cell mixer alone |
-| LEF | build/lef/mixer.lef | the abstract of mixer for place and route, a hard macro: the whole outline is blocked on every layer from li1 to met5, the signal pins lie on its edges, and VDD and VSS are rings of met5 along them (design notes, section 4.14). build/lef/mixer_bias.lef describes the bias cell alone and is not needed with mixer |
+| LEF | build/lef/mixer.lef | the abstract of mixer for place and route, a hard macro: the whole outline is blocked on every layer from li1 to met5, the signal pins lie on its edges, and VDD and VSS share a 2 um band of met5 along them, VDD on the top and the upper half of each side, VSS on the bottom and the lower half (design notes, section 4.14.1). build/lef/mixer_bias.lef describes the bias cell alone and is not needed with mixer |
 | extracted netlist | build/rc/mixer.spice | the reduced RC netlist of the whole block, bias included, as `.subckt mixer VDD VSS RF LOP LON IFP IFN IREF`; it calls the kit's devices, so the deck needs the kit's library |
 | model | build/views/mixer.osdi and build/views/mixer.spice | the behavioural model compiled by OpenVAF from views/mixer.va, and its model card mixer_view |
 

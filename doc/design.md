@@ -326,7 +326,7 @@ An earlier view of mixer put under OBS only the metal that the cell draws. OpenR
 2. Blockage. layout/lef.tcl writes the view with `lef write -hide`, which gives each PIN's direction, use and antenna figures, and then writes each PIN as the labelled rectangles of its port and the OBS as the whole outline on every routing layer that the cell draws (li1 and met1 to met5), less each pin grown by its layer's spacing to a wide shape (li1 0.17 um, met1 and met2 0.28 um, met3 and met4 0.4 um, met5 1.6 um). A clearance of the plain spacing (0.3 um on met4) left the router 6 violations between the block's own OBS and pins, since the tech LEF's spacing table applies the wide rule to the OBS. Magic's own `-hide` blockage is each layer's extent and its pins are the whole wire on the pin's layer, so neither is kept.
 3. Pins on the edge. Each signal leaves on the shortest way that crosses no other net on its layer, and its PIN is the last 1 um of that lead at the outline: LOP and LON on met2 straight down from the well resistors' heads (6.9 um added to each), IFP and IFN on met4 straight up from the load risers over the loads and mixer_bias (48.0 um each, the two mirror images of each other), IREF on met4 up from the left end of mixer_bias's IREF bus, where no metal3 lies (the VB rail runs over the right half of the IOUT bus), and RF on met3 from the bottom plate of CIN to the right side. The pins' names and order are unchanged.
 4. Supply band. A 2 um band of met5, the layer above the cell's own top metal, runs round the outline over the guard ring, split at half height with a 1.6 um gap: VDD along the top and down the upper half of both sides, VSS along the bottom and up the lower half. Each is a PIN of three rectangles on the outline, so a grid can land on either from three sides. Two concentric rings were tried first; the inner one could not be reached through the outer, since a wire on met5 would cross it and every lower layer is blocked. Met5 rather than met4 lets the IF and IREF leads leave on met4 under the band. VSS is tied by via stacks to the guard ring's two lower corners and to the met4 spine of source buses on the centre line, which is carried down to the band. VDD is tied by a stack at the left end of the VDD rail, carried out on met3 to the band. drc and lvs pass on both cells with the band (`signoff run signoff/mixer.toml --only drc,lvs,pex,lef`), and layout/check_rules.py finds the rings, wells and centroids as before. The leads add wiring capacitance: `make balance` now gives 46.884 fF and 46.944 fF from IFP and IFN to VSS (31.9 fF in section 4.12) and 19.546 fF and 19.514 fF from LOP and LON (12.4 fF), each pair within 0.16 %.
-5. Routing test. `make lef-route` runs layout/lef_route.tcl in OpenROAD on one thread: it reads the kit's technology LEF (sky130_fd_sc_hd__nom.tlef) and build/lef/mixer.lef, places the block in the middle of a die 60 um larger on every side, puts each signal's IO pin on the die edge across the block from the macro's pin (LOP and LON at the top, IFP, IFN and IREF at the bottom, RF at the left), so that every route must go round the block, and runs global_route and detailed_route. It fails when the router reports a violation, when a net is left unrouted, or when any routed wire or via box of those nets lies inside the outline other than on its own pin grown by one wire width. On the committed view it passes with 0 violations; global and detailed routing take 1.2 s and the whole target, layout and LEF included, 4.9 s on one core (`taskset -c 0 make lef-route`). On the earlier view (commit 3ab661d) the same script fails with 76 shapes inside the outline, LOP running 92 um up the block's left side on met4 among them. The test is fast enough for CI but is not yet run there. tests/lef.test checks the view itself: the OBS covers the outline on every routing layer that the GDS draws except the pins and their clearance, no OBS covers a pin, and every pin touches the outline; a view with a gap in its OBS (tests/cases/obs_gap.lef, and the built view with one met3 rectangle left out), an OBS over a pin, a pin moved inside, and a missing or cut-off view all fail.
+5. Routing test. `make lef-route` runs layout/lef_route.tcl in OpenROAD on one thread: it reads the kit's technology LEF (sky130_fd_sc_hd__nom.tlef) and build/lef/mixer.lef, places the block in the middle of a die 60 um larger on every side, puts each signal's IO pin on the die edge across the block from the macro's pin (LOP and LON at the top, IFP, IFN and IREF at the bottom, RF at the left), so that every route must go round the block, and runs global_route and detailed_route. It fails when the router reports a violation, when a net is left unrouted, or when any routed wire or via box of those nets lies inside the outline other than on its own pin grown by one wire width. On the committed view it passes with 0 violations; global and detailed routing take 1.2 s and the whole target, layout and LEF included, 4.9 s on one core (`taskset -c 0 make lef-route`). On the earlier view (commit 3ab661d) the same script fails with 76 shapes inside the outline, LOP running 92 um up the block's left side on met4 among them. .ci/run runs it after `make check`. tests/lef.test checks the view itself: the OBS covers the outline on every routing layer that the GDS draws except the pins and their clearance, no OBS covers a pin, and every pin touches the outline; a view with a gap in its OBS (tests/cases/obs_gap.lef, and the built view with one met3 rectangle left out), an OBS over a pin, a pin moved inside, and a missing or cut-off view all fail.
 
 ### 4.15 Behavioural model
 
