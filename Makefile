@@ -98,6 +98,8 @@ CORNERS  := $(shell $(TOOL) puts [::finebias::limits::corners]' | tclsh)
 LENGTH   := $(shell $(TOOL) puts [format %g [dict get [::finebias::design::sizes] pair_length]]' | tclsh)
 LENGTHS  := $(shell $(TOOL) puts [lmap l [dict get [::finebias::design::ranges] pair_lengths] {format %g $$l}]' | tclsh)
 COEFFS   := $(CORNERS:%=build/coeffs/$(LENGTH)/%.tsv)
+MODEL_CORNERS := $(shell $(TOOL) puts [::finebias::limits::model_corners]' | tclsh)
+MODEL_COEFFS  := $(MODEL_CORNERS:%=build/coeffs/$(LENGTH)/%.tsv)
 ALL_COEFFS := $(foreach length,$(LENGTHS),$(CORNERS:%=build/coeffs/$(length)/%.tsv))
 EXTRACT  := bin/finebias finebias/design.tcl finebias/limits.tcl finebias/fit.tcl finebias/table.tcl \
             finebias/extract.tcl design/ranges.tcl design/mixer.tcl signoff/mixer.limits.toml
@@ -129,7 +131,10 @@ build/coeffs/%.tsv: $(EXTRACT)
 # card holds every corner and follows the deck's kit corner and temperature.
 # The probe deck includes build/emit/params.spice and build/layout/wells.spice
 # beside the netlist, and the engine reads the corner's coefficient table.
-VIEW_PARAMS := $(CORNERS:%=build/views/%.params)
+# The card interpolates each process over temperature, so views also
+# extracts the tables of the processes at 27 C that the specification has
+# no corner for (MODEL_CORNERS, named in finebias/limits.tcl).
+VIEW_PARAMS := $(CORNERS:%=build/views/%.params) $(MODEL_CORNERS:%=build/views/%.params)
 
 osdi:
 	mkdir -p build/views
@@ -138,7 +143,9 @@ osdi:
 	test -s build/views/mixer.osdi
 
 views: osdi emit rc coeffs
+	@test -n "$(MODEL_CORNERS)" || { echo "views: no model corners in finebias/limits.tcl" >&2; exit 1; }
 	rm -f $(VIEW_PARAMS) build/views/mixer.spice
+	@$(MAKE) --no-print-directory -j $(JOBS) $(MODEL_COEFFS)
 	@$(MAKE) --no-print-directory -j $(JOBS) $(VIEW_PARAMS)
 	tclsh bin/finebias model-card
 

@@ -4,6 +4,13 @@
 
 namespace eval ::finebias::limits {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # The model card interpolates each process over temperature, so it needs
+    # every process at 27 C as well as at the specification's -40 and 85 C.
+    # These corners are the project's own: each takes the conditions of the
+    # specification's corner named in room_like, in its own process.
+    variable model_corners {ss_room ss ff_room ff sf_room sf fs_room fs}
+    variable room_like     tt
 }
 
 # [[corner]] or [[spec]] blocks of a limits or configuration file, each as
@@ -28,6 +35,11 @@ proc ::finebias::limits::blocks {path {kind corner}} {
 proc ::finebias::limits::default_path {} {
     variable root
     return [file join $root signoff mixer.limits.toml]
+}
+
+proc ::finebias::limits::model_corners {} {
+    variable model_corners
+    return [dict keys $model_corners]
 }
 
 proc ::finebias::limits::corners {{path ""}} {
@@ -72,6 +84,13 @@ proc ::finebias::limits::corner {name {path ""}} {
             dict set params $key $value
         }
         dict set conditions params $params
+        return $conditions
+    }
+    variable model_corners
+    variable room_like
+    if {[dict exists $model_corners $name]} {
+        set conditions [corner $room_like $path]
+        dict set conditions process [dict get $model_corners $name]
         return $conditions
     }
     error "no corner $name in [shown $path]"
@@ -171,4 +190,111 @@ proc ::finebias::limits::corner_params {sets names prefix missing} {
         lappend lines ".param ${prefix}_$name = \{temper < 0 ? ([dict get $bands cold]) : temper > 50 ? ([dict get $bands hot]) : ([dict get $bands typical])\}"
     }
     return $lines
+}
+
+# ----------------------------------------------------------------------------
+# Values interpolated in temperature
+# ----------------------------------------------------------------------------
+# The model card holds every process at the same temperatures, read from
+# the corners of the limits and the model corners, and interpolates each
+# value linearly between them.  The process is picked from the kit's switch
+# on the model card itself, so that a kit without the switch fails there
+# once.
+
+# The values of every corner and model corner as a dict process -> list of
+# {temp values}, in rising temperature.  Every process must have the same
+# temperatures, at least two.
+proc ::finebias::limits::temperature_sets {reader {path ""}} {
+    variable shifts
+    set sets [dict create]
+    foreach corner [concat [corners $path] [model_corners]] {
+        set conditions [corner $corner $path]
+        set process [dict get $conditions process]
+        set temp [dict get $conditions temp]
+        if {![dict exists $shifts $process]} {
+            error "corner $corner: process $process has no threshold shift"
+        }
+        if {[dict exists $sets $process $temp]} {
+            error "two corners of process $process at $temp C"
+        }
+        dict set sets $process $temp [{*}$reader $corner]
+    }
+    set ordered [dict create]
+    set temps {}
+    foreach {process shift} $shifts {
+        if {![dict exists $sets $process]} {
+            error "no corner of process $process"
+        }
+        set found [lsort -real [dict keys [dict get $sets $process]]]
+        if {$temps eq {}} {
+            set temps $found
+        } elseif {$found ne $temps} {
+            error "process $process has corners at [join $found {, }] C, process [lindex [dict keys $ordered] 0] at [join $temps {, }] C"
+        }
+        dict set ordered $process [lmap temp $found {list $temp [dict get $sets $process $temp]}]
+    }
+    if {[llength $temps] < 2} {
+        error "the corners give one temperature, [lindex $temps 0] C, and nothing to interpolate"
+    }
+    return $ordered
+}
+
+proc ::finebias::limits::temperature_range {sets} {
+    set points [lindex [dict values $sets] 0]
+    return [list [lindex $points 0 0] [lindex $points end 0]]
+}
+
+# The expression of one value against the deck's temperature, held at the
+# end values outside the range.  Each piece weights its two ends, so that
+# the value at a table's temperature is that table's exactly.
+proc ::finebias::limits::interpolation {points name} {
+    set low [lindex $points 0 0]
+    set high [lindex $points end 0]
+    set clamped "min(max(temper, [number $low]), [number $high])"
+    set expression ""
+    for {set index [expr {[llength $points] - 2}]} {$index >= 0} {incr index -1} {
+        lassign [lindex $points $index] start first
+        lassign [lindex $points $index+1] end second
+        set span [number [expr {$end - $start}]]
+        set piece "[number [dict get $first $name]] * (([number $end] - $clamped) / $span)\
+            + [number [dict get $second $name]] * (($clamped - [number $start]) / $span)"
+        set expression [expr {$expression eq "" ? $piece : "temper < [number $end] ? $piece : $expression"}]
+    }
+    return $expression
+}
+
+# Numbers in parentheses, so that a negative one cannot meet an operator.
+proc ::finebias::limits::number {value} {
+    return "([format %.10g $value])"
+}
+
+# .param lines PREFIX_PROCESS_NAME for every process and name, the .func
+# PREFIX_process that picks a process's value from the kit's switch, and the
+# .model parameters NAME={PREFIX_process(...)} that use it.
+proc ::finebias::limits::interpolated_params {sets names prefix} {
+    variable switch
+    variable shifts
+    set lines {}
+    foreach {process shift} $shifts {
+        foreach name $names {
+            lappend lines ".param ${prefix}_${process}_$name = \{[interpolation [dict get $sets $process] $name]\}"
+        }
+    }
+    set choice ""
+    set arguments {}
+    foreach {process shift} $shifts {
+        lappend arguments value_$process
+        if {$choice eq ""} {
+            set choice value_$process
+        } else {
+            set choice "$switch > [format %.4f [expr {$shift - 0.006}]] ? value_$process : $choice"
+        }
+    }
+    lappend lines ".func ${prefix}_process([join $arguments {, }]) \{$choice\}"
+    set model {}
+    foreach name $names {
+        set values [lmap {process shift} $shifts {string cat ${prefix}_${process}_$name}]
+        lappend model "$name=\{${prefix}_process([join $values {, }])\}"
+    }
+    return [list $lines $model]
 }

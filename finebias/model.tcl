@@ -5,7 +5,7 @@
 namespace eval ::finebias::model {
     variable samples 256          ;# points of the LO cycle in the model's figures
     variable names {
-        cin cgate rg rw cwell cbulk rl cdrain
+        cin cgate rg rin rw rwell cwell cbulk rl cdrain
         iref0 vsg0 nvt_ref vgs0 nvt_bias ratio
         i0 centre0 width0 a1 centre1 width1 a2 centre2 width2 a3 centre3 width3
     }
@@ -130,16 +130,82 @@ proc ::finebias::model::harmonic {values h} {
     return [list [expr {$real / $count}] [expr {$imaginary / $count}]]
 }
 
-# LO amplitude at each well from the bench's 50 ohm source through 100 pF
-# into RW and the well's capacitance.
+# LO amplitude at each device body from the bench's 50 ohm source through
+# 100 pF into RW at the pin and, behind RWELL, the well's capacitance.
 proc ::finebias::model::well_volts {params lo_dbm f_lo} {
     variable pi
     set source_ohms 50.0
     set lo_volts [expr {sqrt(8 * $source_ohms * 1e-3 * pow(10, $lo_dbm / 10.0))}]
     set w [expr {2 * $pi * $f_lo}]
     set source [list $source_ohms [expr {-1.0 / ($w * 100e-12)}]]
-    set well [list [expr {1.0 / [dict get $params rw]}] [expr {$w * ([dict get $params cwell] + [dict get $params cbulk])}]]
-    return [expr {$lo_volts * [abs [inverse [add {1.0 0.0} [mul $source $well]]]]}]
+    set body [list 0.0 [expr {-1.0 / ($w * ([dict get $params cwell] + [dict get $params cbulk]))}]]
+    set branch [add [list [dict get $params rwell] 0.0] $body]
+    set pin [add [list [expr {1.0 / [dict get $params rw]}] 0.0] [inverse $branch]]
+    set at_pin [inverse [add {1.0 0.0} [mul $source $pin]]]
+    return [expr {$lo_volts * [abs [mul $at_pin [div $body $branch]]]}]
+}
+
+# ----------------------------------------------------------------------------
+# Port impedances of the model
+# ----------------------------------------------------------------------------
+# LO and RF off, VDD, VSS and the bias node held: the RF pin sees RIN, CIN
+# and the gate's RG and capacitance, each LO pin RW beside RWELL and the
+# well's capacitance.  The LO port is differential, so twice one side.
+
+proc ::finebias::model::rf_impedance {params f} {
+    variable pi
+    set w [expr {2 * $pi * $f}]
+    set gate [inverse [list [expr {1.0 / [dict get $params rg]}] [expr {$w * [dict get $params cgate]}]]]
+    return [add [list [dict get $params rin] [expr {-1.0 / ($w * [dict get $params cin])}]] $gate]
+}
+
+proc ::finebias::model::lo_impedance {params f} {
+    variable pi
+    set w [expr {2 * $pi * $f}]
+    set branch [list [dict get $params rwell] [expr {-1.0 / ($w * ([dict get $params cwell] + [dict get $params cbulk]))}]]
+    set side [inverse [add [list [expr {1.0 / [dict get $params rw]}] 0.0] [inverse $branch]]]
+    return [scale 2.0 $side]
+}
+
+# RIN that gives the model the real part of the block's RF impedance.
+proc ::finebias::model::input_loss {params block f} {
+    set lossless [rf_impedance [dict replace $params rin 0.0] $f]
+    set ohms [expr {[lindex $block 0] - [lindex $lossless 0]}]
+    if {$ohms < 0.0} {
+        error [format "the block's RF input has %.4g ohm of real part, less than the model's %.4g ohm without RIN" \
+            [lindex $block 0] [lindex $lossless 0]]
+    }
+    return $ohms
+}
+
+# RWELL that gives the model the real part of the block's LO impedance.
+# The real part rises with RWELL up to the well's reactance, so the search
+# stays below it.
+proc ::finebias::model::well_loss {params block f} {
+    variable pi
+    set wanted [lindex $block 0]
+    set real [list ::apply {{params f wanted ohms} {
+        expr {[lindex [::finebias::model::lo_impedance [dict replace $params rwell $ohms] $f] 0] - $wanted}
+    }} $params $f $wanted]
+    set most [expr {1.0 / (2 * $pi * $f * ([dict get $params cwell] + [dict get $params cbulk]))}]
+    if {[{*}$real 0.0] > 0.0} {
+        error [format "the block's LO port has %.4g ohm of real part, less than the model's %.4g ohm without RWELL" \
+            $wanted [expr {$wanted + [{*}$real 0.0]}]]
+    }
+    if {[{*}$real $most] < 0.0} {
+        error [format "the block's LO port has %.4g ohm of real part, more than RWELL up to %.4g ohm gives" $wanted $most]
+    }
+    set low 0.0
+    set high $most
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[{*}$real $middle] < 0.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
 }
 
 # Size of the first LO harmonic of a logistic of the well voltage.
@@ -201,7 +267,7 @@ proc ::finebias::model::figures {params conditions} {
     # RF pin to gate
     set w [expr {2 * $pi * $f_rf}]
     set below [inverse [list [expr {1.0 / $rg}] [expr {$w * $cgate}]]]
-    set above [list 0.0 [expr {-1.0 / ($w * $cin)}]]
+    set above [list $rin [expr {-1.0 / ($w * $cin)}]]
     set gate [abs [div $below [add $below $above]]]
 
     # coefficients over the LO cycle
@@ -280,11 +346,18 @@ proc ::finebias::model::fit {root corner netlist folder {table_path ""}} {
         cin     [dict get $circuit c_cin] \
         cgate   [expr {2.0 * ([dict get $device cgs] + [dict get $device cgd] + [dict get $device cgb] + [dict get $circuit gate_farads])}] \
         rg      [dict get $circuit rg] \
+        rin     0.0 \
         rw      [dict get $circuit rw] \
+        rwell   0.0 \
         cwell   [dict get $circuit c_well] \
         cbulk   [expr {max(0.0, [dict get $device cgb] + [dict get $device cdb] + [dict get $device csb] + [lindex $wiring 2 2])}] \
         rl      [dict get $circuit rl] \
         cdrain  [expr {max(0.0, [dict get $device cgd] + [dict get $device cdb] + [dict get $device cxdd] + [lindex $wiring 1 1])}]]
+
+    # losses of the RF and LO ports, from the block's own impedances
+    set ports [::finebias::probe::ports $folder [dict get $circuit f_rf1] [dict get $circuit f_lo]]
+    dict set params rin [input_loss $params [dict get $ports rf] [dict get $circuit f_rf1]]
+    dict set params rwell [well_loss $params [dict get $ports lo] [dict get $circuit f_lo]]
 
     # reference pin and bias
     set replica [::finebias::table::at $table $vgs 0.0 $vgs]
@@ -369,18 +442,20 @@ proc ::finebias::model::read_params {path} {
     return [::finebias::params::read $path $names $names]
 }
 
-# The model card of every corner in one file, whose parameters follow the
-# deck's corner.  A process and temperature that no corner covers gets a
-# width of -1, which the model's parameter range refuses.
+# The model card of every corner and model corner in one file.  Each
+# parameter follows the deck's temperature between the corners' and the
+# kit's process switch, and the model stops outside the corners'
+# temperatures.
 proc ::finebias::model::card_text {root limits words} {
     variable names
-    set sets [::finebias::limits::corner_sets [list ::finebias::model::corner_params $root] $limits]
-    set lines [concat [list "* generated by $words"] [::finebias::limits::corner_params $sets $names mixer_view -1]]
-    set card ".model mixer_view mixer"
-    foreach name $names {
-        append card " $name=\{mixer_view_$name\}"
+    set sets [::finebias::limits::temperature_sets [list ::finebias::model::corner_params $root] $limits]
+    lassign [::finebias::limits::interpolated_params $sets $names mixer_view] lines model
+    lassign [::finebias::limits::temperature_range $sets] low high
+    set lines [concat [list "* generated by $words"] $lines]
+    lappend lines [format ".model mixer_view mixer temp_low=%g temp_high=%g" $low $high]
+    foreach parameter $model {
+        lappend lines "+ $parameter"
     }
-    lappend lines $card
     return [join $lines \n]\n
 }
 

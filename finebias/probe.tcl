@@ -56,6 +56,28 @@ proc ::finebias::probe::column {path frequency} {
     return [list [lrange $values 1 2] [lrange $values 3 4] [lrange $values 5 6]]
 }
 
+# One port impedance {real imaginary}, for 1 A into the port, which must
+# have been taken at the given frequency.
+proc ::finebias::probe::port {path frequency vector} {
+    set lines [rows $path "port impedance"]
+    set header [list frequency $vector $vector]
+    if {[llength $lines] != 2 || [string tolower [join [lindex $lines 0] " "]] ne $header} {
+        error "$path: not one row under the header '$header'"
+    }
+    set values [numbers $path [lindex $lines 1] 3]
+    if {abs([lindex $values 0] - $frequency) > 1e-6 * $frequency} {
+        error "$path: the port ran at [lindex $values 0] Hz, not at $frequency Hz"
+    }
+    return [lrange $values 1 2]
+}
+
+# The block's RF and differential LO impedances from a probe folder.
+proc ::finebias::probe::ports {folder f_rf f_lo} {
+    return [dict create \
+        rf [port [file join $folder probe_port_rf.dat] $f_rf v(rf)] \
+        lo [port [file join $folder probe_port_lo.dat] $f_lo v(lop,lon)]]
+}
+
 # Static drain voltage of the pair, the mean of IFP and IFN.  wrdata puts a
 # first column of its own before them in an operating point's plot.
 proc ::finebias::probe::drain_dc {path} {
@@ -149,6 +171,7 @@ proc ::finebias::probe::deck {root corner conditions netlist} {
         "VRF rf_source 0 0" "RRF rf_source rf_couple 50" "CRF rf_couple RF 100p" "RRFDC RF 0 1G" \
         "IPROBEG 0 xdut.g DC 0 AC 0" "IPROBEDP 0 IFP DC 0 AC 0" "IPROBEDN 0 IFN DC 0 AC 0" \
         "IPROBEBP 0 LOP DC 0 AC 0" "IPROBEBN 0 LON DC 0 AC 0" \
+        "IPORTRF 0 RF DC 0 AC 0" "IPORTLOP 0 LOP DC 0 AC 0" "IPORTLON LON 0 DC 0 AC 0" \
         ".control" "set numdgt = 12" "set wr_singlescale" "set wr_vecnames"]
     set f_rf [dict get $conditions params f_rf]
     foreach {name sources magnitude} {gate {iprobeg} 2 drain {iprobedp iprobedn} 1 bulk {iprobebp iprobebn} 1} {
@@ -156,7 +179,16 @@ proc ::finebias::probe::deck {root corner conditions netlist} {
         lappend lines "ac lin 1 $f_rf $f_rf" "wrdata probe_$name.dat v(xdut.g) v(ifp) v(lop)"
         foreach source $sources { lappend lines "alter $source acmag = 0" }
     }
-    lappend lines "op" "wrdata probe_op.dat v(ifp) v(ifn)" "echo $closing" ".endc" ".end" ""
+    lappend lines "op" "wrdata probe_op.dat v(ifp) v(ifn)"
+
+    # port impedances as the ports testbench takes them
+    foreach name {rrf rlop rlon} { lappend lines "alter $name = 1e15" }
+    foreach name {cifp cifn} { lappend lines "alter $name = 1e-21" }
+    lappend lines "alter iportrf acmag = 1" "ac lin 1 $f_rf $f_rf" "wrdata probe_port_rf.dat v(rf)" "alter iportrf acmag = 0"
+    set f_lo [dict get $conditions params f_lo]
+    lappend lines "alter iportlop acmag = 1" "alter iportlon acmag = 1" "ac lin 1 $f_lo $f_lo" \
+        "wrdata probe_port_lo.dat v(lop,lon)"
+    lappend lines "echo $closing" ".endc" ".end" ""
     return [join $lines \n]
 }
 
@@ -165,7 +197,8 @@ proc ::finebias::probe::run {root corner netlist folder {limits ""}} {
     variable closing
     set conditions [::finebias::limits::corner $corner $limits]
     set text [::finebias::extract::batch $folder [deck $root $corner $conditions $netlist] \
-        {probe_gate.dat probe_drain.dat probe_bulk.dat probe_op.dat} $corner $closing "the probes"]
+        {probe_gate.dat probe_drain.dat probe_bulk.dat probe_op.dat probe_port_rf.dat probe_port_lo.dat} \
+        $corner $closing "the probes"]
     return [read_folder $folder $netlist [dict get $conditions params f_rf]]
 }
 

@@ -8,15 +8,20 @@
 module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
     inout VDD, VSS, RF, LOP, LON, IFP, IFN, IREF;
     electrical VDD, VSS, RF, LOP, LON, IFP, IFN, IREF;
-    electrical g, b;
+    electrical p, g, b, bp, bn;
+    branch (RF, p) rf_series;
+    branch (LOP, bp) well_p;
+    branch (LON, bn) well_n;
 
     // input network
     parameter real cin       = 1.8e-12  from (0:inf);
     parameter real cgate     = 1e-12    from (0:inf);
     parameter real rg        = 2e4      from (0:inf);
+    parameter real rin       = 0.0      from [0:inf);
 
     // wells
     parameter real rw        = 1e3      from (0:inf);
+    parameter real rwell     = 0.0      from [0:inf);
     parameter real cwell     = 1e-13    from [0:inf);
     parameter real cbulk     = 1e-13    from [0:inf);
 
@@ -46,7 +51,11 @@ module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
     parameter real centre3   = 0.0;
     parameter real width3    = 0.1      from (0:inf);
 
-    real vg, wp, wn, reference, sp, sn;
+    // temperatures that the card's parameters cover, C
+    parameter real temp_low  = -40.0;
+    parameter real temp_high = 85.0;
+
+    real vg, wp, wn, reference, vref, vcrit, celsius;
 
     // Logistic switching of a coefficient against the well voltage; the
     // exponent is clamped so that a far LO excursion cannot overflow.
@@ -62,22 +71,36 @@ module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
     endfunction
 
     analog begin
+        celsius = $temperature - `P_CELSIUS0;
+        if (celsius < temp_low - 1e-6 || celsius > temp_high + 1e-6) begin
+            $fatal(0, "mixer_view: the model card covers %g to %g C, not %g C", temp_low, temp_high, celsius);
+        end
+
         // input network
-        I(RF, g) <+ cin * ddt(V(RF, g));
+        V(rf_series) <+ rin * I(rf_series);
+        I(p, g) <+ cin * ddt(V(p, g));
         I(g, VSS) <+ cgate * ddt(V(g, VSS));
         I(g, b) <+ V(g, b) / rg;
 
-        // reference diode and the replica's gate voltage
-        reference = iref0 * exp(min((V(VDD, IREF) - vsg0) / nvt_ref, 40.0));
+        // Reference diode and the replica's gate voltage.  The diode's
+        // voltage is limited between Newton steps as a junction's is, so that
+        // a first guess far below vsg0 leaves IREF a conducting path.
+        vcrit = vsg0 + nvt_ref * ln(nvt_ref / (`M_SQRT2 * iref0));
+        vref = $limit(V(VDD, IREF), "pnjlim", nvt_ref, vcrit);
+        reference = iref0 * exp(min((vref - vsg0) / nvt_ref, 40.0));
         I(VDD, IREF) <+ reference;
         V(b, VSS) <+ vgs0 + nvt_bias * ln(max(reference, 1e-15) / iref0);
         I(VDD, VSS) <+ ratio * reference;
 
-        // wells
-        I(LOP, VSS) <+ V(LOP, VSS) / rw + cbulk * ddt(V(LOP, VSS));
-        I(LON, VSS) <+ V(LON, VSS) / rw + cbulk * ddt(V(LON, VSS));
-        I(LOP, VDD) <+ cwell * ddt(V(LOP, VDD));
-        I(LON, VDD) <+ cwell * ddt(V(LON, VDD));
+        // wells: RW at the pin, the device bodies behind the well's own loss
+        I(LOP, VSS) <+ V(LOP, VSS) / rw;
+        I(LON, VSS) <+ V(LON, VSS) / rw;
+        V(well_p) <+ rwell * I(well_p);
+        V(well_n) <+ rwell * I(well_n);
+        I(bp, VSS) <+ cbulk * ddt(V(bp, VSS));
+        I(bn, VSS) <+ cbulk * ddt(V(bn, VSS));
+        I(bp, VDD) <+ cwell * ddt(V(bp, VDD));
+        I(bn, VDD) <+ cwell * ddt(V(bn, VDD));
 
         // loads
         I(VDD, IFP) <+ V(VDD, IFP) / rl;
@@ -87,8 +110,8 @@ module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
 
         // pair
         vg = V(g, b);
-        wp = V(LOP, VSS);
-        wn = V(LON, VSS);
+        wp = V(bp, VSS);
+        wn = V(bn, VSS);
         I(IFP, VSS) <+ i0 * switched(wp, centre0, width0) + a1 * switched(wp, centre1, width1) * vg
             + a2 * switched(wp, centre2, width2) * vg * vg + a3 * switched(wp, centre3, width3) * vg * vg * vg;
         I(IFN, VSS) <+ i0 * switched(wn, centre0, width0) + a1 * switched(wn, centre1, width1) * vg
