@@ -60,6 +60,7 @@ if {[catch {
 } else {
     puts [format "%-21s = %.6f" model_gain_db [dict get $model gain_db]]
     puts [format "%-21s = %.6f" model_iip3_dbm [dict get $model iip3_dbm]]
+    puts [format "%-21s = %.6f" model_if_slope [dict get $model if_slope]]
     puts [format "%-21s = %.6f" model_gain_run_db [expr {[dict get $model gain_db] - [dict get $figures gain_db]}]]
     puts [format "%-21s = %.6f" model_iip3_run_db [expr {[dict get $model iip3_dbm] - [dict get $figures iip3_dbm]}]]
     puts [format "%-21s = %.6f" model_current_run_pct [dict get $model current_pct]]

@@ -268,18 +268,53 @@ proc ::finebias::limits::number {value} {
     return "([format %.10g $value])"
 }
 
+# The value at the start (side 0) or the end (side 1) of the piece of the
+# tables that holds the deck's temperature, and the end's weight in it.
+proc ::finebias::limits::piece_value {points name side} {
+    set expression ""
+    for {set index [expr {[llength $points] - 2}]} {$index >= 0} {incr index -1} {
+        set value [number [dict get [lindex $points $index+$side 1] $name]]
+        set end [lindex $points $index+1 0]
+        set expression [expr {$expression eq "" ? $value : "temper < [number $end] ? $value : $expression"}]
+    }
+    return $expression
+}
+
+proc ::finebias::limits::piece_weight {points} {
+    set low [lindex $points 0 0]
+    set high [lindex $points end 0]
+    set clamped "min(max(temper, [number $low]), [number $high])"
+    set expression ""
+    for {set index [expr {[llength $points] - 2}]} {$index >= 0} {incr index -1} {
+        set start [lindex $points $index 0]
+        set end [lindex $points $index+1 0]
+        set piece "($clamped - [number $start]) / [number [expr {$end - $start}]]"
+        set expression [expr {$expression eq "" ? $piece : "temper < [number $end] ? $piece : $expression"}]
+    }
+    return $expression
+}
+
 # .param lines PREFIX_PROCESS_NAME for every process and name, the .func
 # PREFIX_process that picks a process's value from the kit's switch, and the
-# .model parameters NAME={PREFIX_process(...)} that use it.
-proc ::finebias::limits::interpolated_params {sets names prefix} {
+# .model parameters NAME={PREFIX_process(...)} that use it.  The names in
+# linear are interpolated; each name in blended gives the value at the start
+# of the deck's piece of the tables and NAME_next the value at its end, and
+# blend the end's weight.
+proc ::finebias::limits::interpolated_params {sets linear blended prefix} {
     variable switch
     variable shifts
     set lines {}
     foreach {process shift} $shifts {
-        foreach name $names {
-            lappend lines ".param ${prefix}_${process}_$name = \{[interpolation [dict get $sets $process] $name]\}"
+        set points [dict get $sets $process]
+        foreach name $linear {
+            lappend lines ".param ${prefix}_${process}_$name = \{[interpolation $points $name]\}"
+        }
+        foreach name $blended {
+            lappend lines ".param ${prefix}_${process}_$name = \{[piece_value $points $name 0]\}"
+            lappend lines ".param ${prefix}_${process}_${name}_next = \{[piece_value $points $name 1]\}"
         }
     }
+    lappend lines ".param ${prefix}_blend = \{[piece_weight [lindex [dict values $sets] 0]]\}"
     set choice ""
     set arguments {}
     foreach {process shift} $shifts {
@@ -292,9 +327,14 @@ proc ::finebias::limits::interpolated_params {sets names prefix} {
     }
     lappend lines ".func ${prefix}_process([join $arguments {, }]) \{$choice\}"
     set model {}
+    set names $linear
+    foreach name $blended {
+        lappend names $name ${name}_next
+    }
     foreach name $names {
         set values [lmap {process shift} $shifts {string cat ${prefix}_${process}_$name}]
         lappend model "$name=\{${prefix}_process([join $values {, }])\}"
     }
+    lappend model "blend=\{${prefix}_blend\}"
     return [list $lines $model]
 }

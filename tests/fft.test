@@ -276,15 +276,17 @@ proc model_folder {name {supply {-0.5e-3 -0.52e-3}}} {
     return $target
 }
 
-test fft-16 {model windows equal to the block's give zero errors and the supply ratio} -body {
+test fft-16 {model windows equal to the block's give zero errors, the supply ratio and the block's IF slope} -body {
     lassign [run_post [model_folder model_same]] status output message
     set found {}
     foreach name {model_gain_run_db model_iip3_run_db model_current_run_pct} {
         regexp -line "^$name += (\\S+)$" $output -> value
         lappend found [format %.4f $value]
     }
-    list $status $found
-} -result {0 {0.0000 0.0000 4.0000}}
+    regexp -line {^if_slope += (\S+)$} $output -> block
+    regexp -line {^model_if_slope += (\S+)$} $output -> model
+    list $status $found [expr {$model == $block}]
+} -result {0 {0.0000 0.0000 4.0000} 1}
 
 test fft-17 {a missing model window or a supply file without current leaves the model figures out with the reason} -body {
     set missing [model_folder model_missing]

@@ -14,8 +14,9 @@ set folder [scratch make_targets]
 # ----------------------------------------------------------------------------
 # A step is a command of the build, known by the lines that make -n prints
 # for it (glob patterns, each line matched whole), with the steps whose
-# files it reads.  <corner> stands for every corner of the limits, <length>
-# for the committed pair length and <every_length> for each pair length of
+# files it reads.  <corner> stands for every corner of the limits,
+# <model_corner> for every model corner of finebias/limits.tcl, <length> for
+# the committed pair length and <every_length> for each pair length of
 # design/ranges.tcl.
 set built {emit layout lef rc coeffs osdi views noise}
 set twotone {emit layout rc coeffs osdi views}
@@ -39,8 +40,11 @@ set steps [dict create \
         {tclsh bin/finebias size --jobs *}}] \
     osdi          [list {} {
         {openvaf views/mixer.va -o build/views/mixer.osdi}}] \
-    views         [list {emit layout rc coeffs} {
+    model_coeffs  [list {} {
+        {tclsh bin/finebias extract <model_corner> --length <length> --out build/coeffs/<length>/<model_corner>.tsv}}] \
+    views         [list {emit layout rc coeffs model_coeffs} {
         {tclsh bin/finebias model <corner> --out build/views/<corner>.params}
+        {tclsh bin/finebias model <model_corner> --out build/views/<model_corner>.params}
         {tclsh bin/finebias model-card}}] \
     noise         [list {emit layout rc coeffs} {
         {tclsh bin/finebias noise <corner> --out build/noise/<corner>.params}
@@ -211,7 +215,8 @@ proc expand {patterns} {
     set out {}
     foreach pattern $patterns {
         set forms [list $pattern]
-        foreach {key values} [list <corner> $corners <length> [list $length] <every_length> $lengths] {
+        foreach {key values} [list <corner> $corners <model_corner> [::finebias::limits::model_corners] \
+                <length> [list $length] <every_length> $lengths] {
             if {[string first $key $pattern] < 0} { continue }
             set forms [concat {*}[lmap form $forms {
                 lmap value $values {string map [list $key $value] $form}
@@ -333,13 +338,24 @@ test make_targets-3 {a Makefile whose views target does not name coeffs misses t
     command_problems $broken {make views}
 } -match glob -result {{no coeffs: nothing matches 'tclsh bin/finebias extract * --length * --out build/coeffs/*.tsv'}}
 
+test make_targets-3b {a Makefile whose views target does not extract the model corners' tables misses them} -body {
+    set broken [clean_tree [file join $folder no_model_coeffs]]
+    set path [file join $broken Makefile]
+    set text [read_text $path]
+    if {![regsub -line {^\t@\$\(MAKE\) [^\n]*\$\(MODEL_COEFFS\)$\n} $text {} text]} {
+        error "the Makefile has no line that makes \$(MODEL_COEFFS)"
+    }
+    write_text $path $text
+    command_problems $broken {make views}
+} -match glob -result {{no model_coeffs: nothing matches 'tclsh bin/finebias extract ss_room --length * --out build/coeffs/*/ss_room.tsv'}}
+
 test make_targets-4 {a step printed after the step that reads it is out of order} -body {
     set lines [split $views \n]
     set tables [lsearch -all -inline -glob $lines {tclsh bin/finebias extract *}]
     set others [lsearch -all -inline -not -glob $lines {tclsh bin/finebias extract *}]
-    list [expr {[llength $tables] == [llength [::finebias::limits::corners]]}] \
+    list [expr {[llength $tables] == [llength [::finebias::limits::corners]] + [llength [::finebias::limits::model_corners]]}] \
         [output_problems [join [concat $others $tables] \n] {osdi views}]
-} -match glob -result {1 {{views before coeffs: line * comes before line *}}}
+} -match glob -result {1 {{views before coeffs: line * comes before line *} {views before model_coeffs: line * comes before line *}}}
 
 test make_targets-5 {a step printed twice is reported, as a build run twice would be} -body {
     output_problems "tclsh bin/finebias emit\n$views" {osdi views}

@@ -63,14 +63,14 @@ proc logistic {v centre width} {
 }
 
 # Differential output for 1 V at the RF pin with the wells frozen: the gate
-# divider of CIN over cgate in parallel with RG, times the first-order
+# divider of RIN and CIN over cgate in parallel with RG, times the first-order
 # coefficients' difference, times each load, with the sign of a current
 # drawn out of the drain.
 proc frozen_hand {params lop lon} {
     dict with params {}
     set w [expr {2 * acos(-1) * 1e6}]
     set below [::finebias::complex::inverse [list [expr {1.0 / $rg}] [expr {$w * $cgate}]]]
-    set above [list 0.0 [expr {-1.0 / ($w * $cin)}]]
+    set above [list $rin [expr {-1.0 / ($w * $cin)}]]
     set gate [::finebias::complex::div $below [::finebias::complex::add $below $above]]
     set load [::finebias::complex::inverse [list [expr {1.0 / $rl}] [expr {$w * $cdrain}]]]
     set difference [expr {$a1 * ([logistic $lop $centre1 $width1] - [logistic $lon $centre1 $width1])}]
@@ -99,6 +99,14 @@ test model-2 {the first-order coefficient rises across its transition as the log
     puts [format "model-2: IFP rises by %.5f across the transition, the logistic by %.5f" $ratio $wanted]
     list [expr {$ratio > 1.0}] [expr {abs($ratio / $wanted - 1) < 0.005}]
 } -result {1 1}
+
+test model-2b {with blend a quarter of the way to a table of twice a1, the frozen gain is 1.25 times the first table's} -body {
+    set blended [dict merge $case_params [dict create blend 0.25 a1_next [expr {2.0 * [dict get $case_params a1]}] \
+        centre1_next [dict get $case_params centre1] width1_next [dict get $case_params width1]]]
+    lassign [frozen_deck blended $blended 0.1 -0.1] real imaginary
+    set hand [frozen_hand $case_params 0.1 -0.1]
+    format %.4f [expr {hypot($real, $imaginary) / [::finebias::complex::abs $hand]}]
+} -result 1.2500
 
 test model-3 {the switching function of the tool: below and above the centre, and clamped far out} -body {
     list [expr {[::finebias::model::switched 0.49 0.5 0.1] < 0.5}] [expr {[::finebias::model::switched 0.51 0.5 0.1] > 0.5}] \
@@ -160,8 +168,8 @@ test model-6 {a parameter file with a garbled value, an unknown name, a repeat o
     join $results \n
 } -result [join {
     1 {PATH line 4: cannot read 'rg        2oooo'}
-    1 {PATH line 29: cannot read 'nokit 1.0'}
-    1 {PATH line 29: cannot read 'rg 1.0'}
+    1 {PATH line 31: cannot read 'nokit 1.0'}
+    1 {PATH line 31: cannot read 'rg 1.0'}
     1 {PATH: no a3}
     1
 } \n]
@@ -195,45 +203,230 @@ test model-7 {finebias model with a missing or garbled table, a table of another
 # Model card
 # ----------------------------------------------------------------------------
 
-# The card of every corner, each corner's parameters set apart by its rg,
-# evaluated by ngspice with the kit loaded at a corner: the resistor of
-# mixer_view_rg then carries that corner's value.
-proc card_root {} {
-    set root [file join $::folder card]
+# The card of every corner and model corner, each corner's parameters set
+# apart by its rg, or by the values that the dict changes gives a corner.
+proc card_root {name {changes {}}} {
+    set root [file join $::folder $name]
     file mkdir [file join $root build views]
     set index 0
-    foreach corner [::finebias::limits::corners] {
+    foreach corner [concat [::finebias::limits::corners] [::finebias::limits::model_corners]] {
         incr index
-        ::finebias::model::write_params [file join $root build views $corner.params] $corner \
-            [dict merge $::case_params [list rg [expr {1000.0 * $index}]]] "model.test"
+        set params [dict merge $::case_params [list rg [expr {1000.0 * $index}]]]
+        if {[dict exists $changes $corner]} {
+            set params [dict merge $params [dict get $changes $corner]]
+        }
+        ::finebias::model::write_params [file join $root build views $corner.params] $corner $params "model.test"
     }
-    return $root
+    return [write_text $name/mixer.spice [::finebias::model::card_text $root "" "model.test"]]
 }
 
-test model-8 {the card picks the parameters of the kit's corner and the deck's temperature} -body {
-    set root [card_root]
-    set card [write_text card.spice [::finebias::model::card_text $root "" "model.test"]]
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set corners [::finebias::limits::corners]
+# The expression that the card's .model line gives a parameter.
+proc card_expression {card name} {
+    set channel [open $card r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\+ $name=(\\{.*\\})\$" $text -> expression]} {
+        error "the card's model line has no $name"
+    }
+    return $expression
+}
+
+# The values of parameters of the card with the kit loaded at a process and
+# a temperature, each the resistance of a resistor that ngspice evaluates.
+# A value that follows temper turns the resistor into a B source, so each
+# is read from its own source's current.
+proc card_values {card process temp names {library yes}} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lines [list "* card at $process, $temp C"]
+    if {$library} { lappend lines ".lib $kit $process" }
+    lappend lines ".temp $temp" ".include $card"
+    set index 0
+    foreach name $names {
+        incr index
+        lappend lines "V$index n$index 0 1" "R$index n$index 0 [card_expression $card $name]"
+    }
+    lappend lines ".control" "set numdgt = 12" "op"
+    for {set n 1} {$n <= $index} {incr n} {
+        lappend lines "let ohms$n = -1 / i(v$n)" "print ohms$n"
+    }
+    lappend lines ".endc" ".end"
+    set run [file join $::folder card_[incr ::card_runs]]
+    write_text [file tail $run]/deck.sp [join $lines \n]\n
+    lassign [run_program sh -c "cd '$run' && ngspice -b deck.sp"] status log
+    set values {}
+    for {set n 1} {$n <= $index} {incr n} {
+        if {![regexp -line "^ohms$n = (\\S+)" $log -> ohms]} {
+            return [list error [string range $log 0 600]]
+        }
+        lappend values [format %.10g $ohms]
+    }
+    return $values
+}
+set card_runs 0
+
+# A deck of the compiled model with the card at a temperature.
+proc card_model_run {card temp {library yes}} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lines [list "* model at $temp C" ".control" "pre_osdi $::osdi" ".endc"]
+    if {$library} { lappend lines ".lib $kit tt" }
+    lappend lines ".temp $temp" ".include $card" "NVIEW vdd 0 rf lop lon ifp ifn iref mixer_view" \
+        "VDD vdd 0 1.0" "IREF iref 0 10u" "RRF rf 0 1G" ".control" "op" "print v(iref)" ".endc" ".end"
+    set run [file join $::folder card_[incr ::card_runs]]
+    write_text [file tail $run]/deck.sp [join $lines \n]\n
+    return [lindex [run_program sh -c "cd '$run' && ngspice -b deck.sp"] 1]
+}
+
+test model-8 {the card picks the parameters of the kit's process and the deck's temperature at every corner and model corner} -body {
+    set card [card_root picks]
+    set names [concat [::finebias::limits::corners] [::finebias::limits::model_corners]]
     set results {}
-    foreach corner {tt ss_hot sf_cold fs_hot ff_cold} {
+    foreach corner $names {
         set conditions [::finebias::limits::corner $corner]
-        set run [file join $folder card_$corner]
-        write_text card_$corner/deck.sp [join [list "* card at $corner" ".lib $library [dict get $conditions process]" \
-            ".temp [dict get $conditions temp]" ".include $card" "V1 a 0 1" "R1 a 0 {mixer_view_rg}" \
-            ".control" "op" "print 1/i(v1)" ".endc" ".end"] \n]\n
-        lassign [run_program sh -c "cd '$run' && ngspice -b deck.sp"] status log
-        if {![regexp -line {^1/i\(v1\) = (\S+)} $log -> ohms]} { error "no resistance at $corner: [string range $log 0 400]" }
-        lappend results $corner [expr {round(-$ohms / 1000.0) == [lsearch -exact $corners $corner] + 1}]
+        set found [card_values $card [dict get $conditions process] [dict get $conditions temp] {rg}]
+        lappend results $corner [expr {$found == 1000.0 * ([lsearch -exact $names $corner] + 1)}]
     }
     set results
-} -result {tt 1 ss_hot 1 sf_cold 1 fs_hot 1 ff_cold 1}
+} -result {tt 1 tt_cold 1 tt_hot 1 ss_cold 1 ss_hot 1 ff_cold 1 ff_hot 1 sf_cold 1 sf_hot 1 fs_cold 1 fs_hot 1 ss_room 1 ff_room 1 sf_room 1 fs_room 1}
 
-test model-9 {a card whose corner has no parameter file fails naming the file} -body {
-    set root [card_root]
-    file delete [file join $root build views ss_hot.params]
+# rl falls from the cold table to the 27 C one and rises to the hot one,
+# cgate the other way, so each order of the tables is met.
+set slopes [dict create \
+    tt_cold {rl 3000 cgate 1e-12} tt {rl 2000 cgate 2e-12} tt_hot {rl 2500 cgate 1.5e-12} \
+    ss_cold {rl 1000 cgate 3e-12} ss_room {rl 2000 cgate 2e-12} ss_hot {rl 4000 cgate 1e-12}]
+
+test model-9 {a parameter at 27 C equals the 27 C table, and at 0 C lies on the line between -40 and 27 C in both orders} -body {
+    set card [card_root slopes $slopes]
+    set results {}
+    foreach process {tt ss} {
+        set room [expr {$process eq "tt" ? "tt" : "ss_room"}]
+        lassign [card_values $card $process 27 {rl cgate}] rl cgate
+        lappend results $process [expr {$rl == [dict get $slopes $room rl]}] [expr {$cgate == [dict get $slopes $room cgate]}]
+        lassign [card_values $card $process 0 {rl cgate}] rl cgate
+        foreach name {rl cgate} value [list $rl $cgate] {
+            set cold [dict get $slopes ${process}_cold $name]
+            set warm [dict get $slopes $room $name]
+            set line [expr {$cold + ($warm - $cold) * 40.0 / 67.0}]
+            lappend results [expr {$value > min($cold, $warm) && $value < max($cold, $warm) && abs($value / $line - 1) < 1e-9}]
+        }
+    }
+    set results
+} -result {tt 1 1 1 1 ss 1 1 1 1}
+
+test model-10 {at 60 C a parameter lies on the line between the 27 and 85 C tables} -body {
+    set card [card_root slopes $slopes]
+    lassign [card_values $card ss 60 {rl cgate}] rl cgate
+    list [format %.6g $rl] [format %.6g $cgate] \
+        [format %.6g [expr {2000 + 2000 * 33.0 / 58.0}]] [format %.6g [expr {2e-12 - 1e-12 * 33.0 / 58.0}]]
+} -result {3137.93 1.43103e-12 3137.93 1.43103e-12}
+
+test model-10b {at 0 C the coefficients come from the -40 and 27 C tables, the 27 C one weighted 40/67} -body {
+    set card [card_root blends [dict create tt_cold {a3 7.0} tt {a3 3.0} tt_hot {a3 5.0}]]
+    set results [card_values $card tt 0 {a3 a3_next}]
+    lappend results [format %.6f [lindex [card_values $card tt 0 {blend}] 0]] [format %.6f [expr {40.0 / 67.0}]]
+    lappend results {*}[card_values $card tt 60 {a3 a3_next}]
+} -result {7 3 0.597015 0.597015 3 5}
+
+test model-11 {the model runs at -40 and 85 C and stops with one message at -41 and 86 C} -body {
+    set card [card_root range]
+    set results {}
+    foreach temp {-40 85 -41 86} {
+        set log [card_model_run $card $temp]
+        lappend results $temp [regexp -line {^v\(iref\) = } $log] \
+            [llength [regexp -all -inline -line {^.*mixer_view: .*$} $log]] \
+            [regexp -line {mixer_view: the model card covers -40 to 85 C, not -?[0-9.]+ C$} $log]
+    }
+    set results
+} -result {-40 1 0 0 85 1 0 0 -41 0 1 1 86 0 1 1}
+
+test model-12 {without the kit's threshold switch the card stops at its model line, naming the switch once} -body {
+    set card [card_root no_switch]
+    set log [card_model_run $card 27 no]
+    list [regexp -line {^v\(iref\) = } $log] \
+        [llength [regexp -all -inline -line {^Undefined parameter \[sw_vth0_sky130_fd_pr__nfet_01v8\]$} $log]] \
+        [llength [regexp -all -inline -line {^Undefined parameter} $log]] [regexp {fatal error} $log]
+} -result {0 1 1 1}
+
+test model-13 {a card whose model corner has no parameter file fails naming the file} -body {
+    set root [file join $folder missing]
+    card_root missing
+    file delete [file join $root build views sf_room.params]
     list [catch {::finebias::model::card_text $root "" "model.test"} message] [string map [list $root ROOT] $message]
-} -result {1 {ROOT/build/views/ss_hot.params: no such parameter file}}
+} -result {1 {ROOT/build/views/sf_room.params: no such parameter file}}
+
+# ----------------------------------------------------------------------------
+# Ports and reference pin
+# ----------------------------------------------------------------------------
+
+# The compiled model's RF and differential LO impedances from .ac, LO and
+# RF off, as the ports testbench drives them.
+proc port_run {params} {
+    set lines [list "* model ports" ".control" "pre_osdi $::osdi" ".endc" [model_card view $params] \
+        "NVIEW vdd 0 rf lop lon ifp ifn iref view" "VDD vdd 0 1.0" "IREF iref 0 10u" "RRF rf 0 1G" \
+        "IRF 0 rf DC 0 AC 0" "ILOP 0 lop DC 0 AC 0" "ILON lon 0 DC 0 AC 0" \
+        ".control" "set numdgt = 12" "alter irf acmag = 1" "ac lin 1 1.4e9 1.4e9" "let rf = v(rf)" "print real(rf) imag(rf)" \
+        "alter irf acmag = 0" "alter ilop acmag = 1" "alter ilon acmag = 1" "ac lin 1 1.39e9 1.39e9" \
+        "let lo = v(lop) - v(lon)" "print real(lo) imag(lo)" ".endc" ".end"]
+    set run [file join $::folder ports]
+    write_text ports/deck.sp [join $lines \n]\n
+    lassign [run_program sh -c "cd '$run' && ngspice -b deck.sp"] status log
+    set values {}
+    foreach name {rf rf lo lo} part {real imag real imag} {
+        if {![regexp -line "^$part\\($name\\) = (\\S+)" $log -> value]} {
+            error "no $part of $name: [string range $log 0 600]"
+        }
+        lappend values $value
+    }
+    return [list $values $log]
+}
+
+test model-14 {the compiled model's RF and LO impedances against the hand calculation within 0.01 %} -body {
+    lassign [port_run $case_params] values log
+    set hand [concat [::finebias::model::rf_impedance $case_params 1.4e9] [::finebias::model::lo_impedance $case_params 1.39e9]]
+    puts "model-14: ngspice $values, by hand $hand"
+    set results {}
+    foreach found $values wanted $hand {
+        lappend results [expr {abs($found - $wanted) < 1e-4 * abs($wanted)}]
+    }
+    lappend results [regexp -nocase {singular} $log]
+} -result {1 1 1 1 0}
+
+test model-15 {RIN and RWELL come back from the impedances that they give, and a block with less loss than the model fails} -body {
+    set rf [::finebias::model::rf_impedance $case_params 1.4e9]
+    set lo [::finebias::model::lo_impedance $case_params 1.39e9]
+    set lossless [dict merge $case_params {rin 0.0 rwell 0.0}]
+    set results [list [format %.6f [::finebias::model::input_loss $lossless $rf 1.4e9]] \
+        [format %.6f [::finebias::model::well_loss $lossless $lo 1.39e9]]]
+    set bare [::finebias::model::rf_impedance $lossless 1.4e9]
+    lappend results [catch {::finebias::model::input_loss $lossless [list [expr {[lindex $bare 0] - 0.01}] [lindex $bare 1]] 1.4e9} message] $message
+    set bare [::finebias::model::lo_impedance $lossless 1.39e9]
+    lappend results [catch {::finebias::model::well_loss $lossless [list [expr {[lindex $bare 0] - 0.01}] [lindex $bare 1]] 1.39e9} message] \
+        [string match "the block's LO port has * ohm of real part, less than the model's * ohm without RWELL" $message]
+    lappend results [catch {::finebias::model::well_loss $lossless {5000.0 -400.0} 1.39e9} message] \
+        [string match "*more than RWELL up to * ohm gives" $message]
+} -match glob -result {80.000000 35.000000 1 {the block's RF input has * ohm of real part, less than the model's * ohm without RIN} 1 1 1 1}
+
+test model-16 {the IREF pin sits vsg0 below VDD at iref0 and its first guess needs no gmin stepping} -body {
+    set card [card_root iref]
+    set log [card_model_run $card 27]
+    if {![regexp -line {^v\(iref\) = (\S+)} $log -> volts]} { error "no v(iref): [string range $log 0 600]" }
+    list [format %.5f [expr {1.0 - $volts}]] [format %.5f [dict get $case_params vsg0]] \
+        [regexp -nocase {singular} $log] [regexp -nocase {gmin stepping} $log]
+} -result {0.50000 0.50000 0 0}
+
+# ----------------------------------------------------------------------------
+# Port records of the probe deck
+# ----------------------------------------------------------------------------
+
+test model-17 {a port record reads, and a missing, garbled or off-frequency one fails} -body {
+    set good [write_text port_good.dat " frequency v(rf) v(rf) \n 1.400000000000e+09 8.495e+01 -1.7045e+02 \n"]
+    set garbled [write_text port_garbled.dat " frequency v(rf) v(rf) \n 1.400000000000e+09 8.495e+01x -1.7045e+02 \n"]
+    set other [write_text port_other.dat " frequency v(rf) v(rf) \n 1.390000000000e+09 8.495e+01 -1.7045e+02 \n"]
+    set results [list [::finebias::probe::port $good 1.4e9 v(rf)]]
+    foreach path [list [file join $folder none.dat] $garbled $other] {
+        lappend results [catch {::finebias::probe::port $path 1.4e9 v(rf)} message] [string map [list $folder FOLDER] $message]
+    }
+    set results
+} -result {{8.495e+01 -1.7045e+02} 1 {FOLDER/none.dat: no such port impedance file} 1 {FOLDER/port_garbled.dat: '8.495e+01x' is not a finite number} 1 {FOLDER/port_other.dat: the port ran at 1.390000000000e+09 Hz, not at 1.4e9 Hz}}
 
 file delete -force $folder
 cleanupTests

@@ -125,6 +125,21 @@ test ports-12 {block and model swapped give other errors, not the same} -body {
     lmap value [::ports::errors_pct {3.0 -4.0} {6.0 -8.0}] {format %.3f $value}
 } -result {60.000 -80.000}
 
+# A block of 6 - j8 ohm (magnitude 10): a model 0.999 ohm above it in the
+# real part is 9.99 % off, one 1.001 ohm above 10.01 %, each side of the
+# rows' 10 % limit, and the same below in the imaginary part.
+test ports-12b {models just inside and just past 10 % of the block's magnitude read so, in each part} -body {
+    lmap model {{6.999 -8.0} {7.001 -8.0} {6.0 -8.999} {6.0 -9.001}} {
+        lmap value [::ports::errors_pct {6.0 -8.0} $model] {format %.2f $value}
+    }
+} -result {{9.99 0.00} {10.01 0.00} {0.00 -9.99} {0.00 -10.01}}
+
+test ports-12c {an .ac record with the block's column but not the model's fails} -body {
+    set path [file join $folder block_only.dat]
+    one_point $path 1.4e9 85.0 -170.0
+    ::ports::read_point $path 1.4e9 {v(rf) v(rf_v)}
+} -returnCodes error -match glob -result {*block_only.dat: header is 'frequency v(rf) v(rf)', not 'frequency v(rf) v(rf) v(rf_v) v(rf_v)'}
+
 test ports-13 {a block of zero impedance fails} -body {
     ::ports::errors_pct {0.0 0.0} {1.0 1.0}
 } -returnCodes error -result {the block's impedance is zero}

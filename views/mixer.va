@@ -51,6 +51,24 @@ module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
     parameter real centre3   = 0.0;
     parameter real width3    = 0.1      from (0:inf);
 
+    // Between two tables' temperatures each coefficient is the weighted sum
+    // of the two tables' curves, blend being the next table's weight, since
+    // the logistics' own parameters do not move smoothly from one table to
+    // the next.
+    parameter real blend         = 0.0  from [0:1];
+    parameter real i0_next       = 1e-4 from [0:inf);
+    parameter real centre0_next  = 0.0;
+    parameter real width0_next   = 0.1  from (0:inf);
+    parameter real a1_next       = 1e-3;
+    parameter real centre1_next  = 0.0;
+    parameter real width1_next   = 0.1  from (0:inf);
+    parameter real a2_next       = 0.0;
+    parameter real centre2_next  = 0.0;
+    parameter real width2_next   = 0.1  from (0:inf);
+    parameter real a3_next       = 0.0;
+    parameter real centre3_next  = 0.0;
+    parameter real width3_next   = 0.1  from (0:inf);
+
     // temperatures that the card's parameters cover, C
     parameter real temp_low  = -40.0;
     parameter real temp_high = 85.0;
@@ -67,6 +85,16 @@ module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
             if (x > 40.0) x = 40.0;
             if (x < -40.0) x = -40.0;
             switched = 1.0 / (1.0 + exp(-x));
+        end
+    endfunction
+
+    // One coefficient against the well voltage, blended between two tables.
+    analog function real coefficient;
+        input v, a, centre, width, a_next, centre_next, width_next, weight;
+        real v, a, centre, width, a_next, centre_next, width_next, weight;
+        begin
+            coefficient = (1.0 - weight) * a * switched(v, centre, width)
+                + weight * a_next * switched(v, centre_next, width_next);
         end
     endfunction
 
@@ -112,9 +140,13 @@ module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
         vg = V(g, b);
         wp = V(bp, VSS);
         wn = V(bn, VSS);
-        I(IFP, VSS) <+ i0 * switched(wp, centre0, width0) + a1 * switched(wp, centre1, width1) * vg
-            + a2 * switched(wp, centre2, width2) * vg * vg + a3 * switched(wp, centre3, width3) * vg * vg * vg;
-        I(IFN, VSS) <+ i0 * switched(wn, centre0, width0) + a1 * switched(wn, centre1, width1) * vg
-            + a2 * switched(wn, centre2, width2) * vg * vg + a3 * switched(wn, centre3, width3) * vg * vg * vg;
+        I(IFP, VSS) <+ coefficient(wp, i0, centre0, width0, i0_next, centre0_next, width0_next, blend)
+            + coefficient(wp, a1, centre1, width1, a1_next, centre1_next, width1_next, blend) * vg
+            + coefficient(wp, a2, centre2, width2, a2_next, centre2_next, width2_next, blend) * vg * vg
+            + coefficient(wp, a3, centre3, width3, a3_next, centre3_next, width3_next, blend) * vg * vg * vg;
+        I(IFN, VSS) <+ coefficient(wn, i0, centre0, width0, i0_next, centre0_next, width0_next, blend)
+            + coefficient(wn, a1, centre1, width1, a1_next, centre1_next, width1_next, blend) * vg
+            + coefficient(wn, a2, centre2, width2, a2_next, centre2_next, width2_next, blend) * vg * vg
+            + coefficient(wn, a3, centre3, width3, a3_next, centre3_next, width3_next, blend) * vg * vg * vg;
     end
 endmodule
