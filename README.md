@@ -17,7 +17,7 @@ On a fresh machine, from the repository root:
 | `tclsh bin/finebias predict tt` | predicts gain, IM3 and IIP3 of the committed design at a corner from its table, with each coefficient's share |
 | `tclsh bin/finebias probe tt` | runs the small-signal probes of the twotone deck on build/rc/mixer.spice in build/probe/tt and predicts gain, IM3 and IIP3 with the wiring they find |
 | `$PYTHON_EXE layout/check_rules.py` | checks the guard rings, deep n-wells, pair centroids and p-well figures of the built cells, which RC extraction cannot see. The sign-off runs it as the bench rules |
-| `make views` | compiles the behavioural model views/mixer.va with OpenVAF into build/views/mixer.osdi and writes each corner's parameters (build/views/CORNER.params) and the model card of every corner (build/views/mixer.spice) |
+| `make views` | compiles the behavioural model views/mixer.va with OpenVAF into build/views/mixer.osdi, extracts the tables of ss, ff, sf and fs at 27 C (the model corners ss_room, ff_room, sf_room and fs_room), and writes each corner's parameters (build/views/CORNER.params) and the model card of every corner (build/views/mixer.spice) |
 | `make noise` | takes each element's noise density at every corner from .noise at the engine's bias on the reduced RC netlist (build/noise/CORNER.params) and writes the include that places a noise source beside every noisy element (build/noise/sources.spice), part of `make build` |
 | `make characterise` | runs the noise bench at every corner, then with a 20 us record at tt and at the corner of the highest noise figure, outside CI |
 | `make study-model-speed` | times the model's twotone run against the reduced RC block's at tt, outside CI |
@@ -103,5 +103,5 @@ The model is a compiled Verilog-A module and a model card. ngspice loads the mod
     pre_osdi build/views/mixer.osdi
     .endc
 
-The pins are in the order of the block's subcircuit: VDD, VSS, RF, LOP, LON, IFP, IFN, IREF. The card needs the parameter sw_vth0_sky130_fd_pr__nfet_01v8, which the kit's combined library (libs.tech/combined/sky130.lib.spice) sets for each process corner; the library of libs.tech/ngspice does not set it. The card picks its parameters by that threshold shift (tt, ss, ff, sf or fs) and by the temperature: below 0 C it takes the -40 C figures, above 50 C the 85 C figures, and between them only the tt process has figures, so any other process there gets parameters of -1 and ngspice stops. The model holds the block only at the sign-off's eleven corners (tt at 27 C, and the five processes at -40 C and at 85 C); the datasheet's section 7 gives its gain, IIP3, current and port impedances against the block. Its RF and LO input impedances differ from the block's (signoff/pending lists both), and its IREF pin has no DC path of its own, so ngspice warns of a singular matrix at IREF unless the deck gives it one.
+The pins are in the order of the block's subcircuit: VDD, VSS, RF, LOP, LON, IFP, IFN, IREF. The card needs the parameter sw_vth0_sky130_fd_pr__nfet_01v8, which the kit's combined library (libs.tech/combined/sky130.lib.spice) sets for each process corner; the library of libs.tech/ngspice does not set it, and with it ngspice stops at the card's model line with "Undefined parameter [sw_vth0_sky130_fd_pr__nfet_01v8]". The card holds each process (tt, ss, ff, sf and fs) at -40, 27 and 85 C and follows the deck's temperature between them (the design notes' section 4.15.1 gives how). Outside -40 to 85 C the model stops before the first analysis with "mixer_view: the model card covers -40 to 85 C, not T C". Its RF and LO input impedances follow the block's and its IREF pin sits one source-gate voltage below VDD at the reference current, as the block's does. The datasheet's section 7 gives its gain, IIP3, current and port impedances against the block at the sign-off's eleven corners.
 
