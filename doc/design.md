@@ -324,14 +324,14 @@ views/mixer.va describes the block at its pins for system-level decks. OpenVAF c
 
 | part | element |
 |------|---------|
-| RF | CIN to the gate node, the gate capacitance to VSS, RG from the gate to the bias node |
+| RF | RIN and CIN in series to the gate node, the gate capacitance to VSS, RG from the gate to the bias node |
 | bias | a source at the replica's VGS, which follows the reference current with the replica's n Vt |
-| IREF | a diode from VDD at the mirror's VSG for 10 uA, with its n Vt; VDD also supplies bias_ratio times that current to VSS |
-| LOP, LON | RW and the device's bulk capacitance to VSS, the well junction capacitance to VDD |
+| IREF | a diode from VDD at the mirror's VSG for 10 uA, with its n Vt and a junction's step limit; VDD also supplies bias_ratio times that current to VSS |
+| LOP, LON | RW to VSS at the pin, and behind RWELL the device's body with its bulk capacitance to VSS and the well junction capacitance to VDD |
 | IFP, IFN | RL to VDD and the drain capacitance to VSS |
 | drain currents | i0 s0(w) + a1 s1(w) vg + a2 s2(w) vg^2 + a3 s3(w) vg^3, where w is the device's well voltage, vg the gate's signal and sk a logistic step of its own centre and width |
 
-`finebias model CORNER` writes build/views/CORNER.params. It runs the twotone deck's probes on build/rc/mixer.spice (`finebias probe`), takes the engine's circuit with the probed wiring, and reads the network from the table's passives, the device's capacitances at the bias and the probes' residual capacitance. The shapes of i0 and a2 are fitted to the table's drain current and K2_gm along the VBS axis at the bias. The shapes of a1 and a3 follow the engine instead, because the engine's IM3 comes from several coefficients acting along the LO cycle: a1's shape is fitted to the growth of the engine's gain from an LO 6 dB and 3 dB below the corner's up to it, and a3's to the fall of the engine's IIP3 over the same levels. a1, a3 and i0 are then scaled so that the model's own gain, IIP3 and mean drain current equal the engine's at the corner's LO and RF. No figure of a transient enters. `finebias model-card` writes build/views/mixer.spice, one model card whose parameters ngspice selects from the deck's temperature and the kit's process switch sw_vth0_sky130_fd_pr__nfet_01v8, so the same card follows the corner of the kit loaded beside it. A process and temperature that no corner covers get a width of -1, which the model's parameter range refuses.
+`finebias model CORNER` writes build/views/CORNER.params. It runs the twotone deck's probes on build/rc/mixer.spice (`finebias probe`), takes the engine's circuit with the probed wiring, and reads the network from the table's passives, the device's capacitances at the bias and the probes' residual capacitance. The shapes of i0 and a2 are fitted to the table's drain current and K2_gm along the VBS axis at the bias. The shapes of a1 and a3 follow the engine instead, because the engine's IM3 comes from several coefficients acting along the LO cycle: a1's shape is fitted to the growth of the engine's gain from an LO 6 dB and 3 dB below the corner's up to it, and a3's to the fall of the engine's IIP3 over the same levels. a1, a3 and i0 are then scaled so that the model's own gain, IIP3 and mean drain current equal the engine's at the corner's LO and RF. No figure of a transient enters. RIN and RWELL are set from the block's own RF and differential LO impedances, which the probe deck takes by .ac with the source networks and IF loads altered away, as the ports testbench sees the pins (section 4.15.2). `finebias model-card` writes build/views/mixer.spice, one model card whose parameters ngspice selects from the deck's temperature and the kit's process switch sw_vth0_sky130_fd_pr__nfet_01v8, so the same card follows the corner of the kit loaded beside it (section 4.15.1).
 
 The twotone deck runs the model as a second instance with its own supply, reference, loads and copies of the LO and RF networks, from the same source voltages. The post script takes its two windows and the mean of both supply currents over the lower-level window, so the model's errors against the engine and the block come from the run that measures the block. The project's rows model_gain_engine (within 0.3 dB) and model_iip3_engine (within 0.5 dB) hold the model to the engine's prediction at every corner, and model_gain_run (1 dB), model_iip3_run (1.5 dB) and model_current_run (5 %) hold it to the extracted block at every corner and, at tt, with the LO 3 dB weaker and the RF 10 dB stronger. `signoff run signoff/mixer.toml` at commit 7ac053d gave the worst figures below.
 
@@ -354,6 +354,57 @@ The current rows have the least margin. The engine's mean drain current over the
 Both views take the same 30.5 ps step, which the RF and LO set. `make study-model-speed` cuts two decks out of one twotone run at tt, one with the extracted block alone and one with the model alone, and runs them one after the other on one core. At commit 7ac053d they took 19.8 s and 1.6 s, so the model's two-tone run is 12.1 times faster than the reduced RC block's (other jobs shared the machine's other cores during the run).
 
 The fault model_third_half halves a3 in both devices of views/mixer.va, which lowers the model's IM3 by 6 dB and raises its IIP3 by 3 dB against the engine, and the row model_iip3_engine catches it.
+
+#### 4.15.1 Temperature
+
+The card holds every process at -40, 27 and 85 C. The sign-off's corners give tt at all three and the other processes at -40 and 85 C, so `make views` also extracts the tables of ss, ff, sf and fs at 27 C and fits the model there. These are the model corners ss_room, ff_room, sf_room and fs_room, which finebias/limits.tcl names and which take every condition of tt except the process. They are no corners of the specification, and the sign-off never runs them.
+
+The network and bias parameters (CIN to RATIO in the element table) are interpolated linearly in temperature between the two tables round the deck's temperature. The coefficients are not, because the fitted logistics are not unique: a logistic centred at +c gives the same first LO harmonic as one at -c, and far below its centre only a e^(-c/w) matters, so neighbouring tables can hold very different a, c and w for nearly the same curve. Interpolating them one by one made the tt model at 0 C read -14.4 dB of IIP3 and at 60 C +3.08 dB of gain against the block. Each coefficient is therefore the weighted sum of the two tables' curves, the weight (blend) running from 0 at the lower table to 1 at the upper one, so the model equals each table's at its temperature. The card picks the process through one function of the switch, used only on its model line, so a kit without the switch stops there with one undefined-parameter error. Outside -40 to 85 C the model's own check stops the run before the first analysis.
+
+The rows model_gain_run_mid_temp, model_iip3_run_mid_temp and model_current_run_mid_temp hold the model to the block at tt at 0 and 60 C within the limits of the other model rows. `signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0` gave the figures below.
+
+| temperature | gain, model minus block | IIP3, model minus block | supply current, model against block |
+|-------------|-------------------------|-------------------------|-------------------------------------|
+| 0 C | -0.021 dB | +0.488 dB | +4.01 % |
+| 27 C | -0.110 dB | +0.735 dB | +3.34 % |
+| 60 C | -0.041 dB | +0.500 dB | +3.30 % |
+
+#### 4.15.2 Ports
+
+RIN lumps the loss of the RF pin's wiring, CIN's plates, the gate rail and the gates, and is the resistance that gives the model the real part of the block's RF impedance at f_rf. The engine's gate series resistance alone, fitted at the CIN end of the rail, would leave the input at 55 ohm of real part against the block's 85 ohm at tt. RWELL stands for the p-well's spreading resistance ahead of the device body and the junction, and is the resistance that gives the real part of the block's differential LO impedance at f_lo. The bodies switch on the voltage behind RWELL. The IREF diode's voltage is limited between Newton steps as ngspice limits a junction's, so that the first guess at 0 V no longer leaves IREF without a conducting path, and ngspice no longer warns of a singular matrix there.
+
+The ports bench compares both views in one deck, LO and RF off. `signoff sim signoff/mixer.toml ports --corner C --at vdd=1.0` gave the errors below, in percent of the block's magnitude. The real parts of RF and LO are fitted and read 0.00 % at every corner. The imaginary parts and the IF port are not fitted.
+
+| corner | RF block (ohm) | RF imaginary | LO block (ohm) | LO imaginary | IF real | IF imaginary |
+|--------|----------------|--------------|----------------|--------------|---------|--------------|
+| tt | 84.95 - j170.45 | -3.58 % | 153.05 - j404.81 | +2.46 % | +7.72 % | +0.36 % |
+| tt_cold | 85.39 - j163.91 | -5.53 % | 159.95 - j406.51 | +2.11 % | +8.40 % | +0.38 % |
+| tt_hot | 83.89 - j175.43 | -1.81 % | 148.28 - j404.70 | +2.80 % | +7.40 % | +0.33 % |
+| ss_cold | 84.14 - j165.67 | -4.98 % | 145.33 - j379.29 | +2.96 % | +8.12 % | +0.46 % |
+| ss_hot | 82.37 - j177.02 | -1.44 % | 133.91 - j376.63 | +3.62 % | +7.16 % | +0.39 % |
+| ff_cold | 86.72 - j161.96 | -6.17 % | 178.56 - j440.32 | +1.10 % | +8.70 % | +0.31 % |
+| ff_hot | 85.56 - j173.62 | -2.27 % | 166.73 - j439.58 | +1.81 % | +7.68 % | +0.25 % |
+| sf_cold | 86.44 - j162.80 | -6.17 % | 191.13 - j458.09 | +0.75 % | +8.13 % | +0.28 % |
+| sf_hot | 85.41 - j174.34 | -2.39 % | 179.08 - j457.96 | +1.48 % | +7.21 % | +0.23 % |
+| fs_cold | 84.45 - j164.83 | -4.99 % | 137.58 - j366.82 | +3.21 % | +8.67 % | +0.49 % |
+| fs_hot | 82.57 - j176.21 | -1.38 % | 126.44 - j363.82 | +3.85 % | +7.63 % | +0.42 % |
+
+#### 4.15.3 RF range
+
+The model's drain currents are a cubic in the gate voltage, so its IF slope rises slightly above 1 as the RF grows, where the block's falls as it compresses. The twotone bench prints both slopes (if_slope and model_if_slope), each between the upper RF level and 6 dB below it. `signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0` and the same with `--at rf_dbm=-25` and `--at rf_dbm=-15` gave the figures below at tt.
+
+| upper RF level | block IF slope | model IF slope | gain, model minus block | IIP3, model minus block |
+|----------------|----------------|----------------|-------------------------|-------------------------|
+| -30 dBm | 0.993 | 1.006 | -0.110 dB | +0.735 dB |
+| -25 dBm | 0.975 | 1.019 | -0.052 dB | +0.890 dB |
+| -20 dBm | 0.874 | 1.059 | +0.138 dB | +1.303 dB |
+| -15 dBm | 0.240 | 1.174 | +0.878 dB | +3.172 dB |
+
+The model holds the block within the rows' limits up to -20 dBm for each tone. At -15 dBm the block compresses hard and the model's IIP3 reads 3.2 dB above it, so the model must not be used there.
+
+#### 4.15.4 Cost in CI
+
+The mid_temp rows add two twotone runs at tt, at 0 and at 60 C. `signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0 --at temp=60` on three cores took 25 to 26 s for each of its runs, one ngspice thread each, so the two runs cost about 52 s of CPU time, or about 26 s of wall time beside the sign-off's other runs. The ports bench, which already ran at every corner, is unchanged. `make views` extracts four more coefficient tables and fits four more model corners. Extracting the four tables and fitting all fifteen corners took 2 min 18 s of wall time with JOBS=3 on three cores.
 ### 4.16 Noise bench
 
 ngspice has no periodic noise analysis, so the noise of the switching pair is simulated in the time domain. The include build/noise/sources.spice places a current source beside every noisy element of the reduced RC netlist, each sized from the density that .noise gives for that element alone, and benches/noise.sp runs the block with the LO applied and takes the DSB noise figure from the record. `make noise` (part of `make build`) writes the densities of each corner into build/noise/CORNER.params with `finebias noise CORNER` (finebias/noise.tcl) and then the include with `finebias noise-sources`. The include picks the deck's corner from the simulation temperature and the kit's threshold switch of nfet_01v8, through the same selection as the behavioural model's card (::finebias::limits::corner_params).
