@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 .PHONY: all build emit layout lef lef-route rc rc-compare coeffs coeffs-all size test check signoff datasheet balance clean mc studies views osdi \
         noise characterise \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
-        study-rc-groups study-model-speed
+        study-rc-groups study-model-speed study-iip3-vgs
 
 # Each target names every target whose files it reads, so that it works
 # from a clean checkout.  The names are phony, so one make run makes each
@@ -319,6 +319,24 @@ study-model-speed: emit rc coeffs views
 	mkdir -p build/studies
 	signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0 --out build/studies/model_speed > build/studies/model_speed.txt || true
 	tclsh studies/model_speed.tcl build/studies/model_speed/spec/twotone/tt_vdd_1.0 | tee -a build/studies/model_speed.txt
+
+# IIP3 against gate voltage at every corner.  The block's own twotone runs
+# give the mirror's VGS and the probe fit of the engine's sweep, and a
+# variant of the reduced RC netlist with the gate held by VGATE checks the
+# sweep at a few points a corner.  Each step's jobs are single ngspice or
+# engine runs, JOBS at once.
+IIP3_VGS := tclsh studies/iip3_vgs.tcl
+
+study-iip3-vgs: emit layout rc coeffs views
+	rm -rf build/studies/iip3_vgs build/studies/iip3_vgs.txt
+	mkdir -p build/studies/iip3_vgs
+	signoff sim signoff/mixer.toml twotone --at vdd=1.0 -j $(JOBS) --out build/studies/iip3_vgs/block > build/studies/iip3_vgs/block.txt || true
+	test "$$(grep -c '^twotone [a-z_]* vdd=1.0: ' build/studies/iip3_vgs/block.txt)" -eq 11 || { cat build/studies/iip3_vgs/block.txt; echo "study: the block printed no twotone line at some of 11 corners" >&2; exit 1; }
+	$(IIP3_VGS) sweep --jobs $(JOBS)
+	$(IIP3_VGS) plan
+	$(IIP3_VGS) transients --jobs $(JOBS)
+	$(IIP3_VGS) report > build/studies/iip3_vgs.txt
+	cat build/studies/iip3_vgs.txt
 
 clean:
 	rm -rf build

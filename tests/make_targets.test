@@ -82,7 +82,13 @@ set steps [dict create \
         {*tclsh studies/rc_groups.tcl build/rc/mixer.spice *}}] \
     model_speed   [list $twotone {
         {signoff sim signoff/mixer.toml twotone * --out build/studies/model_speed *}
-        {tclsh studies/model_speed.tcl *}}]]
+        {tclsh studies/model_speed.tcl *}}] \
+    iip3_vgs      [list $twotone {
+        {signoff sim signoff/mixer.toml twotone * --out build/studies/iip3_vgs/block *}
+        {tclsh studies/iip3_vgs.tcl sweep --jobs *}
+        {tclsh studies/iip3_vgs.tcl plan}
+        {tclsh studies/iip3_vgs.tcl transients --jobs *}
+        {tclsh studies/iip3_vgs.tcl report *}}]]
 
 # ----------------------------------------------------------------------------
 # Targets
@@ -113,7 +119,8 @@ set targets [dict create \
     {make study-well-junction} {well_junction} \
     {make study-window-steps}  {window_steps} \
     {make study-rc-groups}     {rc_groups} \
-    {make study-model-speed}   {model_speed}]
+    {make study-model-speed}   {model_speed} \
+    {make study-iip3-vgs}      {iip3_vgs}]
 
 # ----------------------------------------------------------------------------
 # Checker
