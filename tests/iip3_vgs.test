@@ -127,6 +127,12 @@ test iip3_vgs-13 {a sweep file with a garbled row fails} -body {
     list [catch {::iip3_vgs::read_sweep $path} message] $message
 } -match glob -result {1 {*line 4: im3_inphase_v 'x' is not a number}}
 
+test iip3_vgs-18 {the worst error is the one of greatest magnitude, in both orders} -body {
+    list [::iip3_vgs::extreme {-2.0 1.5}] [::iip3_vgs::extreme {1.5 -2.0}] \
+        [::iip3_vgs::extreme {2.0 -1.5}] [::iip3_vgs::extreme {-1.5 2.0}] \
+        [catch {::iip3_vgs::extreme {}} message] $message
+} -result {-2.0 -2.0 2.0 2.0 1 {no values to take the greatest of}}
+
 # ----------------------------------------------------------------------------
 # Gate-source variant
 # ----------------------------------------------------------------------------
@@ -145,7 +151,8 @@ proc variant_lines {path} {
             X* {
                 lassign [::finebias::reduce::device $line] name nodes model
                 set nets [lmap node $nodes {string tolower [::finebias::reduce::net_of $node]}]
-                if {[llength $nodes] == 4 && [string match *nfet* $model] && [lindex $nets 1] eq "vb" && "vss" in $nets} {
+                if {[llength $nodes] == 4 && [string match *nfet* $model] && [lindex $nets 1] eq "vb"
+                        && [lsort [list [lindex $nets 0] [lindex $nets 2]]] eq {vb vss}} {
                     dict lappend found replica $name
                 }
                 if {[llength $nodes] == 4 && [string match *pfet* $model] && "vb" in $nets} {
