@@ -446,5 +446,72 @@ The figures of section 4 that no sign-off row gives come from the studies below,
 | `make study-window-steps` | extractor error against the window steps, exponential device and kit finger | 4.6 |
 | `make study-rc-groups` | twotone at tt on the reduced RC netlist with the wiring of VSS and VDD, LOP and LON, or G shorted | 4.11 |
 | `make rc-compare` | twotone at tt and ss_hot on the reduced and the full RC netlists | 4.11 |
+| `make study-iip3-vgs` | engine sweep of the gate voltage and twotone of the gate-source variant at every corner, outside `make studies` | 5.1 |
 
 The schematic variants are written by studies/variant.tcl into build/studies and simulated by `signoff sim studies/variant.toml`, so they run the sign-off's own decks with the kit's models at the corner's conditions.
+
+### 5.1 IIP3 against gate voltage
+
+The study holds the pair's gate at a set voltage, as "finebias architecture", section 11.1, describes, and shows where the pair's IM3 passes through its null at each corner, how far the mirror places the gate from it, and the IIP3 at both. The peak IIP3 is taken from a transient at the null, as "Design review of the finebias plan", DR-31, asks.
+
+studies/gate_source.tcl writes the variant from the reduced RC netlist of `make build` (build/rc/mixer.spice). It removes the replica diode and the mirror's output device, which it finds by the nets and sizes that cells/mixer.spice and cells/mixer_bias.spice give them, and adds a source VGATE from the replica's end of RG to the VSS pin. The mirror's reference device stays, so the IREF pin still draws its current from VDD. The sign-off's netlist check rejects VGATE as no extracted device, so `signoff sim studies/iip3_vgs.toml twotone --schematic` runs the variant as the other design variants are run, with the sign-off's twotone deck and post script at each corner. The variant is never signed off.
+
+The mirror's VGS at each corner is the one that the twotone post script takes for the committed block, the gate voltage at which the coefficient table carries the load's current at the static drain voltage of the block's own twotone run. The engine's pumped mode runs at 61 gate voltages, 5 mV apart over 150 mV either side of it, with the gate resistance and wiring fitted to that run's probes and the gate's bias branch reduced to RG, as VGATE leaves it.
+
+#### 5.1.1 Operating region
+
+The pair stays in its operating region over a much narrower span than 150 mV either side, from 95 to 150 mV below the mirror's VGS to 5 to 20 mV above it (table 5.1). Only ff_hot keeps the whole 150 mV below. Below the span the pair is nearly off, its gain falls below 5 dB, and the drain's LO swing takes it above the table's 1.0 V. Above it, the drain's DC with the LO applied, less its LO amplitude, falls below 0.30 V, so the pair leaves saturation for part of the LO cycle. There the engine's IM3 jumps by several dB from one grid point to the next, and a sweep without that floor gave a step of 7 dB at tt between 0.643 and 0.648 V. The LO lowers the drain because the bulk's swing raises the pair's mean current: at tt the drain sits at 0.47 V with the LO against 0.64 V without it. The grid still spans 150 mV either side, and build/studies/iip3_vgs/engine/CORNER.tsv gives the reason at every point outside the region. A span of 150 mV either side of the mirror's VGS cannot be held with the pair in its operating region at 1.0 V.
+
+#### 5.1.2 IM3 null and check points
+
+The null is where the IM3 output's part in phase with the IF output changes sign, interpolated between grid points. Its quadrature part remains, so the engine's IIP3 at the null stays finite. Where the in-phase part changes sign more than once, the null with the lowest IM3 level beside it is taken, because near the region's edge the phasor can turn through its quadrature at a high level. At every corner the in-phase part changes sign once inside the region.
+
+Each corner has transients at the mirror's VGS, 25 mV below and above the null, two or three gate voltages spread over the region, and at the null itself. At each the engine runs at the same gate voltage with the probe fit of that run and the RF pin amplitudes that the transient measured, as for the prediction rows. The IIP3 of a transient is printed as "no intercept" where its IM3 slope lies outside 2.7 to 3.3.
+
+#### 5.1.3 Results
+
+Table 5.1 gives the figures of each corner from `make study-iip3-vgs JOBS=3` at commit 65304bf, with only README.md and this file edited in the checkout, on three cores (`taskset -c 2-4`) (build/studies/iip3_vgs.txt holds every check point).
+
+Table 5.1: mirror and null at each corner
+
+| corner | mirror's VGS (V) | operating region (V) | engine IIP3 at mirror (dBm) | transient IIP3 at mirror (dBm) | IM3 null (V) | IIP3 at null, transient (dBm) | IM3 slope at null | mirror to null (mV) |
+|--------|------------------|------------|-----------------------------|--------------------------------|--------------|-------------------------------|-------------------|---------------------|
+| tt | 0.6280 | 0.508 to 0.638 | 2.10 | 1.91 | 0.6039 | 7.66 | 2.99 | -24.1 |
+| tt_cold | 0.6759 | 0.576 to 0.681 | 0.09 | 0.32 | 0.6475 | 6.87 | 3.04 | -28.4 |
+| tt_hot | 0.5900 | 0.445 to 0.605 | 3.98 | 3.53 | 0.5702 | 8.68 | 3.00 | -19.8 |
+| ss_cold | 0.6932 | 0.598 to 0.698 | 0.27 | 0.33 | 0.6654 | 6.78 | 3.05 | -27.8 |
+| ss_hot | 0.6081 | 0.468 to 0.623 | 4.11 | 3.47 | 0.5885 | 8.64 | 3.06 | -19.6 |
+| ff_cold | 0.6588 | 0.559 to 0.664 | -0.09 | 0.31 | 0.6299 | 6.82 | 3.00 | -28.9 |
+| ff_hot | 0.5722 | 0.422 to 0.587 | 3.83 | 3.73 | 0.5520 | 8.14 | 2.81 | -20.2 |
+| sf_cold | 0.6433 | 0.543 to 0.648 | 0.30 | 0.71 | 0.6159 | 7.11 | 3.02 | -27.4 |
+| sf_hot | 0.5575 | 0.418 to 0.578 | 4.19 | 4.34 | 0.5385 | no intercept | 2.65 | -19.0 |
+| fs_cold | 0.7085 | 0.613 to 0.713 | -0.11 | -0.04 | 0.6793 | 6.52 | 3.04 | -29.2 |
+| fs_hot | 0.6227 | 0.483 to 0.638 | 3.74 | 3.09 | 0.6018 | 8.41 | 3.06 | -20.9 |
+
+Every check point lies within the prediction rows' limits (gain within 1.5 dB, IM3 within 3 dB), the points 25 mV either side of the null included. Table 5.2 lists the errors of greatest magnitude (engine minus transient) at the points away from the null, and the errors at the two points beside it.
+
+Table 5.2: engine minus transient at the check points
+
+| corner | gain error, away from the null (dB) | IM3 error, away from the null (dB) | gain error, 25 mV below and above the null (dB) | IM3 error, 25 mV below and above the null (dB) |
+|--------|------|------|------|------|
+| tt | +0.70 | +0.34 | +0.41, +0.70 | +1.73, +0.42 |
+| tt_cold | +0.84 | +1.33 | +0.50, +0.83 | +1.55, +0.93 |
+| tt_hot | +0.59 | -0.44 | +0.35, +0.61 | +1.29, +0.16 |
+| ss_cold | +0.84 | +0.99 | +0.46, +0.83 | +1.84, +0.66 |
+| ss_hot | +0.58 | -0.65 | +0.32, +0.61 | +1.62, -0.13 |
+| ff_cold | +0.83 | +1.67 | +0.55, +0.83 | +1.20, +1.21 |
+| ff_hot | +0.59 | -0.45 | +0.38, +0.60 | +0.61, +0.48 |
+| sf_cold | +0.83 | +1.65 | +0.59, +0.83 | +1.24, +1.38 |
+| sf_hot | +0.59 | +0.88 | +0.40, +0.60 | +0.13, +0.97 |
+| fs_cold | +0.85 | +1.02 | +0.42, +0.83 | +1.91, +0.53 |
+| fs_hot | +0.59 | -0.67 | +0.30, +0.62 | +1.65, -0.29 |
+
+The mirror places the gate 19 to 29 mV above the null at every corner: 19 to 21 mV at 85 C, 24 mV at tt and 27 to 29 mV at -40 C. At the null the transient's IIP3 is 6.52 to 8.68 dBm, 4.4 to 6.6 dB above its IIP3 at the mirror's VGS, and its IM3 slope stays within 2.7 to 3.3 except at sf_hot (2.65), where no intercept is printed. The null costs gain, because the pair carries less current there: at tt the transient gives 11.85 dB at the null against 13.66 dB at the mirror's VGS. The engine's gain runs up to 0.85 dB above the transient's, most at the cold corners and at the higher gate voltages. The largest IM3 errors fall 25 mV below the null (up to +1.91 dB at fs_cold), where the IM3 is still falling steeply with the gate voltage.
+
+Figure 5.1 plots gain and IIP3 against the gate voltage at every corner, from the same run.
+
+![Gain and IIP3 against gate voltage](figures/iip3_vgs.svg)
+
+#### 5.1.4 The replica in the gate's bias branch
+
+In the block the replica's 1/(gm + gds) lies in series with RG, and VGATE removes it. This moves the second-order gate voltage at the tone spacing, and with it the IM3. At tt the engine's IIP3 at the mirror's VGS is 2.10 dBm with VGATE against 1.93 dBm with the replica's branch, the sign-off's prediction, and the transient of the variant reads 1.91 dBm against 1.57 dBm for the block. Case iip3_vgs-17 holds the engine at the mirror's VGS to the sign-off's prediction within 0.05 dB and misses by 0.17 dB, so it is listed as the miss iip3_vgs_mirror.
