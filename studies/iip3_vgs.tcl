@@ -652,7 +652,6 @@ proc ::iip3_vgs::report {} {
 # ----------------------------------------------------------------------------
 
 proc ::iip3_vgs::plot {sweeps checks commit} {
-    namespace eval ::finebias::datasheet {}
     if {[info commands ::finebias::datasheet::document] eq ""} {
         source [file join $::iip3_vgs::root finebias datasheet.tcl]
     }
