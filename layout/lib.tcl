@@ -166,6 +166,10 @@ proc ::layout::pin {cell name layer r args} {
         rect $layer {*}$each
         setbox {*}$each
         magic::label $name c $layer
+        # port make takes the first label under the box, and a supply plate
+        # holds other labels, so the box shrinks to one corner of this one.
+        lassign $each x1 y1
+        setbox $x1 $y1 [expr {$x1 + 2}] [expr {$y1 + 2}]
         magic::port make [expr {$index + 1}]
         magic::port class $direction
         magic::port use $use

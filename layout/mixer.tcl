@@ -393,12 +393,18 @@ proc ::layout::mixer::quad_wires {tl bl tr br y_low} {
     # the centre line
     set spine_top [lindex [dict get $tl sbus] 3]
     set spine_bottom [lindex [dict get $bl sbus] 1]
+    set metal4 {}
     foreach left [list $tl $bl] right [list $tr $br] {
         set sl [dict get $left sbus]
         set sr [dict get $right sbus]
-        ::layout::rect m4 [lindex $sl 0] [lindex $sl 1] [lindex $sr 2] [lindex $sl 3]
+        set row [list [lindex $sl 0] [lindex $sl 1] [lindex $sr 2] [lindex $sl 3]]
+        ::layout::rect m4 {*}$row
+        lappend metal4 $row
     }
-    ::layout::rect m4 -150 $spine_bottom 150 $spine_top
+    set spine [list -150 $spine_bottom 150 $spine_top]
+    ::layout::rect m4 {*}$spine
+    lappend metal4 $spine
+    return $metal4
 }
 # A diode-connected row (the replica) at (x, y) in a p+ tap ring at VSS:
 # drains up to a drain bus that the gate bar joins, sources down to a source
@@ -424,32 +430,37 @@ proc ::layout::mixer::diode_row {real dummy name x y reach} {
 }
 
 # ----------------------------------------------------------------------------
-# Supply band, pins on the outline, prBoundary
+# Supply plates, pins on the outline, prBoundary
 # ----------------------------------------------------------------------------
 # The block is a hard macro: its LEF view blocks the whole outline on every
-# layer, so each pin must lie on the outline.  A band of metal5, the one
-# layer above the cell's own wiring, runs round the outline over the guard
-# ring, split in two at half height: VDD along the top and down the upper
-# half of both sides, VSS along the bottom and up the lower half, so that a
-# power grid can land on either from three sides.  Metal5 is used rather
-# than metal4 so that the signal leads can leave under the band on metal4,
-# metal3 and metal2.  The leads take the shortest way out that crosses no
-# other net on its layer:
+# layer, so each pin must lie on the outline.  Metal5, the one layer above
+# the cell's own wiring, carries the supplies as two plates that reach the
+# outline: VSS over the lower part of the block and VDD over the upper part
+# as far right as CIN.
+# The sign-off drives each supply at one point of its pin, and a band round
+# the outline 2 um wide is 6 ohm from end to end, so the supplies are plates
+# rather than a band.  The plates leave the G rail and CIN uncovered, since
+# metal5 over them would load the gate.  Metal5 is used rather than metal4
+# so that the signal leads can leave under the plates on metal4, metal3 and
+# metal2.  The leads take the shortest way out that crosses no other net on
+# its layer:
 #   LOP, LON   metal2 straight down from the well resistors' heads
 #   IFP, IFN   metal4 straight up from the load risers, over mixer_bias
 #   IREF       metal4 straight up from the left end of mixer_bias's IREF bus
 #   RF         metal3 from CIN's bottom plate to the right side
 
 namespace eval ::layout::mixer {
-    variable band_width [::layout::u 2.0]   ;# the supply band
-    variable band_gap   [::layout::u 1.6]   ;# between its VDD and VSS parts (met5.2)
+    variable band_width [::layout::u 2.0]   ;# guard ring centre line to the outline, times two
+    variable band_gap   [::layout::u 1.6]   ;# between the plates and round CIN (met5.2)
     variable pin_depth  [::layout::u 1.0]   ;# a signal pin, from the outline inwards
 }
 
 # guard: the block's guard ring centre lines; leads: net -> the rectangle
 # where its lead starts; vdd_rail: the metal3 VDD rail; spine_bottom: the
-# lower end of the metal4 VSS spine on the centre line.
-proc ::layout::mixer::edge {guard leads vdd_rail spine_bottom} {
+# lower end of the metal4 VSS spine on the centre line; vss_m4: the metal4
+# rows and spine of the source buses; g_top: the upper edge of the G rail;
+# keepout: CIN.
+proc ::layout::mixer::edge {guard leads vdd_rail spine_bottom vss_m4 g_top keepout} {
     variable band_width
     variable band_gap
     variable pin_depth
@@ -463,30 +474,34 @@ proc ::layout::mixer::edge {guard leads vdd_rail spine_bottom} {
     lassign $outline bx1 by1 bx2 by2
     set mid [expr {($by1 + $by2) / 2}]
     set low [expr {$mid - $band_gap / 2}]
-    set high [expr {$low + $band_gap}]
+    set high [expr {max($low, $g_top) + $band_gap}]
+    lassign [::layout::grow $keepout $band_gap] kx1 ky1 kx2 ky2
+    if {$ky1 < $low} {
+        error "CIN reaches down to [::layout::um [lindex $keepout 1]] um, into the VSS plate"
+    }
 
-    ::layout::pin mixer VSS m5 \
-        [list $bx1 $by1 $bx2 [expr {$by1 + $w}]] \
-        [list $bx1 [expr {$by1 + $w}] [expr {$bx1 + $w}] $low] \
-        [list [expr {$bx2 - $w}] [expr {$by1 + $w}] $bx2 $low]
-    ::layout::pin mixer VDD m5 \
-        [list $bx1 [expr {$by2 - $w}] $bx2 $by2] \
-        [list $bx1 $high [expr {$bx1 + $w}] [expr {$by2 - $w}]] \
-        [list [expr {$bx2 - $w}] $high $bx2 [expr {$by2 - $w}]]
-
-    # VSS: the guard ring's lower corners and the spine of source buses
+    # VSS: the source rows either side of the spine, the spine between the
+    # rows and down to the guard ring, and the guard ring's lower corners.
+    # The via4 fields stay apart, so that Magic cuts each on its own.
     lassign $guard gx1 gy1 gx2 gy2
+    lassign [lsort -integer -index 1 [lrange $vss_m4 0 1]] bottom_row top_row
+    foreach row [list $bottom_row $top_row] {
+        lassign $row rx1 ry1 rx2 ry2
+        ::layout::via via4 [expr {$rx1 + 32}] [expr {$ry1 + 32}] -250 [expr {$ry2 - 32}]
+        ::layout::via via4 250 [expr {$ry1 + 32}] [expr {$rx2 - 32}] [expr {$ry2 - 32}]
+    }
+    ::layout::via via4 -118 [expr {[lindex $bottom_row 3] + 100}] 118 [expr {[lindex $top_row 1] - 100}]
+    ::layout::rect m4 -150 [expr {$gy1 - 118}] 150 $spine_bottom
+    ::layout::via via4 -118 [expr {$gy1 - 118}] 118 [expr {$spine_bottom - 100}]
     foreach x [list $gx1 $gx2] {
         ::layout::stack m1 m5 $x $gy1
         ::layout::rect m3 [expr {$x - 50}] [expr {$gy1 - 50}] [expr {$x + 50}] [expr {$gy1 + 50}]
     }
-    ::layout::rect m4 -150 [expr {$gy1 - 118}] 150 $spine_bottom
-    ::layout::stack m4 m5 0 $gy1
 
-    # VDD: the left end of the VDD rail, carried out to the band
+    # VDD: the left end of the VDD rail, carried out to the plate
     set vy [::layout::cy $vdd_rail]
     if {$vy - 160 < $high} {
-        error "the VDD rail at [::layout::um $vy] um lies below the VDD part of the band"
+        error "the VDD rail at [::layout::um $vy] um lies below the VDD plate"
     }
     ::layout::rect m3 $gx1 [lindex $vdd_rail 1] [lindex $vdd_rail 0] [lindex $vdd_rail 3]
     ::layout::stack m3 m5 $gx1 $vy
@@ -509,6 +524,11 @@ proc ::layout::mixer::edge {guard leads vdd_rail spine_bottom} {
     lassign [dict get $leads RF] x1 y1 - y2
     ::layout::rect m3 $x1 $y1 $bx2 $y2
     ::layout::pin mixer RF m3 [list [expr {$bx2 - $pin_depth}] $y1 $bx2 $y2]
+
+    # Plates, labelled after the signal pins that they cover, since Magic
+    # gives a port's class to the first label under the box
+    ::layout::pin mixer VSS m5 [list $bx1 $by1 $bx2 $low]
+    ::layout::pin mixer VDD m5 [list $bx1 $high $kx1 $by2]
 
     ::layout::boundary $outline
 }
@@ -584,7 +604,7 @@ proc ::layout::mixer::build {sizes ranges bias} {
         lappend rws $rw
     }
     set y_low [expr {[::layout::cy [lindex [::layout::heads [lindex $rws 0]] 1]] - 40}]
-    quad_wires $tl $bl $tr $br $y_low
+    set vss_m4 [quad_wires $tl $bl $tr $br $y_low]
 
     # ------------------------------------------------------------------
     # G rail, load row, VDD rail
@@ -609,12 +629,16 @@ proc ::layout::mixer::build {sizes ranges bias} {
     set y_vdd [expr {max([::layout::cy [lindex [::layout::heads [lindex $loads 0]] 1]], \
         $row_top + $mim_space + $half)}]
     set vdd_x {}
+    set load_heads {}
     foreach rl $loads {
         set high [lindex [::layout::heads $rl] 1]
         set x [lindex [dict get $rl origin] 0]
-        ::layout::stack m1 m3 $x [::layout::cy $high]
-        ::layout::rect m3 [expr {$x - 40}] [::layout::cy $high] [expr {$x + 40}] $y_vdd
+        set cut [::layout::grow $high -10]
+        ::layout::via via1 {*}$cut
+        ::layout::via via2 {*}$cut
+        ::layout::rect m3 [lindex $high 0] [lindex $high 1] [lindex $high 2] $y_vdd
         lappend vdd_x $x
+        lappend load_heads $high
     }
 
     # n-well rings up to the VDD rail, gates up to the G rail
@@ -652,6 +676,31 @@ proc ::layout::mixer::build {sizes ranges bias} {
         [expr {[tcl::mathfunc::max {*}$vdd_x] + 40}] [expr {$y_vdd + $half}]]
     ::layout::rect m3 {*}$vdd_rail
     dict set leads IREF [dict get $placed iref_tap]
+
+    # The loads' current leaves the rail through stacks up to the VDD
+    # plate, so the rail is widened down over the upper heads, as far
+    # either side of the centre line, and tied beside each IF lead, which
+    # rises on metal4 through the middle of its load.
+    set reach [expr {max(-[lindex $vdd_rail 0], [lindex $vdd_rail 2])}]
+    set rail_plate [list -$reach [tcl::mathfunc::min {*}[lmap head $load_heads {lindex $head 1}]] \
+        $reach [lindex $vdd_rail 3]]
+    ::layout::rect m3 {*}$rail_plate
+    set ties {}
+    set from [lindex $rail_plate 0]
+    foreach x [lsort -integer [lmap rl $loads {lindex [dict get $rl origin] 0}]] {
+        lappend ties [list $from [expr {$x - 140}]]
+        set from [expr {$x + 140}]
+    }
+    lappend ties [list $from [lindex $rail_plate 2]]
+    lassign $rail_plate - py1 - py2
+    foreach tie $ties {
+        lassign $tie tx1 tx2
+        if {$tx2 - $tx1 < 236} {
+            error "no room for a VDD tie between [::layout::um $tx1] and [::layout::um $tx2] um"
+        }
+        ::layout::via via3 [expr {$tx1 + 10}] [expr {$py1 + 10}] [expr {$tx2 - 10}] [expr {$py2 - 10}]
+        ::layout::via via4 $tx1 $py1 $tx2 $py2
+    }
 
     # Replica beside the quad, level with its centre line
     set iout [dict get $placed IOUT]
@@ -734,7 +783,7 @@ proc ::layout::mixer::build {sizes ranges bias} {
         ::layout::rect m2 [expr {$x - 40}] [expr {[lindex $ring 1] - 36}] [expr {$x + 40}] [::layout::cy $low]
         ::layout::via via1 [expr {$x - 26}] [expr {[lindex $ring 1] - 26}] [expr {$x + 26}] [expr {[lindex $ring 1] + 26}]
     }
-    edge $ring $leads $vdd_rail [lindex [dict get $bl sbus] 1]
+    edge $ring $leads $vdd_rail [lindex [dict get $bl sbus] 1] $vss_m4 [lindex $g_rail 3] [dict get $cin bbox]
     ::layout::ports_drawn mixer
 
     set wells [dict create lop {} lon {}]

@@ -76,7 +76,7 @@ A chip team takes the files below after `make build`, which makes every view wit
 | view | file | use |
 |------|------|-----|
 | GDS | build/gds/mixer.gds | the layout of the cell mixer; mixer_bias is placed inside it, so a P&R user takes the cell mixer alone |
-| LEF | build/lef/mixer.lef | the abstract of mixer for place and route, a hard macro: the whole outline is blocked on every layer from li1 to met5, the signal pins lie on its edges, and VDD and VSS share a 2 um band of met5 along them, VDD on the top and the upper half of each side, VSS on the bottom and the lower half (design notes, section 4.14.1). build/lef/mixer_bias.lef describes the bias cell alone and is not needed with mixer |
+| LEF | build/lef/mixer.lef | the abstract of mixer for place and route, a hard macro: the whole outline is blocked on every layer from li1 to met5, the signal pins lie on its edges, and VDD and VSS are two plates of met5 that reach the outline, VDD over the upper part of the block as far right as CIN and VSS over the lower part (design notes, section 4.14.1). build/lef/mixer_bias.lef describes the bias cell alone and is not needed with mixer |
 | extracted netlist | build/rc/mixer.spice | the reduced RC netlist of the whole block, bias included, as `.subckt mixer VDD VSS RF LOP LON IFP IFN IREF`; it calls the kit's devices, so the deck needs the kit's library |
 | model | build/views/mixer.osdi and build/views/mixer.spice | the behavioural model compiled by OpenVAF from views/mixer.va, and its model card mixer_view |
 

@@ -229,7 +229,7 @@ Each pair device is drawn as two halves of pair_fingers / 2 fingers, so pair_fin
 
 Every half stands in its own deep n-well with its n-well ring at VDD and a p+ guard ring at VSS, so each deep n-well holds exactly one bulk net. The row of a half is the kit generator's nfet_01v8 with nf = pair_fingers / 2 between two one-finger dummies that share its outer strips. Each dummy has its gate and its other strip tied to the strip it shares, so the left dummy lies on VSS and, for an odd half, the right one on the drain net. The dummies are drawn with their gate contact on top only, which lets the lower gate bar of the real fingers pass under them and leave the row. The upper contacts of the real fingers are strapped together. The p+ tap ring of the isolated p-well is strapped with metal1 all round except where the lower gate bar crosses it. The replica MB stands to the right of the quad, level with its centre line, drawn in the same way with a dummy at each end of its row and its own p+ tap ring at VSS. Its drain rises on metal2 to just below mixer_bias and meets the VB rail's jog on metal3 in the gap over the VDD rail, because the buses of mixer_bias are metal2.
 
-The LO wires run down the centre channel on metal2, reach the near well at its inner side on metal3 and cross to the far well on metal3, the two crossings 0.75 um apart in height. The drain buses of the lower halves climb to metal3, cross the centre line and drop onto metal2 risers that meet the upper halves' drain buses, again with the two crossings 0.75 um apart. The source bus of each half carries metal2, metal3 and metal4 over its guard ring, and the four buses are joined on metal4 along each row and down the centre line, which carries VSS on down to the supply band (section 4.14.1). The emitter writes the four halves (XM1A, XM1B, XM2A, XM2B) and the ten dummies into cells/mixer.spice. The sign-off drops the dummies on both sides before it compares, because their gate, source and drain share a net.
+The LO wires run down the centre channel on metal2, reach the near well at its inner side on metal3 and cross to the far well on metal3, the two crossings 0.75 um apart in height. The drain buses of the lower halves climb to metal3, cross the centre line and drop onto metal2 risers that meet the upper halves' drain buses, again with the two crossings 0.75 um apart. The source bus of each half carries metal2, metal3 and metal4 over its guard ring, and the four buses are joined on metal4 along each row and down the centre line, which carries VSS on down to the guard ring, and a via4 field along each row and the spine ties them to the VSS plate of met5 (section 4.14.1). The emitter writes the four halves (XM1A, XM1B, XM2A, XM2B) and the ten dummies into cells/mixer.spice. The sign-off drops the dummies on both sides before it compares, because their gate, source and drain share a net.
 
 ### 4.11 Wire resistance
 
@@ -318,14 +318,35 @@ Magic grows the implants round the p+ guard rings only when it writes GDS, so th
 
 The sign-off's lef check judges both views (size, each pin on its own net's metal, all metal under a PIN or OBS). tests/lef.test holds SIZE and ORIGIN against the GDS bounding box that KLayout measures, to within 2.5 nm (half the grid), and each PIN's layer and place against the label of its port in the GDS, so a view of a stale or another layout fails.
 
-#### 4.14.1 Hard macro: blockage, supply band and routing test
+#### 4.14.1 Hard macro: blockage, supply plates and routing test
 
 An earlier view of mixer put under OBS only the metal that the cell draws. OpenROAD routed to every pin of it with no violation, but through the gaps: in a routed test design IFN ran about 30 um along met3 inside the block and IREF crossed its top on met3 and met4, over the RF wiring. VDD and VSS were one small rectangle each, inside the block. The view is now a hard macro:
 
 1. Outline. The top cell of mixer carries a prBoundary (Magic's FIXED_BBOX property, written to GDS as 235/4), 1.0 um outside the centre line of the block's guard ring and on the 10 nm grid, so the outline is explicit rather than the extent of the implants.
 2. Blockage. layout/lef.tcl writes the view with `lef write -hide`, which gives each PIN's direction, use and antenna figures, and then writes each PIN as the labelled rectangles of its port and the OBS as the whole outline on every routing layer that the cell draws (li1 and met1 to met5), less each pin grown by its layer's spacing to a wide shape (li1 0.17 um, met1 and met2 0.28 um, met3 and met4 0.4 um, met5 1.6 um). A clearance of the plain spacing (0.3 um on met4) left the router 6 violations between the block's own OBS and pins, since the tech LEF's spacing table applies the wide rule to the OBS. Magic's own `-hide` blockage is each layer's extent and its pins are the whole wire on the pin's layer, so neither is kept.
 3. Pins on the edge. Each signal leaves on the shortest way that crosses no other net on its layer, and its PIN is the last 1 um of that lead at the outline: LOP and LON on met2 straight down from the well resistors' heads (6.9 um added to each), IFP and IFN on met4 straight up from the load risers over the loads and mixer_bias (48.0 um each, the two mirror images of each other), IREF on met4 up from the left end of mixer_bias's IREF bus, where no metal3 lies (the VB rail runs over the right half of the IOUT bus), and RF on met3 from the bottom plate of CIN to the right side. The pins' names and order are unchanged.
-4. Supply band. A 2 um band of met5, the layer above the cell's own top metal, runs round the outline over the guard ring, split at half height with a 1.6 um gap: VDD along the top and down the upper half of both sides, VSS along the bottom and up the lower half. Each is a PIN of three rectangles on the outline, so a grid can land on either from three sides. Two concentric rings were tried first; the inner one could not be reached through the outer, since a wire on met5 would cross it and every lower layer is blocked. Met5 rather than met4 lets the IF and IREF leads leave on met4 under the band. VSS is tied by via stacks to the guard ring's two lower corners and to the met4 spine of source buses on the centre line, which is carried down to the band. VDD is tied by a stack at the left end of the VDD rail, carried out on met3 to the band. drc and lvs pass on both cells with the band (`signoff run signoff/mixer.toml --only drc,lvs,pex,lef`), and layout/check_rules.py finds the rings, wells and centroids as before. The leads add wiring capacitance: `make balance` now gives 46.884 fF and 46.944 fF from IFP and IFN to VSS (31.9 fF in section 4.12) and 19.546 fF and 19.514 fF from LOP and LON (12.4 fF), each pair within 0.16 %.
+4. Supply plates. VDD and VSS are two plates of met5, the layer above the cell's own top metal, and each is one PIN that reaches the outline. VSS covers the lower part of the block up to 0.8 um below half height and reaches the bottom and both sides. VDD covers the upper part from 1.6 um above the G rail and stops 1.6 um short of CIN, so it reaches the top and the left side. A grid can land on either anywhere over its plate. Neither covers the G rail or CIN, because met5 over them would load the gate. Met5 rather than met4 lets the IF and IREF leads leave on met4 under the plates. VSS is tied by via4 fields along both met4 rows of source buses either side of the spine, along the spine between the rows and down to the guard ring, and by stacks at the guard ring's two lower corners. The VDD rail is widened on met3 down over the loads' upper heads, each head reaches it through via1 and via2 fields as large as the head, and via3 and via4 fields tie it to the VDD plate on both sides of each IF lead. A stack at the rail's left end is kept.
+
+   The first hard-macro view drew the supplies as a 2 um band round the outline, tied only at the guard ring's corners, at the foot of the spine and at the left end of the VDD rail. The sign-off's extraction takes each supply's pin at one label of its PIN, which was the middle of the band's right side, 390 um from the quad, and 2 um of met5 is 0.029 ohm a square, about 6 ohm over that length. More ties under a band cannot remove that resistance, so the band was replaced by the plates. The table below gives the largest DC rise of an internal VSS node above the VSS pin and the largest drop of an internal VDD node below the VDD pin. Each comes from the operating point of the supply bench's deck at tt on the reduced RC netlist (`signoff sim signoff/mixer.toml supply --corner tt --at vdd=1.0 --out DIR`, the deck's control block replaced by `op` and an ASCII write, ngspice run with SPICE_USERINIT_DIR set to DIR's spice folder).
+
+   | supply metal | VSS rise | VDD drop | block current (op) |
+   |--------------|----------|----------|--------------------|
+   | band (commit 92a8d3c) | 2.086 mV, at the pair's sources | 5.893 mV, at the loads' upper terminals | 0.319 mA |
+   | plates | 0.246 mV, at the replica's source (0.170 mV at the pair's sources) | 0.864 mV, at the loads' upper terminals (0.195 mV at any other node) | 0.320 mA |
+
+   The VDD figure misses the 0.3 mV aim at the loads' terminals alone. The extraction puts 5.42 ohm between the metal over each load's upper head and the resistor's terminal, which is the head's poly contact. Each load carries about 0.151 mA, so 0.82 mV of the 0.864 mV lies inside the kit's device head, which no wiring reaches, and the wiring from the pin to the head's metal accounts for about 0.04 mV. The kit's model of res_high_po also holds a head resistance (rhead).
+
+   The table below gives the twotone bench on the reduced RC netlist with the plates (`signoff sim signoff/mixer.toml twotone --corner CORNER --at vdd=1.0`, views and coefficient tables rebuilt by `make build`). The band gave 13.77 dB at tt (`signoff run signoff/mixer.toml` at commit 2254fa8).
+
+   | corner | gain_db | gain_error_db | model_current_run_pct |
+   |--------|---------|---------------|-----------------------|
+   | tt | 14.217 dB | -0.149 dB | 3.35 % |
+   | ss_hot | 12.260 dB | -0.116 dB | 2.91 % |
+   | fs_cold | 16.257 dB | -0.087 dB | 4.65 % |
+
+   The gain at tt stays 0.143 dB under the 14.36 dB of the layout before the hard macro. The shorting runs below were made on a first version of the plates whose VDD plate also covered the corner above CIN, which gave 14.215 dB at tt. With every resistor of VSS and VDD shorted in its reduced netlist (studies/rc_groups.tcl, then the same twotone run at tt with `-D mixer_netlist=` the shorted netlist) the gain was 14.325 dB, with VSS alone shorted 14.340 dB and with VDD alone 14.200 dB. The DC drops are now small, yet the VSS wiring still costs about 0.125 dB at tt. The plates leave the sources' contacts, strips and buses inside the quad as they were.
+
+   drc, lvs, pex and lef pass on both cells with the plates (`signoff run signoff/mixer.toml --only drc,lvs,pex,lef`), and layout/check_rules.py finds the rings, wells and centroids as before. The leads and plates add wiring capacitance: `make balance` gives 48.333 fF and 48.351 fF from IFP and IFN to VSS (31.9 fF in section 4.12) and 21.711 fF and 21.669 fF from LOP and LON (12.4 fF), each pair within 0.20 %.
 5. Routing test. `make lef-route` runs layout/lef_route.tcl in OpenROAD on one thread: it reads the kit's technology LEF (sky130_fd_sc_hd__nom.tlef) and build/lef/mixer.lef, places the block in the middle of a die 60 um larger on every side, puts each signal's IO pin on the die edge across the block from the macro's pin (LOP and LON at the top, IFP, IFN and IREF at the bottom, RF at the left), so that every route must go round the block, and runs global_route and detailed_route. It fails when the router reports a violation, when a net is left unrouted, or when any routed wire or via box of those nets lies inside the outline other than on its own pin grown by one wire width. On the committed view it passes with 0 violations; global and detailed routing take 1.2 s and the whole target, layout and LEF included, 4.9 s on one core (`taskset -c 0 make lef-route`). On the earlier view (commit 3ab661d) the same script fails with 76 shapes inside the outline, LOP running 92 um up the block's left side on met4 among them. .ci/run runs it after `make check`. tests/lef.test checks the view itself: the OBS covers the outline on every routing layer that the GDS draws except the pins and their clearance, no OBS covers a pin, and every pin touches the outline; a view with a gap in its OBS (tests/cases/obs_gap.lef, and the built view with one met3 rectangle left out), an OBS over a pin, a pin moved inside, and a missing or cut-off view all fail.
 
 ### 4.15 Behavioural model
