@@ -9,7 +9,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
 
 .PHONY: all build emit layout lef lef-route rc rc-compare coeffs coeffs-all size test check signoff datasheet balance clean mc studies views osdi \
-        noise characterise \
+        noise characterise crossings \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
         study-rc-groups study-model-speed
 
@@ -240,6 +240,29 @@ characterise: build
 	done
 	test "$$(grep -c '^noise [a-z_]* noise_records=5.0 vdd=1.0: nf_dsb_db=' build/characterise/long.txt)" -ge 1 || { cat build/characterise/long.txt; exit 1; }
 	cat build/characterise/short.txt build/characterise/long.txt
+
+# ----------------------------------------------------------------------------
+# Resistor and capacitor crossings outside CI
+# ----------------------------------------------------------------------------
+# The sign-off's own configuration with every transistor corner crossed
+# with the resistors and capacitors low and high (build/crossings/
+# crossings.toml): twotone and supply at the 44 crossings, supply at 0.9
+# and 1.1 V at the ten extreme corners, and mismatch at tt with the
+# resistors high.  signoff sim exits 1 when a row misses, so the table,
+# which needs every figure, decides whether the sweep is whole.
+CROSSING_SIM := signoff sim build/crossings/crossings.toml
+
+crossings: build
+	rm -rf build/crossings
+	tclsh bin/finebias crossings-config
+	git describe --always --dirty > build/crossings/commit
+	$(CROSSING_SIM) twotone supply --corner $$(tclsh bin/finebias crossings-corners passives) --at vdd=1.0 \
+	    -j $(JOBS) --out build/crossings/passives | tee build/crossings/passives.txt || true
+	$(CROSSING_SIM) supply --corner $$(tclsh bin/finebias crossings-corners supply) --at vdd=0.9,1.1 \
+	    -j $(JOBS) --out build/crossings/supply | tee build/crossings/supply.txt || true
+	$(CROSSING_SIM) mismatch --corner $$(tclsh bin/finebias crossings-corners mismatch) \
+	    -j $(JOBS) --out build/crossings/mismatch | tee build/crossings/mismatch.txt || true
+	tclsh bin/finebias crossings-table build/crossings
 
 # ----------------------------------------------------------------------------
 # Studies outside CI

@@ -87,6 +87,10 @@ if {$model ne {}} {
 puts [format "predicted: gain %.3f dB, IM3 %.3f dBm, IIP3 %.3f dBm, vgs %.4f V, vds %.4f V" \
     [dict get $predicted gain_db] [dict get $predicted im3_dbm] [dict get $predicted iip3_dbm] \
     [dict get $predicted vgs] [dict get $predicted vds]]
+set passives [dict get $prediction passives]
+puts [format "table of corner %s; passives from the run's kit elements: RL %.1f ohm, RG %.0f ohm, RW %.1f ohm, CIN %.4f pF" \
+    [dict get $prediction table_corner] [dict get $passives rl] [dict get $passives rg] [dict get $passives rw] \
+    [expr {1e12 * [dict get $passives cin]}]]
 puts [format "gate series resistance from the probes: %.2f ohm" [dict get $prediction gate_ohms]]
 puts [format "gate rail between the pair, half of it to each gate: %.2f ohm" [dict get $prediction device_gate_ohms]]
 puts "residual capacitance, fF (rows and columns gate, drain, bulk): [lmap row [dict get $prediction wiring] {lmap value $row {format %.2f [expr {1e15 * $value}]}}]"

@@ -6,6 +6,7 @@ mixer port impedance testbench
 .include $ROOT/build/emit/params.spice
 .include $ROOT/build/layout/wells.spice
 .include $ROOT/benches/pw2dn.spice
+.include $ROOT/benches/passives.spice
 
 .param f_if = {f_rf - f_lo}
 
@@ -60,6 +61,17 @@ IIFN_V IFN_V 0  DC 0 AC 0
 set numdgt = 12
 set wr_singlescale
 set wr_vecnames
+
+* the model takes the kit's passives at this corner, as in the twotone deck
+ac lin 1 1e6 1e6
+let passive_rl  = 1 / real(-i(vpassrl))
+let passive_rg  = 1 / real(-i(vpassrg))
+let passive_rw  = 1 / real(-i(vpassrw))
+let passive_cin = imag(-i(vpasscin)) / (2 * pi * 1e6)
+alter @nview[rl]  = passive_rl
+alter @nview[rg]  = passive_rg
+alter @nview[rw]  = passive_rw
+alter @nview[cin] = passive_cin
 
 * RF at the first tone
 alter irf acmag = 1

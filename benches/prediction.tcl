@@ -15,12 +15,12 @@ foreach part {design limits fit emit complex table volterra reduce extract probe
 # Inputs
 # ----------------------------------------------------------------------------
 
-# Corner name, supply and test conditions of this run, from the sign-off's
-# environment, in the form that ::finebias::limits::corner gives.
+# Corner name, process, supply and test conditions of this run, from the
+# sign-off's environment, in the form that ::finebias::limits::corner gives.
 proc ::prediction::conditions {} {
     variable parameters
     set found [dict create params [dict create]]
-    foreach {key name} {corner SIGNOFF_CORNER vdd SIGNOFF_VDD temp SIGNOFF_TEMP} {
+    foreach {key name} {corner SIGNOFF_CORNER process SIGNOFF_PROCESS vdd SIGNOFF_VDD temp SIGNOFF_TEMP} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
         }
@@ -47,14 +47,18 @@ proc ::prediction::conditions {} {
 # ----------------------------------------------------------------------------
 
 # Pumped-mode gain and IM3 at the measured RF pin tones of the lower level,
-# against the transient's own figures there.  Returns a dict with
-# gain_error_db and im3_error_db, and the prediction and the capacitance
-# matrix beside them.
+# against the transient's own figures there.  The coefficient table is the
+# one of the run's process and temperature, whatever the corner's name, and
+# the passives are those that the run's own kit elements gave.  Returns a
+# dict with gain_error_db and im3_error_db, and the prediction, the passives
+# and the capacitance matrix beside them.
 proc ::prediction::run {folder lower} {
     variable root
     set conditions [conditions]
-    set corner [dict get $conditions corner]
-    lassign [::finebias::probe::design_circuit $root $corner $conditions] table circuit
+    set corner [::finebias::limits::table_corner [dict get $conditions process] [dict get $conditions temp]]
+    set sizes [::finebias::design::sizes [file join $root design mixer.tcl]]
+    set table_path [::finebias::table::path $root [dict get $sizes pair_length] $corner]
+    lassign [::finebias::probe::design_circuit $root $corner $conditions $table_path] table circuit
     set found [::finebias::probe::read_folder $folder [file join $folder cells.spice] [dict get $conditions params f_rf]]
     set circuit [::finebias::probe::fitted $table $circuit $found]
 
@@ -67,6 +71,8 @@ proc ::prediction::run {folder lower} {
         gain_error_db [expr {[dict get $predicted gain_db] - $measured_gain}] \
         im3_error_db  [expr {$predicted_im3 - $measured_im3}] \
         predicted     $predicted \
+        table_corner  $corner \
+        passives      [dict get $found passives] \
         gate_ohms     [dict get $circuit gate_ohms] \
         device_gate_ohms [dict get $circuit device_gate_ohms] \
         wiring        [dict get $circuit probed_wiring]]

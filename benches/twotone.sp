@@ -6,6 +6,7 @@ mixer two-tone testbench
 .include $ROOT/build/emit/params.spice
 .include $ROOT/build/layout/wells.spice
 .include $ROOT/benches/pw2dn.spice
+.include $ROOT/benches/passives.spice
 
 * ----------------------------------------------------------------------------
 * Timing and levels
@@ -136,6 +137,20 @@ alter iprobebn acmag = 0
 * static drain voltages, LO and RF off
 op
 wrdata probe_op.dat v(ifp) v(ifn)
+
+* The kit's passives at this corner, for the engine and the model.  They
+* reach the model by alter, because the line of a compiled model cannot
+* evaluate the kit's parameters, which call agauss.
+ac lin 1 1e6 1e6
+let passive_rl  = 1 / real(-i(vpassrl))
+let passive_rg  = 1 / real(-i(vpassrg))
+let passive_rw  = 1 / real(-i(vpassrw))
+let passive_cin = imag(-i(vpasscin)) / (2 * pi * 1e6)
+wrdata probe_passives.dat passive_rl passive_rg passive_rw passive_cin
+alter @nview[rl]  = passive_rl
+alter @nview[rg]  = passive_rg
+alter @nview[rw]  = passive_rw
+alter @nview[cin] = passive_cin
 
 run
 set tran_plot = $curplot

@@ -96,6 +96,30 @@ proc ::finebias::limits::corner {name {path ""}} {
     error "no corner $name in [shown $path]"
 }
 
+# The corner whose coefficient table serves a run of a process at a
+# temperature: the specification's corner or model corner of that process
+# at that temperature, else the one of that process nearest to it.  The
+# resistors, capacitors and supply of the run play no part.
+proc ::finebias::limits::table_corner {process temp {path ""}} {
+    if {![string is double -strict $temp]} {
+        error "temperature '$temp' is not a number"
+    }
+    set best ""
+    foreach name [concat [corners $path] [model_corners]] {
+        set conditions [corner $name $path]
+        if {[dict get $conditions process] ne $process} { continue }
+        set distance [expr {abs([dict get $conditions temp] - $temp)}]
+        if {$best eq "" || $distance < $nearest} {
+            set best $name
+            set nearest $distance
+        }
+    }
+    if {$best eq ""} {
+        error "no corner of process '$process' has a coefficient table"
+    }
+    return $best
+}
+
 # Bounds of one [[spec]] row as a dict with min, max or both.  A row that is
 # missing, appears twice, or has no number for its bound fails.
 proc ::finebias::limits::spec {name path} {

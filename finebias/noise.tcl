@@ -2,6 +2,8 @@
 # noise.tcl    transient noise sources of the extracted mixer
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] passives.tcl]
+
 namespace eval ::finebias::noise {
     variable root      [file dirname [file dirname [file normalize [info script]]]]
     variable library   sky130A/libs.tech/combined/sky130.lib.spice
@@ -520,8 +522,12 @@ proc ::finebias::noise::sources_text {root netlist limits words} {
             continue
         }
         lappend units [incr unit]
+        # A resistor's density is 4kT/R of the kit's own resistance at the
+        # deck's corner, so it follows the resistor corner, which the
+        # densities of the parameter files, taken at typical passives, do not.
         if {$kind eq "resistor"} {
-            dict set scales $unit "sqrt(noise_$name)"
+            dict set scales $unit "sqrt(noise_kt4/([::finebias::passives::element_expression \
+                [dict get $element model] [dict get $element params]]))"
             lappend lines "GN$name [lindex $nodes 0] [lindex $nodes 1] noise_unit$unit 0 1"
             continue
         }

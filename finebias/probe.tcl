@@ -91,13 +91,33 @@ proc ::finebias::probe::drain_dc {path} {
     return [expr {0.5 * ([lindex $values 1] + [lindex $values 2])}]
 }
 
-# The three columns, the static drain and the pair's gate rail of a folder
-# that holds the probe files, with the netlist that they were taken on.
+# RL, RG, RW and CIN as the deck's own kit elements gave them at 1 MHz.
+proc ::finebias::probe::passives {path} {
+    set lines [rows $path passives]
+    set header {frequency passive_rl passive_rg passive_rw passive_cin}
+    if {[llength $lines] != 2 || [string tolower [join [lindex $lines 0] " "]] ne $header} {
+        error "$path: not one row under the header '$header'"
+    }
+    set values [numbers $path [lindex $lines 1] 5]
+    set found [dict create]
+    foreach name {rl rg rw cin} value [lrange $values 1 end] {
+        if {!($value > 0)} {
+            error "$path: passive_$name is $value, not above 0"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# The three columns, the static drain, the passives and the pair's gate
+# rail of a folder that holds the probe files, with the netlist that they
+# were taken on.
 proc ::finebias::probe::read_folder {folder netlist frequency} {
     variable names
     return [dict create \
         columns [lmap name $names {column [file join $folder probe_$name.dat] $frequency}] \
         drain_dc [drain_dc [file join $folder probe_op.dat]] \
+        passives [passives [file join $folder probe_passives.dat]] \
         rail_ohms [::finebias::reduce::pair_gate_ohms $netlist]]
 }
 
@@ -105,10 +125,22 @@ proc ::finebias::probe::read_folder {folder netlist frequency} {
 # Engine circuit with the probes taken in
 # ----------------------------------------------------------------------------
 
-# The bias follows the measured static drain; the fit of the gate's series
-# resistance and of the residual capacitance is made at that bias, and the
-# odd LO products at each gate see half of the rail between the two gates.
+# The half circuit with RL, RG, RW and CIN as a deck's kit elements gave
+# them.
+proc ::finebias::probe::with_passives {circuit passives} {
+    foreach {name key} {rl rl rg rg rw rw cin c_cin} {
+        dict set circuit $key [dict get $passives $name]
+    }
+    return $circuit
+}
+
+# The passives are the deck's, which follow its resistor and capacitor
+# corner where the table's stay typical.  The bias follows the measured
+# static drain; the fit of the gate's series resistance and of the residual
+# capacitance is made at that bias, and the odd LO products at each gate
+# see half of the rail between the two gates.
 proc ::finebias::probe::fitted {table circuit found} {
+    set circuit [with_passives $circuit [dict get $found passives]]
     dict set circuit drain_dc [dict get $found drain_dc]
     set omega [expr {2 * acos(-1) * [dict get $circuit f_rf1]}]
     set probed [::finebias::volterra::probed $table $circuit [dict get $found columns] $omega]
@@ -159,6 +191,7 @@ proc ::finebias::probe::deck {root corner conditions netlist} {
         ".include [file join $root build emit params.spice]" \
         ".include [file join $root build layout wells.spice]" \
         ".include [file join $root benches pw2dn.spice]" \
+        ".include [file join $root benches passives.spice]" \
         ".include [file normalize $netlist]" \
         "xdut VDD VSS RF LOP LON IFP IFN IREF mixer" \
         "VSUPPLY VDD 0 {vdd}" "VGROUND VSS 0 0" "IREF IREF 0 {iref}" \
@@ -180,6 +213,10 @@ proc ::finebias::probe::deck {root corner conditions netlist} {
         foreach source $sources { lappend lines "alter $source acmag = 0" }
     }
     lappend lines "op" "wrdata probe_op.dat v(ifp) v(ifn)"
+    lappend lines "ac lin 1 1e6 1e6" \
+        "let passive_rl = 1 / real(-i(vpassrl))" "let passive_rg = 1 / real(-i(vpassrg))" \
+        "let passive_rw = 1 / real(-i(vpassrw))" "let passive_cin = imag(-i(vpasscin)) / (2 * pi * 1e6)" \
+        "wrdata probe_passives.dat passive_rl passive_rg passive_rw passive_cin"
 
     # port impedances as the ports testbench takes them
     foreach name {rrf rlop rlon} { lappend lines "alter $name = 1e15" }
@@ -197,7 +234,7 @@ proc ::finebias::probe::run {root corner netlist folder {limits ""}} {
     variable closing
     set conditions [::finebias::limits::corner $corner $limits]
     set text [::finebias::extract::batch $folder [deck $root $corner $conditions $netlist] \
-        {probe_gate.dat probe_drain.dat probe_bulk.dat probe_op.dat probe_port_rf.dat probe_port_lo.dat} \
+        {probe_gate.dat probe_drain.dat probe_bulk.dat probe_op.dat probe_passives.dat probe_port_rf.dat probe_port_lo.dat} \
         $corner $closing "the probes"]
     return [read_folder $folder $netlist [dict get $conditions params f_rf]]
 }
@@ -215,8 +252,9 @@ proc ::finebias::probe::predict {root corner netlist folder} {
 proc ::finebias::probe::summary {corner result} {
     set circuit [dict get $result circuit]
     set predicted [dict get $result predicted]
-    return [format "probe %s: gate series %.2f ohm, gate rail %.2f ohm, rail capacitance %.2f fF, static drain %.4f V, gain %.3f dB, IM3 %.3f dBm, IIP3 %.3f dBm" \
-        $corner [dict get $circuit gate_ohms] [expr {2.0 * [dict get $circuit device_gate_ohms]}] \
+    return [format "probe %s: RL %.1f ohm, RG %.0f ohm, RW %.1f ohm, CIN %.4f pF, gate series %.2f ohm, gate rail %.2f ohm, rail capacitance %.2f fF, static drain %.4f V, gain %.3f dB, IM3 %.3f dBm, IIP3 %.3f dBm" \
+        $corner [dict get $circuit rl] [dict get $circuit rg] [dict get $circuit rw] [expr {1e12 * [dict get $circuit c_cin]}] \
+        [dict get $circuit gate_ohms] [expr {2.0 * [dict get $circuit device_gate_ohms]}] \
         [expr {1e15 * [dict get $circuit gate_farads]}] [dict get $circuit drain_dc] \
         [dict get $predicted gain_db] [dict get $predicted im3_dbm] [dict get $predicted iip3_dbm]]
 }

@@ -282,7 +282,7 @@ test model-8 {the card picks the parameters of the kit's process and the deck's 
     set results {}
     foreach corner $names {
         set conditions [::finebias::limits::corner $corner]
-        set found [card_values $card [dict get $conditions process] [dict get $conditions temp] {rg}]
+        set found [card_values $card [dict get $conditions process] [dict get $conditions temp] {rg_typical}]
         lappend results $corner [expr {$found == 1000.0 * ([lsearch -exact $names $corner] + 1)}]
     }
     set results
@@ -299,9 +299,9 @@ test model-9 {a parameter at 27 C equals the 27 C table, and at 0 C lies on the 
     set results {}
     foreach process {tt ss} {
         set room [expr {$process eq "tt" ? "tt" : "ss_room"}]
-        lassign [card_values $card $process 27 {rl cgate}] rl cgate
+        lassign [card_values $card $process 27 {rl_typical cgate}] rl cgate
         lappend results $process [expr {$rl == [dict get $slopes $room rl]}] [expr {$cgate == [dict get $slopes $room cgate]}]
-        lassign [card_values $card $process 0 {rl cgate}] rl cgate
+        lassign [card_values $card $process 0 {rl_typical cgate}] rl cgate
         foreach name {rl cgate} value [list $rl $cgate] {
             set cold [dict get $slopes ${process}_cold $name]
             set warm [dict get $slopes $room $name]
@@ -314,7 +314,7 @@ test model-9 {a parameter at 27 C equals the 27 C table, and at 0 C lies on the 
 
 test model-10 {at 60 C a parameter lies on the line between the 27 and 85 C tables} -body {
     set card [card_root slopes $slopes]
-    lassign [card_values $card ss 60 {rl cgate}] rl cgate
+    lassign [card_values $card ss 60 {rl_typical cgate}] rl cgate
     list [format %.6g $rl] [format %.6g $cgate] \
         [format %.6g [expr {2000 + 2000 * 33.0 / 58.0}]] [format %.6g [expr {2e-12 - 1e-12 * 33.0 / 58.0}]]
 } -result {3137.93 1.43103e-12 3137.93 1.43103e-12}

@@ -15,6 +15,7 @@ set folder [scratch prediction]
 # The tt corner of signoff/mixer.limits.toml as the sign-off exports it.
 set signoff {
     SIGNOFF_CORNER  tt
+    SIGNOFF_PROCESS tt
     SIGNOFF_VDD     1.0
     SIGNOFF_TEMP    27
     SIGNOFF_LO_DBM  -6.0
@@ -43,11 +44,11 @@ proc conditions_with {changes {removed {}}} {
 
 set outside [array get env SIGNOFF_*]
 
-test prediction-1 {every variable set gives the corner, supply, temperature and seven parameters} -body {
+test prediction-1 {every variable set gives the corner, process, supply, temperature and seven parameters} -body {
     lassign [conditions_with {}] status found
-    list $status [lsort [dict keys $found]] [dict get $found corner] [dict get $found vdd] \
+    list $status [lsort [dict keys $found]] [dict get $found corner] [dict get $found process] [dict get $found vdd] \
         [dict get $found temp] [dict get $found params]
-} -result {0 {corner params temp vdd} tt 1.0 27 {lo_dbm -6.0 rf_dbm -30.0 f_lo 1.39e9 f_rf 1.4e9 f_step 1.0e6 iref 10.0e-6 c_if 1.0e-12}}
+} -result {0 {corner params process temp vdd} tt tt 1.0 27 {lo_dbm -6.0 rf_dbm -30.0 f_lo 1.39e9 f_rf 1.4e9 f_step 1.0e6 iref 10.0e-6 c_if 1.0e-12}}
 
 test prediction-2 {each variable unset fails naming it} -body {
     set results {}
@@ -57,6 +58,7 @@ test prediction-2 {each variable unset fails naming it} -body {
     join $results \n
 } -result [join {
     {1 {SIGNOFF_CORNER is not set}}
+    {1 {SIGNOFF_PROCESS is not set}}
     {1 {SIGNOFF_VDD is not set}}
     {1 {SIGNOFF_TEMP is not set}}
     {1 {SIGNOFF_LO_DBM is not set to a number}}

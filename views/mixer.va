@@ -13,20 +13,29 @@ module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
     branch (LOP, bp) well_p;
     branch (LON, bn) well_n;
 
+    // The passives are instance parameters, which the deck sets to the
+    // kit's values at its corner.  Left at 0, each takes the card's typical
+    // value, which can follow temper: an instance parameter on a card
+    // cannot, since ngspice then reports it as no such parameter.
+    (*type="instance"*) parameter real cin = 0.0 from [0:inf);
+    (*type="instance"*) parameter real rg  = 0.0 from [0:inf);
+    (*type="instance"*) parameter real rw  = 0.0 from [0:inf);
+    (*type="instance"*) parameter real rl  = 0.0 from [0:inf);
+    parameter real cin_typical = 1.8e-12 from (0:inf);
+    parameter real rg_typical  = 2e4     from (0:inf);
+    parameter real rw_typical  = 1e3     from (0:inf);
+    parameter real rl_typical  = 2.3e3   from (0:inf);
+
     // input network
-    parameter real cin       = 1.8e-12  from (0:inf);
     parameter real cgate     = 1e-12    from (0:inf);
-    parameter real rg        = 2e4      from (0:inf);
     parameter real rin       = 0.0      from [0:inf);
 
     // wells
-    parameter real rw        = 1e3      from (0:inf);
     parameter real rwell     = 0.0      from [0:inf);
     parameter real cwell     = 1e-13    from [0:inf);
     parameter real cbulk     = 1e-13    from [0:inf);
 
     // loads
-    parameter real rl        = 2.3e3    from (0:inf);
     parameter real cdrain    = 1e-13    from [0:inf);
 
     // reference pin and bias
@@ -74,6 +83,7 @@ module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
     parameter real temp_high = 85.0;
 
     real vg, wp, wn, reference, vref, vcrit, celsius;
+    real c_in, r_gate, r_well, r_load;
 
     // Logistic switching of a coefficient against the well voltage; the
     // exponent is clamped so that a far LO excursion cannot overflow.
@@ -104,11 +114,16 @@ module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
             $fatal(0, "mixer_view: the model card covers %g to %g C, not %g C", temp_low, temp_high, celsius);
         end
 
+        c_in = cin > 0.0 ? cin : cin_typical;
+        r_gate = rg > 0.0 ? rg : rg_typical;
+        r_well = rw > 0.0 ? rw : rw_typical;
+        r_load = rl > 0.0 ? rl : rl_typical;
+
         // input network
         V(rf_series) <+ rin * I(rf_series);
-        I(p, g) <+ cin * ddt(V(p, g));
+        I(p, g) <+ c_in * ddt(V(p, g));
         I(g, VSS) <+ cgate * ddt(V(g, VSS));
-        I(g, b) <+ V(g, b) / rg;
+        I(g, b) <+ V(g, b) / r_gate;
 
         // Reference diode and the replica's gate voltage.  The diode's
         // voltage is limited between Newton steps as a junction's is, so that
@@ -121,8 +136,8 @@ module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
         I(VDD, VSS) <+ ratio * reference;
 
         // wells: RW at the pin, the device bodies behind the well's own loss
-        I(LOP, VSS) <+ V(LOP, VSS) / rw;
-        I(LON, VSS) <+ V(LON, VSS) / rw;
+        I(LOP, VSS) <+ V(LOP, VSS) / r_well;
+        I(LON, VSS) <+ V(LON, VSS) / r_well;
         V(well_p) <+ rwell * I(well_p);
         V(well_n) <+ rwell * I(well_n);
         I(bp, VSS) <+ cbulk * ddt(V(bp, VSS));
@@ -131,8 +146,8 @@ module mixer(VDD, VSS, RF, LOP, LON, IFP, IFN, IREF);
         I(bn, VDD) <+ cwell * ddt(V(bn, VDD));
 
         // loads
-        I(VDD, IFP) <+ V(VDD, IFP) / rl;
-        I(VDD, IFN) <+ V(VDD, IFN) / rl;
+        I(VDD, IFP) <+ V(VDD, IFP) / r_load;
+        I(VDD, IFN) <+ V(VDD, IFN) / r_load;
         I(IFP, VSS) <+ cdrain * ddt(V(IFP, VSS));
         I(IFN, VSS) <+ cdrain * ddt(V(IFN, VSS));
 
