@@ -7,6 +7,7 @@ $(error PDK_ROOT is not set; it names the folder that holds sky130A)
 endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OMP_NUM_THREADS := 1
+comma := ,
 
 .PHONY: all build emit layout lef lef-route rc rc-compare coeffs coeffs-all size test check signoff datasheet balance clean mc studies views osdi \
         noise characterise crossings \
@@ -246,23 +247,39 @@ characterise: build
 # ----------------------------------------------------------------------------
 # The sign-off's own configuration with every transistor corner crossed
 # with the resistors and capacitors low and high (build/crossings/
-# crossings.toml): twotone and supply at the 44 crossings, supply at 0.9
-# and 1.1 V at the ten extreme corners, and mismatch at tt with the
-# resistors high.  signoff sim exits 1 when a row misses, so the table,
-# which needs every figure, decides whether the sweep is whole.
-CROSSING_SIM := signoff sim build/crossings/crossings.toml
+# crossings.toml): twotone and supply at each of the 44 crossings at 1.0 V,
+# supply at 0.9 and 1.1 V at each extreme corner, and mismatch at tt with
+# the resistors high at each temperature of its rows, one signoff sim each,
+# JOBS at a time.  Each prints its bench lines as it ends.  signoff sim
+# exits 1 when a row misses, so the table, which needs every figure,
+# decides whether the sweep is whole.
+CROSSING_SIM  := signoff sim build/crossings/crossings.toml
+CROSSING_RUNS  = $(foreach part,passives supply mismatch, \
+                   $(patsubst %,build/crossings/$(part)/%/spec/values.csv,$(shell tclsh bin/finebias crossings-runs $(part))))
 
-crossings: build
+crossings: emit layout rc coeffs views
 	rm -rf build/crossings
 	tclsh bin/finebias crossings-config
 	git describe --always --dirty > build/crossings/commit
-	$(CROSSING_SIM) twotone supply --corner $$(tclsh bin/finebias crossings-corners passives) --at vdd=1.0 \
-	    -j $(JOBS) --out build/crossings/passives | tee build/crossings/passives.txt || true
-	$(CROSSING_SIM) supply --corner $$(tclsh bin/finebias crossings-corners supply) --at vdd=0.9,1.1 \
-	    -j $(JOBS) --out build/crossings/supply | tee build/crossings/supply.txt || true
-	$(CROSSING_SIM) mismatch --corner $$(tclsh bin/finebias crossings-corners mismatch) \
-	    -j $(JOBS) --out build/crossings/mismatch | tee build/crossings/mismatch.txt || true
+	@$(MAKE) --no-print-directory -j $(JOBS) $(CROSSING_RUNS)
 	tclsh bin/finebias crossings-table build/crossings
+
+# $(call crossing_run,BENCHES AND OPTIONS,FOLDER)
+define crossing_run
+@mkdir -p $(2)
+$(CROSSING_SIM) $(1) --out $(2) > $(2).txt 2>&1 || true
+@grep -E '^(twotone|supply|mismatch) ' $(2).txt || { cat $(2).txt; echo "crossings: $(2) printed no run" >&2; }
+endef
+
+build/crossings/passives/%/spec/values.csv:
+	$(call crossing_run,twotone supply --corner $* --at vdd=1.0,build/crossings/passives/$*)
+
+build/crossings/supply/%/spec/values.csv:
+	$(call crossing_run,supply --corner $* --at vdd=0.9$(comma)1.1,build/crossings/supply/$*)
+
+# a mismatch run is named CORNER@TEMP
+build/crossings/mismatch/%/spec/values.csv:
+	$(call crossing_run,mismatch --corner $(word 1,$(subst @, ,$*)) --at temp=$(word 2,$(subst @, ,$*)),build/crossings/mismatch/$*)
 
 # ----------------------------------------------------------------------------
 # Studies outside CI

@@ -243,22 +243,26 @@ proc ::finebias::crossings::rows {paths benches} {
 # ----------------------------------------------------------------------------
 # The sweep
 # ----------------------------------------------------------------------------
-# Three run folders under one: passives (twotone and supply at every
+# Three parts under one folder: passives (twotone and supply at every
 # crossing, 1.0 V), supply (the specification's corners other than the
 # typical one at the ends of the supply range) and mismatch (the mismatch
-# bench at the typical corner with the resistors high).
+# bench at the typical corner with the resistors high, one run a
+# temperature).
 
 namespace eval ::finebias::crossings {
     variable supplies   {0.9 1.1}
     variable mismatch   {corner tt res high cap high}
+    variable temps      {-40 27 85}     ;# those of the mismatch rows
 }
 
-# Each part of the sweep as a dict of folder, benches and the places at
+# Each part of the sweep as a dict of folder, benches, runs (one signoff
+# sim each, in a folder of its own under the part's) and the places at
 # which its rows must have figures.  places is a command prefix that takes
 # a row and gives them.
 proc ::finebias::crossings::parts {limits} {
     variable supplies
     variable mismatch
+    variable temps
     set crossings [lmap crossing [every $limits] {
         name [dict get $crossing corner] [dict get $crossing res] [dict get $crossing cap]
     }]
@@ -268,18 +272,30 @@ proc ::finebias::crossings::parts {limits} {
         foreach vdd $supplies { lappend low_high "$corner vdd=$vdd" }
     }
     set sampled [name {*}[lmap key {corner res cap} {dict get $mismatch $key}]]
-    set temps [dict get [::finebias::limits::corner [dict get $mismatch corner] $limits] temp]
     return [list \
-        [dict create folder passives benches {twotone supply} corners $crossings \
+        [dict create folder passives benches {twotone supply} runs $crossings \
             places [list ::apply {{crossings row} {lmap name $crossings {string cat "$name vdd=1.0"}}} $crossings]] \
-        [dict create folder supply benches {supply} corners $extremes \
+        [dict create folder supply benches {supply} runs $extremes \
             places [list ::apply {{places row} {set places}} $low_high]] \
-        [dict create folder mismatch benches {mismatch} corners [list $sampled] \
-            places [list ::apply {{name row} {
-                lmap temp {-40 27 85} {
+        [dict create folder mismatch benches {mismatch} runs [lmap temp $temps {string cat $sampled@$temp}] \
+            places [list ::apply {{name temps row} {
+                lmap temp $temps {
                     format "%s temp=%s, %s of %s samples" $name $temp [dict get $row statistic] [dict get $row samples]
                 }
-            }} $sampled]]]
+            }} $sampled $temps]]]
+}
+
+# The figures of every run of a part, merged.
+proc ::finebias::crossings::part_values {runs part} {
+    set merged [dict create]
+    foreach run [dict get $part runs] {
+        dict for {row places} [read_values [file join $runs [dict get $part folder] $run]] {
+            dict for {place values} $places {
+                dict set merged $row $place $values
+            }
+        }
+    }
+    return $merged
 }
 
 # ----------------------------------------------------------------------------
@@ -304,8 +320,7 @@ proc ::finebias::crossings::table_text {runs limits config} {
     set details {}
     set misses {}
     foreach part [parts $limits] {
-        set folder [file join $runs [dict get $part folder]]
-        set values [read_values $folder]
+        set values [part_values $runs $part]
         set rows [rows [list $limits $config] [dict get $part benches]]
         if {![llength $rows]} {
             error "no rows of [join [dict get $part benches] {, }] in [::finebias::limits::shown $config]"

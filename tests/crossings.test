@@ -292,7 +292,12 @@ proc run_tree {name {changes {}}} {
                 lappend lines "[dict get $row name],\"$place\",$text,u,layout"
             }
         }
-        write_text [file join $runs [dict get $part folder] spec values.csv] [join $lines \n]\n
+        # every figure in the part's first run, the header alone in the others
+        set header [lindex $lines 0]
+        foreach run [dict get $part runs] {
+            write_text [file join $runs [dict get $part folder] $run spec values.csv] [join $lines \n]\n
+            set lines [list $header]
+        }
     }
     return $runs
 }
@@ -312,9 +317,9 @@ test crossings-17 {a figure just past its limit at one crossing is that row's wo
 
 test crossings-18 {a missing run folder fails naming it} -body {
     set runs [run_tree no_folder]
-    file delete -force [file join $runs supply]
+    file delete -force [file join $runs supply ff_hot]
     list [catch {::finebias::crossings::table_text $runs $limits $config} message] \
-        [string match "*supply: no such run folder" $message]
+        [string match "*supply/ff_hot: no such run folder" $message]
 } -result {1 1}
 
 test crossings-19 {a missing figure fails naming the row and place} -body {
@@ -325,7 +330,7 @@ test crossings-19 {a missing figure fails naming the row and place} -body {
 test crossings-20 {a garbled figure fails naming the file and line} -body {
     set runs [run_tree garbled {current {{tt_rlow_clow vdd=1.0} 0.4x5}}]
     list [catch {::finebias::crossings::table_text $runs $limits $config} message] \
-        [regexp {passives/spec/values.csv line \d+: '0.4x5' is not a number$} $message]
+        [regexp {passives/tt_rlow_clow/spec/values.csv line \d+: '0.4x5' is not a number$} $message]
 } -result {1 1}
 
 file delete -force $folder

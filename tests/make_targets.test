@@ -15,7 +15,8 @@ set folder [scratch make_targets]
 # A step is a command of the build, known by the lines that make -n prints
 # for it (glob patterns, each line matched whole), with the steps whose
 # files it reads.  <corner> stands for every corner of the limits,
-# <model_corner> for every model corner of finebias/limits.tcl, <length> for
+# <extreme_corner> for every corner but the first (tt), <model_corner> for
+# every model corner of finebias/limits.tcl, <length> for
 # the committed pair length and <every_length> for each pair length of
 # design/ranges.tcl.
 set built {emit layout lef rc coeffs osdi views noise}
@@ -81,6 +82,17 @@ set steps [dict create \
         {signoff sim studies/variant.toml * twotone_kit_junction *}}] \
     window_steps  [list {} {
         {tclsh studies/window_steps.tcl}}] \
+    crossings     [list {emit layout rc coeffs osdi views} {
+        {tclsh bin/finebias crossings-config}
+        {signoff sim build/crossings/crossings.toml twotone supply --corner <corner>_rlow_clow --at vdd=1.0 --out *}
+        {signoff sim build/crossings/crossings.toml twotone supply --corner <corner>_rlow_chigh --at vdd=1.0 --out *}
+        {signoff sim build/crossings/crossings.toml twotone supply --corner <corner>_rhigh_clow --at vdd=1.0 --out *}
+        {signoff sim build/crossings/crossings.toml twotone supply --corner <corner>_rhigh_chigh --at vdd=1.0 --out *}
+        {signoff sim build/crossings/crossings.toml supply --corner <extreme_corner> --at vdd=0.9,1.1 --out *}
+        {signoff sim build/crossings/crossings.toml mismatch --corner tt_rhigh_chigh --at temp=-40 --out *}
+        {signoff sim build/crossings/crossings.toml mismatch --corner tt_rhigh_chigh --at temp=27 --out *}
+        {signoff sim build/crossings/crossings.toml mismatch --corner tt_rhigh_chigh --at temp=85 --out *}
+        {tclsh bin/finebias crossings-table build/crossings}}] \
     rc_groups     [list $twotone {
         {signoff sim signoff/mixer.toml twotone * --out build/studies/rc_groups/none *}
         {*tclsh studies/rc_groups.tcl build/rc/mixer.spice *}}] \
@@ -109,6 +121,7 @@ set targets [dict create \
     {make rc-compare}       {rc_compare} \
     {make balance}          {balance} \
     {make mc}               {mc} \
+    {make crossings}        {crossings} \
     {make datasheet}        {datasheet} \
     {make studies}          {pair_length well_settling iref_diode well_junction window_steps rc_groups model_speed} \
     {make study-pair-length}   {pair_length} \
@@ -218,7 +231,8 @@ proc expand {patterns} {
     set out {}
     foreach pattern $patterns {
         set forms [list $pattern]
-        foreach {key values} [list <corner> $corners <model_corner> [::finebias::limits::model_corners] \
+        foreach {key values} [list <corner> $corners <extreme_corner> [lrange $corners 1 end] \
+                <model_corner> [::finebias::limits::model_corners] \
                 <length> [list $length] <every_length> $lengths] {
             if {[string first $key $pattern] < 0} { continue }
             set forms [concat {*}[lmap form $forms {

@@ -96,6 +96,7 @@ set includes [dict create \
     build/emit/params.spice  $bench_params \
     build/layout/wells.spice [file join $::cases wells.spice] \
     benches/pw2dn.spice      [file join $::project benches pw2dn.spice] \
+    benches/passives.spice   [file join $::project benches passives.spice] \
     build/views/mixer.spice  [file join $::project build views mixer.spice]]
 
 # ----------------------------------------------------------------------------

@@ -339,9 +339,11 @@ views/mixer.va describes the block at its pins for system-level decks. OpenVAF c
 | IREF | a diode from VDD at the mirror's VSG for 10 uA, with its n Vt and a junction's step limit; VDD also supplies bias_ratio times that current to VSS |
 | LOP, LON | RW to VSS at the pin, and behind RWELL the device's body with its bulk capacitance to VSS and the well junction capacitance to VDD |
 | IFP, IFN | RL to VDD and the drain capacitance to VSS |
+
+RL, RG, RW and CIN are instance parameters, which the testbenches set to the kit's values at their corner (section 4.17). Left unset, each takes the card's typical value.
 | drain currents | i0 s0(w) + a1 s1(w) vg + a2 s2(w) vg^2 + a3 s3(w) vg^3, where w is the device's well voltage, vg the gate's signal and sk a logistic step of its own centre and width |
 
-`finebias model CORNER` writes build/views/CORNER.params. It runs the twotone deck's probes on build/rc/mixer.spice (`finebias probe`), takes the engine's circuit with the probed wiring, and reads the network from the table's passives, the device's capacitances at the bias and the probes' residual capacitance. The shapes of i0 and a2 are fitted to the table's drain current and K2_gm along the VBS axis at the bias. The shapes of a1 and a3 follow the engine instead, because the engine's IM3 comes from several coefficients acting along the LO cycle: a1's shape is fitted to the growth of the engine's gain from an LO 6 dB and 3 dB below the corner's up to it, and a3's to the fall of the engine's IIP3 over the same levels. a1, a3 and i0 are then scaled so that the model's own gain, IIP3 and mean drain current equal the engine's at the corner's LO and RF. No figure of a transient enters. RIN and RWELL are set from the block's own RF and differential LO impedances, which the probe deck takes by .ac with the source networks and IF loads altered away, as the ports testbench sees the pins (section 4.15.2). `finebias model-card` writes build/views/mixer.spice, one model card whose parameters ngspice selects from the deck's temperature and the kit's process switch sw_vth0_sky130_fd_pr__nfet_01v8, so the same card follows the corner of the kit loaded beside it (section 4.15.1).
+`finebias model CORNER` writes build/views/CORNER.params. It runs the twotone deck's probes on build/rc/mixer.spice (`finebias probe`), takes the engine's circuit with the probed wiring, and reads the network from the passives that the probe deck measures on the kit's own elements (section 4.17), the device's capacitances at the bias and the probes' residual capacitance. The shapes of i0 and a2 are fitted to the table's drain current and K2_gm along the VBS axis at the bias. The shapes of a1 and a3 follow the engine instead, because the engine's IM3 comes from several coefficients acting along the LO cycle: a1's shape is fitted to the growth of the engine's gain from an LO 6 dB and 3 dB below the corner's up to it, and a3's to the fall of the engine's IIP3 over the same levels. a1, a3 and i0 are then scaled so that the model's own gain, IIP3 and mean drain current equal the engine's at the corner's LO and RF. No figure of a transient enters. RIN and RWELL are set from the block's own RF and differential LO impedances, which the probe deck takes by .ac with the source networks and IF loads altered away, as the ports testbench sees the pins (section 4.15.2). `finebias model-card` writes build/views/mixer.spice, one model card whose parameters ngspice selects from the deck's temperature and the kit's process switch sw_vth0_sky130_fd_pr__nfet_01v8, so the same card follows the corner of the kit loaded beside it (section 4.15.1).
 
 The twotone deck runs the model as a second instance with its own supply, reference, loads and copies of the LO and RF networks, from the same source voltages. The post script takes its two windows and the mean of both supply currents over the lower-level window, so the model's errors against the engine and the block come from the run that measures the block. The project's rows model_gain_engine (within 0.3 dB) and model_iip3_engine (within 0.5 dB) hold the model to the engine's prediction at every corner, and model_gain_run (1 dB), model_iip3_run (1.5 dB) and model_current_run (5 %) hold it to the extracted block at every corner and, at tt, with the LO 3 dB weaker and the RF 10 dB stronger. `signoff run signoff/mixer.toml` at commit 7ac053d gave the worst figures below.
 
