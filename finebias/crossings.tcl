@@ -252,7 +252,7 @@ proc ::finebias::crossings::rows {paths benches} {
 namespace eval ::finebias::crossings {
     variable supplies   {0.9 1.1}
     variable mismatch   {corner tt res high cap high}
-    variable temps      {-40 27 85}     ;# those of the mismatch rows
+    variable temps      {-40.0 27.0 85.0}  ;# those of the mismatch rows, as signoff prints them
 }
 
 # Each part of the sweep as a dict of folder, benches, runs (one signoff

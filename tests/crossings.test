@@ -305,7 +305,7 @@ proc run_tree {name {changes {}}} {
 test crossings-16 {a whole run tree gives a table with a worst place for every row and no misses} -body {
     set text [::finebias::crossings::table_text [run_tree whole] $limits $config]
     list [regexp -line {^\| gain \| >= 10.0 \| passives \| \S+ vdd=1.0 \| 11 \| met \|$} $text] \
-        [regexp -line {^\| offset \| >= -30.0, <= 30.0 \| mismatch \| tt_rhigh_chigh temp=-40, 3sigma of 30 samples \| 0 \| met \|$} $text] \
+        [regexp -line {^\| offset \| >= -30.0, <= 30.0 \| mismatch \| tt_rhigh_chigh temp=-40.0, 3sigma of 30 samples \| 0 \| met \|$} $text] \
         [regexp -line {^- none$} $text]
 } -result {1 1 1}
 

@@ -89,9 +89,9 @@ set steps [dict create \
         {signoff sim build/crossings/crossings.toml twotone supply --corner <corner>_rhigh_clow --at vdd=1.0 --out *}
         {signoff sim build/crossings/crossings.toml twotone supply --corner <corner>_rhigh_chigh --at vdd=1.0 --out *}
         {signoff sim build/crossings/crossings.toml supply --corner <extreme_corner> --at vdd=0.9,1.1 --out *}
-        {signoff sim build/crossings/crossings.toml mismatch --corner tt_rhigh_chigh --at temp=-40 --out *}
-        {signoff sim build/crossings/crossings.toml mismatch --corner tt_rhigh_chigh --at temp=27 --out *}
-        {signoff sim build/crossings/crossings.toml mismatch --corner tt_rhigh_chigh --at temp=85 --out *}
+        {signoff sim build/crossings/crossings.toml mismatch --corner tt_rhigh_chigh --at temp=-40.0 --out *}
+        {signoff sim build/crossings/crossings.toml mismatch --corner tt_rhigh_chigh --at temp=27.0 --out *}
+        {signoff sim build/crossings/crossings.toml mismatch --corner tt_rhigh_chigh --at temp=85.0 --out *}
         {tclsh bin/finebias crossings-table build/crossings}}] \
     rc_groups     [list $twotone {
         {signoff sim signoff/mixer.toml twotone * --out build/studies/rc_groups/none *}

@@ -27,7 +27,7 @@ On a fresh machine, from the repository root:
 | `make balance` | compares the extracted ground capacitance of IFP with IFN and of LOP with LON in the full RC netlist of mixer, which must be within 5 % of each other |
 | `make studies` | runs the studies that the design notes quote, outside CI |
 | `make mc` | runs 300 mismatch samples at each temperature and writes doc/mismatch.md, outside CI |
-| `make crossings` | runs twotone and supply at every corner crossed with the resistors and capacitors low and high (44 crossings), supply at 0.9 and 1.1 V at the ten extreme corners and mismatch at tt with the resistors high, on the sign-off's own decks, and writes the table of each row's worst crossing to build/crossings/table.md, outside CI (CROSSINGS_TIME) |
+| `make crossings` | runs twotone and supply at every corner crossed with the resistors and capacitors low and high (44 crossings), supply at 0.9 and 1.1 V at the ten extreme corners and mismatch at tt with the resistors high, on the sign-off's own decks, and writes the table of each row's worst crossing to build/crossings/table.md, outside CI (1481 s with `make crossings JOBS=3` on three cores, build included; design notes, section 4.17) |
 | `tclsh bin/finebias datasheet` | writes doc/datasheet.md and doc/figures/*.svg from the sign-off run in build/signoff/mixer (`make datasheet`) |
 | `tclsh bin/finebias datasheet --check` | regenerates the datasheet in a temporary folder and lists every figure of the committed one that differs from the run, as CI does after `make check` |
 

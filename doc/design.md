@@ -486,6 +486,142 @@ The 20 us records of `make characterise` pool 145 bins (spread 0.36 dB). Run dir
 
 Since commit d315582 the reduced netlist names its inner nodes after their place in the network (section 4.11, step 6), so each source draws another sequence than in the table above. `.ci/run` on a clean clone of d315582 read from 14.97 dB (ff_cold) to 19.55 dB (ss_hot), about 0.47 dB above the table at every corner and 0.45 dB inside the stretch row, and the checks +0.46 dB with the LO off and +0.97 dB with it on, all inside one record's spread of the figures above.
 
+### 4.17 Resistor and capacitor crossings
+
+The kit moves the sheet resistance of res_high_po from 325 to 277 or 370 ohm a square, its head by 0.875 or 1.125, and the MIM capacitor's area capacitance from 2.0 to 1.78 or 2.23 fF/um^2 with its side bias. The eleven corners of the specification hold every passive typical. The sign-off's own corners can set res and cap (both, each low or high), and a crossing is a transistor corner with such a pair. The table below gives the design's passives at tt and 27 C as the kit's own elements give them, measured by .ac at 1 MHz on benches/passives.spice as test crossings-1 does, at the combined library's sections tt, ll (resistors and capacitor low), hl (resistors high) and lh (capacitor high).
+
+| passive | typical | resistors or capacitor low | resistors or capacitor high |
+|---------|---------|----------------------------|-----------------------------|
+| RL | 2307.3 ohm | 1969.2 ohm | 2625.3 ohm |
+| RG | 20862 ohm | 17797 ohm | 23741 ohm |
+| RW | 996.7 ohm | 858.8 ohm | 1129.2 ohm |
+| CIN | 1.8180 pF | 1.6079 pF | 2.0399 pF |
+
+#### 4.17.1 Products that follow the crossing
+
+Every per-corner product follows the whole corner rather than its name.
+
+| product | what follows the crossing |
+|---------|---------------------------|
+| coefficient tables | the run's process and temperature pick the table (finebias/limits.tcl, table_corner); a run between the tables' temperatures takes the nearest of its process |
+| engine | the twotone deck includes benches/passives.spice, the kit's RL, RG, RW and CIN at the design's sizes on nodes of their own, measures them by .ac at 1 MHz and writes probe_passives.dat beside the other probes; the prediction takes them in place of the table's typical passives |
+| model | rl, rg, rw and cin are instance parameters; the twotone and ports decks set them with alter from the same measurement |
+| noise sources | each kit resistor's source carries 4kT/R, with R an expression of the kit's parameters and temper (finebias/passives.tcl), so it follows the resistor corner and the temperature |
+
+The model's passives are measured and altered in, rather than written on its instance line, because ngspice evaluates an OSDI instance line without the kit's agauss, which every resistor parameter calls. Nor can the card give the passives as instance parameters that follow temper, since ngspice then reports each as no such parameter, so the card holds the typical values as rl_typical, rg_typical, rw_typical and cin_typical, which an unset instance parameter takes. The twotone post script prints the table and passives that it used. At tt_rlow_clow it read "table of corner tt; passives from the run's kit elements: RL 1969.2 ohm, RG 17797 ohm, RW 858.8 ohm, CIN 1.6079 pF" and predicted 12.866 dB against 12.381 dB of the block.
+
+Tests crossings-4 and crossings-5 hold the engine and the model at tt with the resistors and capacitors low (the kit's section ll) against RL, RG and RW scaled by 277/325 and CIN by the kit's area capacitance and side bias by hand. The engine gave 13.841 dB against 13.826 dB by hand, and 15.290 dB with typical loads. The model of tests/cases/model_case.params with its wells frozen gave -2.712 dB against -2.731 dB by hand, and 0.910 dB with the card's typical passives. Typical loads therefore fail both tests. Test crossings-2 holds the resistance expression to the kit's own elements at ll and 85 C within 1e-6, and crossings-6 the noise source of RL to 4kT/R of the kit's element.
+
+#### 4.17.2 Sweep
+
+`make crossings JOBS=3` writes build/crossings/crossings.toml, the sign-off's configuration without its corner-limited rows and faults and with the 44 crossings as corners, and runs one `signoff sim` a crossing (twotone and supply at 1.0 V), one an extreme corner (supply at 0.9 and 1.1 V) and one a temperature of the mismatch rows (30 samples at tt with the resistors and capacitors high). Each prints its bench lines when it ends. The sweep at commit d98b900 took 1481 s on three cores (`taskset -c 5-7`), the build of the views included. Its mismatch part was then made again with the same recipe (284 s) after the table reader had been given the temperature as signoff prints it (-40.0 C), and `tclsh bin/finebias crossings-table build/crossings` wrote the table. The worst place of every row is listed below.
+
+| row | limit | part | worst place | figure | status |
+|---|---|---|---|---|---|
+| gain | >= 10.0 | passives | ss_hot_rlow_clow vdd=1.0 | 10.47 | met |
+| iip3 | >= -5.0 | passives | ff_cold_rhigh_chigh vdd=1.0 | -2.316 | met |
+| if_slope | >= 0.9, <= 1.1 | passives | ff_cold_rhigh_chigh vdd=1.0 | 0.9817 | met |
+| im3_slope | >= 2.7, <= 3.3 | passives | sf_hot_rlow_clow vdd=1.0 | 3.398 | missed |
+| current | <= 0.8 | passives | fs_cold_rlow_clow vdd=1.0 | 0.5064 | met |
+| bias_current | >= -10.0, <= 10.0 | passives | ss_cold_rlow_chigh vdd=1.0 | -2.192 | met |
+| gain_prediction | >= -1.5, <= 1.5 | passives | fs_cold_rlow_chigh vdd=1.0 | 0.9027 | met |
+| im3_prediction | >= -3.0, <= 3.0 | passives | fs_hot_rlow_clow vdd=1.0 | -1.48 | met |
+| iref_compliance | >= 0.15 | passives | sf_cold_rlow_clow vdd=1.0 | 0.2139 | met |
+| model_gain_engine | >= -0.3, <= 0.3 | passives | ff_cold_rhigh_clow vdd=1.0 | 0.6144 | missed |
+| model_iip3_engine | >= -0.5, <= 0.5 | passives | ff_hot_rlow_clow vdd=1.0 | -1.951 | missed |
+| model_gain_run | >= -1.0, <= 1.0 | passives | fs_cold_rhigh_chigh vdd=1.0 | 1.275 | missed |
+| model_iip3_run | >= -1.5, <= 1.5 | passives | tt_hot_rhigh_chigh vdd=1.0 | 2.088 | missed |
+| model_current_run | >= -5.0, <= 5.0 | passives | fs_cold_rhigh_chigh vdd=1.0 | 8.751 | missed |
+| current | <= 0.8 | supply | fs_cold vdd=1.1 | 0.5132 | met |
+| bias_current | >= -10.0, <= 10.0 | supply | ss_cold vdd=0.9 | -3.258 | met |
+| iref_compliance | >= 0.15 | supply | sf_cold vdd=0.9 | 0.1141 | missed |
+| mirror | <= 1.0 | mismatch | tt_rhigh_chigh temp=-40.0, sigma of 30 samples | 0.5227 | met |
+| offset | >= -30.0, <= 30.0 | mismatch | tt_rhigh_chigh temp=-40.0, 3sigma of 30 samples | 20.61 | met |
+
+Every crossing misses a row. The binding row im3_slope misses at six crossings with the resistors low, worst 3.398 at sf_hot_rlow_clow. The lower loads raise the drain's DC by about 70 mV (the engine's 0.541 V at tt_rlow_clow against 0.471 V at tt), which moves the pair towards the IM3 null, where the fifth-order terms lift the slope (section 4.1). The IREF pin misses the project's 0.15 V at sf_cold at 0.9 V with 0.114 V, as the design review expected (0.119 V). The model rows miss at every crossing. The model now takes the crossing's passives, so model_gain_run at tt_rlow_clow reads +0.33 dB where the design review estimated +1.3 dB with typical loads, but its coefficients and its current were fitted at the typical loads' drain voltage, and the block's IIP3 and current move with the drain's DC. The block's IIP3 reads 4.02 dBm at tt_rlow_clow against 1.65 dBm at tt (`signoff sim signoff/mixer.toml twotone --corner tt --at vdd=1.0` at commit a72ef73). None of these is mended yet, so no crossing enters signoff/mixer.toml, and each stands on the pending list as finebias:crossing:NAME with its figures and this run. The mend of the IREF pin at 0.9 V belongs to the low-voltage reference. Gain holds at every crossing, worst 10.47 dB at ss_hot_rlow_clow, and the offset with the resistors high reaches 20.6 mV (mean plus three sigma at -40 C), inside the 30 mV row.
+
+Every figure of the 44 crossings at 1.0 V is listed below.
+
+| place | gain | iip3 | if_slope | im3_slope | current | bias_current | gain_prediction | im3_prediction | iref_compliance | model_gain_engine | model_iip3_engine | model_gain_run | model_iip3_run | model_current_run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_rlow_clow vdd=1.0 | 12.38 | 4.015 | 0.9951 | 3.323 | 0.4584 | -0.7033 | 0.4847 | 0.537 | 0.4676 | -0.1588 | -1.711 | 0.3258 | -1.737 | 3.33 |
+| tt_rlow_chigh vdd=1.0 | 12.95 | 3.175 | 0.9945 | 3.262 | 0.4583 | -0.7033 | 0.681 | 0.6084 | 0.4676 | -0.3409 | -1.504 | 0.3401 | -1.468 | 3.329 |
+| tt_rhigh_clow vdd=1.0 | 14.27 | 0.4018 | 0.9902 | 3.08 | 0.447 | -0.7031 | 0.4629 | -0.2963 | 0.4678 | 0.5135 | 1.378 | 0.9763 | 1.757 | 6.812 |
+| tt_rhigh_chigh vdd=1.0 | 14.83 | -0.2017 | 0.989 | 3.087 | 0.4468 | -0.7031 | 0.6581 | 0.2359 | 0.4678 | 0.3336 | 1.563 | 0.9917 | 1.775 | 6.814 |
+| tt_cold_rlow_clow vdd=1.0 | 14.39 | 2.247 | 0.9926 | 3.264 | 0.501 | -1.636 | 0.6333 | 0.9369 | 0.346 | -0.2064 | -1.738 | 0.4269 | -1.89 | 4.083 |
+| tt_cold_rlow_chigh vdd=1.0 | 14.97 | 1.38 | 0.9918 | 3.185 | 0.5009 | -1.636 | 0.8324 | 0.9757 | 0.346 | -0.3905 | -1.553 | 0.4419 | -1.625 | 4.087 |
+| tt_cold_rhigh_clow vdd=1.0 | 16.17 | -1.44 | 0.9846 | 3.109 | 0.4868 | -1.636 | 0.5881 | 0.115 | 0.3461 | 0.5928 | 1.436 | 1.181 | 1.673 | 8.219 |
+| tt_cold_rhigh_chigh vdd=1.0 | 16.74 | -2.042 | 0.9827 | 3.119 | 0.4866 | -1.636 | 0.7856 | 0.6637 | 0.3461 | 0.4114 | 1.628 | 1.197 | 1.689 | 8.225 |
+| tt_hot_rlow_clow vdd=1.0 | 10.65 | 5.657 | 0.9967 | 3.311 | 0.4311 | -0.07434 | 0.3832 | -0.3025 | 0.5696 | -0.135 | -1.91 | 0.2482 | -1.567 | 2.805 |
+| tt_hot_rlow_chigh vdd=1.0 | 11.22 | 4.933 | 0.9963 | 3.292 | 0.431 | -0.07434 | 0.5781 | -0.02539 | 0.5696 | -0.3145 | -1.721 | 0.2635 | -1.419 | 2.8 |
+| tt_hot_rhigh_clow vdd=1.0 | 12.58 | 1.877 | 0.9932 | 3.066 | 0.4211 | -0.07416 | 0.3712 | -0.8879 | 0.5697 | 0.4736 | 1.437 | 0.8448 | 2.067 | 5.885 |
+| tt_hot_rhigh_chigh vdd=1.0 | 13.15 | 1.27 | 0.9923 | 3.073 | 0.421 | -0.07416 | 0.5653 | -0.3753 | 0.5697 | 0.2961 | 1.618 | 0.8614 | 2.088 | 5.884 |
+| ss_cold_rlow_clow vdd=1.0 | 14.23 | 2.205 | 0.9929 | 3.207 | 0.4971 | -2.192 | 0.665 | 0.6078 | 0.2661 | -0.1943 | -1.714 | 0.4708 | -1.685 | 4.424 |
+| ss_cold_rlow_chigh vdd=1.0 | 14.8 | 1.427 | 0.992 | 3.154 | 0.497 | -2.192 | 0.8625 | 0.8198 | 0.2661 | -0.3741 | -1.522 | 0.4885 | -1.501 | 4.425 |
+| ss_cold_rhigh_clow vdd=1.0 | 16.04 | -1.226 | 0.9855 | 3.098 | 0.4836 | -2.192 | 0.6209 | 0.2305 | 0.2662 | 0.5723 | 1.43 | 1.193 | 1.625 | 8.39 |
+| ss_cold_rhigh_chigh vdd=1.0 | 16.61 | -1.827 | 0.9837 | 3.107 | 0.4834 | -2.192 | 0.817 | 0.7779 | 0.2662 | 0.3953 | 1.62 | 1.212 | 1.639 | 8.395 |
+| ss_hot_rlow_clow vdd=1.0 | 10.47 | 5.269 | 0.9968 | 3.146 | 0.4284 | -0.4896 | 0.4166 | -1.228 | 0.4898 | -0.1273 | -1.907 | 0.2893 | -1.084 | 3.032 |
+| ss_hot_rlow_chigh vdd=1.0 | 11.04 | 4.514 | 0.9964 | 3.102 | 0.4284 | -0.4896 | 0.6106 | -1.013 | 0.4898 | -0.3021 | -1.741 | 0.3085 | -0.9295 | 3.03 |
+| ss_hot_rhigh_clow vdd=1.0 | 12.43 | 2.049 | 0.9934 | 3.071 | 0.419 | -0.4894 | 0.406 | -0.8036 | 0.4899 | 0.4589 | 1.42 | 0.8649 | 2.025 | 5.989 |
+| ss_hot_rhigh_chigh vdd=1.0 | 12.99 | 1.438 | 0.9926 | 3.076 | 0.4189 | -0.4894 | 0.5989 | -0.3014 | 0.4899 | 0.2862 | 1.601 | 0.8851 | 2.052 | 5.989 |
+| ff_cold_rlow_clow vdd=1.0 | 14.55 | 2.142 | 0.9925 | 3.277 | 0.5051 | -1.125 | 0.5983 | 0.9815 | 0.4253 | -0.2188 | -1.783 | 0.3795 | -1.975 | 3.706 |
+| ff_cold_rlow_chigh vdd=1.0 | 15.13 | 1.424 | 0.9916 | 3.24 | 0.505 | -1.125 | 0.7988 | 1.322 | 0.4253 | -0.4077 | -1.569 | 0.3912 | -1.83 | 3.711 |
+| ff_cold_rhigh_clow vdd=1.0 | 16.3 | -1.709 | 0.9837 | 3.113 | 0.4904 | -1.125 | 0.5515 | -0.1098 | 0.4255 | 0.6144 | 1.395 | 1.166 | 1.726 | 7.976 |
+| ff_cold_rhigh_chigh vdd=1.0 | 16.87 | -2.316 | 0.9817 | 3.121 | 0.4901 | -1.125 | 0.7506 | 0.4341 | 0.4255 | 0.4283 | 1.591 | 1.179 | 1.749 | 7.984 |
+| ff_hot_rlow_clow vdd=1.0 | 10.83 | 5.673 | 0.9967 | 3.363 | 0.4342 | 0.4043 | 0.3465 | -0.06482 | 0.6489 | -0.1436 | -1.951 | 0.203 | -1.746 | 2.554 |
+| ff_hot_rlow_chigh vdd=1.0 | 11.4 | 4.88 | 0.9963 | 3.313 | 0.4341 | 0.4043 | 0.5427 | 0.07277 | 0.6489 | -0.3284 | -1.761 | 0.2143 | -1.526 | 2.549 |
+| ff_hot_rhigh_clow vdd=1.0 | 12.74 | 1.856 | 0.993 | 3.132 | 0.4237 | 0.4045 | 0.3323 | -0.6292 | 0.649 | 0.4902 | 1.482 | 0.8224 | 1.963 | 5.726 |
+| ff_hot_rhigh_chigh vdd=1.0 | 13.31 | 1.233 | 0.9921 | 3.132 | 0.4236 | 0.4045 | 0.5277 | -0.1433 | 0.649 | 0.3072 | 1.675 | 0.8349 | 2.011 | 5.725 |
+| sf_cold_rlow_clow vdd=1.0 | 14.4 | 2.398 | 0.9931 | 3.27 | 0.4953 | -2.179 | 0.559 | 0.7872 | 0.2139 | -0.1952 | -1.739 | 0.3638 | -1.853 | 3.603 |
+| sf_cold_rlow_chigh vdd=1.0 | 14.98 | 1.597 | 0.9922 | 3.215 | 0.4952 | -2.179 | 0.7586 | 0.9574 | 0.2139 | -0.3826 | -1.544 | 0.376 | -1.643 | 3.605 |
+| sf_cold_rhigh_clow vdd=1.0 | 16.21 | -1.214 | 0.9851 | 3.152 | 0.482 | -2.179 | 0.5202 | 0.1026 | 0.214 | 0.5813 | 1.442 | 1.101 | 1.651 | 7.604 |
+| sf_cold_rhigh_chigh vdd=1.0 | 16.78 | -1.872 | 0.9833 | 3.141 | 0.4817 | -2.179 | 0.7185 | 0.54 | 0.214 | 0.3967 | 1.628 | 1.115 | 1.717 | 7.61 |
+| sf_hot_rlow_clow vdd=1.0 | 10.67 | 6.071 | 0.9971 | 3.398 | 0.427 | -0.4752 | 0.3109 | 0.02913 | 0.4381 | -0.1263 | -1.937 | 0.1846 | -1.797 | 2.482 |
+| sf_hot_rlow_chigh vdd=1.0 | 11.24 | 5.312 | 0.9967 | 3.365 | 0.427 | -0.4752 | 0.5061 | 0.2294 | 0.4381 | -0.3099 | -1.755 | 0.1962 | -1.616 | 2.475 |
+| sf_hot_rhigh_clow vdd=1.0 | 12.62 | 2.229 | 0.9936 | 3.151 | 0.4175 | -0.475 | 0.3004 | -0.6111 | 0.4382 | 0.4689 | 1.471 | 0.7693 | 1.927 | 5.483 |
+| sf_hot_rhigh_chigh vdd=1.0 | 13.19 | 1.581 | 0.9927 | 3.147 | 0.4174 | -0.475 | 0.4948 | -0.181 | 0.4382 | 0.2873 | 1.655 | 0.7821 | 1.993 | 5.48 |
+| fs_cold_rlow_clow vdd=1.0 | 14.37 | 1.829 | 0.9925 | 3.166 | 0.5064 | -1.184 | 0.7045 | 0.5261 | 0.4817 | -0.2218 | -1.737 | 0.4827 | -1.647 | 4.554 |
+| fs_cold_rlow_chigh vdd=1.0 | 14.95 | 1.125 | 0.9917 | 3.135 | 0.5063 | -1.184 | 0.9027 | 0.8885 | 0.4817 | -0.403 | -1.543 | 0.4997 | -1.536 | 4.554 |
+| fs_cold_rhigh_clow vdd=1.0 | 16.13 | -1.578 | 0.9842 | 3.103 | 0.4916 | -1.183 | 0.6495 | 0.2767 | 0.4819 | 0.6073 | 1.436 | 1.257 | 1.622 | 8.745 |
+| fs_cold_rhigh_chigh vdd=1.0 | 16.7 | -2.179 | 0.9822 | 3.112 | 0.4914 | -1.183 | 0.8464 | 0.8257 | 0.4819 | 0.4289 | 1.626 | 1.275 | 1.636 | 8.751 |
+| fs_hot_rlow_clow vdd=1.0 | 10.63 | 4.785 | 0.9966 | 3.072 | 0.436 | 0.5993 | 0.4547 | -1.48 | 0.705 | -0.1448 | -1.909 | 0.3099 | -0.9422 | 3.103 |
+| fs_hot_rlow_chigh vdd=1.0 | 11.2 | 4.101 | 0.9962 | 3.059 | 0.436 | 0.5993 | 0.6494 | -1.117 | 0.705 | -0.3208 | -1.725 | 0.3286 | -0.8419 | 3.103 |
+| fs_hot_rhigh_clow vdd=1.0 | 12.55 | 1.746 | 0.9929 | 3.073 | 0.4258 | 0.5995 | 0.4385 | -0.6579 | 0.7051 | 0.4805 | 1.44 | 0.919 | 1.988 | 6.214 |
+| fs_hot_rhigh_chigh vdd=1.0 | 13.11 | 1.141 | 0.992 | 3.079 | 0.4256 | 0.5995 | 0.6322 | -0.1397 | 0.7051 | 0.3066 | 1.622 | 0.9388 | 2.008 | 6.215 |
+
+The supply bench at the ten extreme corners with typical passives, at 0.9 and 1.1 V, gave the figures below.
+
+| place | current | bias_current | iref_compliance |
+|---|---|---|---|
+| tt_cold vdd=0.9 | 0.4784 | -2.58 | 0.2462 |
+| tt_cold vdd=1.1 | 0.5079 | -1.054 | 0.4459 |
+| tt_hot vdd=0.9 | 0.4151 | -0.6414 | 0.4698 |
+| tt_hot vdd=1.1 | 0.4361 | 0.3308 | 0.6696 |
+| ss_cold vdd=0.9 | 0.4746 | -3.258 | 0.1663 |
+| ss_cold vdd=1.1 | 0.504 | -1.566 | 0.366 |
+| ss_hot vdd=0.9 | 0.4128 | -1.108 | 0.39 |
+| ss_hot vdd=1.1 | 0.4335 | -0.06144 | 0.5898 |
+| ff_cold vdd=0.9 | 0.4821 | -1.971 | 0.3256 |
+| ff_cold vdd=1.1 | 0.5118 | -0.582 | 0.5253 |
+| ff_hot vdd=0.9 | 0.4179 | -0.1196 | 0.5491 |
+| ff_hot vdd=1.1 | 0.4392 | 0.7885 | 0.7489 |
+| sf_cold vdd=0.9 | 0.474 | -2.954 | 0.1141 |
+| sf_cold vdd=1.1 | 0.5022 | -1.607 | 0.3138 |
+| sf_hot vdd=0.9 | 0.4118 | -0.9754 | 0.3382 |
+| sf_hot vdd=1.1 | 0.4321 | -0.07596 | 0.538 |
+| fs_cold vdd=0.9 | 0.4814 | -2.535 | 0.382 |
+| fs_cold vdd=1.1 | 0.5132 | -0.5543 | 0.5816 |
+| fs_hot vdd=0.9 | 0.4192 | -0.1122 | 0.6051 |
+| fs_hot vdd=1.1 | 0.4411 | 1.028 | 0.8049 |
+
+The mismatch bench at tt with the resistors and capacitors high gave the figures below (30 samples at each temperature).
+
+| place | mirror sigma | offset 3sigma |
+|---|---|---|
+| tt_rhigh_chigh temp=-40.0 | 0.5227 | -19.81 to 20.61 |
+| tt_rhigh_chigh temp=27.0 | 0.4397 | -17.36 to 18.29 |
+| tt_rhigh_chigh temp=85.0 | 0.4 | -15.62 to 16.63 |
+
 ## 5. Studies
 
 The figures of section 4 that no sign-off row gives come from the studies below, which run outside CI. Each prints its figures and keeps them in build/studies, and `make studies JOBS=4` ran them all in 108 s on four cores.
