@@ -26,6 +26,7 @@ On a fresh machine, from the repository root:
 | `make rc` | extracts both cells with wire resistance through `signoff extract` and reduces the netlists into build/rc, on which the sign-off simulates |
 | `make rc-compare` | holds the reduced mixer netlist against the full extraction at tt and ss_hot (gain within 0.1 dB, IM3 within 0.5 dB), about 40 minutes, outside CI |
 | `make balance` | compares the extracted ground capacitance of IFP with IFN and of LOP with LON in the full RC netlist of mixer, which must be within 5 % of each other |
+| `signoff sim signoff/lowv.toml lowv --at vdd=0.6 -j 3` | runs benches/lowv.sp at every corner at the given supply and prints the IREF pin, the replica's current and VGS beside their 1.0 V values, the drains' mean and least level over the LO cycle and the mechanism that limits the block (design notes, section 6); signoff/lowv.toml also runs twotone and supply once a corner |
 | `make studies` | runs the studies that the design notes quote, outside CI |
 | `make mc` | runs 300 mismatch samples at each temperature and writes doc/mismatch.md, outside CI |
 | `make crossings` | runs twotone and supply at every corner crossed with the resistors and capacitors low and high (44 crossings), supply at 0.9 and 1.1 V at the ten extreme corners and mismatch at tt with the resistors high, on the sign-off's own decks, and writes the table of each row's worst crossing to build/crossings/table.md, outside CI (1481 s with `make crossings JOBS=3` on three cores, build included; design notes, section 4.17) |

@@ -725,3 +725,111 @@ Figure 5.1 plots gain and IIP3 against the gate voltage at every corner, from th
 #### 5.1.4 The replica in the gate's bias branch
 
 In the block the replica's 1/(gm + gds) lies in series with RG, and VGATE removes it. This moves the second-order gate voltage at the tone spacing, and with it the IM3. At tt the engine's IIP3 at the mirror's VGS is 2.10 dBm with VGATE against 1.93 dBm with the replica's branch, the sign-off's prediction, and the transient of the variant reads 1.91 dBm against 1.57 dBm for the block. Case iip3_vgs-17 holds the engine at the mirror's VGS to the sign-off's prediction within 0.05 dB and misses by 0.17 dB, so it is listed as the miss iip3_vgs_mirror.
+
+## 6. Low-voltage operation
+
+The block is one design for both supplies. Every binding row is signed off at 1.0 V, and the stretch rows gain_0v6 and iref_compliance_0v6 are judged at 0.6 V ("finebias architecture", section 10). At 0.6 V the pair's gate cannot rise above the supply less the mirror output device's drop, so every figure below follows from how far each corner's replica VGS at 1.0 V lies above that ceiling.
+
+### 6.1 Low-supply testbench
+
+benches/lowv.sp runs the block as the supply testbench does, with the LO applied and the RF terminated. One operating point at 1.0 V and one at the corner's supply give the replica's VGS (VB), the pair's gate, and the mirror's output current with the mirror alone held at the block's own VB, which is also the replica's current, since RG carries no DC. The transient then records both drains and the IREF pin over 139 LO periods after the settling time. benches/lowv.tcl prints the figures below and flags each mechanism past its threshold.
+
+| figure | meaning | threshold of its mechanism |
+|--------|---------|----------------------------|
+| v_iref | mean IREF pin over the window | reference, below 0.15 V (the iref_compliance rows) |
+| mirror_ua, mirror_1v0_ua, mirror_fraction | replica current at the supply and at 1.0 V, and their ratio | mirror, a ratio below 0.90 |
+| replica_vgs, replica_vgs_1v0, vgs, vgs_1v0 | VB and the pair's gate at the supply and at 1.0 V | |
+| drain_dc, drain_min | mean of both drains over the window, and their least sample | drain, below 0.10 V (the coefficient tables' lowest drain voltage) |
+
+The gain is taken to be limited by the drain where the drain is flagged, and otherwise by the mirror where that is flagged. The reference alone moves only the IREF pin, because the testbench's ideal source holds 10 uA in the reference even with the pin below ground. signoff/lowv.toml carries the twotone, supply and lowv benches with the locked rows alone, so that `signoff sim signoff/lowv.toml twotone --at vdd=0.6` runs each corner once rather than once for every condition of the model rows.
+
+tests/lowv.test holds each threshold with a case just inside and just past it, the least drain in both orders of two corners, and missing or garbled files and figures. Case lowv-17 reads the least drain sample of the base block's tt run at 0.6 V from a cut of its window and holds it to 0.39006 V, read by hand with awk over the whole window. The drains' mean there is 0.4135 V and their highest sample 0.4392 V, so the LO swings them by about 25 mV either way.
+
+### 6.2 What limits the block at 0.6 V
+
+The table below gives the block at its branch base (commit 3e8ed55, with the weak tie from the met5 band to the pair's sources) at 0.6 V. The gain comes from `signoff sim signoff/mixer.toml twotone --at vdd=0.6 -j 3`, the other figures from `signoff sim signoff/mixer.toml lowv --at vdd=0.6 -j 3`, both with the testbench of commit 5c8f73a.
+
+| corner | gain (dB) | IREF pin (V) | replica current, 0.6 V / 1.0 V (uA) | replica VGS, 0.6 V / 1.0 V (V) | drain DC / minimum (V) | mechanisms past threshold | gain limited by |
+|--------|-----------|--------------|------------------------------------|--------------------------------|------------------------|---------------------------|-----------------|
+| tt | 8.24 | 0.071 | 2.60 / 7.45 | 0.578 / 0.629 | 0.414 / 0.390 | reference, mirror | mirror |
+| tt_cold | 4.99 | -0.050 | 0.90 / 7.38 | 0.594 / 0.677 | 0.517 / 0.496 | reference, mirror | mirror |
+| tt_hot | 8.46 | 0.172 | 4.09 / 7.49 | 0.556 / 0.591 | 0.336 / 0.311 | mirror | mirror |
+| ss_cold | 2.27 | -0.129 | 0.60 / 7.34 | 0.596 / 0.694 | 0.543 / 0.520 | reference, mirror | mirror |
+| ss_hot | 7.56 | 0.092 | 3.51 / 7.46 | 0.565 / 0.608 | 0.371 / 0.345 | reference, mirror | mirror |
+| ff_cold | 7.32 | 0.030 | 1.29 / 7.42 | 0.591 / 0.661 | 0.485 / 0.465 | reference, mirror | mirror |
+| ff_hot | 9.16 | 0.251 | 4.65 / 7.53 | 0.546 / 0.574 | 0.303 / 0.280 | mirror | mirror |
+| sf_cold | 9.00 | -0.182 | 1.81 / 7.34 | 0.588 / 0.646 | 0.450 / 0.430 | reference, mirror | mirror |
+| sf_hot | 9.53 | 0.040 | 5.27 / 7.46 | 0.539 / 0.560 | 0.273 / 0.250 | reference, mirror | mirror |
+| fs_cold | -0.18 | 0.087 | 0.40 / 7.41 | 0.597 / 0.709 | 0.559 / 0.536 | reference, mirror | mirror |
+| fs_hot | 6.70 | 0.308 | 2.93 / 7.54 | 0.569 / 0.623 | 0.402 / 0.376 | mirror | mirror |
+
+The starved mirror limits the gain at every corner. The replica's VGS at 1.0 V lies 0.56 to 0.71 V above VSS, and at 0.6 V the output device of the mirror would need its source-drain voltage below zero to reach it. The output device therefore falls into triode, 3 to 61 mV from the supply, and the replica settles at 5 to 71 % of its current at 1.0 V. The pair follows the replica, so its gain falls with it, worst where VGS at 1.0 V is highest (fs_cold, 0.709 V, 5 % of the current, -0.18 dB). The drains never approach the 0.10 V floor, because the pair carries so little current: their least sample over the LO cycle is 0.250 V at sf_hot. The reference misses the 0.15 V pin at 8 corners. With the bench's ideal source it still carries its 10 uA, so it costs the gain nothing there, but a real sink would lose its compliance. At 0.9 V the pin reads 0.114 V at sf_cold and 0.382 V at fs_cold (`signoff sim signoff/mixer.toml supply --corner C --at vdd=0.9`).
+
+No bias from a pfet mirror can put the pair's gate above the supply, so the gain at 0.6 V is bounded by the pair's current at a VGS of about 0.59 V. In the cold that is 5 to 25 % of the current at 1.0 V, and a gain of 10 dB there needs either a lower pair threshold (a forward-biased p-well, with the replica in a well of its own so that the 1.0 V bias still tracks) or a wider pair at a lower current density.
+
+### 6.3 Attempts
+
+Each attempt changes design/mixer.tcl alone, so the layout scripts draw it. 0.6 V figures are from the reduced RC netlist at every corner, 1.0 V figures from `signoff run signoff/mixer.toml --only spec -j 3`, and the layout checks from `signoff run signoff/mixer.toml --only drc,lvs,pex,lef` and `$PYTHON_EXE layout/check_rules.py`. The base at 1.0 V was not run again on this branch, so section 3 (commit 49bb9d5) stands for it. The base's sign-off also misses model_current_run by up to 6.7 % at some corners, because of the weak tie named above.
+
+#### 6.3.1 Attempt 1: shorter and wider reference mirror
+
+The reference's source-gate voltage sets the IREF pin, and the output device's saturation voltage sets how close to the supply the replica's gate can rise. Both fall with a larger W/L. An operating point of single diodes at sf, -40 C and 0.9 V put the pin at 0.119 V for 32 fingers at 6 um, 0.174 V at 2 um and 0.194 V for 48 fingers at 2 um, so the mirror was redrawn at L = 2 um with 48 reference and 36 output fingers (bias_ratio 0.75 as before). A shorter mirror matches less well, and the mirror row allows 1 % of sigma.
+
+The change was built through layout on the branch low-voltage at commit d4eef73, which is not merged (drc, lvs, pex and lef pass on both cells, and the rule check finds no ring or well missing and 0 um between the centroids). The table below gives it at 0.6 V, from `signoff sim signoff/lowv.toml twotone --at vdd=0.6 -j 3` and `signoff sim signoff/mixer.toml lowv --at vdd=0.6 -j 3` on the same tree.
+
+| corner | gain (dB) | IREF pin (V) | replica current, 0.6 V / 1.0 V (uA) | replica VGS, 0.6 V / 1.0 V (V) | drain DC / minimum (V) | gain limited by |
+|--------|-----------|--------------|------------------------------------|--------------------------------|------------------------|-----------------|
+| tt | 8.90 | 0.166 | 2.74 / 7.42 | 0.580 / 0.628 | 0.404 / 0.380 | mirror |
+| tt_cold | 5.46 | 0.030 | 0.91 / 7.11 | 0.595 / 0.675 | 0.515 / 0.494 | mirror |
+| tt_hot | 9.14 | 0.277 | 4.39 / 7.62 | 0.560 / 0.591 | 0.319 / 0.294 | mirror |
+| ss_cold | 2.66 | -0.053 | 0.60 / 6.95 | 0.597 / 0.691 | 0.542 / 0.519 | mirror |
+| ss_hot | 8.21 | 0.194 | 3.72 / 7.48 | 0.568 / 0.608 | 0.358 / 0.332 | mirror |
+| ff_cold | 7.89 | 0.112 | 1.33 / 7.27 | 0.592 / 0.659 | 0.480 / 0.461 | mirror |
+| ff_hot | 9.84 | 0.359 | 5.04 / 7.78 | 0.550 / 0.575 | 0.281 / 0.257 | mirror |
+| sf_cold | 9.48 | -0.107 | 1.82 / 6.94 | 0.589 / 0.643 | 0.446 / 0.427 | mirror |
+| sf_hot | 9.996 | 0.139 | 5.41 / 7.48 | 0.540 / 0.559 | 0.264 / 0.240 | mirror |
+| fs_cold | 0.22 | 0.172 | 0.41 / 7.28 | 0.598 / 0.707 | 0.558 / 0.535 | mirror |
+| fs_hot | 7.55 | 0.418 | 3.22 / 7.88 | 0.574 / 0.624 | 0.385 / 0.358 | mirror |
+
+The gain rises by 0.4 to 0.9 dB at every corner, from 0.22 dB (fs_cold) to 9.996 dB (sf_hot), and still misses 10 dB at all 11. The IREF pin rises by 75 to 110 mV, to -0.107 V at worst (sf_cold), and misses 0.15 V at 5 corners against 8. At 0.9 V the pin reads 0.190 V at sf_cold and 0.468 V at fs_cold (`signoff sim signoff/mixer.toml supply --corner C --at vdd=0.9`), so the case of section 10 of "finebias architecture" is mended.
+
+The binding rows at 1.0 V hold, and the table below compares them with section 3. The mirror's sigma and the bias current give up most of their margin, because the shorter output device sees its own source-drain voltage (0.36 V at sf_cold) against the diode's.
+
+| row | limit | attempt 1 | corner | section 3 |
+|-----|-------|-----------|--------|-----------|
+| gain | >= 10 dB | 12.28 dB | ss_hot | 12.41 dB |
+| iip3 | >= -5 dBm | -0.46 dBm | fs_cold | -0.65 dBm |
+| if_slope | 0.9 to 1.1 | 0.988 | ff_cold | 0.988 |
+| im3_slope | 2.7 to 3.3 | 3.20 | sf_hot | 3.12 |
+| current | <= 0.8 mA | 0.492 mA | fs_cold | 0.505 mA |
+| bias_current | within +/- 10 % | -7.41 % | sf_cold | -2.18 % |
+| mirror | <= 1 % | 0.951 % | tt at -40 C | 0.52 % |
+| offset | within +/- 30 mV | 19.29 mV | tt at -40 C | 20.8 mV |
+| gain_prediction | within +/- 1.5 dB | +0.63 dB | fs_cold | -0.25 dB |
+| im3_prediction | within +/- 3 dB | -0.97 dB | ss_hot | -1.92 dB |
+| iref_compliance | >= 0.15 V | 0.290 V | sf_cold | 0.219 V |
+| IREF pin at 0.9 V | >= 0.15 V | 0.190 V | sf_cold | 0.114 V (base, above) |
+
+The same run misses model_current_run (6.37 % at fs_cold), model_current_run_strong_rf (5.01 %) and model_current_run_mid_temp (5.47 % at 0 C), as the base does because of the weak supply tie, and meets every other row. The stretch noise_figure reads 19.03 dB at ss_hot.
+
+#### 6.3.2 Attempt 2: wider pair at a lower current density
+
+With the gate held near the supply, the pair's current at 0.6 V grows with its width, while at 1.0 V the mirror sets it. On top of attempt 1 the pair was widened to 28 fingers and the output device cut to 28 fingers (bias_ratio 0.5833), so each pair device carries 163 uA at 1.0 V against 150 uA, at 0.58 rather than 0.75 uA per um. The attempt was run on the schematic only (`tclsh studies/variant.tcl lowv_a2 pair_fingers 28 mirror_out_fingers 28 bias_ratio 0.583333`, then `signoff sim studies/variant.toml twotone --schematic -D variant=lowv_a2 --at vdd=V -j 3`), beside attempt 1 run the same way, and was not built through layout or signed off for lack of time. The table below compares the two.
+
+| supply | figure | attempt 1, schematic | attempt 2, schematic |
+|--------|--------|----------------------|----------------------|
+| 0.6 V | gain, worst and best | 1.01 dB (fs_cold), 10.88 dB (sf_hot) | 2.57 dB (fs_cold), 11.57 dB (sf_cold) |
+| 0.6 V | corners below 10 dB | 7 of 11 | 5 of 11 |
+| 1.0 V | gain, worst | 13.26 dB (ss_hot) | 13.43 dB (ss_hot) |
+| 1.0 V | iip3, worst | -0.98 dBm (fs_cold) | -1.56 dBm (ff_cold) |
+| 1.0 V | im3_slope, range | 3.02 to 3.12 | 3.08 to 3.27 (sf_hot) |
+
+The schematic reads about 0.9 dB above the reduced RC netlist at 0.6 V (attempt 1 at every corner), so on the layout attempt 2 would reach about 1.7 to 10.7 dB, with 10 dB at about four corners. At 1.0 V the IM3 slope at sf_hot comes within 0.03 of its limit, so the lower density would trade the im3_slope row's margin for the gain at hot corners. The IREF pin is that of attempt 1.
+
+#### 6.3.3 Attempt 3: the sizer with the 0.6 V corners
+
+The sizer's objective judges 1.0 V only, and its coefficient tables stop at a drain voltage of 0.10 V and a VGS of 0.40 V, which the 0.6 V bias reaches. This attempt was not started. It needs tables that reach the 0.6 V drain level and a `make size` run, which does not fit one session.
+
+### 6.4 Committed design
+
+The base design stays committed, and attempt 1 is recorded here but not merged. Attempt 1 keeps every binding row in the sign-off, but it does so with a mirror sigma of 0.951 % from 30 samples at -40 C against the 1 % limit and a bias current of -7.41 % against 10 %, where the base leaves 0.52 % and -2.18 %. The 300-sample mismatch study (`make mc`, doc/mismatch.md) was not run on the shorter mirror, and a 5 % margin from 30 samples does not show that the row holds. Its gains at 0.6 V are still below 10 dB at every corner. The IREF pin at 0.9 V at sf_cold therefore stays at the base's figure and on the pending list (finebias:crossing:sf_cold_0v9). Neither stretch row is met, and the pending list quotes the base's figures from the sign-off. Reaching 10 dB in the cold at 0.6 V needs a change to the pair's threshold rather than to the mirror, as section 6.2 shows.
