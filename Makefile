@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 .PHONY: all build emit layout lef lef-route rc rc-compare coeffs coeffs-all size test check signoff datasheet balance clean mc studies views osdi \
         noise characterise \
         study-pair-length study-well-settling study-iref-diode study-well-junction study-window-steps \
-        study-rc-groups study-model-speed study-iip3-vgs
+        study-rc-groups study-model-speed study-iip3-vgs study-bias
 
 # Each target names every target whose files it reads, so that it works
 # from a clean checkout.  The names are phony, so one make run makes each
@@ -344,6 +344,22 @@ study-iip3-vgs: emit layout rc coeffs views
 	$(IIP3_VGS) transients --jobs $(JOBS)
 	$(IIP3_VGS) report > build/studies/iip3_vgs.txt
 	cat build/studies/iip3_vgs.txt
+
+# The block against its gate held at one fixed voltage and at a divider
+# from VDD, at every corner, at 0.9 V and 1.1 V at the extreme corners and
+# at the crossings.  All three run as schematics of the reduced RC netlist
+# in the sign-off's decks, each deck printing the gate's DC.  The tt step
+# writes both variants from the block's own tt run and stops unless the
+# fixed bias and the block are one operating point there.
+BIAS := tclsh studies/voltage_bias.tcl
+
+study-bias: emit layout rc coeffs views
+	rm -rf build/studies/voltage_bias build/studies/voltage_bias.txt
+	$(BIAS) setup
+	$(BIAS) tt --jobs $(JOBS)
+	$(BIAS) runs --jobs $(JOBS)
+	$(BIAS) report > build/studies/voltage_bias.txt
+	cat build/studies/voltage_bias.txt
 
 clean:
 	rm -rf build

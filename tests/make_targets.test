@@ -92,7 +92,12 @@ set steps [dict create \
         {tclsh studies/iip3_vgs.tcl sweep --jobs *}
         {tclsh studies/iip3_vgs.tcl plan}
         {tclsh studies/iip3_vgs.tcl transients --jobs *}
-        {tclsh studies/iip3_vgs.tcl report *}}]]
+        {tclsh studies/iip3_vgs.tcl report *}}] \
+    bias          [list $twotone {
+        {tclsh studies/voltage_bias.tcl setup}
+        {tclsh studies/voltage_bias.tcl tt --jobs *}
+        {tclsh studies/voltage_bias.tcl runs --jobs *}
+        {tclsh studies/voltage_bias.tcl report *}}]]
 
 # ----------------------------------------------------------------------------
 # Targets
@@ -124,7 +129,8 @@ set targets [dict create \
     {make study-window-steps}  {window_steps} \
     {make study-rc-groups}     {rc_groups} \
     {make study-model-speed}   {model_speed} \
-    {make study-iip3-vgs}      {iip3_vgs}]
+    {make study-iip3-vgs}      {iip3_vgs} \
+    {make study-bias}          {bias}]
 
 # ----------------------------------------------------------------------------
 # Checker
