@@ -498,6 +498,17 @@ proc ::voltage_bias::spread {figures points key} {
         spread [expr {$greatest - $least}]]
 }
 
+# The points whose IM3 slope lies within the im3_slope row, so that their
+# IIP3 stands.
+proc ::voltage_bias::intercepts {figures points {limits ""}} {
+    if {$limits eq ""} { set limits [::finebias::limits::default_path] }
+    set bounds [::finebias::limits::spec im3_slope $limits]
+    return [lmap point $points {
+        set slope [dict get $figures $point im3_slope]
+        expr {$slope < [dict get $bounds min] || $slope > [dict get $bounds max] ? [continue] : $point}
+    }]
+}
+
 # Rows of the limits that each point misses, as {row point value}.
 proc ::voltage_bias::misses {figures points {limits ""}} {
     if {$limits eq ""} { set limits [::finebias::limits::default_path] }
@@ -516,15 +527,55 @@ proc ::voltage_bias::misses {figures points {limits ""}} {
     return $found
 }
 
+# The miss of {row point value} items that lies farthest outside the
+# row's bounds, on either side.
+proc ::voltage_bias::worst_miss {items bounds} {
+    if {![llength $items]} {
+        error "no misses to take the worst of"
+    }
+    set worst ""
+    foreach item $items {
+        set value [lindex $item 2]
+        if {![finite $value]} {
+            error "[shown_point [lindex $item 1]]: [lindex $item 0] '$value' is not a number"
+        }
+        set beyond 0.0
+        if {[dict exists $bounds min]} { set beyond [expr {max($beyond, [dict get $bounds min] - $value)}] }
+        if {[dict exists $bounds max]} { set beyond [expr {max($beyond, $value - [dict get $bounds max])}] }
+        if {$worst eq "" || $beyond > $distance} {
+            set worst $item
+            set distance $beyond
+        }
+    }
+    return $worst
+}
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
+
+# Whether the gate's DC of every point, from both decks, is the fixed
+# source's voltage.
+proc ::voltage_bias::gate_held {figures gate} {
+    variable gate_tolerance
+    dict for {point values} $figures {
+        foreach key {twotone_gate_v supply_gate_v} {
+            if {![dict exists $values $key] || ![finite [dict get $values $key]]} {
+                error "[shown_point $point] has no number for $key"
+            }
+            if {abs([dict get $values $key] - $gate) > $gate_tolerance} {
+                error [format "the fixed bias's gate reads %.5f V at %s against %.5f V (limit %.1f mV)" \
+                    [dict get $values $key] [shown_point $point] $gate [expr {1000.0 * $gate_tolerance}]]
+            }
+        }
+    }
+    return [dict size $figures]
+}
 
 # Every bias's figures over the sets, the fixed bias's current with the
 # tt bias branch added, and the gate's DC held to one value under it.
 proc ::voltage_bias::gather {sets} {
     variable biases
-    variable gate_tolerance
     set variants [read_variants]
     set all [dict create]
     foreach bias $biases {
@@ -533,14 +584,8 @@ proc ::voltage_bias::gather {sets} {
             set figures [dict merge $figures [read_figures [path figures $bias.$set.tsv]]]
         }
         if {$bias eq "fixed"} {
-            set gate [dict get $variants gate_v]
+            gate_held $figures [dict get $variants gate_v]
             dict for {point values} $figures {
-                foreach key {twotone_gate_v supply_gate_v} {
-                    if {abs([dict get $values $key] - $gate) > $gate_tolerance} {
-                        error [format "the fixed bias's gate reads %.6f V at %s against %.6f V" \
-                            [dict get $values $key] [shown_point $point] $gate]
-                    }
-                }
                 dict set figures $point idd_ma [expr {[dict get $values idd_ma] + 1000.0 * [dict get $variants branch_amps]}]
             }
         }
@@ -573,8 +618,18 @@ proc ::voltage_bias::report {sets} {
 
     lappend lines "| bias | figure | least | at | greatest | at | spread |" "|------|--------|-------|----|----------|----|--------|"
     foreach bias $biases {
-        foreach {key title places} {gain_db "gain (dB)" 2 iip3_dbm "IIP3 (dBm)" 2 idd_ma "current (mA)" 4 twotone_gate_v "gate DC (V)" 4 lo_gate_v "gate with the LO (V)" 4} {
-            set found [spread [dict get $all $bias] $judged $key]
+        set standing [intercepts [dict get $all $bias] $judged]
+        foreach {key title places} {gain_db "gain (dB)" 2 iip3_dbm "IIP3 (dBm)" 2 im3_slope "IM3 slope" 2 idd_ma "current (mA)" 4 twotone_gate_v "gate DC (V)" 4 lo_gate_v "gate with the LO (V)" 4} {
+            set points $judged
+            if {$key eq "iip3_dbm"} {
+                set points $standing
+                set title "IIP3 (dBm), [llength $standing] of [llength $judged] points"
+                if {![llength $points]} {
+                    lappend lines "| [dict get $names $bias] | $title | no intercept | | | | |"
+                    continue
+                }
+            }
+            set found [spread [dict get $all $bias] $points $key]
             lappend lines "| [join [list [dict get $names $bias] $title [format %.${places}f [dict get $found least]] \
                 [shown_point [dict get $found least_at]] [format %.${places}f [dict get $found greatest]] \
                 [shown_point [dict get $found greatest_at]] [format %.${places}f [dict get $found spread]]] { | }] |"
@@ -589,6 +644,17 @@ proc ::voltage_bias::report {sets} {
                 set points [lmap point [points_of supplies] {expr {[lindex $point 1] == $vdd ? $point : [continue]}}]
                 set cells [list [dict get $names $bias] "$vdd V"]
                 foreach {key places} {gain_db 2 iip3_dbm 2 idd_ma 4 twotone_gate_v 4} {
+                    if {$key eq "iip3_dbm"} {
+                        set standing [intercepts [dict get $all $bias] $points]
+                        if {![llength $standing]} {
+                            lappend cells "no intercept"
+                            continue
+                        }
+                        set found [spread [dict get $all $bias] $standing $key]
+                        lappend cells [format "%.2f to %.2f (%d of %d)" [dict get $found least] [dict get $found greatest] \
+                            [llength $standing] [llength $points]]
+                        continue
+                    }
                     set found [spread [dict get $all $bias] $points $key]
                     lappend cells [format "%.${places}f to %.${places}f" [dict get $found least] [dict get $found greatest]]
                 }
@@ -598,23 +664,26 @@ proc ::voltage_bias::report {sets} {
         lappend lines ""
     }
 
-    lappend lines "| bias | row | points missed | worst | at |" "|------|-----|---------------|-------|----|"
+    set groups [list "at 1.0 V" $judged]
+    if {"supplies" in $sets} {
+        lappend groups "at 0.9 and 1.1 V" [points_of supplies]
+    }
+    lappend lines "| bias | row | [join [lmap {title points} $groups {format "points missed %s" $title}] { | }] | worst | at |" \
+        "|------|-----|[string repeat "------|" [expr {[llength $groups] / 2}]]-------|----|"
     set summary {}
     foreach bias $biases {
         set missed [misses [dict get $all $bias] $every]
         set rows [lsort -unique [lmap item $missed {lindex $item 0}]]
         if {![llength $rows]} {
-            lappend lines "| [dict get $names $bias] | none | 0 of [llength $every] | | |"
+            lappend lines "| [dict get $names $bias] | none | [join [lmap {title points} $groups {format "0 of %d" [llength $points]}] { | }] | | |"
         }
         foreach row $rows {
             set items [lmap item $missed {expr {[lindex $item 0] eq $row ? $item : [continue]}}]
-            set bounds [::finebias::limits::spec $row [::finebias::limits::default_path]]
-            set worst [lindex $items 0]
-            foreach item $items {
-                if {[dict exists $bounds min] && [lindex $item 2] < [lindex $worst 2]} { set worst $item }
-                if {![dict exists $bounds min] && [lindex $item 2] > [lindex $worst 2]} { set worst $item }
-            }
-            lappend lines "| [dict get $names $bias] | $row | [llength $items] of [llength $every] | [format %.3f [lindex $worst 2]] | [shown_point [lindex $worst 1]] |"
+            set counts [lmap {title points} $groups {
+                format "%d of %d" [llength [lmap item $items {expr {[lindex $item 1] in $points ? 1 : [continue]}}]] [llength $points]
+            }]
+            set worst [worst_miss $items [::finebias::limits::spec $row [::finebias::limits::default_path]]]
+            lappend lines "| [dict get $names $bias] | $row | [join $counts { | }] | [format %.3f [lindex $worst 2]] | [shown_point [lindex $worst 1]] |"
             lappend summary "[dict get $names $bias] misses $row at [join [lmap item $items {shown_point [lindex $item 1]}] {, }]"
         }
     }
@@ -656,33 +725,36 @@ proc ::voltage_bias::plot {all sets commit} {
         lappend body {*}[::finebias::datasheet::axes $plot "" $title]
         foreach bias $biases {
             set colour [dict get $colours $bias]
-            set coordinates {}
             set index 0
             foreach corner $corners {
                 set x [::finebias::datasheet::x_of $plot [expr {$index + [dict get $offsets $bias]}]]
                 set value [dict get $all $bias "$corner 1.0" $key]
                 set y_value [::finebias::datasheet::y_of $plot $value]
-                lappend coordinates "[::finebias::datasheet::px $x],[::finebias::datasheet::px $y_value]"
                 if {$crossed} {
                     set found [spread [dict get $all $bias] \
                         [lmap crossing [crossings] {expr {[dict get $crossing base] eq $corner ? "[dict get $crossing name] 1.0" : [continue]}}] $key]
                     lappend body [::finebias::datasheet::line $x [::finebias::datasheet::y_of $plot [dict get $found least]] \
                         $x [::finebias::datasheet::y_of $plot [dict get $found greatest]] $colour { stroke-width="1.5"}]
                 }
-                lappend body [::finebias::datasheet::marker circle $x $y_value $colour \
-                    [format "%s, %s: %s %.3f" [dict get $labels $bias] $corner $key $value] 3]
+                set shape circle
+                if {$key eq "iip3_dbm" && ![llength [intercepts [dict get $all $bias] [list "$corner 1.0"]]]} {
+                    set shape ring
+                }
+                lappend body [::finebias::datasheet::marker $shape $x $y_value $colour \
+                    [format "%s, %s: %s %.3f, IM3 slope %.2f" [dict get $labels $bias] $corner $key $value \
+                        [dict get $all $bias "$corner 1.0" im3_slope]] 3]
                 incr index
             }
-            lappend body "<polyline points=\"[join $coordinates { }]\" fill=\"none\" stroke=\"$colour\" stroke-width=\"1\" stroke-opacity=\"0.6\"/>"
         }
     }
     set entries [lmap bias $biases {list circle [dict get $colours $bias] [dict get $labels $bias]}]
+    lappend entries [list ring "#000000" "IM3 slope outside 2.7 to 3.3"]
     if {$crossed} {
         lappend entries [list whisker "#000000" "crossings of the corner"]
     }
     lappend body {*}[::finebias::datasheet::legend 760 50 $entries]
     set svg [::finebias::datasheet::document 980 780 "Gain, IIP3 and current under three gate biases" $body \
-        "make study-bias at $commit: twotone and supply on the reduced RC netlist at 1.0 V (signoff sim studies, --schematic); fixed-voltage current includes the tt bias branch"]
+        "make study-bias at $commit: twotone and supply on the reduced RC netlist at 1.0 V (signoff sim build/studies/voltage_bias/study.toml --schematic); fixed-voltage current includes the tt bias branch"]
     set split [string first \n $svg]
     return "[string range $svg 0 $split]<!-- generated by studies/voltage_bias.tcl report -->\n[string range $svg $split+1 end]"
 }

@@ -498,6 +498,7 @@ The figures of section 4 that no sign-off row gives come from the studies below,
 | `make study-rc-groups` | twotone at tt on the reduced RC netlist with the wiring of VSS and VDD, LOP and LON, or G shorted | 4.11 |
 | `make rc-compare` | twotone at tt and ss_hot on the reduced and the full RC netlists | 4.11 |
 | `make study-iip3-vgs` | engine sweep of the gate voltage and twotone of the gate-source variant at every corner, outside `make studies` | 5.1 |
+| `make study-bias` | twotone and supply of the block, of a fixed gate voltage and of a divider from VDD at every corner, crossing and supply point, outside `make studies` | 5.2 |
 
 The schematic variants are written by studies/variant.tcl into build/studies and simulated by `signoff sim studies/variant.toml`, so they run the sign-off's own decks with the kit's models at the corner's conditions.
 
