@@ -550,6 +550,34 @@ proc ::voltage_bias::worst_miss {items bounds} {
     return $worst
 }
 
+# Points as text by transistor corner: the corner itself, how many of its
+# crossings, and its supplies.
+proc ::voltage_bias::where {points} {
+    set parts {}
+    foreach corner [::finebias::limits::corners] {
+        set own {}
+        set crossed 0
+        foreach point $points {
+            lassign $point name vdd
+            if {$name eq $corner} {
+                lappend own [expr {$vdd == 1.0 ? "1.0 V" : "$vdd V"}]
+            }
+            foreach crossing [crossings] {
+                if {[dict get $crossing name] eq $name && [dict get $crossing base] eq $corner} { incr crossed }
+            }
+        }
+        if {![llength $own] && !$crossed} { continue }
+        if {![llength $own]} {
+            lappend parts "$crossed of the 4 crossings of $corner"
+            continue
+        }
+        set text "$corner at [join [lsort -real [lmap supply $own {lindex $supply 0}]] {, }] V"
+        if {$crossed} { append text " and $crossed of its 4 crossings" }
+        lappend parts $text
+    }
+    return [join $parts "; "]
+}
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -684,10 +712,10 @@ proc ::voltage_bias::report {sets} {
             }]
             set worst [worst_miss $items [::finebias::limits::spec $row [::finebias::limits::default_path]]]
             lappend lines "| [dict get $names $bias] | $row | [join $counts { | }] | [format %.3f [lindex $worst 2]] | [shown_point [lindex $worst 1]] |"
-            lappend summary "[dict get $names $bias] misses $row at [join [lmap item $items {shown_point [lindex $item 1]}] {, }]"
+            lappend summary "| [dict get $names $bias] | $row | [where [lmap item $items {lindex $item 1}]] |"
         }
     }
-    lappend lines "" {*}$summary
+    lappend lines "" "| bias | row | where |" "|------|-----|-------|" {*}$summary
 
     set text [join $lines \n]
     write_file [path table.md] "$text\n"

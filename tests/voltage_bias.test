@@ -68,6 +68,10 @@ test voltage_bias-6 {an IIP3 stands only where the IM3 slope lies within 2.7 to 
         [catch {::voltage_bias::intercepts [dict create "a 1.0" {gain_db 12}] {"a 1.0"}}]
 } -result {{{b 1.0} {c 1.0}} 1}
 
+test voltage_bias-21 {misses are told by transistor corner, with its supplies and crossings} -body {
+    ::voltage_bias::where {{ff_hot_rlow_clow 1.0} {sf_hot 1.1} {ff_hot 1.0} {tt_rlow_chigh 1.0} {ff_hot 0.9} {ff_hot_rhigh_clow 1.0}}
+} -result {1 of the 4 crossings of tt; ff_hot at 0.9, 1.0 V and 2 of its 4 crossings; sf_hot at 1.1 V}
+
 # ----------------------------------------------------------------------------
 # Agreement at tt
 # ----------------------------------------------------------------------------
