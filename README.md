@@ -23,7 +23,7 @@ On a fresh machine, from the repository root:
 | `make characterise` | runs the noise bench at every corner, then with a 20 us record at tt and at the corner of the highest noise figure, outside CI |
 | `make study-model-speed` | times the model's twotone run against the reduced RC block's at tt, outside CI |
 | `make study-iip3-vgs` | sweeps the engine's gain, IM3 and IIP3 over the gate voltage at every corner and checks the sweep with twotone transients of a variant whose gate is held by a source (design notes, section 5.1), outside CI and outside `make studies` (21 min with JOBS=3 on three cores, the rebuild of its prerequisites included) |
-| `make study-bias` | runs the committed block and two variants whose gate is held at one fixed voltage or by a res_high_po divider from VDD, at every corner, at the crossings and at 0.9 V and 1.1 V at the extreme corners, and writes the spread table and plot (design notes, section 5.2), outside CI and outside `make studies` (RUNTIME) |
+| `make study-bias` | runs the committed block and two variants whose gate is held at one fixed voltage or by a res_high_po divider from VDD, at every corner, at the crossings and at 0.9 V and 1.1 V at the extreme corners, and writes the spread table and plot (design notes, section 5.2), outside CI and outside `make studies` (66 min with JOBS=2 on two cores that other work shared, the rebuild of its prerequisites not included) |
 | `make rc` | extracts both cells with wire resistance through `signoff extract` and reduces the netlists into build/rc, on which the sign-off simulates |
 | `make rc-compare` | holds the reduced mixer netlist against the full extraction at tt and ss_hot (gain within 0.1 dB, IM3 within 0.5 dB), about 40 minutes, outside CI |
 | `make balance` | compares the extracted ground capacitance of IFP with IFN and of LOP with LON in the full RC netlist of mixer, which must be within 5 % of each other |

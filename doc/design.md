@@ -567,3 +567,120 @@ Figure 5.1 plots gain and IIP3 against the gate voltage at every corner, from th
 #### 5.1.4 The replica in the gate's bias branch
 
 In the block the replica's 1/(gm + gds) lies in series with RG, and VGATE removes it. This moves the second-order gate voltage at the tone spacing, and with it the IM3. At tt the engine's IIP3 at the mirror's VGS is 2.10 dBm with VGATE against 1.93 dBm with the replica's branch, the sign-off's prediction, and the transient of the variant reads 1.91 dBm against 1.57 dBm for the block. Case iip3_vgs-17 holds the engine at the mirror's VGS to the sign-off's prediction within 0.05 dB and misses by 0.17 dB, so it is listed as the miss iip3_vgs_mirror.
+
+### 5.2 Voltage bias against mirror bias
+
+The study compares the committed mirror bias with two fixed gate biases on the same passives at every point, as "finebias architecture", section 11.2, and "Design review of the finebias plan", DR-31, describe. The points are the 11 corners and their 44 crossings at 1.0 V, and the 10 extreme corners at 0.9 V and 1.1 V.
+
+#### 5.2.1 Variants
+
+Both variants are cut from the reduced RC netlist of `make build` (build/rc/mixer.spice) by studies/gate_source.tcl, which removes the replica diode and the mirror's output device as for section 5.1 and keeps the mirror's reference device, so the IREF pin still draws its current from VDD. They differ only in what drives the replica's end of RG:
+
+| bias | element on the replica's end of RG | value at tt |
+|------|------------------------------------|-------------|
+| mirror (block) | replica diode fed by the mirror output | gate 0.6292 V without the LO, 0.6301 V with it |
+| fixed voltage | source VGATE to the VSS pin | 0.6301 V at every point |
+| divider from VDD | XRDTOP from VDD and XRDBOT to VSS, res_high_po_0p35 of 52.51 um and 90.13 um (49.7 and 84.6 kohm) | 0.6301 V, 7.45 uA |
+
+The divider carries the current of the block's bias branch at tt, the mirror output of 0.75 x 10 uA less the bias_current error that the block's supply run measured there (-0.70 %). Its lengths come from the emitter's res_high_po resistance, a body of 325 ohm/sq over the length plus 0.247 um and one head of 345.8 ohm/sq. Both halves are the same resistor, so the resistor corner moves the divider's current and source resistance but not its ratio, and the gate follows the supply alone. The divider's source resistance, 31.3 kohm, lies in series with RG where the block has the replica's 1/(gm + gds).
+
+All three run as schematics (`--schematic`) from the configuration that `studies/voltage_bias.tcl setup` writes, build/studies/voltage_bias/study.toml. It includes the locked limits and adds each crossing as a corner of the project's own with the kit's `res` and `cap` keys, named CORNER_rRES_cCAP. The decks are the sign-off's twotone and supply decks with two lines added after the first operating point, which print the gate's DC (gate_dc_v), and the supply deck also prints the gate's mean over the window of its current with the LO applied (gate_lo_v). The study stops when any point lacks a figure, so a failed run or crossing is never left out. At the crossings the twotone post script cannot make its prediction, because no coefficient table is named after a crossing, and prints why. The study does not use the prediction, and the gain, IIP3, slopes and gate voltages of every crossing were measured.
+
+#### 5.2.2 One operating point at tt
+
+With the LO applied the block's gate sits 0.9 mV above its DC without it. The replica's VSS terminal shares the VSS wiring of the reduced netlist with the pair, and the LO raises the block's supply current from 0.32 to 0.45 mA. In a copy of the tt supply run with the terminal's mean added, it sat 2.9 mV above the VSS pin with the LO applied, and the gate rises with it. A first tt run with VGATE at the DC without the LO (0.6292 V) gave the same gain and IIP3 as the block (-0.04 dB and +0.03 dB) but 1.10 % less current once the bias branch was added, past the 1 % check. VGATE is therefore set to the block's gate with the LO applied, which `studies/voltage_bias.tcl tt` takes from the block's own tt run before it writes both variants.
+
+The ideal source draws no current, so the fixed bias's current is taken with the block's bias branch at tt (7.447 uA) added at every point. Table 5.3 gives the check at tt, which holds without a resistor for the replica's source resistance. The divider's gate at tt is compared with its design value as a second simulation of the resistor formula.
+
+Table 5.3: fixed bias against the block at tt
+
+| figure | fixed bias less block | limit |
+|--------|-----------------------|-------|
+| gain | +0.006 dB | 0.3 dB |
+| IIP3 | -0.141 dB | 0.5 dB |
+| current, bias branch added | +0.227 % | 1 % |
+| divider's gate DC against its design value | +0.02 mV | 1 mV |
+
+The fixed bias's gate DC reads 0.6301 V at every point from both decks, within 0.1 mV, which the report checks.
+
+#### 5.2.3 Results
+
+The figures below come from the steps of `make study-bias` (setup, tt, runs and report) with JOBS=2 on two cores (`taskset -c 0,1`). The tt and runs steps ran from the working tree of commit aec41a5, which then still held an unused option for a series resistor beside VGATE, and the report ran at commit 7246917 (build/studies/voltage_bias.txt). Table 5.4 gives the least and greatest of each figure over the 11 corners and their 44 crossings at 1.0 V, with the point of each. An IIP3 is counted only where the IM3 slope of the same run lies within 2.7 to 3.3, and the table gives how many points that leaves.
+
+Table 5.4: spread over the corners and crossings at 1.0 V
+
+| bias | figure | least | at | greatest | at | spread |
+|------|--------|-------|----|----------|----|--------|
+| mirror (block) | gain (dB) | 10.47 | ss_hot_rlow_clow | 16.87 | ff_cold_rhigh_chigh | 6.40 |
+| mirror (block) | IIP3 (dBm), 49 of 55 points | -2.31 | ff_cold_rhigh_chigh | 5.27 | ss_hot_rlow_clow | 7.58 |
+| mirror (block) | IM3 slope | 3.06 | fs_hot | 3.41 | sf_hot_rlow_clow | 0.35 |
+| mirror (block) | current (mA) | 0.4174 | sf_hot_rhigh_chigh | 0.5064 | fs_cold_rlow_clow | 0.0890 |
+| mirror (block) | gate DC (V) | 0.5597 | sf_hot_rhigh_chigh | 0.7086 | fs_cold_rlow_chigh | 0.1488 |
+| mirror (block) | gate with the LO (V) | 0.5605 | sf_hot_rhigh_chigh | 0.7098 | fs_cold_rlow_clow | 0.1493 |
+| fixed voltage | gain (dB) | -9.90 | sf_hot_rhigh_clow | 15.83 | sf_cold_rhigh_chigh | 25.73 |
+| fixed voltage | IIP3 (dBm), 44 of 55 points | -4.62 | ss_hot_rhigh_chigh | 8.23 | ff_cold_rlow_clow | 12.85 |
+| fixed voltage | IM3 slope | 1.37 | sf_hot_rlow_clow | 3.09 | ss_hot_rhigh_chigh | 1.72 |
+| fixed voltage | current (mA) | 0.1100 | fs_cold_rlow_clow | 0.8755 | sf_hot_rlow_chigh | 0.7655 |
+| fixed voltage | gate DC (V) | 0.6301 | tt | 0.6301 | tt | 0.0000 |
+| fixed voltage | gate with the LO (V) | 0.6302 | sf_hot_rhigh_chigh | 0.6306 | ff_hot | 0.0004 |
+| divider from VDD | gain (dB) | -9.97 | sf_hot_rhigh_clow | 15.85 | sf_cold_rhigh_chigh | 25.81 |
+| divider from VDD | IIP3 (dBm), 26 of 55 points | -4.68 | ss_hot_rhigh_chigh | 6.31 | ff_cold_rlow_clow | 10.98 |
+| divider from VDD | IM3 slope | 0.71 | sf_hot_rlow_clow | 3.51 | ff_cold_rhigh_chigh | 2.80 |
+| divider from VDD | current (mA) | 0.1096 | fs_cold_rhigh_chigh | 0.8796 | sf_hot_rlow_clow | 0.7700 |
+| divider from VDD | gate DC (V) | 0.6300 | ss_cold_rlow_chigh | 0.6302 | ff_hot_rhigh_chigh | 0.0001 |
+| divider from VDD | gate with the LO (V) | 0.6299 | sf_cold_rhigh_chigh | 0.6341 | ff_hot_rlow_clow | 0.0042 |
+
+The mirror holds the gain within 6.4 dB and the current within 0.089 mA over all 55 points. The crossings add 2.4 dB of that gain spread, because at the corners alone the block's gain spans 11.89 to 15.89 dB and its current 0.422 to 0.499 mA. With the gate held at one voltage the pair's current follows the threshold, from 0.110 mA at fs_cold to 0.876 mA at sf_hot, so the gain spans 25.7 dB. At the hot corners the drain falls into the triode region, the gain collapses to -9.9 dB and the IM3 slope leaves 2.7 to 3.3. The divider behaves like the fixed source at 1.0 V, because its ratio does not move with the resistor corner. Its source resistance is its one difference from the fixed source at tt, where its IIP3 lies 0.56 dB below the block's (1.09 against 1.65 dBm), and its IM3 slope leaves 2.7 to 3.3 at 29 of the 55 points against 11 for the fixed source.
+
+Table 5.5 gives the same figures at the extreme corners at 0.9 V and 1.1 V.
+
+Table 5.5: range over the 10 extreme corners at 0.9 V and 1.1 V
+
+| bias | supply | gain (dB) | IIP3 (dBm) | current (mA) | gate DC (V) |
+|------|--------|-----------|------------|--------------|-------------|
+| mirror (block) | 0.9 V | 11.62 to 15.55 | -1.49 to 2.49 (10 of 10) | 0.4118 to 0.4821 | 0.5594 to 0.7079 |
+| mirror (block) | 1.1 V | 12.11 to 16.14 | 0.49 to 4.11 (9 of 10) | 0.4321 to 0.5132 | 0.5600 to 0.7088 |
+| fixed voltage | 0.9 V | -9.46 to 14.46 | -4.04 to 6.61 (8 of 10) | 0.1079 to 0.7038 | 0.6301 to 0.6301 |
+| fixed voltage | 1.1 V | -3.56 to 14.81 | -5.42 to 6.86 (8 of 10) | 0.1129 to 0.8433 | 0.6301 to 0.6301 |
+| divider from VDD | 0.9 V | -5.46 to 12.13 | -5.03 to 6.43 (7 of 10) | 0.0341 to 0.4511 | 0.5671 to 0.5671 |
+| divider from VDD | 1.1 V | -23.29 to 16.43 | -2.37 to 4.10 (7 of 10) | 0.3854 to 0.8880 | 0.6931 to 0.6932 |
+
+The divider's gate follows the supply, 0.5671 V at 0.9 V and 0.6932 V at 1.1 V, so it adds a supply sensitivity that neither the mirror nor the fixed source has. At 1.1 V the divider's gain falls to -23.3 dB at sf_hot.
+
+Table 5.6 counts the points at which each bias misses a row of the specification (gain, iip3, if_slope, im3_slope and current), and Table 5.7 names them by transistor corner. The if_slope row holds everywhere.
+
+Table 5.6: rows of the specification missed
+
+| bias | row | points missed at 1.0 V | points missed at 0.9 and 1.1 V | worst | at |
+|------|-----|------|------|-------|----|
+| mirror (block) | im3_slope | 6 of 55 | 1 of 20 | 3.410 | sf_hot_rlow_clow |
+| fixed voltage | current | 4 of 55 | 2 of 20 | 0.876 | sf_hot_rlow_chigh |
+| fixed voltage | gain | 22 of 55 | 9 of 20 | -9.900 | sf_hot_rhigh_clow |
+| fixed voltage | iip3 | 11 of 55 | 5 of 20 | -12.673 | ff_hot_rlow_chigh |
+| fixed voltage | im3_slope | 11 of 55 | 4 of 20 | 1.365 | sf_hot_rlow_clow |
+| divider from VDD | current | 4 of 55 | 6 of 20 | 0.888 | sf_cold at 1.1 V |
+| divider from VDD | gain | 22 of 55 | 13 of 20 | -23.285 | sf_hot at 1.1 V |
+| divider from VDD | iip3 | 10 of 55 | 4 of 20 | -12.318 | tt_hot_rhigh_clow |
+| divider from VDD | im3_slope | 29 of 55 | 6 of 20 | 0.053 | sf_cold at 1.1 V |
+
+Table 5.7: where each row is missed
+
+| bias | row | where |
+|------|-----|-------|
+| mirror (block) | im3_slope | 1 of the 4 crossings of tt; 1 of the 4 crossings of tt_hot; 2 of the 4 crossings of ff_hot; sf_hot at 1.1 V and 2 of its 4 crossings |
+| fixed voltage | current | ff_hot at 1.1 V and 2 of its 4 crossings; sf_hot at 1.1 V and 2 of its 4 crossings |
+| fixed voltage | gain | 1 of the 4 crossings of tt_cold; tt_hot at 0.9 V and 2 of its 4 crossings; ss_cold at 0.9, 1.0, 1.1 V and 3 of its 4 crossings; ff_hot at 0.9, 1.0, 1.1 V and 4 of its 4 crossings; sf_hot at 0.9, 1.0, 1.1 V and 4 of its 4 crossings; fs_cold at 0.9, 1.0, 1.1 V and 4 of its 4 crossings |
+| fixed voltage | iip3 | tt_hot at 0.9, 1.0, 1.1 V and 2 of its 4 crossings; ff_hot at 0.9, 1.0, 1.1 V and 4 of its 4 crossings; sf_hot at 1.0, 1.1 V and 2 of its 4 crossings |
+| fixed voltage | im3_slope | tt_hot at 0.9, 1.0 V and 2 of its 4 crossings; ff_hot at 0.9, 1.0, 1.1 V and 4 of its 4 crossings; sf_hot at 1.0, 1.1 V and 2 of its 4 crossings |
+| divider from VDD | current | tt_hot at 1.1 V; ss_hot at 1.1 V; ff_hot at 1.1 V and 2 of its 4 crossings; sf_cold at 1.1 V; sf_hot at 1.1 V and 2 of its 4 crossings; fs_hot at 1.1 V |
+| divider from VDD | gain | tt_cold at 0.9 V and 1 of its 4 crossings; tt_hot at 1.1 V and 2 of its 4 crossings; ss_cold at 0.9, 1.0 V and 3 of its 4 crossings; ss_hot at 0.9, 1.1 V; ff_cold at 0.9 V; ff_hot at 1.0, 1.1 V and 4 of its 4 crossings; sf_cold at 0.9, 1.1 V; sf_hot at 1.0, 1.1 V and 4 of its 4 crossings; fs_cold at 0.9, 1.0 V and 4 of its 4 crossings; fs_hot at 0.9, 1.1 V |
+| divider from VDD | iip3 | tt_hot at 1.0 V and 2 of its 4 crossings; ff_cold at 1.1 V; ff_hot at 1.0 V and 4 of its 4 crossings; sf_cold at 1.1 V; 2 of the 4 crossings of sf_hot; fs_cold at 0.9 V; fs_hot at 1.1 V |
+| divider from VDD | im3_slope | 2 of the 4 crossings of tt; tt_cold at 1.0 V and 4 of its 4 crossings; tt_hot at 1.0 V and 2 of its 4 crossings; ss_cold at 1.0 V and 2 of its 4 crossings; ss_hot at 0.9 V; ff_cold at 1.1 V and 2 of its 4 crossings; ff_hot at 0.9, 1.0 V and 4 of its 4 crossings; sf_cold at 1.1 V and 3 of its 4 crossings; sf_hot at 1.0 V and 3 of its 4 crossings; 2 of the 4 crossings of fs_cold; fs_hot at 0.9, 1.1 V |
+
+Figure 5.2 plots gain, IIP3 and current at each corner under the three biases, from the same run. Each whisker spans the corner's four crossings, and a ring marks an IIP3 whose IM3 slope lies outside 2.7 to 3.3.
+
+![Gain, IIP3 and current under three gate biases](figures/voltage_bias.svg)
+
+#### 5.2.4 The block at the crossings
+
+The committed block itself misses the im3_slope row at six crossings with the resistors low (3.31 to 3.41, worst at sf_hot_rlow_clow) and at sf_hot at 1.1 V (3.305). Its gain, IIP3, IF slope and current hold at every point of the study. These crossings are not in the sign-off, whose passives stay typical, and the crossing sweep of "finebias architecture", section 3, is where they are to be judged and listed.
