@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] lowv_lib.tcl]
 
 if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-    puts stderr "lowv.tcl: SIGNOFF_DIR is not set"
+    puts -nonewline stderr "lowv.tcl: SIGNOFF_DIR is not set\n"
     exit 1
 }
 set folder $::env(SIGNOFF_DIR)
@@ -16,7 +16,7 @@ if {[catch {
     set figures [::lowv::figures $levels $cycle]
     set found [::lowv::mechanisms $figures]
 } message]} {
-    puts stderr "lowv.tcl: $message"
+    puts -nonewline stderr "lowv.tcl: $message\n"
     exit 1
 }
 
