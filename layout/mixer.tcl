@@ -472,12 +472,13 @@ proc ::layout::mixer::edge {guard leads vdd_rail spine_bottom vss_m4 g_top keepo
     set outline [list [expr {$x1 - ($x1 % 2)}] [expr {$y1 - ($y1 % 2)}] \
         [expr {$x2 + ($x2 % 2)}] [expr {$y2 + ($y2 % 2)}]]
     lassign $outline bx1 by1 bx2 by2
-    set mid [expr {($by1 + $by2) / 2}]
-    set low [expr {$mid - $band_gap / 2}]
-    set high [expr {max($low, $g_top) + $band_gap}]
+    # The VSS plate stops short of CIN where CIN reaches below the middle.
     lassign [::layout::grow $keepout $band_gap] kx1 ky1 kx2 ky2
-    if {$ky1 < $low} {
-        error "CIN reaches down to [::layout::um [lindex $keepout 1]] um, into the VSS plate"
+    set mid [expr {($by1 + $by2) / 2}]
+    set low [expr {min($mid - $band_gap / 2, $ky1)}]
+    set high [expr {max($low, $g_top) + $band_gap}]
+    if {$low <= $by1} {
+        error "CIN reaches down to [::layout::um [lindex $keepout 1]] um, leaving no room for the VSS plate"
     }
 
     # VSS: the source rows either side of the spine, the spine between the
