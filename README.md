@@ -109,5 +109,5 @@ The model is a compiled Verilog-A module and a model card. ngspice loads the mod
     pre_osdi build/views/mixer.osdi
     .endc
 
-The pins are in the order of the block's subcircuit: VDD, VSS, RF, LOP, LON, IFP, IFN, IREF. RL, RG, RW and CIN are instance parameters (rl, rg, rw and cin, in ohm and farad). Left unset, each takes the card's typical value at the deck's process and temperature. At a resistor or capacitor corner the deck must set them to the kit's values there, as the sign-off's testbenches do: they measure the kit's own elements of the design's sizes (benches/passives.spice) at 1 MHz and set the instance with `alter @nview[rl] = ...`. ngspice cannot evaluate the kit's parameters on the model's own line, because they call agauss. The card needs the parameter sw_vth0_sky130_fd_pr__nfet_01v8, which the kit's combined library (libs.tech/combined/sky130.lib.spice) sets for each process corner; the library of libs.tech/ngspice does not set it, and with it ngspice stops at the card's model line with "Undefined parameter [sw_vth0_sky130_fd_pr__nfet_01v8]". The card holds each process (tt, ss, ff, sf and fs) at -40, 27 and 85 C and follows the deck's temperature between them (the design notes' section 4.15.1 gives how). Outside -40 to 85 C the model stops before the first analysis with "mixer_view: the model card covers -40 to 85 C, not T C". Its RF and LO input impedances follow the block's and its IREF pin sits one source-gate voltage below VDD at the reference current, as the block's does. The datasheet's section 7 gives its gain, IIP3, current and port impedances against the block at the sign-off's eleven corners.
+The pins are in the order of the block's subcircuit: VDD, VSS, RF, LOP, LON, IFP, IFN, IREF. RL, RG, RW and CIN are instance parameters (rl, rg, rw and cin, in ohm and farad). Left unset, each takes the card's typical value at the deck's process and temperature. At a resistor or capacitor corner the deck must set them to the kit's values there, as the sign-off's testbenches do: they measure the kit's own elements of the design's sizes (benches/passives.spice) at 1 MHz and set the instance with `alter @nview[rl] = ...`. ngspice cannot evaluate the kit's parameters on the model's own line, because they call agauss. The card needs the parameter sw_vth0_sky130_fd_pr__nfet_01v8, which the kit's combined library (libs.tech/combined/sky130.lib.spice) sets for each process corner; the library of libs.tech/ngspice does not set it, and with that library ngspice stops at the card's model line with "Undefined parameter [sw_vth0_sky130_fd_pr__nfet_01v8]". The card holds each process (tt, ss, ff, sf and fs) at -40, 27 and 85 C and follows the deck's temperature between them (the design notes' section 4.15.1 gives how). Outside -40 to 85 C the model stops before the first analysis with "mixer_view: the model card covers -40 to 85 C, not T C". Its RF and LO input impedances follow the block's and its IREF pin sits one source-gate voltage below VDD at the reference current, as the block's does. The datasheet's section 7 gives its gain, IIP3, current and port impedances against the block at the sign-off's eleven corners.
 

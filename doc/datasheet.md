@@ -93,6 +93,9 @@ The rows of the specification are listed below. Locked rows come from signoff/mi
 | model_gain_run_strong_rf | project | twotone.model_gain_run_db | tt, rf_dbm = -20 | model minus extracted block conversion gain, RF 10 dB stronger |
 | model_iip3_run_strong_rf | project | twotone.model_iip3_run_db | tt, rf_dbm = -20 | model minus extracted block IIP3, RF 10 dB stronger |
 | model_current_run_strong_rf | project | twotone.model_current_run_pct | tt, rf_dbm = -20 | model against extracted block supply current, RF 10 dB stronger |
+| model_gain_run_mid_temp | project | twotone.model_gain_run_db | tt, 0 and 60 C | model minus extracted block conversion gain at 0 and 60 C |
+| model_iip3_run_mid_temp | project | twotone.model_iip3_run_db | tt, 0 and 60 C | model minus extracted block IIP3 at 0 and 60 C |
+| model_current_run_mid_temp | project | twotone.model_current_run_pct | tt, 0 and 60 C | model against extracted block supply current at 0 and 60 C |
 | model_rf_re_pct | project | ports.model_rf_re_pct | 11 corners | model minus extracted block RF input impedance at 1.4 GHz, real part, in percent of the block's magnitude |
 | model_rf_im_pct | project | ports.model_rf_im_pct | 11 corners | model minus extracted block RF input impedance at 1.4 GHz, imaginary part, in percent of the block's magnitude |
 | model_lo_re_pct | project | ports.model_lo_re_pct | 11 corners | model minus extracted block LO differential impedance at 1.39 GHz, real part, in percent of the block's magnitude |
@@ -109,36 +112,39 @@ The table below gives the least, typical and greatest figure of each binding row
 
 | row | unit | minimum | typical | maximum | limit | margin | worst at | verdict |
 |-----|------|---------|---------|---------|-------|--------|----------|---------|
-| gain | dB | 12.41 | 14.36 | 16.58 | >= 10 | +2.41 | ss_hot | met |
-| iip3 | dBm | -0.69 | 1.34 | 3.37 | >= -5 | +4.31 | ff_cold | met |
-| if_slope | dB/dB | 0.986 | 0.992 | 0.995 | 0.9 to 1.1 | +0.086 | ff_cold | met |
-| im3_slope | dB/dB | 3.059 | 3.064 | 3.125 | 2.7 to 3.3 | +0.175 | sf_hot | met |
-| current | mA | 0.425 | 0.457 | 0.505 | <= 0.8 | +0.295 | fs_cold | met |
+| gain | dB | 12.26 | 14.22 | 16.44 | >= 10 | +2.26 | ss_hot | met |
+| iip3 | dBm | -0.57 | 1.44 | 3.44 | >= -5 | +4.43 | ff_cold | met |
+| if_slope | dB/dB | 0.988 | 0.993 | 0.995 | 0.9 to 1.1 | +0.088 | ff_cold | met |
+| im3_slope | dB/dB | 3.054 | 3.077 | 3.135 | 2.7 to 3.3 | +0.165 | sf_hot | met |
+| current | mA | 0.424 | 0.455 | 0.503 | <= 0.8 | +0.297 | fs_cold | met |
 | bias_current | % | -2.18 | -0.69 | 0.61 | -10 to 10 | +7.82 | ss_cold | met |
 | mirror | % | 0.40 | 0.44 | 0.52 | sigma <= 1 | +0.48 | tt, -40 C | met |
-| offset | mV | -16.99 | -14.86 to 18.09 | 20.78 | mean +/- 3 sigma, -30 to 30 | +9.22 | tt, -40 C | met |
-| gain_prediction | dB | -0.25 | -0.18 | -0.12 | -1.5 to 1.5 | +1.25 | sf_hot | met |
-| im3_prediction | dB | -1.93 | -1.76 | -1.51 | -3 to 3 | +1.07 | tt_hot | met |
-| iref_compliance | V | 0.219 | 0.473 | 0.710 | >= 0.15 | +0.069 | sf_cold | met |
-| model_gain_engine | dB | 0.09 | 0.09 | 0.10 | -0.3 to 0.3 | +0.20 | ff_cold | met |
-| model_iip3_engine | dB | -0.10 | -0.07 | -0.05 | -0.5 to 0.5 | +0.40 | ff_hot | met |
-| model_gain_run | dB | -0.16 | -0.09 | -0.02 | -1 to 1 | +0.84 | sf_hot | met |
-| model_iip3_run | dB | 0.64 | 0.72 | 0.81 | -1.5 to 1.5 | +0.69 | ss_hot | met |
-| model_current_run | % | 2.69 | 3.54 | 4.76 | -5 to 5 | +0.24 | fs_cold | met |
-| model_gain_run_weak_lo | dB | -0.14 | -0.14 | -0.14 | -1 to 1 | +0.86 | tt, lo_dbm = -9 | met |
-| model_iip3_run_weak_lo | dB | 0.58 | 0.58 | 0.58 | -1.5 to 1.5 | +0.92 | tt, lo_dbm = -9 | met |
-| model_current_run_weak_lo | % | 0.70 | 0.70 | 0.70 | -5 to 5 | +4.30 | tt, lo_dbm = -9 | met |
+| offset | mV | -18.64 | -16.20 to 16.65 | 19.00 | mean +/- 3 sigma, -30 to 30 | +11.00 | tt, -40 C | met |
+| gain_prediction | dB | -0.22 | -0.15 | -0.09 | -1.5 to 1.5 | +1.28 | sf_hot | met |
+| im3_prediction | dB | -2.15 | -1.81 | -1.62 | -3 to 3 | +0.85 | tt_hot | met |
+| iref_compliance | V | 0.219 | 0.472 | 0.710 | >= 0.15 | +0.069 | sf_cold | met |
+| model_gain_engine | dB | 0.07 | 0.07 | 0.08 | -0.3 to 0.3 | +0.22 | ff_cold | met |
+| model_iip3_engine | dB | -0.06 | -0.05 | -0.04 | -0.5 to 0.5 | +0.44 | sf_hot | met |
+| model_gain_run | dB | -0.15 | -0.07 | -0.01 | -1 to 1 | +0.85 | sf_hot | met |
+| model_iip3_run | dB | 0.72 | 0.78 | 0.94 | -1.5 to 1.5 | +0.56 | tt_hot | met |
+| model_current_run | % | 2.45 | 3.35 | 4.65 | -5 to 5 | +0.35 | fs_cold | met |
+| model_gain_run_weak_lo | dB | -0.13 | -0.13 | -0.13 | -1 to 1 | +0.87 | tt, lo_dbm = -9 | met |
+| model_iip3_run_weak_lo | dB | 0.76 | 0.76 | 0.76 | -1.5 to 1.5 | +0.74 | tt, lo_dbm = -9 | met |
+| model_current_run_weak_lo | % | 1.71 | 1.71 | 1.71 | -5 to 5 | +3.29 | tt, lo_dbm = -9 | met |
 | model_gain_run_strong_rf | dB | 0.17 | 0.17 | 0.17 | -1 to 1 | +0.83 | tt, rf_dbm = -20 | met |
-| model_iip3_run_strong_rf | dB | 1.30 | 1.30 | 1.30 | -1.5 to 1.5 | +0.20 | tt, rf_dbm = -20 | met |
-| model_current_run_strong_rf | % | 4.96 | 4.96 | 4.96 | -5 to 5 | +0.04 | tt, rf_dbm = -20 | met |
-| model_rf_re_pct | % | -46.89 | -44.28 | -41.85 | -10 to 10 | -36.89 | ff_cold | missed |
-| model_rf_im_pct | % | -6.17 | -3.58 | -1.38 | -10 to 10 | +3.83 | ff_cold | met |
-| model_lo_re_pct | % | -15.60 | -13.76 | -11.78 | -10 to 10 | -5.60 | fs_cold | missed |
-| model_lo_im_pct | % | -6.13 | -3.84 | -1.79 | -10 to 10 | +3.87 | sf_cold | met |
-| model_if_re_pct | % | 7.16 | 7.72 | 8.70 | -10 to 10 | +1.30 | ff_cold | met |
+| model_iip3_run_strong_rf | dB | 1.37 | 1.37 | 1.37 | -1.5 to 1.5 | +0.13 | tt, rf_dbm = -20 | met |
+| model_current_run_strong_rf | % | 3.30 | 3.30 | 3.30 | -5 to 5 | +1.70 | tt, rf_dbm = -20 | met |
+| model_gain_run_mid_temp | dB | -0.01 |  | 0.00 | -1 to 1 | +0.99 | tt, 60 C | met |
+| model_iip3_run_mid_temp | dB | 0.55 |  | 0.61 | -1.5 to 1.5 | +0.89 | tt, 60 C | met |
+| model_current_run_mid_temp | % | 3.28 |  | 4.06 | -5 to 5 | +0.94 | tt, 0 C | met |
+| model_rf_re_pct | % | 0.00 | 0.00 | 0.00 | -10 to 10 | +10.00 | ff_cold | met |
+| model_rf_im_pct | % | -4.06 | -1.88 | -0.03 | -10 to 10 | +5.94 | sf_cold | met |
+| model_lo_re_pct | % | 0.00 | 0.00 | 0.00 | -10 to 10 | +10.00 | ff_cold | met |
+| model_lo_im_pct | % | 0.67 | 2.26 | 3.55 | -10 to 10 | +6.45 | fs_hot | met |
+| model_if_re_pct | % | 6.93 | 7.49 | 8.45 | -10 to 10 | +1.55 | ff_cold | met |
 | model_if_im_pct | % | 0.23 | 0.36 | 0.49 | -10 to 10 | +9.51 | fs_cold | met |
-| noise_check_lo_off | dB | 0.46 | 0.46 | 0.46 | -2.27 to 2.27 | +1.81 | tt | met |
-| noise_check_lo_on | dB | 0.97 | 0.97 | 0.97 | -2.27 to 2.27 | +1.30 | tt | met |
+| noise_check_lo_off | dB | 1.00 | 1.00 | 1.00 | -2.27 to 2.27 | +1.27 | tt | met |
+| noise_check_lo_on | dB | 1.21 | 1.21 | 1.21 | -2.27 to 2.27 | +1.06 | tt | met |
 | rings_missing |  |  | 0 |  | <= 0 | +0 | layout | met |
 | wells_missing |  |  | 0 |  | <= 0 | +0 | layout | met |
 | centroid_um | um |  | 0.00 |  | <= 0.5 | +0.50 | layout | met |
@@ -153,17 +159,17 @@ The figures of the rows that are judged at every corner are listed below.
 
 | corner | gain (dB) | iip3 (dBm) | if_slope (dB/dB) | im3_slope (dB/dB) | current (mA) | bias_current (%) | gain_prediction (dB) | im3_prediction (dB) | iref_compliance (V) | model_gain_engine (dB) | model_iip3_engine (dB) | model_gain_run (dB) | model_iip3_run (dB) | model_current_run (%) | model_rf_re_pct (%) | model_rf_im_pct (%) | model_lo_re_pct (%) | model_lo_im_pct (%) | model_if_re_pct (%) | model_if_im_pct (%) | noise_check_lo_off (dB) | noise_check_lo_on (dB) |
 |--------|-----------|------------|------------------|-------------------|--------------|------------------|----------------------|---------------------|---------------------|------------------------|------------------------|---------------------|---------------------|-----------------------|---------------------|---------------------|---------------------|---------------------|---------------------|---------------------|-------------------------|------------------------|
-| tt | 14.36 | 1.34 | 0.992 | 3.064 | 0.457 | -0.69 | -0.18 | -1.76 | 0.473 | 0.09 | -0.07 | -0.09 | 0.72 | 3.54 | -44.28 | -3.58 | -13.76 | -3.84 | 7.72 | 0.36 | 0.46 | 0.97 |
-| tt_cold | 16.43 | -0.50 | 0.987 | 3.075 | 0.500 | -1.62 | -0.18 | -1.66 | 0.351 | 0.10 | -0.05 | -0.08 | 0.69 | 4.35 | -45.87 | -5.53 | -14.23 | -4.63 | 8.40 | 0.38 |  |  |
-| tt_hot | 12.58 | 3.04 | 0.994 | 3.062 | 0.429 | -0.07 | -0.19 | -1.93 | 0.574 | 0.09 | -0.06 | -0.11 | 0.81 | 2.99 | -42.82 | -1.81 | -13.49 | -3.18 | 7.40 | 0.33 |  |  |
-| ss_cold | 16.27 | -0.31 | 0.988 | 3.073 | 0.496 | -2.18 | -0.14 | -1.60 | 0.271 | 0.10 | -0.06 | -0.04 | 0.67 | 4.56 | -44.94 | -4.98 | -15.08 | -3.65 | 8.12 | 0.46 |  |  |
-| ss_hot | 12.41 | 3.16 | 0.995 | 3.059 | 0.427 | -0.48 | -0.16 | -1.92 | 0.495 | 0.09 | -0.07 | -0.07 | 0.81 | 3.13 | -41.85 | -1.44 | -14.20 | -2.20 | 7.16 | 0.39 |  |  |
-| ff_cold | 16.58 | -0.69 | 0.986 | 3.081 | 0.503 | -1.11 | -0.22 | -1.72 | 0.431 | 0.10 | -0.09 | -0.12 | 0.67 | 4.10 | -46.89 | -6.17 | -13.03 | -5.69 | 8.70 | 0.31 |  |  |
-| ff_hot | 12.76 | 2.96 | 0.994 | 3.088 | 0.432 | 0.41 | -0.23 | -1.84 | 0.654 | 0.09 | -0.10 | -0.14 | 0.70 | 2.82 | -43.89 | -2.27 | -12.47 | -4.28 | 7.68 | 0.25 |  |  |
-| sf_cold | 16.45 | -0.36 | 0.987 | 3.072 | 0.494 | -2.17 | -0.23 | -1.82 | 0.219 | 0.10 | -0.07 | -0.14 | 0.72 | 3.91 | -46.56 | -6.17 | -12.22 | -6.13 | 8.13 | 0.28 |  |  |
-| sf_hot | 12.60 | 3.37 | 0.993 | 3.125 | 0.425 | -0.47 | -0.25 | -1.71 | 0.443 | 0.09 | -0.06 | -0.16 | 0.67 | 2.69 | -43.67 | -2.39 | -11.78 | -4.74 | 7.21 | 0.23 |  |  |
-| fs_cold | 16.41 | -0.63 | 0.988 | 3.076 | 0.505 | -1.17 | -0.12 | -1.51 | 0.487 | 0.10 | -0.06 | -0.02 | 0.64 | 4.76 | -45.27 | -4.99 | -15.60 | -3.22 | 8.67 | 0.49 |  |  |
-| fs_hot | 12.56 | 2.86 | 0.995 | 3.064 | 0.434 | 0.61 | -0.14 | -1.81 | 0.710 | 0.09 | -0.07 | -0.05 | 0.77 | 3.24 | -42.11 | -1.38 | -14.65 | -1.79 | 7.63 | 0.42 |  |  |
+| tt | 14.22 | 1.44 | 0.993 | 3.077 | 0.455 | -0.69 | -0.15 | -1.81 | 0.472 | 0.07 | -0.05 | -0.07 | 0.78 | 3.35 | 0.00 | -1.88 | 0.00 | 2.26 | 7.49 | 0.36 | 1.00 | 1.21 |
+| tt_cold | 16.29 | -0.43 | 0.989 | 3.075 | 0.498 | -1.62 | -0.15 | -1.78 | 0.351 | 0.08 | -0.05 | -0.07 | 0.77 | 4.20 | 0.00 | -3.58 | 0.00 | 1.99 | 8.16 | 0.38 |  |  |
+| tt_hot | 12.44 | 3.07 | 0.995 | 3.054 | 0.428 | -0.07 | -0.15 | -2.15 | 0.574 | 0.07 | -0.05 | -0.08 | 0.94 | 2.77 | 0.00 | -0.34 | 0.00 | 2.54 | 7.18 | 0.32 |  |  |
+| ss_cold | 16.13 | -0.24 | 0.989 | 3.072 | 0.494 | -2.18 | -0.11 | -1.70 | 0.271 | 0.08 | -0.05 | -0.03 | 0.75 | 4.43 | 0.00 | -3.16 | 0.00 | 2.81 | 7.88 | 0.45 |  |  |
+| ss_hot | 12.26 | 3.22 | 0.995 | 3.059 | 0.426 | -0.48 | -0.12 | -2.06 | 0.494 | 0.07 | -0.05 | -0.05 | 0.92 | 2.91 | 0.00 | -0.10 | 0.00 | 3.33 | 6.93 | 0.39 |  |  |
+| ff_cold | 16.44 | -0.57 | 0.988 | 3.099 | 0.502 | -1.11 | -0.19 | -1.76 | 0.431 | 0.08 | -0.05 | -0.11 | 0.73 | 3.93 | 0.00 | -4.06 | 0.00 | 1.02 | 8.45 | 0.30 |  |  |
+| ff_hot | 12.62 | 3.05 | 0.995 | 3.100 | 0.431 | 0.41 | -0.20 | -1.93 | 0.653 | 0.07 | -0.04 | -0.12 | 0.82 | 2.59 | 0.00 | -0.65 | 0.00 | 1.58 | 7.45 | 0.25 |  |  |
+| sf_cold | 16.31 | -0.23 | 0.989 | 3.096 | 0.492 | -2.17 | -0.21 | -1.84 | 0.219 | 0.08 | -0.05 | -0.13 | 0.77 | 3.72 | 0.00 | -4.06 | 0.00 | 0.67 | 7.89 | 0.28 |  |  |
+| sf_hot | 12.47 | 3.44 | 0.995 | 3.135 | 0.424 | -0.47 | -0.22 | -1.84 | 0.443 | 0.07 | -0.06 | -0.15 | 0.75 | 2.45 | 0.00 | -0.75 | 0.00 | 1.25 | 6.99 | 0.23 |  |  |
+| fs_cold | 16.26 | -0.55 | 0.988 | 3.076 | 0.503 | -1.17 | -0.09 | -1.62 | 0.487 | 0.08 | -0.05 | -0.01 | 0.72 | 4.65 | 0.00 | -3.17 | 0.00 | 3.06 | 8.43 | 0.49 |  |  |
+| fs_hot | 12.41 | 2.91 | 0.995 | 3.060 | 0.433 | 0.61 | -0.09 | -1.97 | 0.710 | 0.07 | -0.05 | -0.02 | 0.89 | 3.05 | 0.00 | -0.03 | 0.00 | 3.55 | 7.41 | 0.41 |  |  |
 
 ### 4.2 Two-tone intercept
 
@@ -171,10 +177,10 @@ The tone levels of the two windows of the twotone run at tt are listed below, as
 
 | window | level | RF pin (dBm) | IF (dBm) | IM3 (dBm) |
 |--------|-------|--------------|----------|-----------|
-| window2.dat | lower | -30.99 | -16.63 | -81.29 |
-| window1.dat | upper | -24.98 | -10.67 | -62.89 |
+| window2.dat | lower | -31.00 | -16.78 | -81.66 |
+| window1.dat | upper | -24.99 | -10.82 | -63.19 |
 
-The 1:1 line through the lower IF point and the 3:1 line through the lower IM3 point meet at an input of 1.34 dBm and an output of 15.70 dBm (Figure 1). Between the two levels the IF grows by 0.992 dB/dB and IM3 by 3.064 dB/dB.
+The 1:1 line through the lower IF point and the 3:1 line through the lower IM3 point meet at an input of 1.44 dBm and an output of 15.66 dBm (Figure 1). Between the two levels the IF grows by 0.993 dB/dB and IM3 by 3.077 dB/dB.
 
 ![Figure 1. Two-tone intercept at tt](figures/intercept_tt.svg)
 
@@ -191,9 +197,9 @@ The mismatch testbench prints one figure a sample, and the table below gives the
 | mirror | tt, -40 C | 30 | -1.76 % | 0.52 % | -3.33 % | -0.19 % |
 | mirror | tt, 27 C | 30 | -0.81 % | 0.44 % | -2.13 % | 0.51 % |
 | mirror | tt, 85 C | 30 | -0.17 % | 0.40 % | -1.37 % | 1.03 % |
-| offset | tt, -40 C | 30 | 1.90 mV | 6.30 mV | -16.99 mV | 20.78 mV |
-| offset | tt, 27 C | 30 | 1.61 mV | 5.49 mV | -14.86 mV | 18.09 mV |
-| offset | tt, 85 C | 30 | 1.42 mV | 4.94 mV | -13.40 mV | 16.24 mV |
+| offset | tt, -40 C | 30 | 0.18 mV | 6.27 mV | -18.64 mV | 19.00 mV |
+| offset | tt, 27 C | 30 | 0.22 mV | 5.47 mV | -16.20 mV | 16.65 mV |
+| offset | tt, 85 C | 30 | 0.25 mV | 4.93 mV | -14.53 mV | 15.03 mV |
 
 Figure 3 plots every sample with its mean and spread.
 
@@ -205,41 +211,41 @@ Stretch rows are measured and printed but gate nothing. Each is listed below wit
 
 | row | unit | conditions | minimum | typical | maximum | limit | margin | worst at | outside | result |
 |-----|------|------------|---------|---------|---------|-------|--------|----------|---------|--------|
-| noise_figure | dB | 11 corners | 14.97 | 17.44 | 19.55 | <= 20 | +0.45 | ss_hot | 0 of 11 | met |
-| gain_0v6 | dB | 11 corners, 0.6 V | 0.21 | 8.82 | 10.05 | >= 10 | -9.79 | fs_cold, 0.6 V | 10 of 11 | missed |
+| noise_figure | dB | 11 corners | 16.72 | 18.85 | 20.73 | <= 20 | -0.73 | ss_hot | 5 of 11 | missed |
+| gain_0v6 | dB | 11 corners, 0.6 V | 0.01 | 8.66 | 9.90 | >= 10 | -9.99 | fs_cold, 0.6 V | 11 of 11 | missed |
 | iref_compliance_0v6 | V | 11 corners, 0.6 V | -0.181 | 0.073 | 0.310 | >= 0.15 | -0.331 | sf_cold, 0.6 V | 8 of 11 | missed |
 
 The figures of the measured stretch rows at each corner are listed below.
 
 | corner | noise_figure (dB) | gain_0v6 (dB) | iref_compliance_0v6 (V) |
 |--------|-------------------|---------------|-------------------------|
-| tt | 17.44 | 8.82 | 0.073 |
-| tt_cold | 15.11 | 5.50 | -0.049 |
-| tt_hot | 19.39 | 9.00 | 0.174 |
-| ss_cold | 15.27 | 2.70 | -0.128 |
-| ss_hot | 19.55 | 8.09 | 0.095 |
-| ff_cold | 14.97 | 7.90 | 0.031 |
-| ff_hot | 19.23 | 9.69 | 0.254 |
-| sf_cold | 14.98 | 9.64 | -0.181 |
-| sf_hot | 19.27 | 10.05 | 0.043 |
-| fs_cold | 15.26 | 0.21 | 0.087 |
-| fs_hot | 19.52 | 7.22 | 0.310 |
+| tt | 18.85 | 8.66 | 0.073 |
+| tt_cold | 16.87 | 5.32 | -0.049 |
+| tt_hot | 20.58 | 8.85 | 0.174 |
+| ss_cold | 17.00 | 2.51 | -0.129 |
+| ss_hot | 20.73 | 7.93 | 0.094 |
+| ff_cold | 16.74 | 7.73 | 0.031 |
+| ff_hot | 20.44 | 9.55 | 0.254 |
+| sf_cold | 16.72 | 9.47 | -0.181 |
+| sf_hot | 20.45 | 9.90 | 0.043 |
+| fs_cold | 17.02 | 0.01 | 0.087 |
+| fs_hot | 20.72 | 7.05 | 0.310 |
 
 The noise figure comes from one seeded transient record at each corner. The spread is the standard deviation of the figure that one such record gives, from the number of averaged bins and segments, as the noise post script prints it.
 
 | corner | noise figure (dB) | spread of one record (dB) |
 |--------|-------------------|---------------------------|
-| tt | 17.44 | 0.81 |
-| tt_cold | 15.11 | 0.81 |
-| tt_hot | 19.39 | 0.81 |
-| ss_cold | 15.27 | 0.81 |
-| ss_hot | 19.55 | 0.81 |
-| ff_cold | 14.97 | 0.81 |
-| ff_hot | 19.23 | 0.81 |
-| sf_cold | 14.98 | 0.81 |
-| sf_hot | 19.27 | 0.81 |
-| fs_cold | 15.26 | 0.81 |
-| fs_hot | 19.52 | 0.81 |
+| tt | 18.85 | 0.81 |
+| tt_cold | 16.87 | 0.81 |
+| tt_hot | 20.58 | 0.81 |
+| ss_cold | 17.00 | 0.81 |
+| ss_hot | 20.73 | 0.81 |
+| ff_cold | 16.74 | 0.81 |
+| ff_hot | 20.44 | 0.81 |
+| sf_cold | 16.72 | 0.81 |
+| sf_hot | 20.45 | 0.81 |
+| fs_cold | 17.02 | 0.81 |
+| fs_hot | 20.72 | 0.81 |
 
 ## 6. Layout
 
@@ -248,7 +254,7 @@ The cell areas are the sign-off's LVS figures, and the wiring capacitance is tha
 | cell | area (um^2) | wiring (fF) | DRC | LVS |
 |------|-------------|-------------|-----|-----|
 | mixer_bias | 5766.1 | 964.5 | pass: no violation | pass: 2 devices and 4 ports match |
-| mixer | 40941.2 | 1597.5 | pass: no violation | pass: 23 devices and 8 ports match |
+| mixer | 41752.0 | 1857.2 | pass: no violation | pass: 23 devices and 8 ports match |
 
 ## 7. Views
 
@@ -267,17 +273,17 @@ Each twotone run of this sign-off simulates the model beside the extracted block
 
 | corner | gain (dB) | model_gain_run (dB) | iip3 (dBm) | model_iip3_run (dB) | current (mA) | model_current_run (%) |
 |--------|-----------|---------------------|------------|---------------------|--------------|-----------------------|
-| tt | 14.36 | -0.09 | 1.34 | 0.72 | 0.457 | 3.54 |
-| tt_cold | 16.43 | -0.08 | -0.50 | 0.69 | 0.500 | 4.35 |
-| tt_hot | 12.58 | -0.11 | 3.04 | 0.81 | 0.429 | 2.99 |
-| ss_cold | 16.27 | -0.04 | -0.31 | 0.67 | 0.496 | 4.56 |
-| ss_hot | 12.41 | -0.07 | 3.16 | 0.81 | 0.427 | 3.13 |
-| ff_cold | 16.58 | -0.12 | -0.69 | 0.67 | 0.503 | 4.10 |
-| ff_hot | 12.76 | -0.14 | 2.96 | 0.70 | 0.432 | 2.82 |
-| sf_cold | 16.45 | -0.14 | -0.36 | 0.72 | 0.494 | 3.91 |
-| sf_hot | 12.60 | -0.16 | 3.37 | 0.67 | 0.425 | 2.69 |
-| fs_cold | 16.41 | -0.02 | -0.63 | 0.64 | 0.505 | 4.76 |
-| fs_hot | 12.56 | -0.05 | 2.86 | 0.77 | 0.434 | 3.24 |
+| tt | 14.22 | -0.07 | 1.44 | 0.78 | 0.455 | 3.35 |
+| tt_cold | 16.29 | -0.07 | -0.43 | 0.77 | 0.498 | 4.20 |
+| tt_hot | 12.44 | -0.08 | 3.07 | 0.94 | 0.428 | 2.77 |
+| ss_cold | 16.13 | -0.03 | -0.24 | 0.75 | 0.494 | 4.43 |
+| ss_hot | 12.26 | -0.05 | 3.22 | 0.92 | 0.426 | 2.91 |
+| ff_cold | 16.44 | -0.11 | -0.57 | 0.73 | 0.502 | 3.93 |
+| ff_hot | 12.62 | -0.12 | 3.05 | 0.82 | 0.431 | 2.59 |
+| sf_cold | 16.31 | -0.13 | -0.23 | 0.77 | 0.492 | 3.72 |
+| sf_hot | 12.47 | -0.15 | 3.44 | 0.75 | 0.424 | 2.45 |
+| fs_cold | 16.26 | -0.01 | -0.55 | 0.72 | 0.503 | 4.65 |
+| fs_hot | 12.41 | -0.02 | 2.91 | 0.89 | 0.433 | 3.05 |
 
 ### 7.2 Port impedances
 
@@ -285,9 +291,9 @@ The ports testbench drives each port of the block and of the model with an AC cu
 
 | port | frequency | block at tt (ohm) | block real (ohm) | block imaginary (ohm) | model at tt (ohm) | model error (real, imaginary) |
 |------|-----------|-------------------|------------------|-----------------------|-------------------|-------------------------------|
-| RF | 1.4 GHz | 84.95 - j170.5 | 82.37 to 86.73 | -177 to -162 | 0.6311 - j177.3 | -44.28 %, -3.58 % |
-| LO, differential | 1.39 GHz | 153.1 - j404.8 | 126.4 to 191.1 | -458.1 to -363.8 | 93.49 - j421.4 | -13.76 %, -3.84 % |
-| IF, differential | 10 MHz | 4281 - j134.2 | 4128 to 4439 | -155.7 to -114.3 | 4612 - j118.9 | +7.72 %, +0.36 % |
+| RF | 1.4 GHz | 80.93 - j171.2 | 78.19 to 83.05 | -177.1 to -163.3 | 80.93 - j174.7 | +0.00 %, -1.88 % |
+| LO, differential | 1.39 GHz | 153.8 - j402.2 | 127.4 to 191.7 | -455.1 to -361.4 | 153.8 - j392.4 | +0.00 %, +2.26 % |
+| IF, differential | 10 MHz | 4290 - j139.8 | 4137 to 4448 | -161.6 to -119.6 | 4611 - j124.5 | +7.49 %, +0.36 % |
 
 ## 8. Open items
 
@@ -296,20 +302,62 @@ Every row of signoff/pending is printed below as it stands. Each names an item t
 | item | reason |
 |------|--------|
 | finebias:miss:size_wells | size-24 misses: the sizer's estimate of the isolated p-wells takes the finger pitch as L + 0.45 um with 1.87 um beside the fingers, and at the committed 20 fingers (L = 0.35 um) it gives 315.2 um^2 and 100.8 um against the drawn 302.0 um^2 and 98.9 um (+4.4 % and +1.9 %); the drawn wells fit a pitch of max(L + 0.29, 0.48) um with 3.31 um beside the fingers at 14 and 20 fingers and L = 0.15, 0.35 and 0.5 um. The engine's gain moves by about 0.07 dB for twice the well area, so the error costs about 0.003 dB; mending the estimate needs a new make size run |
-| finebias:study:crossings | the crossing runs outside CI are not done yet, so resistor and capacitor corners are never simulated (RV-1) |
-| finebias:study:iip3_vs_vgs | the IIP3 against gate bias study over corners is not done yet |
-| finebias:study:voltage_vs_mirror | the voltage bias against mirror bias study is not done yet |
-| finebias:stretch:gain_0v6 | missed at 10 of 11 corners at 0.6 V: best 10.05 dB at sf_hot, worst 0.21 dB at fs_cold, limit 10 dB (.ci/run on a clean clone of d315582, reduced RC netlists) |
-| finebias:stretch:iref_compliance_0v6 | missed at 8 of 11 corners at 0.6 V: best 0.310 V at fs_hot, worst -0.181 V at sf_cold, limit 0.15 V (.ci/run on a clean clone of d315582, reduced RC netlists) |
+| finebias:miss:iip3_vgs_mirror | iip3_vgs-17 misses: the study's engine at the mirror's VGS at tt gives an IIP3 0.169 dB above the sign-off's twotone prediction (2.095 against 1.926 dBm, limit 0.05 dB), because VGATE takes the replica's 1/(gm + gds) out of the gate's bias branch, which the prediction keeps; with the replica's branch the engine gives 1.925 dBm (design notes, section 5.1) |
+| finebias:stretch:gain_0v6 | missed at 11 of 11 corners at 0.6 V: best 9.90 dB at sf_hot, worst 0.01 dB at fs_cold, limit 10 dB (signoff run signoff/mixer.toml at 5084481, reduced RC netlists); the starved mirror limits every corner, and the analysis and three attempts are in the design notes, section 6 |
+| finebias:stretch:iref_compliance_0v6 | missed at 8 of 11 corners at 0.6 V: best 0.310 V at fs_hot, worst -0.181 V at sf_cold, limit 0.15 V (signoff run signoff/mixer.toml at 5084481, reduced RC netlists); the analysis and three attempts are in the design notes, section 6 |
+| finebias:crossing:tt_rlow_clow | im3_slope 3.323 (2.7 to 3.3), model_iip3_engine -1.711 dB (+/- 0.5 dB), model_iip3_run -1.737 dB (+/- 1.5 dB); the IM3 slope rises where the low loads lift the drain's DC towards the IM3 null, not mended yet; the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:tt_hot_rlow_clow | im3_slope 3.311 (2.7 to 3.3), model_iip3_engine -1.91 dB (+/- 0.5 dB), model_iip3_run -1.567 dB (+/- 1.5 dB); the IM3 slope rises where the low loads lift the drain's DC towards the IM3 null, not mended yet; the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ff_hot_rlow_clow | im3_slope 3.363 (2.7 to 3.3), model_iip3_engine -1.951 dB (+/- 0.5 dB), model_iip3_run -1.746 dB (+/- 1.5 dB); the IM3 slope rises where the low loads lift the drain's DC towards the IM3 null, not mended yet; the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ff_hot_rlow_chigh | im3_slope 3.313 (2.7 to 3.3), model_gain_engine -0.3284 dB (+/- 0.3 dB), model_iip3_engine -1.761 dB (+/- 0.5 dB), model_iip3_run -1.526 dB (+/- 1.5 dB); the IM3 slope rises where the low loads lift the drain's DC towards the IM3 null, not mended yet; the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:sf_hot_rlow_clow | im3_slope 3.398 (2.7 to 3.3), model_iip3_engine -1.937 dB (+/- 0.5 dB), model_iip3_run -1.797 dB (+/- 1.5 dB); the IM3 slope rises where the low loads lift the drain's DC towards the IM3 null, not mended yet; the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:sf_hot_rlow_chigh | im3_slope 3.365 (2.7 to 3.3), model_gain_engine -0.3099 dB (+/- 0.3 dB), model_iip3_engine -1.755 dB (+/- 0.5 dB), model_iip3_run -1.616 dB (+/- 1.5 dB); the IM3 slope rises where the low loads lift the drain's DC towards the IM3 null, not mended yet; the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:tt_rlow_chigh | model_gain_engine -0.3409 dB (+/- 0.3 dB), model_iip3_engine -1.504 dB (+/- 0.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:tt_rhigh_clow | model_gain_engine 0.5135 dB (+/- 0.3 dB), model_iip3_engine 1.378 dB (+/- 0.5 dB), model_iip3_run 1.757 dB (+/- 1.5 dB), model_current_run 6.812 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:tt_rhigh_chigh | model_gain_engine 0.3336 dB (+/- 0.3 dB), model_iip3_engine 1.563 dB (+/- 0.5 dB), model_iip3_run 1.775 dB (+/- 1.5 dB), model_current_run 6.814 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:tt_cold_rlow_chighmodel_gain_engine | -0.3905 dB (+/- 0.3 dB), model_iip3_engine -1.553 dB (+/- 0.5 dB), model_iip3_run -1.625 dB (+/- 1.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:tt_cold_rhigh_clowmodel_gain_engine | 0.5928 dB (+/- 0.3 dB), model_iip3_engine 1.436 dB (+/- 0.5 dB), model_gain_run 1.181 dB (+/- 1 dB), model_iip3_run 1.673 dB (+/- 1.5 dB), model_current_run 8.219 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:tt_cold_rhigh_chighmodel_gain_engine | 0.4114 dB (+/- 0.3 dB), model_iip3_engine 1.628 dB (+/- 0.5 dB), model_gain_run 1.197 dB (+/- 1 dB), model_iip3_run 1.689 dB (+/- 1.5 dB), model_current_run 8.225 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:tt_hot_rlow_chigh | model_gain_engine -0.3145 dB (+/- 0.3 dB), model_iip3_engine -1.721 dB (+/- 0.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:tt_hot_rhigh_clow | model_gain_engine 0.4736 dB (+/- 0.3 dB), model_iip3_engine 1.437 dB (+/- 0.5 dB), model_iip3_run 2.067 dB (+/- 1.5 dB), model_current_run 5.885 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ss_cold_rlow_chighmodel_gain_engine | -0.3741 dB (+/- 0.3 dB), model_iip3_engine -1.522 dB (+/- 0.5 dB), model_iip3_run -1.501 dB (+/- 1.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ss_cold_rhigh_clowmodel_gain_engine | 0.5723 dB (+/- 0.3 dB), model_iip3_engine 1.43 dB (+/- 0.5 dB), model_gain_run 1.193 dB (+/- 1 dB), model_iip3_run 1.625 dB (+/- 1.5 dB), model_current_run 8.39 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ss_cold_rhigh_chighmodel_gain_engine | 0.3953 dB (+/- 0.3 dB), model_iip3_engine 1.62 dB (+/- 0.5 dB), model_gain_run 1.212 dB (+/- 1 dB), model_iip3_run 1.639 dB (+/- 1.5 dB), model_current_run 8.395 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ss_hot_rlow_chigh | model_gain_engine -0.3021 dB (+/- 0.3 dB), model_iip3_engine -1.741 dB (+/- 0.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ss_hot_rhigh_clow | model_gain_engine 0.4589 dB (+/- 0.3 dB), model_iip3_engine 1.42 dB (+/- 0.5 dB), model_iip3_run 2.025 dB (+/- 1.5 dB), model_current_run 5.989 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ff_cold_rlow_chighmodel_gain_engine | -0.4077 dB (+/- 0.3 dB), model_iip3_engine -1.569 dB (+/- 0.5 dB), model_iip3_run -1.83 dB (+/- 1.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ff_cold_rhigh_clowmodel_gain_engine | 0.6144 dB (+/- 0.3 dB), model_iip3_engine 1.395 dB (+/- 0.5 dB), model_gain_run 1.166 dB (+/- 1 dB), model_iip3_run 1.726 dB (+/- 1.5 dB), model_current_run 7.976 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ff_cold_rhigh_chighmodel_gain_engine | 0.4283 dB (+/- 0.3 dB), model_iip3_engine 1.591 dB (+/- 0.5 dB), model_gain_run 1.179 dB (+/- 1 dB), model_iip3_run 1.749 dB (+/- 1.5 dB), model_current_run 7.984 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ff_hot_rhigh_clow | model_gain_engine 0.4902 dB (+/- 0.3 dB), model_iip3_engine 1.482 dB (+/- 0.5 dB), model_iip3_run 1.963 dB (+/- 1.5 dB), model_current_run 5.726 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ff_hot_rhigh_chighmodel_gain_engine | 0.3072 dB (+/- 0.3 dB), model_iip3_engine 1.675 dB (+/- 0.5 dB), model_iip3_run 2.011 dB (+/- 1.5 dB), model_current_run 5.725 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:sf_cold_rlow_chighmodel_gain_engine | -0.3826 dB (+/- 0.3 dB), model_iip3_engine -1.544 dB (+/- 0.5 dB), model_iip3_run -1.643 dB (+/- 1.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:sf_cold_rhigh_clowmodel_gain_engine | 0.5813 dB (+/- 0.3 dB), model_iip3_engine 1.442 dB (+/- 0.5 dB), model_gain_run 1.101 dB (+/- 1 dB), model_iip3_run 1.651 dB (+/- 1.5 dB), model_current_run 7.604 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:sf_cold_rhigh_chighmodel_gain_engine | 0.3967 dB (+/- 0.3 dB), model_iip3_engine 1.628 dB (+/- 0.5 dB), model_gain_run 1.115 dB (+/- 1 dB), model_iip3_run 1.717 dB (+/- 1.5 dB), model_current_run 7.61 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:sf_hot_rhigh_clow | model_gain_engine 0.4689 dB (+/- 0.3 dB), model_iip3_engine 1.471 dB (+/- 0.5 dB), model_iip3_run 1.927 dB (+/- 1.5 dB), model_current_run 5.483 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:fs_cold_rlow_chighmodel_gain_engine | -0.403 dB (+/- 0.3 dB), model_iip3_engine -1.543 dB (+/- 0.5 dB), model_iip3_run -1.536 dB (+/- 1.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:fs_cold_rhigh_clowmodel_gain_engine | 0.6073 dB (+/- 0.3 dB), model_iip3_engine 1.436 dB (+/- 0.5 dB), model_gain_run 1.257 dB (+/- 1 dB), model_iip3_run 1.622 dB (+/- 1.5 dB), model_current_run 8.745 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:fs_cold_rhigh_chighmodel_gain_engine | 0.4289 dB (+/- 0.3 dB), model_iip3_engine 1.626 dB (+/- 0.5 dB), model_gain_run 1.275 dB (+/- 1 dB), model_iip3_run 1.636 dB (+/- 1.5 dB), model_current_run 8.751 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:fs_hot_rlow_chigh | model_gain_engine -0.3208 dB (+/- 0.3 dB), model_iip3_engine -1.725 dB (+/- 0.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:fs_hot_rhigh_clow | model_gain_engine 0.4805 dB (+/- 0.3 dB), model_iip3_engine 1.44 dB (+/- 0.5 dB), model_iip3_run 1.988 dB (+/- 1.5 dB), model_current_run 6.214 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:fs_hot_rhigh_chighmodel_gain_engine | 0.3066 dB (+/- 0.3 dB), model_iip3_engine 1.622 dB (+/- 0.5 dB), model_iip3_run 2.008 dB (+/- 1.5 dB), model_current_run 6.215 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:tt_cold_rlow_clow | model_iip3_engine -1.738 dB (+/- 0.5 dB), model_iip3_run -1.89 dB (+/- 1.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:tt_hot_rhigh_chighmodel_iip3_engine | 1.618 dB (+/- 0.5 dB), model_iip3_run 2.088 dB (+/- 1.5 dB), model_current_run 5.884 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ss_cold_rlow_clow | model_iip3_engine -1.714 dB (+/- 0.5 dB), model_iip3_run -1.685 dB (+/- 1.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ss_hot_rlow_clow | model_iip3_engine -1.907 dB (+/- 0.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ss_hot_rhigh_chighmodel_iip3_engine | 1.601 dB (+/- 0.5 dB), model_iip3_run 2.052 dB (+/- 1.5 dB), model_current_run 5.989 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:ff_cold_rlow_clow | model_iip3_engine -1.783 dB (+/- 0.5 dB), model_iip3_run -1.975 dB (+/- 1.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:sf_cold_rlow_clow | model_iip3_engine -1.739 dB (+/- 0.5 dB), model_iip3_run -1.853 dB (+/- 1.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:sf_hot_rhigh_chighmodel_iip3_engine | 1.655 dB (+/- 0.5 dB), model_iip3_run 1.993 dB (+/- 1.5 dB), model_current_run 5.48 % (+/- 5 %); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:fs_cold_rlow_clow | model_iip3_engine -1.737 dB (+/- 0.5 dB), model_iip3_run -1.647 dB (+/- 1.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:fs_hot_rlow_clow | model_iip3_engine -1.909 dB (+/- 0.5 dB); the model's coefficients and current follow the deck's passives but not the drain's DC, which moves with the loads (make crossings JOBS=3 at d98b900, build/crossings) |
+| finebias:crossing:sf_cold_0v9 | iref_compliance 0.1141 V (>= 0.15 V); the IREF pin is VDD less the reference's VSG; the mend is the low-voltage reference of the next issue (make crossings JOBS=3 at d98b900, build/crossings) |
 | finebias:cell:stacked_pair | the stacked switching pair for double downconversion is not built yet |
-| mixer:spec:model_rf_re_pct | missed at every corner: the model's RF input reads 0.631 - j177.3 ohm at tt against the block's 84.95 - j170.45 ohm, -44.3 % of the block's magnitude in the real part, worst -46.9 % at ff_cold, because the model lacks the input network's loss (signoff sim signoff/mixer.toml ports at each corner, vdd=1.0, commit 3ab661d) |
-| mixer:spec:model_lo_re_pct | missed at every corner: the model's LO differential input reads 93.49 - j421.4 ohm at tt against the block's 153.05 - j404.8 ohm, -13.8 % in the real part, worst -15.6 % at fs_cold, because the model lacks the well's loss (signoff sim signoff/mixer.toml ports at each corner, vdd=1.0, commit 3ab661d) |
+| finebias:crossing:sf_hot_1v1 | im3_slope 3.305 (2.7 to 3.3) at sf_hot with a 1.1 V supply, from the block's own twotone run in make study-bias (design notes, section 5.2); make crossings runs only supply at 1.1 V, so this supply point has no mend yet (make study-bias JOBS=2 at 7246917, build/studies/voltage_bias) |
 
 ## 9. Sign-off run
 
-Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit 3ab661d (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
+Every figure of this datasheet and of its plots comes from `signoff run signoff/mixer.toml` at commit 5084481 (signoff 1.6c), whose report and run folders lie in build/signoff/mixer.
 
-The run ended SIGNOFF OPEN. Its checks are listed below.
+The run ended SIGNOFF PASS. Its checks are listed below.
 
 | check | status | items passed |
 |-------|--------|--------------|
@@ -318,17 +366,10 @@ The run ended SIGNOFF OPEN. Its checks are listed below.
 | lvs | pass | 2 of 2 |
 | pex | pass | 2 of 2 |
 | lef | pass | 6 of 6 |
-| spec | open | 32 of 34 |
+| spec | pass | 37 of 37 |
 | rebuilt | n/a | 0 of 0 |
 | goals | n/a | 0 of 0 |
 | faults | pass | 9 of 9 |
-
-The items below did not pass.
-
-| check | item | status | text |
-|-------|------|--------|------|
-| spec | model_rf_re_pct | fail | -46.8871 % (at least -10, at most 10) at ff_cold; 11 values from -46.887 to -41.849, 11 outside |
-| spec | model_lo_re_pct | fail | -15.6049 % (at least -10, at most 10) at fs_cold; 11 values from -15.605 to -11.781, 11 outside |
 
 Each planted fault of the configuration must fail a check, and the run found them as below.
 
@@ -354,10 +395,15 @@ The run noted the following.
 - spec: model_gain_run_strong_rf is measured only at tt: one condition away from the corners' RF level shows that the model is not a fit to one drive
 - spec: model_iip3_run_strong_rf is measured only at tt: one condition away from the corners' RF level shows that the model is not a fit to one drive
 - spec: model_current_run_strong_rf is measured only at tt: one condition away from the corners' RF level shows that the model is not a fit to one drive
+- spec: model_gain_run_mid_temp is measured only at tt: two temperatures between the tables' show that the card's interpolation holds away from the corners
+- spec: model_iip3_run_mid_temp is measured only at tt: two temperatures between the tables' show that the card's interpolation holds away from the corners
+- spec: model_current_run_mid_temp is measured only at tt: two temperatures between the tables' show that the card's interpolation holds away from the corners
 - spec: noise_check_lo_off is measured only at tt: the sources are sized by one mechanism at every corner, and the check costs two records
 - spec: noise_check_lo_on is measured only at tt: the sources are sized by one mechanism at every corner, and the check costs two records
+- spec: not run, as no row uses them: lowv
 - spec: commands that simulate no corner: rules (guard rings, deep n-wells and centroids are read from the drawn layout)
 - spec: the project's own commands, whose figures are taken as printed: rules
+- spec: decks with kit devices that are in no layout: twotone (4), ports (4)
 - spec: resistors were typical in every run: no corner sets res
 - spec: capacitors were typical in every run: no corner sets cap
 - rebuilt: no [[rebuilt]] view is listed
