@@ -721,7 +721,7 @@ The mirror places the gate 19 to 29 mV above the null at every corner: 19 to 21 
 
 Figure 5.1 plots gain and IIP3 against the gate voltage at every corner, from the same run.
 
-![Gain and IIP3 against gate voltage](figures/iip3_vgs.svg)
+![Gain and IIP3 against gate voltage](figures/studies/iip3_vgs.svg)
 
 #### 5.1.4 The replica in the gate's bias branch
 
@@ -838,7 +838,7 @@ Table 5.7: where each row is missed
 
 Figure 5.2 plots gain, IIP3 and current at each corner under the three biases, from the same run. Each whisker spans the corner's four crossings, and a ring marks an IIP3 whose IM3 slope lies outside 2.7 to 3.3.
 
-![Gain, IIP3 and current under three gate biases](figures/voltage_bias.svg)
+![Gain, IIP3 and current under three gate biases](figures/studies/voltage_bias.svg)
 
 #### 5.2.4 The block at the crossings
 
