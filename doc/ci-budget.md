@@ -35,27 +35,51 @@ The extracted two-tone time is the deck of `signoff run signoff/mixer.toml` reru
 
 ## 2. Runs per CI pass
 
-The table below counts the simulations of one CI pass, with the CPU time of each item in the sign-off of `.ci/run` on a clean clone of commit 4772e10 on two cores (section 3), summed from the times of the run folders' files.
+The tables below count the simulations of one CI pass and what they cost. Their columns count different things, and only the CPU columns add up to core-seconds.
 
-| item | runs per CI pass | CPU time |
-|------|------------------|----------|
-| twotone with the behavioural model beside the block, both levels in one run, 11 corners | 11 | 659 s for the 24 twotone runs of the spec check |
-| gain_0v6, 11 corners (twotone at 0.6 V) | 11 | (in the 24) |
-| model rows at tt with the LO 3 dB weaker and the RF 10 dB stronger | 2 | (in the 24) |
-| supply, 11 corners, and iref_compliance_0v6 at 0.6 V | 22 | 94 s |
-| mismatch, 30 samples at 3 temperatures, 0.6 us transient | 90 | 420 s |
-| noise, 4 us record, 11 corners | 11 | 351 s |
-| noise_check at tt, two 4 us records and the .noise runs | 1 | 73 s |
-| rules, once | 1 | 1 s |
-| fault mirror_half_width: gain (twotone) and bias_current (supply), each with an emit and `make rc` | 22 | 554 s and 91 s, builds 38 s each |
-| fault lo_bulk_open: gain (twotone on the cut layout's reduced RC netlist) and lvs, each with a build | 11 and 1 | 566 s, builds 58 s and 64 s |
-| fault volterra_half: gain_prediction (twotone) | 11 | 555 s |
-| fault model_third_half: model_iip3_engine (twotone), with an OpenVAF build | 11 | 568 s |
-| faults well_spacing (drc), guard_ring_removed and dnw_floating (rules), each with a layout build | 3 builds, 1 drc, 2 rules runs | builds 50, 49 and 58 s |
+- runs: ngspice runs of the item in one pass.
+- CPU of one run: user and system time of one run at tt, taken alone on one core with `/usr/bin/time ngspice -b run.sp` in a copy of its run folder from the sign-off of commit 3ab661d, plus the post script where the bench has one (twotone 22.3 s and 5.7 s, supply 5.0 s, noise 31.5 s and about 0.8 s, mismatch 4.7 s, ports 0.2 s). The noise check's figure is that of section 1.
+- CPU per pass: runs times the CPU of one run.
+- The run folders give only spans: the wall-clock time from each command file (run.log.cmd, build.log.cmd) to the log it names. A span includes the time that a run waits for a core while other runs share the two, so spans of runs that overlap add up to more than the core-seconds of the check. The fault rows of earlier versions of this section were such spans, which is why they added up to 2334 s against the 1674 core-seconds of an 837 s faults check. In the run of commit 3ab661d on seven jobs, for example, the volterra_half entry's own run spans 413 s while the spans of its eleven twotone runs and post scripts add up to 800 s.
+
+| spec item | runs | CPU of one run | CPU per pass |
+|-----------|------|----------------|--------------|
+| twotone with the model beside the block, 11 corners at 1.0 V | 11 | 28.0 s | 308 s |
+| twotone at 0.6 V for gain_0v6, 11 corners | 11 | 28.0 s | 308 s |
+| twotone for the model rows at tt: LO 3 dB weaker, RF 10 dB stronger, 0 C and 60 C | 4 | 28.0 s | 112 s |
+| supply at 1.0 V and 0.6 V, 11 corners | 22 | 5.0 s | 110 s |
+| mismatch, 30 samples at 3 temperatures | 90 | 4.7 s | 423 s |
+| noise, 4 us record, 11 corners | 11 | 32.3 s | 355 s |
+| noise_check at tt | 1 | 74 s | 74 s |
+| ports, 11 corners | 11 | 0.3 s | 3 s |
+| total | 161 | | 1693 s |
+
+On two cores the spec items need at least 847 s. The spec check of the clean run at d315582, which had 24 twotone runs and no ports, took 765 s against the 817 s that this count gives for it, so a run alone on one core of this machine reads about 7 % slower than it does inside the sign-off.
+
+| fault entry | simulations | CPU per pass |
+|-------------|-------------|--------------|
+| mirror_half_width_gain (twotone, with emit and `make rc`) | 11 | 308 s |
+| mirror_half_width_bias (supply, with emit and `make rc`) | 11 | 55 s |
+| volterra_half (twotone) | 11 | 308 s |
+| model_third_half (twotone, with an OpenVAF build) | 11 | 308 s |
+| lo_bulk_open_gain (twotone on the cut layout, with a build) | 11 | 308 s |
+| lo_bulk_open_lvs, well_spacing, guard_ring_removed, dnw_floating (lvs, drc and rules, each with a layout build) | 4 checks | under 60 s |
+
+The fault entries' simulations need about 1300 s of CPU. Their builds (emit, `make rc`, layout, OpenVAF) were not timed alone, and their spans in the run of 3ab661d were 25 to 73 s each, 380 s in all.
+
+### 2.1 Cost of one corner
+
+A corner added to the sign-off, as a corner of the project's own at 1.0 V, runs twotone at 1.0 V and at 0.6 V, supply at 1.0 V and at 0.6 V, a noise record, ports, the four twotone fault entries (mirror_half_width_gain, lo_bulk_open_gain, volterra_half, model_third_half) and the supply fault entry. That is 2 x 28.0 + 2 x 5.0 + 32.3 + 0.3 + 4 x 28.0 + 5.0 = 216 s of CPU, 108 s or about 1.8 minutes on two cores. A row of its own with `at` at one corner costs one run of its bench, 28 s of CPU for twotone.
+
+### 2.2 Reserve for the second block
+
+The stacked switching pair (signoff/pending, finebias:cell:stacked_pair) is a second block of about the mixer's size, with its own benches and fault entries. At the mixer's cost its sign-off needs about 30 minutes on two cores (the spec and faults checks of section 3) and its build and tests about 14 minutes more. With the 45 minutes or more that CI takes now (section 3), the two would need well over the 60 minutes, so the runs must be made faster before the second block is signed off, without dropping a corner, sample, row, fault entry or level of extraction. The crossings therefore run outside CI (`make crossings`), and only a mended crossing enters the sign-off.
 
 ## 3. Whole run
 
 `.ci/run` on a clean clone of commit 4772e10 with an empty HOME, limited to two cores with `taskset -c 0,1` and with nothing else running on the machine, took 2211 s (36.8 minutes) of the 60 minutes allowed. The sign-off's spec check took 844 s and its faults check 837 s, drc, lvs, pex and lef 40 s, and the build (netlists, layouts and LEF, RC netlists, 11 coefficient tables, the behavioural model and the noise densities of 11 corners) the unit tests (372 cases, two files at a time) and the datasheet check about 490 s. Its only failure was the datasheet check, because the committed datasheet then came from another run (section 4), and the commit after it changes only the datasheet, the pending list's run names, a test fixture and this file.
+
+`.ci/run` on a clean clone of commit 5d54024 (hard macro with supply plates, interpolated model with its port and mid-temperature rows, crossings in the decks), with an empty HOME and `taskset -c 0,1`, ran its build and 528 unit tests in about 14 minutes and the sign-off's spec check in 1009 s, against 765 s at d315582: the ports runs, the two mid-temperature model rows and the passives' probe in every twotone run add to it. The faults check was still running when this was written, so the whole run's time is not given here; at about the faults check of d315582 (725 s) it would be about 46 minutes of the 60.
 
 The earlier whole runs on two cores are listed below.
 
